@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile  Tool build, cell views, tests and sign-off
+# ----------------------------------------------------------------------------
+
+# ---- Settings --------------------------------------------------------------
+
+CELLS       := dcs_tap_1 dcs_inv_1 dcs_cdcal_buf_1
+
+BUILD       := build
+CMAKE_DIR   := $(BUILD)/cmake
+VENV        := $(BUILD)/venv
+VENV_PYTHON := $(VENV)/bin/python
+VENV_STAMP  := $(VENV)/requirements.installed
+TOOL        := $(CMAKE_DIR)/decalsize
+CONFIG      := signoff/decalsize.toml
+
+PYTHON      ?= python3
+JOBS        ?= $(shell nproc)
+
+MAGS        := $(CELLS:%=$(BUILD)/layout/%.mag)
+LEFS        := $(CELLS:%=$(BUILD)/lef/%.lef)
+
+.PHONY: all test signoff clean venv FORCE
+.DELETE_ON_ERROR:
+
+# ---- Targets ---------------------------------------------------------------
+
+all: $(MAGS) $(LEFS)
+
+test: all
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure --no-tests=error
+	if [ -n "$$(find tests -name 'test_*.py' -print 2>/dev/null)" ]; then \
+	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
+	fi
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
+
+venv: $(VENV_STAMP)
+
+# ---- Python environment ----------------------------------------------------
+
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# ---- Tool ------------------------------------------------------------------
+
+# Pass the interpreter as an absolute path. FindPython ignores a relative
+# one and silently takes the first python3 on PATH instead.
+$(CMAKE_DIR)/CMakeCache.txt: CMakeLists.txt $(VENV_STAMP)
+	cmake -S . -B $(CMAKE_DIR) -DPython3_EXECUTABLE=$(abspath $(VENV_PYTHON))
+
+# Clear MAKEFLAGS for the inner build so that it keeps its own job count.
+# Under the parent's jobserver it would run one job when make has no -j.
+$(TOOL): $(CMAKE_DIR)/CMakeCache.txt FORCE
+	MAKEFLAGS= cmake --build $(CMAKE_DIR) --parallel $(JOBS)
+
+FORCE:
+
+# ---- Cell views ------------------------------------------------------------
+
+$(BUILD)/layout/%.mag $(BUILD)/lef/%.lef: cells/%.cdl $(TOOL) | $(BUILD)/layout $(BUILD)/lef
+	$(TOOL) layout $*
+
+$(BUILD)/layout $(BUILD)/lef:
+	mkdir -p $@

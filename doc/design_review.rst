@@ -1,0 +1,151 @@
+=============================
+decalsize design-review cases
+=============================
+
+1. Scope
+========
+
+This table follows each case found against the plan in two reviews. The first review gave findings R1
+to R11 with a severity each. The second gave two cases without a severity. Each row names the test or
+run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
+with ``decalsize:`` and names no signoff check is a row of the project's own.
+
+2. First review
+===============
+
+The findings of the first review, and the design's answer to each, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by, or kept open by
+   * - R1
+     - With the keeper removed and A = B = 0, the off precharge PMOS holds the dynamic node high for
+       longer than a millisecond, so the keeper fault fails nothing.
+     - blocks
+     - The retention row holds A high and B at 0.3 V with the stack node discharged and CLK high, for
+       1 us at tt, ss and ff 1.95 V 100 °C. Droop with the inputs low is a reported figure only.
+     - Open. dcs_dom_and2_1, its retention row and the keeper fault are not built yet. Pending row
+       ``decalsize:keeper``.
+   * - R2
+     - Power-clock phase tied to rows. A cell of the other phase in a row shorts pc to pcbar through
+       full-width met2 pins.
+     - blocks
+     - Phase belongs to the netlist, and the router connects PC and PCBAR as nets. The met2 bars stand
+       0.07 um inside each cell edge, so abutting bars keep 0.14 um apart and never join.
+     - signoff's abutment check on dcs_cdcal_buf_1 in every flip.
+   * - R3
+     - An input swap in hold shares the floating high output with the discharged tree node. Y falls
+       to 1.55 V at tt and 1.37 V at ss with a 2 fF load.
+     - breaks use case 3
+     - Each CDCAL cell states its held output levels (signoff ``levels``), measured with that swap. A
+       second CDCAL stage must resolve the worst held level at tt and ss. The sizer keeps the held level
+       as a constraint.
+     - benches/cdcal_hold.sp (held levels after an input swap in hold, 2 fF, tt and ss, second stage
+       resolving) and tests/hold_hand_calc.py (one point against a hand calculation of the charge
+       shared). The sizer's constraint stays open under ``decalsize:sizing``.
+   * - R4
+     - One Liberty file per corner cannot hold two delay definitions. A resolve-level delay shifts a
+       CDCAL arc by about 75 ps against signoff's 50 % reading.
+     - breaks use case 5
+     - Every Liberty arc uses the library's 50 % thresholds. The resolve-level delay is the sizer's and
+       the datasheet's own figure.
+     - Open. Characterisation is not built yet. Pending row ``decalsize:liberty``.
+   * - R5
+     - At ngspice's default gmin of 1e-12 S, gmin current swamps the off current of a device, so the
+       leakage objective counts junctions.
+     - degrades the main figure
+     - Leakage operating points run at gmin 1e-15 and 1e-14, and an evaluation whose two values differ
+       by more than 1 % is rejected. One state is compared with a hand sum of the devices' off
+       currents. The objective is taken at tt 1.80 V 25 °C.
+     - Open. The sizer is not built yet. Pending row ``decalsize:sizing``.
+   * - R6
+     - Model loading of 5.3 s for each ngspice process puts delay, setup and hold tables at about 64
+       minutes on 8 cores and 257 on 2.
+     - blocks
+     - One ngspice process per cell and corner loops its grid points with ``alter``. A constraint search
+       tries several offsets in one transient. Each CI stage is timed and its seconds printed. Every
+       limit that gates is a count.
+     - Partly covered. .ci/run prints the seconds of its install, test and signoff stages and the total.
+       Characterisation is not built yet. Pending row ``decalsize:liberty``.
+   * - R7
+     - Asking z3 for the least width with a proof of optimality. Refuting 11 columns for the XOR2 is a
+       pigeonhole problem that stays undecided.
+     - blocks
+     - z3 answers only whether the cell fits at a given width. Widths are tried upward from a lower bound
+       computed outside z3, and the first that fits is taken. Wire length is then shortened under its own
+       rlimit. An unknown result or a spent rlimit at any width ends the run with an error.
+     - The layout tool's ctest cases in tests/test_layout.cpp for the width search upward from the
+       lower bound (lower_bound_inverter, lower_bound_buffer), and for an rlimit of one, which leaves
+       z3's answer unknown, failing the run (rlimit_one_fails).
+   * - R8
+     - An n and a p gate contact in one column fit only where Wn + Wp <= 0.835 um, and n widths from
+       0.62 to 0.83 um cannot be drawn.
+     - breaks use cases 1 and 2
+     - The template gives the vertical stack. The z3 model allows one gate contact per column in the
+       middle band unless Wn + Wp <= 0.835 um. The sizer's coordinates are finger count and finger
+       width, so every candidate can be drawn.
+     - The template in src/tech, and the layout tool's refusal of undrawable widths before z3 is called
+       (ctest cases undrawable_width_refused and vertical_stack_limit). The sizer's coordinates stay
+       open under ``decalsize:sizing``.
+   * - R9
+     - Power clocks fixed at 0.9 + 0.9 sin. At ss PC peaks 0.2 V above VPWR, so slow-corner swing and
+       delay come out optimistic.
+     - degrades a figure
+     - PC = vdd/2 (1 + sin 2 pi f t) and PCBAR its inverse, with the corner's vdd, at every corner.
+     - Open. benches/cdcal_hold.sp drives this waveform. The function and swing bench, the
+       characterisation and the sizer are not built yet. Pending rows ``decalsize:liberty`` and
+       ``decalsize:sizing``.
+   * - R10
+     - A fixed patch of a generated .mag for the MN3-contact fault stops applying whenever the layout
+       moves.
+     - degrades a gate
+     - A committed script writes the patch from the current layout. A patch that no longer applies
+       fails the faults check.
+     - The MN3 drain-contact [[fault]] of signoff/decalsize.toml, whose patch the committed script
+       writes.
+   * - R11
+     - The generator writing into the committed layout/, lef/ and lib/ would make [[rebuilt]] compare
+       a file with itself.
+     - breaks a check
+     - The generator writes under build/, and signoff judges build/. [[rebuilt]] compares the committed
+       views with build/.
+     - The [[rebuilt]] entries of signoff/decalsize.toml, comparing layout/ and lef/ with build/layout
+       and build/lef. lib/ follows with characterisation under ``decalsize:liberty``.
+
+3. Second review
+================
+
+The cases of the second review are listed below. Both belong to parts that are not built yet, so each
+gives the rule that the part takes on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 30 23
+
+   * - id
+     - failing case
+     - status
+     - rule for the part
+     - kept open by
+   * - S1
+     - Sleep leakage is taken per input state with inputs at the rails. In a parked pipeline an E-parked
+       stage is driven by H-parked outputs that float and drift from the rails, so its off devices, and
+       static cells fed the same way, leak far more than the figure says.
+     - not built yet
+     - Leakage in parking E is measured with the inputs driven by an H-parked stage at its settled
+       levels, and that value enters the objective. A static cell driven the same way is measured too.
+     - ``decalsize:sizing``
+   * - S2
+     - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
+       not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
+       with no violation reported.
+     - not built yet
+     - Setup and hold are characterised for CDCAL data against PC and for domino inputs against CLK. A
+       late-input case must be reported by OpenSTA. The counter states CLK's phase against pc.
+     - ``decalsize:liberty``

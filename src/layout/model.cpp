@@ -1,0 +1,827 @@
+// ======================================================================
+// model.cpp
+// z3 placement and routing of one cell
+// ======================================================================
+#include "layout/model.hpp"
+
+#include <z3++.h>
+
+#include <algorithm>
+#include <climits>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "tech/template.hpp"
+
+namespace decalsize::layout {
+
+namespace t = decalsize::tech;
+using geom::Layer;
+using geom::Rect;
+
+namespace {
+
+// ----------------------------------------------------------------------
+// Netlist facts
+// ----------------------------------------------------------------------
+enum Row { row_n = 0, row_p = 1 };
+
+struct Finger {
+  int device = 0;
+  int index  = 0;
+  Row row    = row_n;
+  int width  = 0;
+  int drain  = 0;
+  int gate   = 0;
+  int source = 0;
+};
+
+struct NetInfo {
+  std::string name;
+  bool ground = false;   // VGND
+  bool power  = false;   // VPWR
+  bool pc     = false;
+  bool pcbar  = false;
+  bool pin    = false;   // a signal port that needs an li1 pin
+};
+
+struct Facts {
+  std::vector<NetInfo> nets;   // id 0 is no net
+  std::vector<Finger> fingers;
+  int ground = -1;
+  int power  = -1;
+  int n_width_most  = 0;
+  int n_width_least = 0;
+  int p_width_most  = 0;
+  int p_width_least = 0;
+  bool stack_allowed = false;
+  int level_lower  = 0;
+  int level_upper  = 0;
+  std::vector<int> n_licons;   // licon bottoms
+  std::vector<int> p_licons;
+  int n_strip_top    = 0;
+  int p_strip_bottom = 0;
+};
+
+Facts gather(const netlist::Cell& cell) {
+  Facts facts;
+  facts.nets.push_back({"", false, false, false, false, false});
+  std::map<std::string, int> ids;
+  auto net_id = [&](const std::string& name) {
+    auto found = ids.find(name);
+    if (found != ids.end()) return found->second;
+    NetInfo info;
+    info.name  = name;
+    info.ground = name == "VGND";
+    info.power  = name == "VPWR";
+    info.pc     = name == "PC";
+    info.pcbar  = name == "PCBAR";
+    const bool port = std::find(cell.ports.begin(), cell.ports.end(), name) != cell.ports.end();
+    info.pin = port && !info.ground && !info.power && !info.pc && !info.pcbar && name != "VPB" && name != "VNB";
+    facts.nets.push_back(info);
+    ids[name] = static_cast<int>(facts.nets.size()) - 1;
+    return ids[name];
+  };
+  for (const auto& port : cell.ports) net_id(port);
+
+  for (std::size_t d = 0; d < cell.devices.size(); ++d) {
+    const auto& device = cell.devices[d];
+    const Row row = device.model == t::nfet_model ? row_n : row_p;
+    for (int i = 0; i < device.fingers; ++i) {
+      Finger finger;
+      finger.device = static_cast<int>(d);
+      finger.index  = i;
+      finger.row    = row;
+      finger.width  = device.width_nm;
+      finger.drain  = net_id(device.drain);
+      finger.gate   = net_id(device.gate);
+      finger.source = net_id(device.source);
+      facts.fingers.push_back(finger);
+    }
+  }
+  if (ids.count("VGND")) facts.ground = ids["VGND"];
+  if (ids.count("VPWR")) facts.power = ids["VPWR"];
+
+  for (const auto& finger : facts.fingers) {
+    const NetInfo& gate = facts.nets[finger.gate];
+    if (gate.ground || gate.power || gate.name == "VPB" || gate.name == "VNB")
+      throw LayoutError(cell.name + ": a gate tied to a rail is not drawn by this generator");
+    for (int net : {finger.drain, finger.source}) {
+      const NetInfo& info = facts.nets[net];
+      if ((finger.row == row_n && info.power) || (finger.row == row_p && info.ground))
+        throw LayoutError(cell.name + ": " + info.name + " on a diffusion of the opposite half row");
+      if (info.name == "VPB" || info.name == "VNB")
+        throw LayoutError(cell.name + ": a well port on a diffusion is not drawn by this generator");
+    }
+  }
+
+  // Widths of each half row
+  facts.n_width_least = INT_MAX;
+  facts.p_width_least = INT_MAX;
+  for (const auto& finger : facts.fingers) {
+    int& most  = finger.row == row_n ? facts.n_width_most : facts.p_width_most;
+    int& least = finger.row == row_n ? facts.n_width_least : facts.p_width_least;
+    most  = std::max(most, finger.width);
+    least = std::min(least, finger.width);
+  }
+  if (facts.n_width_least == INT_MAX) facts.n_width_least = t::finger_min;
+  if (facts.p_width_least == INT_MAX) facts.p_width_least = t::finger_min;
+
+  // Gate contact levels in the middle band
+  const int n_top    = t::ndiff_bottom + facts.n_width_most;
+  const int p_bottom = t::pdiff_top - facts.p_width_most;
+  facts.level_lower  = n_top + t::pad_to_diff;
+  facts.level_upper  = p_bottom - t::pad_to_pdiff;
+  facts.stack_allowed = column_may_stack(facts.n_width_most, facts.p_width_most);
+  if (facts.level_upper < facts.level_lower)
+    throw LayoutError(cell.name + ": the widest n and p fingers leave no room for a gate contact");
+
+  // Diffusion contacts, stacked from the rail side
+  const int n_limit = t::ndiff_bottom + facts.n_width_least - 40;
+  for (int bottom = t::n_strip_bottom() + t::li_licon_end; bottom + t::licon <= n_limit; bottom += t::licon_pitch)
+    facts.n_licons.push_back(bottom);
+  const int p_limit = t::pdiff_top - facts.p_width_least + 40;
+  for (int top = t::p_strip_top() - t::li_licon_end; top - t::licon >= p_limit; top -= t::licon_pitch)
+    facts.p_licons.push_back(top - t::licon);
+  if (facts.n_licons.empty() || facts.p_licons.empty())
+    throw LayoutError(cell.name + ": a finger is too narrow for a diffusion contact");
+  facts.n_strip_top    = facts.n_licons.back() + t::licon + t::li_licon_end;
+  facts.p_strip_bottom = facts.p_licons.back() - t::li_licon_end;
+  return facts;
+}
+
+// ----------------------------------------------------------------------
+// Lower bound on sites
+// ----------------------------------------------------------------------
+// Each diffusion chain is an Euler trail; a row needs one chain per
+// pair of odd-degree nets in each connected part, and every break
+// between chains costs two gate slots on the 0.46 um contact pitch.
+int row_slots(const Facts& facts, Row row) {
+  std::map<int, int> degree;
+  std::map<int, int> parent;
+  std::function<int(int)> root = [&](int net) {
+    if (!parent.count(net)) parent[net] = net;
+    return parent[net] == net ? net : parent[net] = root(parent[net]);
+  };
+  int fingers = 0;
+  for (const auto& finger : facts.fingers) {
+    if (finger.row != row) continue;
+    ++fingers;
+    ++degree[finger.drain];
+    ++degree[finger.source];
+    parent[root(finger.drain)] = root(finger.source);
+  }
+  if (fingers == 0) return 0;
+  std::map<int, int> odd_per_part;
+  std::set<int> parts;
+  for (const auto& [net, count] : degree) {
+    parts.insert(root(net));
+    if (count % 2) ++odd_per_part[root(net)];
+  }
+  int chains = 0;
+  for (int part : parts) chains += std::max(1, odd_per_part[part] / 2);
+  return fingers + 2 * (chains - 1);
+}
+
+}  // namespace
+
+bool column_may_stack(int n_width, int p_width) { return n_width + p_width <= t::stack_limit; }
+
+int least_of(const std::vector<int>& values) {
+  if (values.empty()) throw LayoutError("no value to pick the least of");
+  return *std::min_element(values.begin(), values.end());
+}
+
+int greatest_of(const std::vector<int>& values) {
+  if (values.empty()) throw LayoutError("no value to pick the greatest of");
+  return *std::max_element(values.begin(), values.end());
+}
+
+int lower_bound_sites(const netlist::Cell& cell) {
+  const Facts facts = gather(cell);
+  const int slots = greatest_of({row_slots(facts, row_n), row_slots(facts, row_p), 1});
+  return slots + 2;
+}
+
+namespace {
+
+// ----------------------------------------------------------------------
+// z3 model at one width
+// ----------------------------------------------------------------------
+struct Box {
+  z3::expr exists;
+  z3::expr net;
+  z3::expr x1, y1, x2, y2;
+  int static_x1 = 0;   // widest reach, for pruning pairs
+  int static_x2 = 0;
+};
+
+struct LiObject {
+  Box box;
+  z3::expr column;
+  bool can_mcon = false;
+  z3::expr mcon;       // exists and its net has a trunk
+  z3::expr mcon_y;
+  bool contact = false;
+};
+
+class Model {
+ public:
+  Model(z3::context& context, const Facts& facts, int sites)
+      : c_(context), facts_(facts), sites_(sites), columns_(2 * sites) {}
+
+  void build(z3::solver& solver);
+  z3::expr cost() const { return cost_; }
+  geom::CellGeometry extract(const z3::model& model, const netlist::Cell& cell) const;
+
+ private:
+  z3::expr integer(const std::string& name) { return c_.int_const(name.c_str()); }
+  z3::expr boolean(const std::string& name) { return c_.bool_const(name.c_str()); }
+  z3::expr value(int number) { return c_.int_val(number); }
+  z3::expr of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise);
+  z3::expr minimum(const z3::expr& a, const z3::expr& b) { return z3::ite(a < b, a, b); }
+  z3::expr maximum(const z3::expr& a, const z3::expr& b) { return z3::ite(a > b, a, b); }
+  void apart(z3::solver& solver, const Box& a, const Box& b, int space, bool any_net);
+
+  z3::context& c_;
+  const Facts& facts_;
+  int sites_;
+  int columns_;
+
+ public:
+  std::vector<z3::expr> slot_, flip_;
+  std::vector<std::vector<z3::expr>> occupied_, left_, right_, gate_;   // [row][slot]
+  std::vector<std::vector<z3::expr>> contact_;                        // [row][contact]
+  std::vector<z3::expr> shared_;
+  std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_;
+  std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_;
+  std::vector<z3::expr> target_y_, has_trunk_;
+  std::vector<LiObject> li_;
+  std::vector<Box> poly_;
+  std::vector<Box> met1_;
+  z3::expr cost_{c_};
+};
+
+z3::expr Model::of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise) {
+  z3::expr result = otherwise;
+  for (int id = static_cast<int>(table.size()) - 1; id >= 1; --id) result = z3::ite(net == id, table[id], result);
+  return result;
+}
+
+void Model::apart(z3::solver& solver, const Box& a, const Box& b, int space, bool any_net) {
+  if (a.static_x2 + space <= b.static_x1 || b.static_x2 + space <= a.static_x1) return;
+  z3::expr clash = a.exists && b.exists;
+  if (!any_net) clash = clash && a.net != b.net;
+  solver.add(!clash || b.x1 - a.x2 >= space || a.x1 - b.x2 >= space || b.y1 - a.y2 >= space ||
+             a.y1 - b.y2 >= space);
+}
+
+void Model::build(z3::solver& solver) {
+  const int nets = static_cast<int>(facts_.nets.size());
+  const int fingers = static_cast<int>(facts_.fingers.size());
+  const int slots = sites_;   // slot g at x = 230 + 460 g, usable 1 .. sites-2
+  const int first = 1;
+  const int last = sites_ - 2;
+  const int ground = facts_.ground;
+  const int power = facts_.power;
+
+  // ------------------------------------------------------------------
+  // Placement of fingers
+  // ------------------------------------------------------------------
+  for (int f = 0; f < fingers; ++f) {
+    slot_.push_back(integer("slot_" + std::to_string(f)));
+    flip_.push_back(boolean("flip_" + std::to_string(f)));
+    solver.add(slot_[f] >= first && slot_[f] <= last);
+  }
+  for (int f = 0; f < fingers; ++f)
+    for (int h = f + 1; h < fingers; ++h) {
+      if (facts_.fingers[f].row != facts_.fingers[h].row) continue;
+      solver.add(slot_[f] != slot_[h]);
+      if (facts_.fingers[f].device == facts_.fingers[h].device) solver.add(slot_[f] < slot_[h]);
+    }
+
+  occupied_.assign(2, {});
+  left_.assign(2, {});
+  right_.assign(2, {});
+  gate_.assign(2, {});
+  for (int row = 0; row < 2; ++row)
+    for (int g = 0; g < slots; ++g) {
+      z3::expr here = c_.bool_val(false);
+      z3::expr left = value(0), right = value(0), gate = value(0);
+      for (int f = 0; f < fingers; ++f) {
+        const Finger& finger = facts_.fingers[f];
+        if (finger.row != row) continue;
+        z3::expr at = slot_[f] == g;
+        here = here || at;
+        left  = z3::ite(at, z3::ite(flip_[f], value(finger.drain), value(finger.source)), left);
+        right = z3::ite(at, z3::ite(flip_[f], value(finger.source), value(finger.drain)), right);
+        gate  = z3::ite(at, value(finger.gate), gate);
+      }
+      occupied_[row].push_back(here.simplify());
+      left_[row].push_back(left);
+      right_[row].push_back(right);
+      gate_[row].push_back(gate);
+    }
+
+  // Contact k sits between slots k-1 and k
+  contact_.assign(2, {});
+  for (int row = 0; row < 2; ++row) {
+    for (int k = 0; k <= slots; ++k) {
+      z3::expr net = value(0);
+      if (k - 1 >= 0 && k - 1 < slots) net = z3::ite(occupied_[row][k - 1], right_[row][k - 1], net);
+      if (k < slots) net = z3::ite(occupied_[row][k], left_[row][k], net);
+      contact_[row].push_back(net);
+    }
+    for (int g = 0; g + 1 < slots; ++g)
+      solver.add(z3::implies(occupied_[row][g] && occupied_[row][g + 1], right_[row][g] == left_[row][g + 1]));
+    for (int g = 0; g < slots; ++g)
+      solver.add(z3::implies(!occupied_[row][g], !(contact_[row][g] != 0 && contact_[row][g + 1] != 0)));
+    for (int k = 0; k <= slots; ++k) {
+      if (row == row_n && power > 0) solver.add(contact_[row][k] != power);
+      if (row == row_p && ground > 0) solver.add(contact_[row][k] != ground);
+    }
+  }
+
+  // ------------------------------------------------------------------
+  // Gate columns and contact pads
+  // ------------------------------------------------------------------
+  shared_.clear();
+  upper_.assign(2, {});
+  shift_.assign(2, {});
+  level_.assign(2, {});
+  pad_x_.assign(2, {});
+  pad_exists_.assign(2, {});
+  for (int g = 0; g < slots; ++g) {
+    z3::expr both = occupied_[row_n][g] && occupied_[row_p][g];
+    z3::expr shared = both && gate_[row_n][g] == gate_[row_p][g];
+    shared_.push_back(shared);
+    z3::expr split = both && gate_[row_n][g] != gate_[row_p][g];
+    if (!facts_.stack_allowed) solver.add(!split);
+    for (int row = 0; row < 2; ++row) {
+      const std::string tag = std::to_string(row) + "_" + std::to_string(g);
+      upper_[row].push_back(boolean("upper_" + tag));
+      shift_[row].push_back(integer("shift_" + tag));
+      solver.add(shift_[row][g] >= -1 && shift_[row][g] <= 1);
+      level_[row].push_back(z3::ite(upper_[row][g], value(facts_.level_upper), value(facts_.level_lower)));
+      pad_x_[row].push_back(value(t::column_x(2 * g + 1)) + t::half_column * shift_[row][g]);
+    }
+    pad_exists_[row_n].push_back(occupied_[row_n][g]);
+    pad_exists_[row_p].push_back(occupied_[row_p][g] && !shared);
+    solver.add(z3::implies(split, !upper_[row_n][g] && upper_[row_p][g]));
+    solver.add(z3::implies(upper_[row_n][g], !occupied_[row_p][g] || shared));
+    solver.add(z3::implies(!upper_[row_p][g], !occupied_[row_n][g] || shared));
+    solver.add(z3::implies(shared, upper_[row_n][g] == upper_[row_p][g] && shift_[row_n][g] == shift_[row_p][g]));
+    for (int row = 0; row < 2; ++row) {
+      if (g < first || g > last) solver.add(shift_[row][g] == 0);
+      if (g == first) solver.add(shift_[row][g] >= -1);
+    }
+  }
+
+  // ------------------------------------------------------------------
+  // Nets: target track, trunk, pin
+  // ------------------------------------------------------------------
+  target_.assign(nets, value(0));
+  trunk_.assign(nets, c_.bool_val(false));
+  low_.assign(nets, value(0));
+  high_.assign(nets, value(0));
+  via_.assign(nets, value(0));
+  pin_column_.assign(nets, value(0));
+  pin_anchor_.assign(nets, value(0));
+  target_y_.assign(nets, value(0));
+  has_trunk_.assign(nets, c_.bool_val(false));
+  for (int id = 1; id < nets; ++id) {
+    const NetInfo& info = facts_.nets[id];
+    if (info.ground || info.power) continue;
+    const std::string tag = std::to_string(id);
+    target_[id] = integer("target_" + tag);
+    trunk_[id]  = boolean("trunk_" + tag);
+    low_[id]    = integer("low_" + tag);
+    high_[id]   = integer("high_" + tag);
+    solver.add(target_[id] >= 1 && target_[id] <= 5);
+    solver.add(low_[id] >= 1 && high_[id] <= columns_ - 1 && low_[id] <= high_[id]);
+    solver.add(z3::implies(trunk_[id], high_[id] - low_[id] >= 1));
+    if (info.pc || info.pcbar) {
+      solver.add(target_[id] == (info.pc ? t::clock_pc_track : t::clock_pcbar_track));
+      solver.add(trunk_[id]);
+      via_[id] = integer("via_" + tag);
+      solver.add(via_[id] >= low_[id] && via_[id] <= high_[id]);
+    }
+    if (info.pin) {
+      pin_column_[id] = integer("pin_" + tag);
+      pin_anchor_[id] = integer("anchor_" + tag);
+      solver.add(pin_column_[id] >= 1 && pin_column_[id] <= columns_ - 1);
+      solver.add(pin_column_[id] % 2 == 1);
+      solver.add(pin_column_[id] - pin_anchor_[id] <= 1 && pin_anchor_[id] - pin_column_[id] <= 1);
+    }
+    target_y_[id]  = t::track_first + t::track_pitch * target_[id];
+    has_trunk_[id] = trunk_[id];
+  }
+
+  // ------------------------------------------------------------------
+  // li1 objects
+  // ------------------------------------------------------------------
+  const z3::expr zero = value(0);
+  for (int row = 0; row < 2; ++row)
+    for (int k = 1; k < slots; ++k) {
+      z3::expr net = contact_[row][k];
+      z3::expr y_target = of_net(net, target_y_, zero);
+      z3::expr trunk = of_net(net, has_trunk_, c_.bool_val(false));
+      const int x = t::column_x(2 * k);
+      LiObject object{Box{net != 0, net, value(x - t::li_half), zero, value(x + t::li_half), zero,
+                          x - t::li_half, x + t::li_half},
+                      value(2 * k), true, zero == 0, y_target, true};
+      if (row == row_n) {
+        const int bottom = t::n_strip_bottom();
+        const int top = facts_.n_strip_top;
+        z3::expr rail = ground > 0 ? net == ground : c_.bool_val(false);
+        object.box.y1 = z3::ite(rail, value(-t::rail_li_half), minimum(value(bottom), y_target - t::li_half));
+        object.box.y2 = z3::ite(rail, value(top), maximum(value(top), y_target + t::li_half));
+        object.mcon = net != 0 && !rail && trunk;
+      } else {
+        const int bottom = facts_.p_strip_bottom;
+        const int top = t::p_strip_top();
+        z3::expr rail = power > 0 ? net == power : c_.bool_val(false);
+        object.box.y1 = z3::ite(rail, value(bottom), minimum(value(bottom), y_target - t::li_half));
+        object.box.y2 =
+            z3::ite(rail, value(t::row_height + t::rail_li_half), maximum(value(top), y_target + t::li_half));
+        object.mcon = net != 0 && !rail && trunk;
+      }
+      li_.push_back(object);
+    }
+
+  for (int row = 0; row < 2; ++row)
+    for (int g = first; g <= last; ++g) {
+      z3::expr net = gate_[row][g];
+      z3::expr y_target = of_net(net, target_y_, zero);
+      z3::expr trunk = of_net(net, has_trunk_, c_.bool_val(false));
+      z3::expr level = level_[row][g];
+      z3::expr x = pad_x_[row][g];
+      const int centre = t::column_x(2 * g + 1);
+      const int reach = t::half_column + t::li_pad_half_x;
+      LiObject pad{Box{pad_exists_[row][g], net, x - t::li_pad_half_x, level - t::li_half,
+                       x + t::li_pad_half_x, level + t::li_half, centre - reach, centre + reach},
+                   2 * g + 1 + shift_[row][g], false, c_.bool_val(false), zero, false};
+      li_.push_back(pad);
+      LiObject branch{Box{pad_exists_[row][g], net, x - t::li_half, minimum(level, y_target) - t::li_half,
+                          x + t::li_half, maximum(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
+                          centre + t::half_column + t::li_half},
+                      2 * g + 1 + shift_[row][g], true, pad_exists_[row][g] && trunk, y_target, false};
+      li_.push_back(branch);
+    }
+
+  // Pin anchors lie on a branch or contact column of the net
+  const std::size_t terminal_objects = li_.size();
+  for (int id = 1; id < nets; ++id) {
+    if (!facts_.nets[id].pin) continue;
+    z3::expr anchored = c_.bool_val(false);
+    for (std::size_t i = 0; i < terminal_objects; ++i)
+      if (li_[i].can_mcon) anchored = anchored || (li_[i].box.exists && li_[i].box.net == id && li_[i].column == pin_anchor_[id]);
+    solver.add(anchored);
+    z3::expr a = t::half_column * pin_anchor_[id];
+    z3::expr p = t::half_column * pin_column_[id];
+    LiObject bar{Box{c_.bool_val(true), value(id), minimum(a, p) - t::li_half, target_y_[id] - t::li_half,
+                     maximum(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
+                 pin_anchor_[id], false, c_.bool_val(false), zero, false};
+    li_.push_back(bar);
+  }
+
+  // Nets with no trunk keep every object in one column
+  for (int id = 1; id < nets; ++id) {
+    const NetInfo& info = facts_.nets[id];
+    if (info.ground || info.power) continue;
+    for (std::size_t i = 0; i < terminal_objects; ++i) {
+      const LiObject& object = li_[i];
+      if (!object.can_mcon) continue;
+      z3::expr mine = object.box.exists && object.box.net == id;
+      solver.add(z3::implies(mine && !trunk_[id], object.column == low_[id]));
+      solver.add(z3::implies(mine && trunk_[id], object.column >= low_[id] && object.column <= high_[id]));
+    }
+  }
+
+  // li spacing
+  for (std::size_t i = 0; i < li_.size(); ++i)
+    for (std::size_t j = i + 1; j < li_.size(); ++j) apart(solver, li_[i].box, li_[j].box, t::li_space, false);
+
+  // mcon spacing, same net too
+  for (std::size_t i = 0; i < li_.size(); ++i) {
+    if (!li_[i].can_mcon) continue;
+    for (std::size_t j = i + 1; j < li_.size(); ++j) {
+      if (!li_[j].can_mcon) continue;
+      const LiObject& a = li_[i];
+      const LiObject& b = li_[j];
+      z3::expr ax = t::half_column * a.column, bx = t::half_column * b.column;
+      const int reach = t::mcon + t::mcon_space;
+      solver.add(!(a.mcon && b.mcon) || (ax == bx && a.mcon_y == b.mcon_y) || bx - ax >= reach ||
+                 ax - bx >= reach || b.mcon_y - a.mcon_y >= reach || a.mcon_y - b.mcon_y >= reach);
+    }
+  }
+
+  // ------------------------------------------------------------------
+  // Poly objects
+  // ------------------------------------------------------------------
+  for (int g = first; g <= last; ++g) {
+    const int x = t::column_x(2 * g + 1);
+    const int reach = t::half_column + t::pad_poly_half_x;
+    z3::expr n_top = z3::ite(shared_[g], value(t::pdiff_top + t::poly_endcap), level_[row_n][g]);
+    poly_.push_back(Box{occupied_[row_n][g], gate_[row_n][g], value(x - t::poly_half),
+                        value(t::ndiff_bottom - t::poly_endcap), value(x + t::poly_half), n_top, x - t::poly_half,
+                        x + t::poly_half});
+    poly_.push_back(Box{occupied_[row_p][g] && !shared_[g], gate_[row_p][g], value(x - t::poly_half),
+                        level_[row_p][g], value(x + t::poly_half), value(t::pdiff_top + t::poly_endcap),
+                        x - t::poly_half, x + t::poly_half});
+    // A shifted pad reaches over the whole gate line, leaving no notch
+    for (int row = 0; row < 2; ++row)
+      poly_.push_back(Box{pad_exists_[row][g], gate_[row][g],
+                          z3::ite(shift_[row][g] == 1, value(x - t::poly_half), pad_x_[row][g] - t::pad_poly_half_x),
+                          level_[row][g] - t::pad_poly_half_y,
+                          z3::ite(shift_[row][g] == -1, value(x + t::poly_half), pad_x_[row][g] + t::pad_poly_half_x),
+                          level_[row][g] + t::pad_poly_half_y, x - reach, x + reach});
+  }
+  for (std::size_t i = 0; i < poly_.size(); ++i)
+    for (std::size_t j = i + 1; j < poly_.size(); ++j) apart(solver, poly_[i], poly_[j], t::poly_space, false);
+
+  // ------------------------------------------------------------------
+  // met1 objects
+  // ------------------------------------------------------------------
+  for (int id = 1; id < nets; ++id) {
+    const NetInfo& info = facts_.nets[id];
+    if (info.ground || info.power) continue;
+    z3::expr y = target_y_[id];
+    met1_.push_back(Box{trunk_[id], value(id), t::half_column * low_[id] - t::met1_pad_half_x,
+                        y - t::met1_wire_half, t::half_column * high_[id] + t::met1_pad_half_x,
+                        y + t::met1_wire_half, 0, t::column_x(columns_)});
+    if (info.pc || info.pcbar)
+      met1_.push_back(Box{c_.bool_val(true), value(id), t::half_column * via_[id] - t::via1_pad_half_x,
+                          y - t::via1_pad_half_y, t::half_column * via_[id] + t::via1_pad_half_x,
+                          y + t::via1_pad_half_y, 0, t::column_x(columns_)});
+  }
+  for (const auto& object : li_) {
+    if (!object.can_mcon) continue;
+    z3::expr x = t::half_column * object.column;
+    met1_.push_back(Box{object.mcon, object.box.net, x - t::met1_pad_half_x, object.mcon_y - t::met1_pad_half_y,
+                        x + t::met1_pad_half_x, object.mcon_y + t::met1_pad_half_y,
+                        object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
+  }
+  for (std::size_t i = 0; i < met1_.size(); ++i)
+    for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, false);
+
+  // ------------------------------------------------------------------
+  // Wire cost
+  // ------------------------------------------------------------------
+  z3::expr cost = value(0);
+  for (int id = 1; id < nets; ++id) {
+    const NetInfo& info = facts_.nets[id];
+    if (info.ground || info.power) continue;
+    cost = cost + z3::ite(trunk_[id], t::half_column * (high_[id] - low_[id]), value(0));
+  }
+  for (const auto& object : li_) cost = cost + z3::ite(object.box.exists, object.box.y2 - object.box.y1, value(0));
+  cost_ = cost;
+}
+
+// ----------------------------------------------------------------------
+// Geometry from a model
+// ----------------------------------------------------------------------
+geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& cell) const {
+  auto number = [&](const z3::expr& expression) { return model.eval(expression, true).get_numeral_int(); };
+  auto truth = [&](const z3::expr& expression) { return model.eval(expression, true).is_true(); };
+
+  geom::CellGeometry out;
+  out.name   = cell.name;
+  out.width  = sites_ * t::site_width;
+  out.height = t::row_height;
+  const int width = out.width;
+  auto net_name = [&](int id) { return facts_.nets[id].name; };
+  auto add = [&](Layer layer, int x1, int y1, int x2, int y2, const std::string& net) {
+    out.shapes.push_back({layer, Rect{x1, y1, x2, y2}, net});
+  };
+
+  // Diffusion
+  const int fingers = static_cast<int>(facts_.fingers.size());
+  for (int f = 0; f < fingers; ++f) {
+    const Finger& finger = facts_.fingers[f];
+    const int g = number(slot_[f]);
+    const int x1 = t::column_x(2 * g) - t::diff_end;
+    const int x2 = t::column_x(2 * g + 2) + t::diff_end;
+    if (finger.row == row_n)
+      add(Layer::ndiff, x1, t::ndiff_bottom, x2, t::ndiff_bottom + finger.width, "");
+    else
+      add(Layer::pdiff, x1, t::pdiff_top - finger.width, x2, t::pdiff_top, "");
+  }
+
+  // Diffusion contacts
+  for (int row = 0; row < 2; ++row)
+    for (int k = 1; k < sites_; ++k) {
+      const int net = number(contact_[row][k]);
+      if (net == 0) continue;
+      const int x = t::column_x(2 * k);
+      const auto& licons = row == row_n ? facts_.n_licons : facts_.p_licons;
+      for (int bottom : licons)
+        add(row == row_n ? Layer::ndiff_contact : Layer::pdiff_contact, x - t::licon / 2, bottom,
+            x + t::licon / 2, bottom + t::licon, net_name(net));
+    }
+
+  // Poly and gate contacts
+  for (const auto& box : poly_) {
+    if (!truth(box.exists)) continue;
+    add(Layer::poly, number(box.x1), number(box.y1), number(box.x2), number(box.y2), net_name(number(box.net)));
+  }
+  for (int row = 0; row < 2; ++row)
+    for (int g = 1; g <= sites_ - 2; ++g) {
+      if (!truth(pad_exists_[row][g])) continue;
+      const int x = number(pad_x_[row][g]);
+      const int y = number(level_[row][g]);
+      add(Layer::poly_contact, x - t::licon / 2, y - t::licon / 2, x + t::licon / 2, y + t::licon / 2,
+          net_name(number(gate_[row][g])));
+    }
+
+  // li1, mcon, met1
+  std::set<std::pair<int, int>> mcons;
+  for (const auto& object : li_) {
+    if (!truth(object.box.exists)) continue;
+    const std::string net = net_name(number(object.box.net));
+    add(Layer::li, number(object.box.x1), number(object.box.y1), number(object.box.x2), number(object.box.y2), net);
+    if (object.can_mcon && truth(object.mcon)) {
+      const int x = t::half_column * number(object.column);
+      const int y = number(object.mcon_y);
+      if (mcons.insert({x, y}).second) {
+        add(Layer::mcon, x - t::mcon / 2, y - t::mcon / 2, x + t::mcon / 2, y + t::mcon / 2, net);
+        add(Layer::met1, x - t::met1_pad_half_x, y - t::met1_pad_half_y, x + t::met1_pad_half_x,
+            y + t::met1_pad_half_y, net);
+      }
+    }
+  }
+  for (const auto& box : met1_) {
+    if (!truth(box.exists)) continue;
+    add(Layer::met1, number(box.x1), number(box.y1), number(box.x2), number(box.y2), net_name(number(box.net)));
+  }
+
+  // Notches between shapes of one net break spacing too
+  geom::close_notches(out, Layer::poly, t::poly_space);
+  geom::close_notches(out, Layer::li, t::li_space);
+  geom::close_notches(out, Layer::met1, t::met1_space);
+
+  // Power clocks: via1 and met2 bars
+  const int nets = static_cast<int>(facts_.nets.size());
+  for (int id = 1; id < nets; ++id) {
+    const NetInfo& info = facts_.nets[id];
+    if (!info.pc && !info.pcbar) continue;
+    const int x = t::half_column * number(via_[id]);
+    const int y = info.pc ? t::clock_pc_y : t::clock_pcbar_y;
+    add(Layer::via1, x - t::via1_tile / 2, y - t::via1_tile / 2, x + t::via1_tile / 2, y + t::via1_tile / 2,
+        info.name);
+    add(Layer::met2, t::clock_inset, y - t::clock_half, width - t::clock_inset, y + t::clock_half, info.name);
+  }
+
+  // Rails
+  add(Layer::li, 0, -t::rail_li_half, width, t::rail_li_half, "VGND");
+  add(Layer::li, 0, t::row_height - t::rail_li_half, width, t::row_height + t::rail_li_half, "VPWR");
+  add(Layer::met1, 0, -t::rail_met1_half, width, t::rail_met1_half, "VGND");
+  add(Layer::met1, 0, t::row_height - t::rail_met1_half, width, t::row_height + t::rail_met1_half, "VPWR");
+  for (int x = t::half_column; x < width; x += t::site_width) {
+    add(Layer::mcon, x - t::mcon / 2, -t::mcon / 2, x + t::mcon / 2, t::mcon / 2, "VGND");
+    add(Layer::mcon, x - t::mcon / 2, t::row_height - t::mcon / 2, x + t::mcon / 2, t::row_height + t::mcon / 2,
+        "VPWR");
+  }
+
+  // Implants edge to edge, split at the well edge
+  out.hints.push_back({"NSDM", Rect{0, 0, width, t::well_edge}});
+  out.hints.push_back({"PSDM", Rect{0, t::well_edge, width, t::row_height}});
+  out.hints.push_back({"HVTP", Rect{0, t::well_edge, width, t::row_height}});
+
+  // Wells
+  add(Layer::nwell, -t::nwell_overhang, t::well_edge, width + t::nwell_overhang, t::row_height + t::nwell_overhang,
+      "VPB");
+  add(Layer::pwell, 0, 0, width, t::well_edge, "VNB");
+
+  // Ports in the schematic's order
+  for (const auto& port : cell.ports) {
+    geom::Port entry;
+    entry.name = port;
+    auto direction = cell.directions.find(port);
+    const char mark = direction == cell.directions.end() ? 'B' : direction->second;
+    entry.direction = mark == 'I' ? "input" : mark == 'O' ? "output" : "inout";
+    if (port == "VGND") {
+      entry.layer = Layer::met1;
+      entry.label = {0, -t::rail_met1_half, width, t::rail_met1_half};
+      entry.use = "ground";
+    } else if (port == "VPWR") {
+      entry.layer = Layer::met1;
+      entry.label = {0, t::row_height - t::rail_met1_half, width, t::row_height + t::rail_met1_half};
+      entry.use = "power";
+    } else if (port == "VPB") {
+      entry.layer = Layer::nwell;
+      entry.label = {t::half_column - 85, t::row_height - 85, t::half_column + 85, t::row_height + 85};
+      entry.use = "power";
+    } else if (port == "VNB") {
+      entry.layer = Layer::pwell;
+      entry.label = {t::half_column - 85, 0, t::half_column + 85, 85};
+      entry.use = "ground";
+    } else if (port == "PC" || port == "PCBAR") {
+      const int y = port == "PC" ? t::clock_pc_y : t::clock_pcbar_y;
+      entry.layer = Layer::met2;
+      entry.label = {t::clock_inset, y - t::clock_half, width - t::clock_inset, y + t::clock_half};
+      entry.use = "signal";
+    } else {
+      int id = 0;
+      for (int n = 1; n < nets; ++n)
+        if (facts_.nets[n].name == port) id = n;
+      if (id == 0 || !facts_.nets[id].pin) throw LayoutError(cell.name + ": port " + port + " has no pin");
+      const int x = t::half_column * number(pin_column_[id]);
+      const int y = number(target_y_[id]);
+      entry.layer = Layer::li;
+      entry.label = {x - t::li_half, y - t::li_half, x + t::li_half, y + t::li_half};
+      entry.use = "signal";
+    }
+    out.ports.push_back(entry);
+  }
+  return out;
+}
+
+// ----------------------------------------------------------------------
+// Solver set-up
+// ----------------------------------------------------------------------
+void configure(z3::context& context, z3::solver& solver, unsigned rlimit, unsigned seed) {
+  (void)context;
+  z3::params params(context);
+  params.set("rlimit", rlimit);
+  params.set("random_seed", seed);
+  solver.set(params);
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------
+// Width search and wire shortening
+// ----------------------------------------------------------------------
+Result place_and_route(const netlist::Cell& cell, const Options& options) {
+  netlist::check_cell(cell);
+  if (cell.devices.empty()) throw LayoutError(cell.name + ": no devices; draw it as a tap or fill");
+  const Facts facts = gather(cell);
+  Result result;
+  result.lower_bound_sites = lower_bound_sites(cell);
+
+  z3::set_param("parallel.enable", false);
+  z3::set_param("smt.random_seed", static_cast<int>(options.seed));
+  z3::set_param("sat.random_seed", static_cast<int>(options.seed));
+
+  const int start = std::max(result.lower_bound_sites, options.first_sites);
+  for (int sites = start; sites <= result.lower_bound_sites + options.extra_sites; ++sites) {
+    z3::context context;
+    z3::solver solver(context);
+    configure(context, solver, options.rlimit, options.seed);
+    Model model(context, facts, sites);
+    model.build(solver);
+    const z3::check_result answer = solver.check();
+    if (answer == z3::unknown)
+      throw LayoutError(cell.name + ": z3 gave unknown at " + std::to_string(sites) + " sites (" +
+                        solver.reason_unknown() + "); the width search stops");
+    if (answer == z3::unsat) {
+      std::cout << cell.name << ": " << sites << " sites do not fit\n";
+      continue;
+    }
+
+    // Shorten wire under its own count
+    z3::model best = solver.get_model();
+    long best_cost = best.eval(model.cost(), true).get_numeral_int64();
+    z3::solver shorter(context);
+    configure(context, shorter, options.shorten_rlimit, options.seed);
+    Model again(context, facts, sites);
+    again.build(shorter);
+    int improvements = 0;
+    while (improvements < options.shorten_steps) {
+      shorter.push();
+      shorter.add(again.cost() < static_cast<int>(best_cost));
+      const z3::check_result step = shorter.check();
+      if (step != z3::sat) {
+        shorter.pop();
+        break;
+      }
+      z3::model found = shorter.get_model();
+      const long cost = found.eval(again.cost(), true).get_numeral_int64();
+      shorter.pop();
+      if (cost >= best_cost) break;
+      best_cost = cost;
+      best = found;
+      ++improvements;
+      result.geometry = again.extract(best, cell);
+    }
+    if (improvements == 0) result.geometry = model.extract(best, cell);
+    result.sites = sites;
+    result.wire_cost = best_cost;
+    result.improvements = improvements;
+    std::ostringstream note;
+    note << "width " << sites << " sites against a lower bound of " << result.lower_bound_sites << " sites";
+    result.geometry.notes.push_back(note.str());
+    note.str("");
+    note << "wire cost " << best_cost << " nm after " << improvements << " shortening steps";
+    result.geometry.notes.push_back(note.str());
+    return result;
+  }
+  throw LayoutError(cell.name + ": no layout fits up to " +
+                    std::to_string(result.lower_bound_sites + options.extra_sites) + " sites");
+}
+
+}  // namespace decalsize::layout

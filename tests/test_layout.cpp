@@ -1,0 +1,141 @@
+// ======================================================================
+// test_layout.cpp
+// Layout tool cases for ctest
+// ======================================================================
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+
+#include "layout/model.hpp"
+#include "netlist/cdl.hpp"
+#include "tech/template.hpp"
+
+using namespace decalsize;
+
+namespace {
+
+std::string root;
+
+netlist::Cell read_cell(const std::string& name) { return netlist::read_cdl(root + "/cells/" + name + ".cdl"); }
+
+netlist::Cell read_case(const std::string& name) { return netlist::read_cdl(root + "/tests/cases/" + name + ".cdl"); }
+
+// Passes when the call throws one of the given error types
+template <typename Error>
+bool throws(const std::function<void()>& call, const std::string& says) {
+  try {
+    call();
+  } catch (const Error& error) {
+    std::cout << "error as expected: " << error.what() << "\n";
+    if (std::string(error.what()).find(says) == std::string::npos) {
+      std::cout << "but it does not say '" << says << "'\n";
+      return false;
+    }
+    return true;
+  }
+  std::cout << "no error\n";
+  return false;
+}
+
+// ----------------------------------------------------------------------
+// Cases
+// ----------------------------------------------------------------------
+bool rlimit_one_fails() {
+  layout::Options options;
+  options.rlimit = 1;
+  const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
+  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "unknown");
+}
+
+bool garbled_cdl_fails() {
+  return throws<netlist::NetlistError>([] { read_case("garbled"); }, "garbled.cdl:");
+}
+
+bool missing_port_fails() {
+  const netlist::Cell cell = read_case("missing_port");
+  return throws<netlist::NetlistError>([&] { netlist::check_cell(cell); }, "port VPB is missing");
+}
+
+bool undrawable_width_refused() {
+  // No z3 call happens: check_cell throws before the model is built
+  const netlist::Cell cell = read_case("undrawable_width");
+  layout::Options options;
+  options.rlimit = 1;
+  return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "exceeds the 615 nm");
+}
+
+bool lower_bound_inverter() {
+  const netlist::Cell cell = read_cell("dcs_inv_1");
+  const layout::Result result = layout::place_and_route(cell, layout::Options{});
+  std::cout << "inverter: bound " << result.lower_bound_sites << " sites, found " << result.sites << "\n";
+  return result.lower_bound_sites == result.sites && result.sites == 3;
+}
+
+bool lower_bound_buffer() {
+  const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
+  const int bound = layout::lower_bound_sites(cell);
+  std::cout << "buffer bound " << bound << " sites\n";
+  return bound == 7;
+}
+
+bool pick_least_width() {
+  return layout::least_of({7, 5}) == 5 && layout::least_of({5, 7}) == 5 &&
+         throws<layout::LayoutError>([] { layout::least_of({}); }, "no value");
+}
+
+bool pick_greatest_width() {
+  return layout::greatest_of({7, 5}) == 7 && layout::greatest_of({5, 7}) == 7 &&
+         throws<layout::LayoutError>([] { layout::greatest_of({}); }, "no value");
+}
+
+bool vertical_stack_limit() {
+  // Just inside and just past the 835 nm sum, in both orders
+  return layout::column_may_stack(415, 420) && layout::column_may_stack(420, 415) &&
+         !layout::column_may_stack(420, 420) && !layout::column_may_stack(425, 415) &&
+         !layout::column_may_stack(415, 425);
+}
+
+bool buffer_layout_clean_grid() {
+  const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
+  const layout::Result result = layout::place_and_route(cell, layout::Options{});
+  std::cout << "buffer: " << result.sites << " sites, bound " << result.lower_bound_sites << "\n";
+  for (const auto& shape : result.geometry.shapes)
+    if (shape.rect.x1 % 5 || shape.rect.y1 % 5 || shape.rect.x2 % 5 || shape.rect.y2 % 5) return false;
+  return result.sites >= result.lower_bound_sites;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 3) {
+    std::cerr << "usage: test_layout CASE SOURCE_DIR\n";
+    return 2;
+  }
+  root = argv[2];
+  const std::map<std::string, std::function<bool()>> cases = {
+      {"rlimit_one_fails", rlimit_one_fails},
+      {"garbled_cdl_fails", garbled_cdl_fails},
+      {"missing_port_fails", missing_port_fails},
+      {"undrawable_width_refused", undrawable_width_refused},
+      {"lower_bound_inverter", lower_bound_inverter},
+      {"lower_bound_buffer", lower_bound_buffer},
+      {"pick_least_width", pick_least_width},
+      {"pick_greatest_width", pick_greatest_width},
+      {"vertical_stack_limit", vertical_stack_limit},
+      {"buffer_layout_clean_grid", buffer_layout_clean_grid},
+  };
+  auto found = cases.find(argv[1]);
+  if (found == cases.end()) {
+    std::cerr << "no case " << argv[1] << "\n";
+    return 2;
+  }
+  bool passed = false;
+  try {
+    passed = found->second();
+  } catch (const std::exception& error) {
+    std::cout << "unexpected error: " << error.what() << "\n";
+  }
+  std::cout << (passed ? "PASS " : "FAIL ") << argv[1] << "\n";
+  return passed ? 0 : 1;
+}

@@ -1,0 +1,91 @@
+# decalsize
+
+decalsize is a standard-cell library for SKY130 (sky130A) of power-clocked CDCAL cells and footed
+domino cells with keepers, together with the static cells and well taps that a block needs around them.
+Its C++17 tool places and routes the transistors of each cell as an SMT problem in z3, on a template of
+2.38 um rows, and writes Magic .mag and LEF views. The same tool tunes each cell's device widths against
+its leakage in sleep, and characterises the cells into Liberty from ngspice runs on extracted netlists.
+Every cell is judged by `signoff run signoff/decalsize.toml`.
+
+## 1. Set-up and use
+
+Two commands do all the set-up on a fresh machine, run from the repository's root. They are listed
+below.
+
+| command | does |
+|---|---|
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests and then `signoff run signoff/decalsize.toml` on the default library |
+| `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
+
+`bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each
+stage, and it always ends by printing signoff/pending and the total time. It fails when any stage fails,
+and when `signoff run` ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+The Makefile has the targets below. Each may be run with `make -j`.
+
+| target | does |
+|---|---|
+| `all` | creates build/venv from requirements.txt, builds the tool in build/cmake, and writes build/layout/CELL.mag and build/lef/CELL.lef for each cell |
+| `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py |
+| `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
+| `clean` | removes build/ |
+
+The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1.
+
+## 2. Tools
+
+The project needs the tools below on PATH, and PDK_ROOT must name the folder that holds sky130A.
+
+| tool | used for |
+|---|---|
+| signoff | judges everything under build/; only its last line SIGNOFF PASS is signed off |
+| magic | extraction and DRC in signoff's checks |
+| netgen | LVS in signoff's checks |
+| ngspice | benches, characterisation and sleep leakage |
+| klayout | DRC in signoff's checks, and the block's GDS merge |
+| cmake, g++ | the C++17 build |
+| Boost | Boost.Polygon geometry, from Debian's libboost-dev |
+| z3 | the layout model, from the z3-solver package pinned in requirements.txt |
+| Python 3 with venv, make, patch | build/venv, the build, and the fault patches |
+
+z3 comes from z3-solver 4.15.4.0 on PyPI, whose wheel ships z3++.h and libz3. CMake takes both from
+build/venv and stops with a message when either is missing. Every package named here is served at the
+version given, so no substitute is used.
+
+## 3. Repository layout
+
+The repository is laid out as below. Everything the tools generate goes under build/, which is never
+committed.
+
+| path | holds |
+|---|---|
+| CMakeLists.txt | C++17 build, z3 from the z3-solver package, Boost.Polygon |
+| Makefile | build, cell views, tests and sign-off targets |
+| requirements.txt | pinned Python packages |
+| .ci/run | the CI job |
+| src/tech | template and kit figures (layers, rules, devices) used by the generator |
+| src/netlist | CDL and SPICE subcircuit reader and writer |
+| src/layout | z3 model for folding, diffusion sharing, gate order, li1 and met1 tracks and pin access |
+| src/geom | Boost.Polygon shapes, Magic .mag and LEF writers |
+| src/sim | ngspice decks, batch runs and result reading |
+| src/size | sizing loop |
+| src/charz | Liberty characterisation |
+| cells | CDL schematics, written from the circuit and never from layout, and Verilog models with specify blocks |
+| layout, lef, lib | generated .mag, LEF and Liberty by corner, committed with the generator named in each header |
+| benches | ngspice decks for the specification's rows and the studies |
+| block | block RTL, OpenROAD Tcl and the GDS merge script |
+| signoff | decalsize.toml, its limits file and the pending list |
+| tests | unit tests |
+| tests/cases | test inputs written by the project |
+| tests/fixtures | test files taken from elsewhere |
+| tests/faults | deliberate fault patches |
+| doc | cells.md, datasheets and design_review.rst |
+| reports | short figures, each naming the run that made it |
+| build | generated tool, views, venv and signoff reports |
+
+## 4. Open items
+
+Every figure that is not met yet, and every cell, row and fault of the plan that is not built yet,
+stands as a row of signoff/pending with its reason. `signoff run` still runs and prints those items, and
+ends in SIGNOFF OPEN while everything that fails is on that list. doc/design_review.rst names the
+pending row that keeps each open design-review finding open.
