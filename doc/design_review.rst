@@ -8,7 +8,7 @@ decalsize design-review cases
 This table follows each case found against the plan in two reviews. The first review gave findings R1
 to R11 with a severity each. The second gave two cases without a severity. Each row names the test or
 run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
-with ``decalsize:`` and names no signoff check is a row of the project's own.
+with ``plan:`` is a row of the project's own.
 
 2. First review
 ===============
@@ -30,8 +30,8 @@ The findings of the first review, and the design's answer to each, are listed be
      - blocks
      - The retention row holds A high and B at 0.3 V with the stack node discharged and CLK high, for
        1 us at tt, ss and ff 1.95 V 100 °C. Droop with the inputs low is a reported figure only.
-     - Open. dcs_dom_and2_1, its retention row and the keeper fault are not built yet. Pending row
-       ``decalsize:keeper``.
+     - Open. dcs_dom_and2_1, its retention row and the keeper fault are not built yet. Pending rows
+       ``plan:row:keeper_retention`` and ``plan:fault:keeper_removed``.
    * - R2
      - Power-clock phase tied to rows. A cell of the other phase in a row shorts pc to pcbar through
        full-width met2 pins.
@@ -48,7 +48,7 @@ The findings of the first review, and the design's answer to each, are listed be
        as a constraint.
      - benches/cdcal_hold.sp (held levels after an input swap in hold, 2 fF, tt and ss, second stage
        resolving) and tests/hold_hand_calc.py (one point against a hand calculation of the charge
-       shared). The sizer's constraint stays open under ``decalsize:sizing``.
+       shared). The sizer's constraint stays open under ``plan:row:sizing``.
    * - R4
      - One Liberty file per corner cannot hold two delay definitions. A resolve-level delay shifts a
        CDCAL arc by about 75 ps against signoff's 50 % reading.
@@ -63,7 +63,7 @@ The findings of the first review, and the design's answer to each, are listed be
      - Leakage operating points run at gmin 1e-15 and 1e-14, and an evaluation whose two values differ
        by more than 1 % is rejected. One state is compared with a hand sum of the devices' off
        currents. The objective is taken at tt 1.80 V 25 °C.
-     - Open. The sizer is not built yet. Pending row ``decalsize:sizing``.
+     - Open. The sizer is not built yet. Pending row ``plan:row:sizing``.
    * - R6
      - Model loading of 5.3 s for each ngspice process puts delay, setup and hold tables at about 64
        minutes on 8 cores and 257 on 2.
@@ -92,7 +92,7 @@ The findings of the first review, and the design's answer to each, are listed be
        width, so every candidate can be drawn.
      - The template in src/tech, and the layout tool's refusal of undrawable widths before z3 is called
        (ctest cases undrawable_width_refused and vertical_stack_limit). The sizer's coordinates stay
-       open under ``decalsize:sizing``.
+       open under ``plan:row:sizing``.
    * - R9
      - Power clocks fixed at 0.9 + 0.9 sin. At ss PC peaks 0.2 V above VPWR, so slow-corner swing and
        delay come out optimistic.
@@ -100,7 +100,7 @@ The findings of the first review, and the design's answer to each, are listed be
      - PC = vdd/2 (1 + sin 2 pi f t) and PCBAR its inverse, with the corner's vdd, at every corner.
      - Open. benches/cdcal_hold.sp drives this waveform. The function and swing bench, the
        characterisation and the sizer are not built yet. Pending rows ``decalsize:liberty`` and
-       ``decalsize:sizing``.
+       ``plan:row:sizing``.
    * - R10
      - A fixed patch of a generated .mag for the MN3-contact fault stops applying whenever the layout
        moves.
@@ -140,7 +140,7 @@ gives the rule that the part takes on.
      - not built yet
      - Leakage in parking E is measured with the inputs driven by an H-parked stage at its settled
        levels, and that value enters the objective. A static cell driven the same way is measured too.
-     - ``decalsize:sizing``
+     - ``plan:row:sleep_leakage_driven``
    * - S2
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
@@ -148,4 +148,4 @@ gives the rule that the part takes on.
      - not built yet
      - Setup and hold are characterised for CDCAL data against PC and for domino inputs against CLK. A
        late-input case must be reported by OpenSTA. The counter states CLK's phase against pc.
-     - ``decalsize:liberty``
+     - ``plan:row:setup_hold``

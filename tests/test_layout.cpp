@@ -76,7 +76,7 @@ bool lower_bound_buffer() {
   const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
   const int bound = layout::lower_bound_sites(cell);
   std::cout << "buffer bound " << bound << " sites\n";
-  return bound == 7;
+  return bound == 8;
 }
 
 bool pick_least_width() {

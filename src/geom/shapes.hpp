@@ -63,6 +63,7 @@ struct CellGeometry {
   std::vector<Port> ports;            // in the schematic's order
   std::vector<std::string> notes;     // header lines of the views
   std::vector<MaskHint> hints;        // implants drawn edge to edge
+  std::vector<std::string> places;    // one line a finger: terminal x in nm
 };
 
 // Layer name of the kit's LEF, empty where LEF has none

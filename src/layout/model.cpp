@@ -186,6 +186,33 @@ int row_slots(const Facts& facts, Row row) {
   return fingers + 2 * (chains - 1);
 }
 
+// Where no column may stack, an n and a p finger share a column only
+// through a shared gate net
+int column_slots(const Facts& facts) {
+  if (facts.stack_allowed) return 0;
+  std::map<int, int> n_gates, p_gates;
+  int fingers = 0;
+  for (const auto& finger : facts.fingers) {
+    ++(finger.row == row_n ? n_gates : p_gates)[finger.gate];
+    ++fingers;
+  }
+  int shared = 0;
+  for (const auto& [net, count] : n_gates)
+    if (p_gates.count(net)) shared += std::min(count, p_gates[net]);
+  return fingers - shared;
+}
+
+// Pads of two gate nets stand 540 nm apart where the band levels sit
+// under 480 nm apart; pad centres span 460 nm to the width less 460 nm
+int pad_sites(const Facts& facts) {
+  if (facts.level_upper - facts.level_lower >= 2 * t::pad_poly_half_y + t::poly_space) return 0;
+  std::set<int> gates;
+  for (const auto& finger : facts.fingers) gates.insert(finger.gate);
+  const int reach = 2 * t::pad_poly_half_x + t::poly_space;
+  const int span = reach * (static_cast<int>(gates.size()) - 1);
+  return 2 + (span + t::site_width - 1) / t::site_width;
+}
+
 }  // namespace
 
 bool column_may_stack(int n_width, int p_width) { return n_width + p_width <= t::stack_limit; }
@@ -202,8 +229,8 @@ int greatest_of(const std::vector<int>& values) {
 
 int lower_bound_sites(const netlist::Cell& cell) {
   const Facts facts = gather(cell);
-  const int slots = greatest_of({row_slots(facts, row_n), row_slots(facts, row_p), 1});
-  return slots + 2;
+  const int slots = greatest_of({row_slots(facts, row_n), row_slots(facts, row_p), column_slots(facts), 1});
+  return greatest_of({slots + 2, pad_sites(facts)});
 }
 
 namespace {
@@ -296,6 +323,10 @@ void Model::build(z3::solver& solver) {
     flip_.push_back(boolean("flip_" + std::to_string(f)));
     solver.add(slot_[f] >= first && slot_[f] <= last);
   }
+  // The model is symmetric under a left-right mirror of the cell, so
+  // the first finger keeps to the left half
+  if (fingers > 0) solver.add(2 * slot_[0] <= sites_ - 1);
+
   for (int f = 0; f < fingers; ++f)
     for (int h = f + 1; h < fingers; ++h) {
       if (facts_.fingers[f].row != facts_.fingers[h].row) continue;
@@ -609,6 +640,15 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
       add(Layer::ndiff, x1, t::ndiff_bottom, x2, t::ndiff_bottom + finger.width, "");
     else
       add(Layer::pdiff, x1, t::pdiff_top - finger.width, x2, t::pdiff_top, "");
+
+    // Terminal places for reports and fault scripts
+    const bool flipped = truth(flip_[f]);
+    const int left = t::column_x(2 * g), right = t::column_x(2 * g + 2);
+    std::ostringstream line;
+    line << cell.devices[finger.device].name << " finger " << finger.index << " row "
+         << (finger.row == row_n ? "n" : "p") << " drain " << (flipped ? left : right) << " source "
+         << (flipped ? right : left) << " gate " << t::column_x(2 * g + 1);
+    out.places.push_back(line.str());
   }
 
   // Diffusion contacts

@@ -3,9 +3,12 @@
 decalsize is a standard-cell library for SKY130 (sky130A) of power-clocked CDCAL cells and footed
 domino cells with keepers, together with the static cells and well taps that a block needs around them.
 Its C++17 tool places and routes the transistors of each cell as an SMT problem in z3, on a template of
-2.38 um rows, and writes Magic .mag and LEF views. The same tool tunes each cell's device widths against
-its leakage in sleep, and characterises the cells into Liberty from ngspice runs on extracted netlists.
-Every cell is judged by `signoff run signoff/decalsize.toml`.
+2.38 um rows, and writes Magic .mag and LEF views. Every cell is judged by
+`signoff run signoff/decalsize.toml`, and only a run whose last line is SIGNOFF PASS is signed off.
+
+This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. Sizing against sleep leakage, Liberty
+characterisation and the routed block are not built yet, and stand in signoff/pending with every other
+part of the plan that is missing. doc/cells.md describes the template and the cells.
 
 ## 1. Set-up and use
 
@@ -67,19 +70,17 @@ committed.
 | src/netlist | CDL and SPICE subcircuit reader and writer |
 | src/layout | z3 model for folding, diffusion sharing, gate order, li1 and met1 tracks and pin access |
 | src/geom | Boost.Polygon shapes, Magic .mag and LEF writers |
-| src/sim | ngspice decks, batch runs and result reading |
-| src/size | sizing loop |
-| src/charz | Liberty characterisation |
-| cells | CDL schematics, written from the circuit and never from layout, and Verilog models with specify blocks |
-| layout, lef, lib | generated .mag, LEF and Liberty by corner, committed with the generator named in each header |
+| src/main | the decalsize command line |
+| cells | CDL schematics, written from the circuit and never from layout, and Verilog models |
+| layout, lef | generated .mag and LEF, committed with the generator named in each header |
 | benches | ngspice decks for the specification's rows and the studies |
 | block | block RTL, OpenROAD Tcl and the GDS merge script |
 | signoff | decalsize.toml, its limits file and the pending list |
-| tests | unit tests |
+| tests | unit tests (ctest cases in test_layout.cpp, the hold hand calculation in hold_hand_calc.py) |
 | tests/cases | test inputs written by the project |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
-| doc | cells.md, datasheets and design_review.rst |
+| doc | cells.md and design_review.rst |
 | reports | short figures, each naming the run that made it |
 | build | generated tool, views, venv and signoff reports |
 
