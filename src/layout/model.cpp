@@ -202,13 +202,15 @@ int column_slots(const Facts& facts) {
   return fingers - shared;
 }
 
-// Pads of two gate nets stand 540 nm apart where the band levels sit
-// under 480 nm apart; pad centres span 460 nm to the width less 460 nm
+// Pads of two gate nets stand 540 nm apart, 575 nm on the routing grid,
+// where the band levels sit under 480 nm apart; pad centres span 460 nm
+// to the width less 460 nm
 int pad_sites(const Facts& facts) {
   if (facts.level_upper - facts.level_lower >= 2 * t::pad_poly_half_y + t::poly_space) return 0;
   std::set<int> gates;
   for (const auto& finger : facts.fingers) gates.insert(finger.gate);
-  const int reach = 2 * t::pad_poly_half_x + t::poly_space;
+  const int least = 2 * t::pad_poly_half_x + t::poly_space;
+  const int reach = (least + t::grid_step - 1) / t::grid_step * t::grid_step;
   const int span = reach * (static_cast<int>(gates.size()) - 1);
   return 2 + (span + t::site_width - 1) / t::site_width;
 }
@@ -258,7 +260,7 @@ struct LiObject {
 class Model {
  public:
   Model(z3::context& context, const Facts& facts, int sites)
-      : c_(context), facts_(facts), sites_(sites), columns_(2 * sites) {}
+      : c_(context), facts_(facts), sites_(sites), columns_(4 * sites) {}
 
   void build(z3::solver& solver);
   z3::expr cost() const { return cost_; }
@@ -283,7 +285,7 @@ class Model {
   std::vector<std::vector<z3::expr>> occupied_, left_, right_, gate_;   // [row][slot]
   std::vector<std::vector<z3::expr>> contact_;                        // [row][contact]
   std::vector<z3::expr> shared_;
-  std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_;
+  std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_, upright_;
   std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_;
   std::vector<z3::expr> target_y_, has_trunk_;
   std::vector<LiObject> li_;
@@ -395,9 +397,9 @@ void Model::build(z3::solver& solver) {
       const std::string tag = std::to_string(row) + "_" + std::to_string(g);
       upper_[row].push_back(boolean("upper_" + tag));
       shift_[row].push_back(integer("shift_" + tag));
-      solver.add(shift_[row][g] >= -1 && shift_[row][g] <= 1);
+      solver.add(shift_[row][g] >= -2 && shift_[row][g] <= 2);
       level_[row].push_back(z3::ite(upper_[row][g], value(facts_.level_upper), value(facts_.level_lower)));
-      pad_x_[row].push_back(value(t::column_x(2 * g + 1)) + t::half_column * shift_[row][g]);
+      pad_x_[row].push_back(value(t::column_x(2 * g + 1)) + t::grid_step * shift_[row][g]);
     }
     pad_exists_[row_n].push_back(occupied_[row_n][g]);
     pad_exists_[row_p].push_back(occupied_[row_p][g] && !shared);
@@ -407,7 +409,6 @@ void Model::build(z3::solver& solver) {
     solver.add(z3::implies(shared, upper_[row_n][g] == upper_[row_p][g] && shift_[row_n][g] == shift_[row_p][g]));
     for (int row = 0; row < 2; ++row) {
       if (g < first || g > last) solver.add(shift_[row][g] == 0);
-      if (g == first) solver.add(shift_[row][g] >= -1);
     }
   }
 
@@ -432,8 +433,8 @@ void Model::build(z3::solver& solver) {
     low_[id]    = integer("low_" + tag);
     high_[id]   = integer("high_" + tag);
     solver.add(target_[id] >= 1 && target_[id] <= 5);
-    solver.add(low_[id] >= 1 && high_[id] <= columns_ - 1 && low_[id] <= high_[id]);
-    solver.add(z3::implies(trunk_[id], high_[id] - low_[id] >= 1));
+    solver.add(low_[id] >= 2 && high_[id] <= columns_ - 2 && low_[id] <= high_[id]);
+    solver.add(z3::implies(trunk_[id], high_[id] - low_[id] >= 2));
     if (info.pc || info.pcbar) {
       solver.add(target_[id] == (info.pc ? t::clock_pc_track : t::clock_pcbar_track));
       solver.add(trunk_[id]);
@@ -443,9 +444,9 @@ void Model::build(z3::solver& solver) {
     if (info.pin) {
       pin_column_[id] = integer("pin_" + tag);
       pin_anchor_[id] = integer("anchor_" + tag);
-      solver.add(pin_column_[id] >= 1 && pin_column_[id] <= columns_ - 1);
-      solver.add(pin_column_[id] % 2 == 1);
-      solver.add(pin_column_[id] - pin_anchor_[id] <= 1 && pin_anchor_[id] - pin_column_[id] <= 1);
+      solver.add(pin_column_[id] >= 2 && pin_column_[id] <= columns_ - 2);
+      solver.add(pin_column_[id] % 4 == 2);
+      solver.add(pin_column_[id] - pin_anchor_[id] <= 2 && pin_anchor_[id] - pin_column_[id] <= 2);
     }
     target_y_[id]  = t::track_first + t::track_pitch * target_[id];
     has_trunk_[id] = trunk_[id];
@@ -454,6 +455,7 @@ void Model::build(z3::solver& solver) {
   // ------------------------------------------------------------------
   // li1 objects
   // ------------------------------------------------------------------
+  upright_.assign(2, {});
   const z3::expr zero = value(0);
   for (int row = 0; row < 2; ++row)
     for (int k = 1; k < slots; ++k) {
@@ -463,7 +465,7 @@ void Model::build(z3::solver& solver) {
       const int x = t::column_x(2 * k);
       LiObject object{Box{net != 0, net, value(x - t::li_half), zero, value(x + t::li_half), zero,
                           x - t::li_half, x + t::li_half},
-                      value(2 * k), true, zero == 0, y_target, true};
+                      value(4 * k), true, zero == 0, y_target, true};
       if (row == row_n) {
         const int bottom = t::n_strip_bottom();
         const int top = facts_.n_strip_top;
@@ -492,14 +494,19 @@ void Model::build(z3::solver& solver) {
       z3::expr x = pad_x_[row][g];
       const int centre = t::column_x(2 * g + 1);
       const int reach = t::half_column + t::li_pad_half_x;
-      LiObject pad{Box{pad_exists_[row][g], net, x - t::li_pad_half_x, level - t::li_half,
-                       x + t::li_pad_half_x, level + t::li_half, centre - reach, centre + reach},
-                   2 * g + 1 + shift_[row][g], false, c_.bool_val(false), zero, false};
+      // li takes its 0.08 um licon end along x or along y
+      z3::expr upright = boolean("upright_" + std::to_string(row) + "_" + std::to_string(g));
+      z3::expr half_x = z3::ite(upright, value(t::li_half), value(t::li_pad_half_x));
+      z3::expr half_y = z3::ite(upright, value(t::li_pad_half_x), value(t::li_half));
+      upright_[row].push_back(upright);
+      LiObject pad{Box{pad_exists_[row][g], net, x - half_x, level - half_y, x + half_x, level + half_y,
+                       centre - reach, centre + reach},
+                   4 * g + 2 + shift_[row][g], false, c_.bool_val(false), zero, false};
       li_.push_back(pad);
       LiObject branch{Box{pad_exists_[row][g], net, x - t::li_half, minimum(level, y_target) - t::li_half,
                           x + t::li_half, maximum(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
                           centre + t::half_column + t::li_half},
-                      2 * g + 1 + shift_[row][g], true, pad_exists_[row][g] && trunk, y_target, false};
+                      4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk, y_target, false};
       li_.push_back(branch);
     }
 
@@ -511,8 +518,8 @@ void Model::build(z3::solver& solver) {
     for (std::size_t i = 0; i < terminal_objects; ++i)
       if (li_[i].can_mcon) anchored = anchored || (li_[i].box.exists && li_[i].box.net == id && li_[i].column == pin_anchor_[id]);
     solver.add(anchored);
-    z3::expr a = t::half_column * pin_anchor_[id];
-    z3::expr p = t::half_column * pin_column_[id];
+    z3::expr a = t::grid_step * pin_anchor_[id];
+    z3::expr p = t::grid_step * pin_column_[id];
     LiObject bar{Box{c_.bool_val(true), value(id), minimum(a, p) - t::li_half, target_y_[id] - t::li_half,
                      maximum(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
                  pin_anchor_[id], false, c_.bool_val(false), zero, false};
@@ -543,7 +550,7 @@ void Model::build(z3::solver& solver) {
       if (!li_[j].can_mcon) continue;
       const LiObject& a = li_[i];
       const LiObject& b = li_[j];
-      z3::expr ax = t::half_column * a.column, bx = t::half_column * b.column;
+      z3::expr ax = t::grid_step * a.column, bx = t::grid_step * b.column;
       const int reach = t::mcon + t::mcon_space;
       solver.add(!(a.mcon && b.mcon) || (ax == bx && a.mcon_y == b.mcon_y) || bx - ax >= reach ||
                  ax - bx >= reach || b.mcon_y - a.mcon_y >= reach || a.mcon_y - b.mcon_y >= reach);
@@ -566,9 +573,9 @@ void Model::build(z3::solver& solver) {
     // A shifted pad reaches over the whole gate line, leaving no notch
     for (int row = 0; row < 2; ++row)
       poly_.push_back(Box{pad_exists_[row][g], gate_[row][g],
-                          z3::ite(shift_[row][g] == 1, value(x - t::poly_half), pad_x_[row][g] - t::pad_poly_half_x),
+                          z3::ite(shift_[row][g] > 0, value(x - t::poly_half), pad_x_[row][g] - t::pad_poly_half_x),
                           level_[row][g] - t::pad_poly_half_y,
-                          z3::ite(shift_[row][g] == -1, value(x + t::poly_half), pad_x_[row][g] + t::pad_poly_half_x),
+                          z3::ite(shift_[row][g] < 0, value(x + t::poly_half), pad_x_[row][g] + t::pad_poly_half_x),
                           level_[row][g] + t::pad_poly_half_y, x - reach, x + reach});
   }
   for (std::size_t i = 0; i < poly_.size(); ++i)
@@ -581,17 +588,17 @@ void Model::build(z3::solver& solver) {
     const NetInfo& info = facts_.nets[id];
     if (info.ground || info.power) continue;
     z3::expr y = target_y_[id];
-    met1_.push_back(Box{trunk_[id], value(id), t::half_column * low_[id] - t::met1_pad_half_x,
-                        y - t::met1_wire_half, t::half_column * high_[id] + t::met1_pad_half_x,
+    met1_.push_back(Box{trunk_[id], value(id), t::grid_step * low_[id] - t::met1_pad_half_x,
+                        y - t::met1_wire_half, t::grid_step * high_[id] + t::met1_pad_half_x,
                         y + t::met1_wire_half, 0, t::column_x(columns_)});
     if (info.pc || info.pcbar)
-      met1_.push_back(Box{c_.bool_val(true), value(id), t::half_column * via_[id] - t::via1_pad_half_x,
-                          y - t::via1_pad_half_y, t::half_column * via_[id] + t::via1_pad_half_x,
+      met1_.push_back(Box{c_.bool_val(true), value(id), t::grid_step * via_[id] - t::via1_pad_half_x,
+                          y - t::via1_pad_half_y, t::grid_step * via_[id] + t::via1_pad_half_x,
                           y + t::via1_pad_half_y, 0, t::column_x(columns_)});
   }
   for (const auto& object : li_) {
     if (!object.can_mcon) continue;
-    z3::expr x = t::half_column * object.column;
+    z3::expr x = t::grid_step * object.column;
     met1_.push_back(Box{object.mcon, object.box.net, x - t::met1_pad_half_x, object.mcon_y - t::met1_pad_half_y,
                         x + t::met1_pad_half_x, object.mcon_y + t::met1_pad_half_y,
                         object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
@@ -606,7 +613,7 @@ void Model::build(z3::solver& solver) {
   for (int id = 1; id < nets; ++id) {
     const NetInfo& info = facts_.nets[id];
     if (info.ground || info.power) continue;
-    cost = cost + z3::ite(trunk_[id], t::half_column * (high_[id] - low_[id]), value(0));
+    cost = cost + z3::ite(trunk_[id], t::grid_step * (high_[id] - low_[id]), value(0));
   }
   for (const auto& object : li_) cost = cost + z3::ite(object.box.exists, object.box.y2 - object.box.y1, value(0));
   cost_ = cost;
@@ -684,7 +691,7 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
     const std::string net = net_name(number(object.box.net));
     add(Layer::li, number(object.box.x1), number(object.box.y1), number(object.box.x2), number(object.box.y2), net);
     if (object.can_mcon && truth(object.mcon)) {
-      const int x = t::half_column * number(object.column);
+      const int x = t::grid_step * number(object.column);
       const int y = number(object.mcon_y);
       if (mcons.insert({x, y}).second) {
         add(Layer::mcon, x - t::mcon / 2, y - t::mcon / 2, x + t::mcon / 2, y + t::mcon / 2, net);
@@ -708,7 +715,7 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
   for (int id = 1; id < nets; ++id) {
     const NetInfo& info = facts_.nets[id];
     if (!info.pc && !info.pcbar) continue;
-    const int x = t::half_column * number(via_[id]);
+    const int x = t::grid_step * number(via_[id]);
     const int y = info.pc ? t::clock_pc_y : t::clock_pcbar_y;
     add(Layer::via1, x - t::via1_tile / 2, y - t::via1_tile / 2, x + t::via1_tile / 2, y + t::via1_tile / 2,
         info.name);
@@ -769,7 +776,7 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
       for (int n = 1; n < nets; ++n)
         if (facts_.nets[n].name == port) id = n;
       if (id == 0 || !facts_.nets[id].pin) throw LayoutError(cell.name + ": port " + port + " has no pin");
-      const int x = t::half_column * number(pin_column_[id]);
+      const int x = t::grid_step * number(pin_column_[id]);
       const int y = number(target_y_[id]);
       entry.layer = Layer::li;
       entry.label = {x - t::li_half, y - t::li_half, x + t::li_half, y + t::li_half};

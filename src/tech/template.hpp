@@ -16,6 +16,7 @@ constexpr int row_height      = 2380;
 constexpr int track_pitch     = 340;
 constexpr int track_first     = 170;
 constexpr int half_column     = 230;
+constexpr int grid_step       = 115;   // routing grid, a quarter site
 constexpr const char* site_name = "dcs_site";
 
 // ----------------------------------------------------------------------
