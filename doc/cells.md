@@ -39,7 +39,7 @@ width found against the lower bound.
 |---|---|---|---|---|
 | dcs_tap_1 | ties the n-well to VPWR and the substrate to VGND | VGND VPWR | 1 site, 0.46 um | fixed |
 | dcs_inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites, 1.38 um | 3 sites |
-| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 12 sites, 5.52 um | 8 sites |
+| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 11 sites, 5.06 um | 9 sites |
 
 Logic cells carry no taps. A row needs a dcs_tap_1 within 15 um of every cell.
 
@@ -76,18 +76,13 @@ input that switches against PC. The Verilog model cells/dcs_cdcal_buf_1.v holds 
 ### 3.3 Held levels
 
 In hold the outputs float, and an input swap shares the held-high output's charge with the foot node.
-The cell states the held levels below in signoff's `levels`, taken from the logic check of signoff on
-the extracted cell at tt and ss, where the held low rose to 0.52 V after repeated swaps.
-
-| output | highest 0 | lowest 1 |
-|---|---|---|
-| Y | 0.55 V | 1.10 V |
-| Y_N | 0.55 V | 1.10 V |
+The cell states its held levels in signoff's `levels` as 0.75 V for the highest 0 and 1.05 V for the
+lowest 1. reports/held-levels.md gives the run they come from.
 
 The specification's rows in signoff/decalsize.limits.toml ask for a held high of 1.10 V and a held low
 of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, and a second stage that
-must resolve. The unsized start meets them at tt 400 MHz only in part. reports/held-levels.md gives the
-figures of the run, and signoff/pending holds each unmet row until the sizer is built.
+must resolve. The unsized start meets them only in part, as reports/held-levels.md shows, and
+signoff/pending holds each unmet row until the sizer is built.
 
 ## 4. dcs_inv_1
 
