@@ -2,33 +2,36 @@ Late data bench: dcs_cdcal_buf_1 input swap near the end of evaluate
 * Power clocks PC = vdd/2 (1 + sin 2 pi f t) and PCBAR = vdd/2 (1 - sin 2 pi f t) at 400 MHz.
 * Evaluate is PC's upper half, t in (k T, (k + 1/2) T), and ends as PC falls through vdd/2.
 * A and A_N hold their old value for evaluates 0 to 2 and swap once in evaluate 3, their
-* ramp of T/20 centred on (3 + 1/2) T + offset. xrise swaps A from 0 to 1 and xfall from
-* 1 to 0. Each drives a second stage on the opposite phase (its PC is pcbar), as in
-* benches/cdcal_hold.sp, which evaluates while the first holds. Each output carries 2 fF.
+* ramp of T/20 centred on (3 + 1/2) T + offset. In the rising pair xrise swaps A from 0 to 1,
+* and in the falling pair xfall swaps it from 1 to 0. Each drives a second stage on the
+* opposite phase (its PC is pcbar), as in benches/cdcal_hold.sp, which evaluates while the
+* first holds. Each output carries 2 fF.
 *
-* An output pair reads a value when its high output is above vdd/2 and its low output
-* below it, at the end of hold 3, 4 T - T/50. The second stage is read at the same
-* instant, the end of its evaluate.
+* A stage reads a value when its high output is above vdd/2 and its low output below it,
+* at the end of hold 3, 4 T - T/50, which is also the end of the second stage's evaluate.
+* A pair takes the swap only when both of its stages read the new value. Near the boundary
+* the first stage can still read new by a few tens of millivolts while the second stage
+* already resolves the old value.
 *
-* The offset is swept from -1250 ps (the start of evaluate 3) to +250 ps in steps of 50 ps,
-* and the step after the last offset at which both first stages read the new value is then
-* halved six times, to 0.8 ps. A later swap has to leave the old value held, since no timing view flags it.
-* There is no Liberty yet, so no setup or hold of A against PC exists to be checked, and
-* cells/dcs_cdcal_buf_1.v has no specify block. That model takes A whenever PC is 1, so it
-* reads the new value at every offset below 0.
+* The offset is swept from -1250 ps (the start of evaluate 3) to +250 ps in steps of 50 ps.
+* The step after the last offset at which both pairs take the swap is then halved six
+* times, to 0.8 ps. A later swap must leave the old value held, because nothing in the
+* timing view would flag it. There is no Liberty yet, so no setup or hold of A against PC
+* exists to be checked, and cells/dcs_cdcal_buf_1.v has no specify block. That model takes
+* A whenever PC is 1, so it reads the new value at every offset below 0.
 *
 * Prints:
-*   late_data_latest_ps           latest offset at which both first stages read the new value
-*   failures_before_latest        swept offsets before it at which either does not
+*   late_data_latest_ps           latest offset at which both pairs take the swap
+*   failures_before_latest        swept offsets before it at which either pair does not
 *   old_data_earliest_ps          earliest swept offset from which every later swap leaves
-*                                 both stages of both pairs reading the old value
+*                                 all four stages reading the old value
 *   late_swap_held_high_v         lowest old high output of xrise and xfall at the end of
 *                                 hold 3, for a swap at offset 0
 *   late_swap_held_low_v          highest old low output at the same instant
 *   late_swap_next_stage_old      1 when both second stages read the old value for that
 *                                 swap, else 0
 
-* ngspice otherwise spreads the BSIM4 devices over several threads
+* run BSIM4 on one thread, which ngspice otherwise spreads over several
 .options num_threads=1
 
 .param freq   = 400e6
@@ -107,7 +110,10 @@ repeat 37
   let next_fall_y   = v(next_fall)[ih]
   let next_fall_y_n = v(next_n_fall)[ih]
 
+  let next_new = (next_rise_y gt vhalf)*(next_rise_y_n lt vhalf)
+  let next_new = next_new*(next_fall_y_n gt vhalf)*(next_fall_y lt vhalf)
   let new      = (rise_y gt vhalf)*(rise_y_n lt vhalf)*(fall_y_n gt vhalf)*(fall_y lt vhalf)
+  let new      = new*next_new
   let next_old = (next_rise_y_n gt vhalf)*(next_rise_y lt vhalf)
   let next_old = next_old*(next_fall_y gt vhalf)*(next_fall_y_n lt vhalf)
   let old      = (rise_y_n gt vhalf)*(rise_y lt vhalf)*(fall_y gt vhalf)*(fall_y_n lt vhalf)

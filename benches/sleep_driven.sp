@@ -32,6 +32,9 @@ Sleep driven bench: parking E leakage with floating inputs
 *   buffer_leakage_rail_inputs_w, buffer_leakage_driven_inputs_w, buffer_leakage_ratio
 *   inverter_leakage_rail_inputs_w, inverter_leakage_driven_inputs_w, inverter_leakage_ratio
 
+* run BSIM4 on one thread, which ngspice otherwise spreads over several
+.options num_threads=1
+
 .param tpark = 1n
 .param tramp = 1.25n
 .param cload = 2f

@@ -38,7 +38,9 @@ The findings of the first review, and the design's answer to each, are listed be
      - blocks
      - Phase belongs to the netlist, and the router connects PC and PCBAR as nets. The met2 bars stand
        0.07 um inside each cell edge, so abutting bars keep 0.14 um apart and never join.
-     - signoff's abutment check on dcs_cdcal_buf_1 in every flip.
+     - signoff's abutment check on dcs_cdcal_buf_1 in every pair and flip, for spacing. Bars that
+       joined would break no rule, so tests/test_clock_bars.py holds every met2 bar of the LEF views
+       0.07 um or more inside each side edge.
    * - R3
      - An input swap in hold shares the floating high output with the discharged tree node. Y falls
        to 1.55 V at tt and 1.37 V at ss with a 2 fF load.
