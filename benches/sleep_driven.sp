@@ -7,8 +7,8 @@ Sleep driven bench: parking E leakage with floating inputs
 *
 * Step 1 finds the settled levels of stage 1's outputs with a transient from the last
 * evaluate through the park to 100 s. An operating point gives the same levels only at a
-* gmin of 1e-17 or less, and stage 1 is a latch with more than one equilibrium, so the
-* transient is used to pick the one that the parked state reaches.
+* gmin of 1e-17 or less, and there it has more than one solution, so the transient picks
+* the one that the parked state reaches.
 * Step 2 drives a second copy of stage 2 and the inverter from sources, first at the rails
 * (the per-state leakage of architecture.md section 6) and then at the settled levels, and
 * takes operating points at gmin 1e-15 and 1e-14.
@@ -104,7 +104,7 @@ Xinverter_data0 input_a_data0 vgnd vnb inverter_vpb_data0 inverter_vpwr_data0
 * Step 1: park and settle
 * ----------------------------------------------------------------------
 * Run the transient at gmin 1e-20. At 1e-15 the gmin current is as large as the
-* leakage that sets the floating levels, and it moves the held low by 0.2 V.
+* leakage that sets the floating levels, and it moves the held low by about 0.15 V.
 option gmin=1e-20
 tran 0.1n 100 0 1
 

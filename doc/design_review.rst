@@ -124,7 +124,8 @@ The findings of the first review, and the design's answer to each, are listed be
 ================
 
 The cases of the second review are listed below. Both belong to parts that are not built yet, so each
-gives the rule that the part takes on.
+gives the rule that the part takes on. A short bench at tt on the extracted cells shows each case, and
+stays in signoff/decalsize.limits.toml as a stretch row, printed and gating nothing.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +140,8 @@ gives the rule that the part takes on.
      - Sleep leakage is taken per input state with inputs at the rails. In a parked pipeline an E-parked
        stage is driven by H-parked outputs that float and drift from the rails, so its off devices, and
        static cells fed the same way, leak far more than the figure says.
-     - not built yet
+     - holds, not built yet. benches/sleep_driven.sp: an E-parked dcs_cdcal_buf_1 driven by an
+       H-parked one leaks about 5e5 times its per-state figure, a dcs_inv_1 about 1e6 times.
      - Leakage in parking E is measured with the inputs driven by an H-parked stage at its settled
        levels, and that value enters the objective. A static cell driven the same way is measured too.
      - ``plan:row:sleep_leakage_driven``
@@ -147,7 +149,8 @@ gives the rule that the part takes on.
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
        with no violation reported.
-     - not built yet
+     - holds, not built yet. benches/late_data.sp: a swap of A later than about 826 ps before PC
+       falls is lost, and no view reports it.
      - Setup and hold are characterised for CDCAL data against PC and for domino inputs against CLK. A
        late-input case must be reported by OpenSTA. The counter states CLK's phase against pc.
      - ``plan:row:setup_hold``

@@ -59,12 +59,13 @@ capacitance of the cell is taken as a capacitor between two nets:
 The balance counts the charge of the island that MN2 joins, Y and the foot, which nothing
 else feeds while MN1 and MN3 are off. A capacitor moves C times the change across it, so:
 
-    to a still net         grounded in C_out or C_foot: only the island's plate moves
-    Y to A_N               C_c (MN2's gate-drain overlap and the wiring)
-    foot to A, A_N; Y to A grounded, as the overlaps of MN1 and MN2 on the foot are; the
-                           ramps cancel up to the difference of the wires, about 0.01 fF
-    Y to foot              left out: both plates are in the island and their charges cancel
-    to head                the series path below
+    to a still net     grounded in C_out or C_foot: only the island's plate moves
+    Y to A_N           C_c (MN2's gate-drain overlap and the wiring)
+    foot to A and A_N, grounded, as MN1's and MN2's overlaps on the foot are; the ramps
+    Y to A             cancel up to the wires to A less those to A_N, which the report
+                       gives and the balance leaves out
+    Y to foot          left out: both plates are in the island and their charges cancel
+    to head            the series path below
 
 The still nets are the rails and wells, the clocks, Y_N and the next stage's own nets. The
 clocks are at their extremes: the swap comes at 3/4 of the period, where PC is at its
@@ -74,14 +75,14 @@ next stage's A_N, and the rising foot and A_N pull it up while the falling Y and
 down. The next stage evaluates from its own clocks in this half-cycle, which hold its nets.
 
 The schematic sum counts head with Y, since MP2 is on; the extracted sum does not. In the
-extracted cell head carries about 2 fF, 0.36 fF of that wiring to the foot, and within the
-window MP2 does not bring it to Y: the rising foot lifts it through that wiring while MP2
-pulls it down. Head is therefore left floating (MP2 moves no charge over the window), and a
-floating node is a series path. With C_head in all on head and C_still of it to still
-nets, a net joined to head by C adds C C_still / C_head to its own sum. The charge that MP2
-does move over the window flows from head to the falling Y and makes the drop smaller, so
-this reading leans toward a larger drop; head tied to Y gives the smaller figure, about a
-third less in this cell.
+extracted cell head carries about 2 fF of its own (junctions, wiring to PC and the rails),
+and over the window MP2 moves little of that charge: its source-drain voltage is only what
+Y has fallen so far, so head ends nearer its start than Y does. Head is therefore left
+floating (MP2 moves no charge over the window), and a floating node is a series path:
+with C_head in all on head and C_still of it to still nets, a net joined to head by C adds
+C C_still / C_head to its own sum. The charge that MP2 does move over the window flows from
+head to the falling Y and makes the drop smaller, so this reading leans toward a larger
+drop; head tied to Y, as in the schematic sum, leans the other way.
 
 The predicted drop V_mid - V_after must lie within TOLERANCE of the measured one; a factor
 of 2 in C_foot, C_out or the measurement moves it well outside.
@@ -178,7 +179,7 @@ JUNCTION_KEYS     = ("cjs", "cjsws", "cjswgs", "mjs", "mjsws", "mjswgs",
                      "pbs", "pbsws", "pbswgs", "tnom")
 TEMPERATURE_KEYS  = ("tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg")
 DRAIN_KEYS        = ("cjd", "cjswd", "cjswgd", "mjd", "mjswd", "mjswgd", "pbd", "pbswd", "pbswgd")
-EDGE_KEYS         = ("dwj", "dwc", "wint")
+EDGE_KEYS         = ("dwj", "dwc", "wint")  # first given wins, as BSIM4 defaults them
 UNREAD_EDGE_KEYS  = ("wlc", "wwc", "wwlc")
 
 Device      = namedtuple("Device", "name drain gate source bulk kind width length multiplier "
@@ -631,7 +632,7 @@ def island_capacitance(elements):
     """C_out, C_foot and C_c from the elements, head taken as a floating series path."""
     island = dict.fromkeys(ISLAND, 0.0)
     to_head = dict.fromkeys(ISLAND, 0.0)
-    head_still = coupling = inside = 0.0
+    head_still = coupling = inside = unbalanced = 0.0
 
     for element in elements:
         for near, far in ((element.first, element.second), (element.second, element.first)):
@@ -645,6 +646,7 @@ def island_capacitance(elements):
                 coupling += element.femtofarads
             elif near in ISLAND:
                 island[near] += element.femtofarads
+                unbalanced += {FALLING: 1, RISING: -1}.get(far, 0) * element.femtofarads
 
     head_total = head_still + sum(to_head.values())
     for net in ISLAND:
@@ -652,7 +654,8 @@ def island_capacitance(elements):
     notes = ["C_c: Y to A_N, MN2 gate-drain overlap and wiring",
              f"head floating: {head_total:.3f} fF, {to_head[OUTPUT]:.3f} fF to Y, "
              f"{to_head[FOOT]:.3f} fF to the foot",
-             f"left out, Y to foot inside the island: {inside:.3f} fF"]
+             f"left out, Y to foot inside the island: {inside:.3f} fF",
+             f"left out, input ramps on the island, A less A_N: {unbalanced:.3f} fF"]
     return Capacitance(island[OUTPUT], island[FOOT], coupling, notes)
 
 

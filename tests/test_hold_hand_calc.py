@@ -5,14 +5,16 @@
 # ======================================================================
 """Cases for tests/hold_hand_calc.py.
 
-The extracted cases read tests/cases/cdcal_hold_tt_cells.spice and
-tests/cases/cdcal_hold_tt_figures.txt, and the sky130 model files under $PDK_ROOT. Without
-PDK_ROOT they fail, as every check that cannot run does.
+The extracted cases read tests/cases/hand_calc_cell.spice, a netlist written in the form
+of an extracted cell, tests/cases/hand_calc_figures.txt, figures written to match it, and
+the sky130 model files under $PDK_ROOT. Without PDK_ROOT they fail, as every check that
+cannot run does.
 """
 
 import contextlib
 import io
 import os
+import re
 import sys
 import tempfile
 import unittest
@@ -24,8 +26,8 @@ import hold_hand_calc as calc  # noqa: E402
 # ---- Inputs -----------------------------------------------------------------
 
 CASES      = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-TT_CELLS   = os.path.join(CASES, "cdcal_hold_tt_cells.spice")
-TT_FIGURES = os.path.join(CASES, "cdcal_hold_tt_figures.txt")
+TT_CELLS   = os.path.join(CASES, "hand_calc_cell.spice")
+TT_FIGURES = os.path.join(CASES, "hand_calc_figures.txt")
 TT_VDD     = calc.CORNERS["tt"][0]
 
 # One measured point: benches/cdcal_hold.sp on the schematic of the unsized start (every
@@ -163,7 +165,7 @@ class SchematicTest(FolderCase):
         self.assertEqual(self.run_schematic(short), 2)
 
 
-# ---- Extracted point ---------------------------------------------------------
+# ---- Extracted point --------------------------------------------------------
 
 class ExtractedTest(FolderCase):
     @classmethod
@@ -184,10 +186,10 @@ class ExtractedTest(FolderCase):
         figures[f"share_y_after_v_{freq}"] = figures[f"share_y_mid_v_{freq}"] - drop
         return figures
 
-    def netlist_with(self, old, new):
+    def netlist_with(self, old, new, count=1):
         text = read_text(TT_CELLS)
         self.assertIn(old, text)
-        return self.write("cells.spice", text.replace(old, new))
+        return self.write("cells.spice", text.replace(old, new, count))
 
     def figures_without(self, name):
         lines = [line for line in read_text(TT_FIGURES).splitlines(True)
@@ -228,26 +230,29 @@ class ExtractedTest(FolderCase):
         text = "".join(f"{name} = {value!r}\n" for name, value in figures.items())
         self.assertEqual(self.run_main(self.write("f.txt", text), "--netlist", TT_CELLS), 1)
 
-    def test_rising_output_fails(self):
+    def test_rising_or_still_output_fails(self):
         self.assertFalse(self.point(self.with_drop(-0.01)).ok)
+        self.assertFalse(self.point(self.with_drop(0.0)).ok)
+
+    def added(self, wire):
+        """Change of C_out and C_foot in fF when the netlist gains one wire capacitor."""
+        path = self.netlist_with(".ends", wire + "\n.ends")
+        more = calc.extracted_capacitance(calc.read_netlist(path), "tt", TT_VDD,
+                                          os.environ["PDK_ROOT"])
+        found, base = self.point(capacitance=more).capacitance, self.point().capacitance
+        return round(found.output - base.output, 9), round(found.foot - base.foot, 9)
 
     def test_wire_inside_island_is_left_out(self):
-        for wire in ("Cw99 Y foot 1e-15", "Cw99 foot Y 1e-15"):
-            path = self.netlist_with(".ends", wire + "\n.ends")
-            more = calc.extracted_capacitance(calc.read_netlist(path), "tt", TT_VDD,
-                                              os.environ["PDK_ROOT"])
-            found, base = self.point(capacitance=more).capacitance, self.point().capacitance
-            self.assertAlmostEqual(found.output, base.output, places=9)
-            self.assertAlmostEqual(found.foot, base.foot, places=9)
+        self.assertEqual(self.added("Cw99 Y foot 1e-15"), (0.0, 0.0))
+        self.assertEqual(self.added("Cw99 foot Y 1e-15"), (0.0, 0.0))
 
     def test_wire_to_still_net_is_grounded(self):
-        for wire in ("Cw99 foot VGND 1e-15", "Cw99 VGND foot 1e-15"):
-            path = self.netlist_with(".ends", wire + "\n.ends")
-            more = calc.extracted_capacitance(calc.read_netlist(path), "tt", TT_VDD,
-                                              os.environ["PDK_ROOT"])
-            found, base = self.point(capacitance=more).capacitance, self.point().capacitance
-            self.assertAlmostEqual(found.foot - base.foot, 1.0, places=9)
-            self.assertAlmostEqual(found.output, base.output, places=9)
+        self.assertEqual(self.added("Cw99 foot VGND 1e-15"), (0.0, 1.0))
+        self.assertEqual(self.added("Cw99 VGND foot 1e-15"), (0.0, 1.0))
+        self.assertEqual(self.added("Cw99 Y VPWR 1e-15"), (1.0, 0.0))
+
+    def test_input_wire_counts_on_output_through_next_stage(self):
+        self.assertEqual(self.added("Cw99 A VGND 1e-15"), (1.0, 0.0))
 
     def test_gate_edge_from_model_cards_matches_table(self):
         # the table's gate-edge junctions came from ngspice operating points
@@ -266,12 +271,9 @@ class ExtractedTest(FolderCase):
                                        os.path.join(self.folder.name, "absent.spice")), 2)
 
     def test_garbled_netlist_line_fails(self):
-        self.assertEqual(self.run_main(TT_FIGURES, "--netlist",
-                                       self.netlist_with("ad=0.126 pd=1.44 as=0.0651",
-                                                         "ad=0.1.26 pd=1.44 as=0.0651")), 2)
-        self.assertEqual(self.run_main(TT_FIGURES, "--netlist",
-                                       self.netlist_with("Cw0 A A_N 6.132e-17",
-                                                         "Cw0 A A_N 6.132e-17 6")), 2)
+        for old, new in ((" ad=", " ad=0.1."), ("\nCw0 ", "\nCw0 A ")):
+            path = self.netlist_with(old, new)
+            self.assertEqual(self.run_main(TT_FIGURES, "--netlist", path), 2, new)
 
     def test_unknown_netlist_line_fails(self):
         self.assertEqual(self.run_main(TT_FIGURES, "--netlist",
@@ -279,7 +281,7 @@ class ExtractedTest(FolderCase):
 
     def test_netlist_without_foot_fails(self):
         self.assertEqual(self.run_main(TT_FIGURES, "--netlist",
-                                       self.netlist_with(" foot ", " n7 ")), 2)
+                                       self.netlist_with(" foot ", " n7 ", -1)), 2)
         self.assertIn("foot", self.errors)
 
     def test_netlist_without_cell_fails(self):
@@ -289,15 +291,17 @@ class ExtractedTest(FolderCase):
 
     def test_device_of_other_length_fails(self):
         self.assertEqual(self.run_main(TT_FIGURES, "--netlist",
-                                       self.netlist_with("ps=0.73 w=0.42 l=0.15",
-                                                         "ps=0.73 w=0.42 l=0.18")), 2)
+                                       self.netlist_with(" l=0.15", " l=0.18")), 2)
 
     def test_missing_figures_file_fails(self):
         self.assertEqual(self.run_main(os.path.join(self.folder.name, "absent.txt"),
                                        "--netlist", TT_CELLS), 2)
 
     def test_garbled_figure_fails(self):
-        path = self.write("f.txt", read_text(TT_FIGURES).replace("= 1.39611", "= 1.39.611"))
+        text = read_text(TT_FIGURES)
+        garbled = re.sub(r"(share_y_after_v_400mhz = \d+)\.", r"\1.4.", text)
+        self.assertNotEqual(garbled, text)
+        path = self.write("f.txt", garbled)
         self.assertEqual(self.run_main(path, "--netlist", TT_CELLS), 2)
 
     def test_missing_figure_fails(self):
@@ -365,7 +369,7 @@ class JunctionTest(unittest.TestCase):
             calc.diffusion_capacitance(narrow, 0.1, 1.0, 0.42, 0.3, 0.3)
 
 
-# ---- Model files -------------------------------------------------------------
+# ---- Model files ------------------------------------------------------------
 
 CARD_JUNCTION = ("cjs = {sw_cj} cjsws = 1E-10 cjswgs = {2E-10*sw_factor} mjs = 0.5 mjsws = 0.3 "
                  "mjswgs = 0.8 pbs = {pbs} pbsws = {pbsws} pbswgs = {pbswgs} tnom = 30 "
@@ -377,7 +381,7 @@ def card(name, wmin, wmax, extra="", pbs=0.7, pbsws=0.8, pbswgs=1.0):
     junction = junction.replace("{pbswgs}", str(pbswgs))
     return (f".model {name} nmos\n"
             f"+ level = 54 lmin = 1.5E-7 lmax = 1.8E-7 wmin = {wmin}\n"
-            f"* a comment inside the card\n"
+            "* a comment inside the card\n"
             f"+ wmax = {wmax} {extra}\n"
             f"+ {junction}\n")
 

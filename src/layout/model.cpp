@@ -252,9 +252,12 @@ struct LiObject {
   Box box;
   z3::expr column;
   bool can_mcon = false;
-  z3::expr mcon;       // exists and its net has a trunk
+  z3::expr mcon;       // li branch, and its net has a trunk
   z3::expr mcon_y;
   bool contact = false;
+  z3::expr metal;      // branch on met1 from an mcon at the terminal
+  z3::expr terminal_y;
+  z3::expr terminal;   // exists with a metal branch
 };
 
 class Model {
@@ -291,6 +294,7 @@ class Model {
   std::vector<LiObject> li_;
   std::vector<Box> poly_;
   std::vector<Box> met1_;
+  std::vector<std::size_t> metal_branches_;
   z3::expr cost_{c_};
 };
 
@@ -463,25 +467,40 @@ void Model::build(z3::solver& solver) {
       z3::expr y_target = of_net(net, target_y_, zero);
       z3::expr trunk = of_net(net, has_trunk_, c_.bool_val(false));
       const int x = t::column_x(2 * k);
+      z3::expr metal = boolean("metal_" + std::to_string(row) + "_" + std::to_string(k));
       LiObject object{Box{net != 0, net, value(x - t::li_half), zero, value(x + t::li_half), zero,
                           x - t::li_half, x + t::li_half},
-                      value(4 * k), true, zero == 0, y_target, true};
+                      value(4 * k), true, zero == 0, y_target, true, metal, zero, zero == 0};
+
+      // A metal branch starts from an mcon on the strip's nearest track
       if (row == row_n) {
         const int bottom = t::n_strip_bottom();
         const int top = facts_.n_strip_top;
+        const int mcon_y = t::track_y(t::clock_pcbar_track);
         z3::expr rail = ground > 0 ? net == ground : c_.bool_val(false);
-        object.box.y1 = z3::ite(rail, value(-t::rail_li_half), minimum(value(bottom), y_target - t::li_half));
-        object.box.y2 = z3::ite(rail, value(top), maximum(value(top), y_target + t::li_half));
-        object.mcon = net != 0 && !rail && trunk;
+        solver.add(z3::implies(rail, !metal));
+        object.box.y1 = z3::ite(rail, value(-t::rail_li_half),
+                                z3::ite(metal, value(bottom), minimum(value(bottom), y_target - t::li_half)));
+        object.box.y2 = z3::ite(rail, value(top),
+                                z3::ite(metal, value(std::max(top, mcon_y + t::mcon / 2)),
+                                        maximum(value(top), y_target + t::li_half)));
+        object.mcon = net != 0 && !rail && trunk && !metal;
+        object.terminal_y = value(mcon_y);
       } else {
         const int bottom = facts_.p_strip_bottom;
         const int top = t::p_strip_top();
+        const int mcon_y = t::track_y(t::clock_pc_track);
         z3::expr rail = power > 0 ? net == power : c_.bool_val(false);
-        object.box.y1 = z3::ite(rail, value(bottom), minimum(value(bottom), y_target - t::li_half));
-        object.box.y2 =
-            z3::ite(rail, value(t::row_height + t::rail_li_half), maximum(value(top), y_target + t::li_half));
-        object.mcon = net != 0 && !rail && trunk;
+        solver.add(z3::implies(rail, !metal));
+        object.box.y1 = z3::ite(rail, value(bottom),
+                                z3::ite(metal, value(std::min(bottom, mcon_y - t::mcon / 2)),
+                                        minimum(value(bottom), y_target - t::li_half)));
+        object.box.y2 = z3::ite(rail, value(t::row_height + t::rail_li_half),
+                                z3::ite(metal, value(top), maximum(value(top), y_target + t::li_half)));
+        object.mcon = net != 0 && !rail && trunk && !metal;
+        object.terminal_y = value(mcon_y);
       }
+      object.terminal = net != 0 && metal;
       li_.push_back(object);
     }
 
@@ -499,14 +518,17 @@ void Model::build(z3::solver& solver) {
       z3::expr half_x = z3::ite(upright, value(t::li_half), value(t::li_pad_half_x));
       z3::expr half_y = z3::ite(upright, value(t::li_pad_half_x), value(t::li_half));
       upright_[row].push_back(upright);
+      const z3::expr no = c_.bool_val(false);
       LiObject pad{Box{pad_exists_[row][g], net, x - half_x, level - half_y, x + half_x, level + half_y,
                        centre - reach, centre + reach},
-                   4 * g + 2 + shift_[row][g], false, c_.bool_val(false), zero, false};
+                   4 * g + 2 + shift_[row][g], false, no, zero, false, no, zero, no};
       li_.push_back(pad);
-      LiObject branch{Box{pad_exists_[row][g], net, x - t::li_half, minimum(level, y_target) - t::li_half,
+      z3::expr metal = boolean("metal_pad_" + std::to_string(row) + "_" + std::to_string(g));
+      LiObject branch{Box{pad_exists_[row][g] && !metal, net, x - t::li_half, minimum(level, y_target) - t::li_half,
                           x + t::li_half, maximum(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
                           centre + t::half_column + t::li_half},
-                      4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk, y_target, false};
+                      4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk && !metal, y_target, false,
+                      metal, level, pad_exists_[row][g] && metal};
       li_.push_back(branch);
     }
 
@@ -516,13 +538,16 @@ void Model::build(z3::solver& solver) {
     if (!facts_.nets[id].pin) continue;
     z3::expr anchored = c_.bool_val(false);
     for (std::size_t i = 0; i < terminal_objects; ++i)
-      if (li_[i].can_mcon) anchored = anchored || (li_[i].box.exists && li_[i].box.net == id && li_[i].column == pin_anchor_[id]);
+      if (li_[i].can_mcon)
+        anchored = anchored || (li_[i].box.exists && !li_[i].metal && li_[i].box.net == id &&
+                                li_[i].column == pin_anchor_[id]);
     solver.add(anchored);
     z3::expr a = t::grid_step * pin_anchor_[id];
     z3::expr p = t::grid_step * pin_column_[id];
+    const z3::expr no = c_.bool_val(false);
     LiObject bar{Box{c_.bool_val(true), value(id), minimum(a, p) - t::li_half, target_y_[id] - t::li_half,
                      maximum(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
-                 pin_anchor_[id], false, c_.bool_val(false), zero, false};
+                 pin_anchor_[id], false, no, zero, false, no, zero, no};
     li_.push_back(bar);
   }
 
@@ -533,8 +558,8 @@ void Model::build(z3::solver& solver) {
     for (std::size_t i = 0; i < terminal_objects; ++i) {
       const LiObject& object = li_[i];
       if (!object.can_mcon) continue;
-      z3::expr mine = object.box.exists && object.box.net == id;
-      solver.add(z3::implies(mine && !trunk_[id], object.column == low_[id]));
+      z3::expr mine = (object.box.exists || object.terminal) && object.box.net == id;
+      solver.add(z3::implies(mine && !trunk_[id], object.column == low_[id] && !object.metal));
       solver.add(z3::implies(mine && trunk_[id], object.column >= low_[id] && object.column <= high_[id]));
     }
   }
@@ -543,19 +568,28 @@ void Model::build(z3::solver& solver) {
   for (std::size_t i = 0; i < li_.size(); ++i)
     for (std::size_t j = i + 1; j < li_.size(); ++j) apart(solver, li_[i].box, li_[j].box, t::li_space, false);
 
-  // mcon spacing, same net too
+  // mcon spacing, same net too; an object has its mcon at the trunk
+  // or at the terminal, never both
+  struct Cut {
+    std::size_t owner;
+    z3::expr exists, x, y;
+  };
+  std::vector<Cut> cuts;
   for (std::size_t i = 0; i < li_.size(); ++i) {
     if (!li_[i].can_mcon) continue;
-    for (std::size_t j = i + 1; j < li_.size(); ++j) {
-      if (!li_[j].can_mcon) continue;
-      const LiObject& a = li_[i];
-      const LiObject& b = li_[j];
-      z3::expr ax = t::grid_step * a.column, bx = t::grid_step * b.column;
-      const int reach = t::mcon + t::mcon_space;
-      solver.add(!(a.mcon && b.mcon) || (ax == bx && a.mcon_y == b.mcon_y) || bx - ax >= reach ||
-                 ax - bx >= reach || b.mcon_y - a.mcon_y >= reach || a.mcon_y - b.mcon_y >= reach);
-    }
+    z3::expr x = t::grid_step * li_[i].column;
+    cuts.push_back({i, li_[i].mcon, x, li_[i].mcon_y});
+    cuts.push_back({i, li_[i].terminal, x, li_[i].terminal_y});
   }
+  const int cut_reach = t::mcon + t::mcon_space;
+  for (std::size_t i = 0; i < cuts.size(); ++i)
+    for (std::size_t j = i + 1; j < cuts.size(); ++j) {
+      if (cuts[i].owner == cuts[j].owner) continue;
+      const Cut& a = cuts[i];
+      const Cut& b = cuts[j];
+      solver.add(!(a.exists && b.exists) || (a.x == b.x && a.y == b.y) || b.x - a.x >= cut_reach ||
+                 a.x - b.x >= cut_reach || b.y - a.y >= cut_reach || a.y - b.y >= cut_reach);
+    }
 
   // ------------------------------------------------------------------
   // Poly objects
@@ -602,6 +636,16 @@ void Model::build(z3::solver& solver) {
     met1_.push_back(Box{object.mcon, object.box.net, x - t::met1_pad_half_x, object.mcon_y - t::met1_pad_half_y,
                         x + t::met1_pad_half_x, object.mcon_y + t::met1_pad_half_y,
                         object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
+
+    // Metal branch: the mcon end carries the pad, the trunk end is flush
+    z3::expr y_target = object.mcon_y;
+    z3::expr up = y_target >= object.terminal_y;
+    met1_.push_back(Box{object.terminal, object.box.net, x - t::met1_pad_half_x,
+                        z3::ite(up, object.terminal_y - t::met1_pad_half_y, y_target - t::met1_wire_half),
+                        x + t::met1_pad_half_x,
+                        z3::ite(up, y_target + t::met1_wire_half, object.terminal_y + t::met1_pad_half_y),
+                        object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
+    metal_branches_.push_back(met1_.size() - 1);
   }
   for (std::size_t i = 0; i < met1_.size(); ++i)
     for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, false);
@@ -616,6 +660,8 @@ void Model::build(z3::solver& solver) {
     cost = cost + z3::ite(trunk_[id], t::grid_step * (high_[id] - low_[id]), value(0));
   }
   for (const auto& object : li_) cost = cost + z3::ite(object.box.exists, object.box.y2 - object.box.y1, value(0));
+  for (std::size_t index : metal_branches_)
+    cost = cost + z3::ite(met1_[index].exists, met1_[index].y2 - met1_[index].y1, value(0));
   cost_ = cost;
 }
 
@@ -687,9 +733,16 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
   // li1, mcon, met1
   std::set<std::pair<int, int>> mcons;
   for (const auto& object : li_) {
-    if (!truth(object.box.exists)) continue;
     const std::string net = net_name(number(object.box.net));
-    add(Layer::li, number(object.box.x1), number(object.box.y1), number(object.box.x2), number(object.box.y2), net);
+    if (truth(object.box.exists))
+      add(Layer::li, number(object.box.x1), number(object.box.y1), number(object.box.x2), number(object.box.y2),
+          net);
+    if (object.can_mcon && truth(object.terminal)) {
+      const int x = t::grid_step * number(object.column);
+      const int y = number(object.terminal_y);
+      if (mcons.insert({x, y}).second)
+        add(Layer::mcon, x - t::mcon / 2, y - t::mcon / 2, x + t::mcon / 2, y + t::mcon / 2, net);
+    }
     if (object.can_mcon && truth(object.mcon)) {
       const int x = t::grid_step * number(object.column);
       const int y = number(object.mcon_y);
@@ -830,32 +883,29 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
       continue;
     }
 
-    // Shorten wire under its own count
+    // Shorten wire under its own count, in the same solver so that what
+    // it learnt while fitting carries over
     z3::model best = solver.get_model();
     long best_cost = best.eval(model.cost(), true).get_numeral_int64();
-    z3::solver shorter(context);
-    configure(context, shorter, options.shorten_rlimit, options.seed);
-    Model again(context, facts, sites);
-    again.build(shorter);
+    configure(context, solver, options.shorten_rlimit, options.seed);
     int improvements = 0;
     while (improvements < options.shorten_steps) {
-      shorter.push();
-      shorter.add(again.cost() < static_cast<int>(best_cost));
-      const z3::check_result step = shorter.check();
+      solver.push();
+      solver.add(model.cost() < static_cast<int>(best_cost));
+      const z3::check_result step = solver.check();
       if (step != z3::sat) {
-        shorter.pop();
+        solver.pop();
         break;
       }
-      z3::model found = shorter.get_model();
-      const long cost = found.eval(again.cost(), true).get_numeral_int64();
-      shorter.pop();
+      z3::model found = solver.get_model();
+      const long cost = found.eval(model.cost(), true).get_numeral_int64();
+      solver.pop();
       if (cost >= best_cost) break;
       best_cost = cost;
       best = found;
       ++improvements;
-      result.geometry = again.extract(best, cell);
     }
-    if (improvements == 0) result.geometry = model.extract(best, cell);
+    result.geometry = model.extract(best, cell);
     result.sites = sites;
     result.wire_cost = best_cost;
     result.improvements = improvements;

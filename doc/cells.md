@@ -39,7 +39,7 @@ width found against the lower bound.
 |---|---|---|---|---|
 | dcs_tap_1 | ties the n-well to VPWR and the substrate to VGND | VGND VPWR | 1 site, 0.46 um | fixed |
 | dcs_inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites, 1.38 um | 3 sites |
-| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 11 sites, 5.06 um | 9 sites |
+| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 10 sites, 4.60 um | 9 sites |
 
 Logic cells carry no taps. A row needs a dcs_tap_1 within 15 um of every cell.
 

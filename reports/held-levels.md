@@ -3,7 +3,7 @@
 ## 1. Run
 
 The figures below come from benches/cdcal_hold.sp as `signoff run signoff/decalsize.toml` ran it on the
-extracted dcs_cdcal_buf_1 of commit 00a1027 (11 sites, all devices 0.42/0.15 um). The run folders are
+extracted dcs_cdcal_buf_1 of the commit that holds this report (10 sites, all devices 0.42/0.15 um). The run folders are
 build/signoff/decalsize/spec/cdcal_hold/tt and ss. The power clocks are sinusoidal, PC = vdd/2
 (1 + sin 2 pi f t), each output carries 2 fF, and A and A_N swap in hold.
 
@@ -13,28 +13,35 @@ The table lists the bench's figures at both corners and both frequencies.
 
 | figure | tt 400 MHz | ss 400 MHz | tt 1 GHz | ss 1 GHz | limit |
 |---|---|---|---|---|---|
-| lowest held high after a swap, V | 1.339 | 0.771 | 0.655 | 0.295 | at least 1.10 |
-| highest held low after a swap, V | 0.371 | 0.261 | 0.304 | 0.236 | at most 0.35 |
-| swing at the end of evaluate, V | 1.177 | 0.655 | 0.392 | -0.126 | none yet |
-| droop of the held high over a hold, V | 0.231 | 0.208 | 0.272 | 0.211 | reported |
-| first stage right at every checked cycle | 1 | 1 | 0 | 0 | reported |
+| lowest held high after a swap, V | 1.328 | 0.631 | 0.537 | 0.251 | at least 1.10 |
+| highest held low after a swap, V | 0.321 | 0.216 | 0.261 | 0.230 | at most 0.35 |
+| swing at the end of evaluate, V | 1.167 | 0.465 | 0.196 | -0.240 | none yet |
+| droop of the held high over a hold, V | 0.222 | 0.208 | 0.241 | 0.222 | reported |
+| first stage right at every checked cycle | 1 | 0 | 0 | 0 | reported |
 | second stage resolves at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 
-Only the tt 400 MHz held high and the held lows at ss and at 1 GHz meet their rows. Every unmet row
+At tt 400 MHz every row is met. The held lows meet their row everywhere, and the other rows fail at ss and at 1 GHz. Every unmet row
 stands in signoff/pending. The unsized start cannot recharge head through a 0.42 um MP3 within an evaluate
 phase at 1 GHz, and at ss it fails at 400 MHz too. Widening MP3 and the pull-down devices is the sizer's
 task.
 
 ## 3. Stated levels
 
-signoff's logic check drives PC and PCBAR as steps and swaps A three times within one hold. With the
-levels then at 0.70 V and 1.05 V, its run on this layout found Y_N held at 0.708 V at tt. The layout of
-commit 8eeb526 held Y at 1.081 V at ss in the same check. The cell states the levels below in
-signoff/decalsize.toml, rounded outward to 0.05 V from those figures, and the logic check passed with
-them on this layout.
+signoff's logic check drives PC and PCBAR as steps and swaps A three times within one hold. It reports
+no level, only whether each step agrees. With the levels at 0.70 V and 1.05 V its run on an 11-site layout
+of this cell (commit 00a1027) found Y_N held at 0.708 V at tt, and the 12-site layout of commit 8eeb526
+held Y at 1.081 V at ss. The cell states the levels below in signoff/decalsize.toml, rounded outward to
+0.05 V from those figures, and the logic check passes with them on the present layout.
 
 | output | highest 0 | lowest 1 |
 |---|---|---|
 | Y, Y_N | 0.75 V | 1.05 V |
 
 These levels move with every layout, because the foot net's wiring takes part in the charge sharing.
+
+## 4. Hand calculation
+
+tests/hand_calc_run.sh compares the tt 400 MHz point with a hand calculation of the charge that the
+swap shares between Y and the foot, with the capacitances read from the extracted netlist of the same
+run. The bench measured a drop of 167.3 mV and the calculation gives 201.4 mV, a ratio of 1.20 within
+the 30 % tolerance.
