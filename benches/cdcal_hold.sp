@@ -1,4 +1,8 @@
-CDCAL hold bench: dcs_cdcal_buf_1 held levels after an input swap, second stage resolving
+* ======================================================================
+* cdcal_hold.sp
+* Held levels of dcs_cdcal_buf_1 after a swap
+* ======================================================================
+* CDCAL hold bench: dcs_cdcal_buf_1 held levels after an input swap, second stage resolving
 * Power clocks PC = vdd/2 (1 + sin 2 pi f t) and PCBAR = vdd/2 (1 - sin 2 pi f t).
 * Evaluate is PC's upper half, t in (k T, (k + 1/2) T); hold is its lower half.
 * A and A_N are complementary and swap only at the middle of a hold, (k + 3/4) T; a swap
@@ -25,6 +29,9 @@ CDCAL hold bench: dcs_cdcal_buf_1 held levels after an input swap, second stage 
 *                       in hold 16 (Y held high, A falling, A_N rising)
 *   share_y_after_v_F, share_foot_after_v_F the same at the end of A_N's ramp plus T/50
 *                       (the charge-sharing point that tests/hold_hand_calc.py checks)
+
+* One thread a run
+.options num_threads=1
 
 .param freq = 400e6
 .param cload = 2f

@@ -1,4 +1,8 @@
-Late data bench: dcs_cdcal_buf_1 input swap near the end of evaluate
+* ======================================================================
+* late_data.sp
+* Late input swap near the end of evaluate
+* ======================================================================
+* Late data bench: dcs_cdcal_buf_1 input swap near the end of evaluate
 * Power clocks PC = vdd/2 (1 + sin 2 pi f t) and PCBAR = vdd/2 (1 - sin 2 pi f t) at 400 MHz.
 * Evaluate is PC's upper half, t in (k T, (k + 1/2) T), and ends as PC falls through vdd/2.
 * A and A_N hold their old value for evaluates 0 to 2 and swap once in evaluate 3, their

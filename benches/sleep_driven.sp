@@ -1,4 +1,8 @@
-Sleep driven bench: parking E leakage with floating inputs
+* ======================================================================
+* sleep_driven.sp
+* Parking E leakage with floating inputs
+* ======================================================================
+* Sleep driven bench: parking E leakage with floating inputs
 * Park a two-stage pipeline as a block does, pc at vdd and pcbar at 0. Stage 1 is a
 * dcs_cdcal_buf_1 on the opposite phase (its PC pin is pcbar), so it ends an evaluate and
 * parks in H with floating outputs. Those drive stage 2, a dcs_cdcal_buf_1 parked in E

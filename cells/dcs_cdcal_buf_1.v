@@ -1,4 +1,7 @@
-// dcs_cdcal_buf_1: CDCAL buffer with dual-rail outputs.
+// ======================================================================
+// dcs_cdcal_buf_1.v
+// CDCAL buffer model, a latch on PC
+// ======================================================================
 // A latch whose enable is the power clock PC: while PC is 1 (evaluate) the
 // cell drives Y = A and Y_N = !A; while PC is 0 (hold) both outputs keep
 // their values. PCBAR switches against PC; it powers the pull-down path and

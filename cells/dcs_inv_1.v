@@ -1,4 +1,7 @@
-// dcs_inv_1: static inverter, Y = !A.
+// ======================================================================
+// dcs_inv_1.v
+// Static inverter model
+// ======================================================================
 `timescale 1ns/1ps
 `celldefine
 module dcs_inv_1 (A, Y);

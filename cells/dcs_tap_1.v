@@ -1,5 +1,8 @@
-// dcs_tap_1: well and substrate tap. No logic and no signal ports; its
-// rails are joined by the row, so the model is an empty module.
+// ======================================================================
+// dcs_tap_1.v
+// Well tap model with no logic
+// ======================================================================
+// No logic and no signal ports; the row joins its rails
 `timescale 1ns/1ps
 `celldefine
 module dcs_tap_1;

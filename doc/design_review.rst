@@ -49,8 +49,10 @@ The findings of the first review, and the design's answer to each, are listed be
        second CDCAL stage must resolve the worst held level at tt and ss. The sizer keeps the held level
        as a constraint.
      - benches/cdcal_hold.sp (held levels after an input swap in hold, 2 fF, tt and ss, second stage
-       resolving) and tests/hold_hand_calc.py (one point against a hand calculation of the charge
-       shared). The sizer's constraint stays open under ``plan:row:sizing``.
+       resolving) in signoff's spec check, and tests/hand_calc_run.sh in .ci/run (the tt 400 MHz point
+       of that run against a hand calculation of the charge shared, with the extracted capacitances).
+       The unsized start misses the rows at ss and at 1 GHz, which stand in signoff/pending, and the
+       sizer's constraint stays open under ``plan:row:sizing``.
    * - R4
      - One Liberty file per corner cannot hold two delay definitions. A resolve-level delay shifts a
        CDCAL arc by about 75 ps against signoff's 50 % reading.

@@ -65,6 +65,20 @@ bool undrawable_width_refused() {
   return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "exceeds the 615 nm");
 }
 
+bool undrawable_p_width_refused() {
+  const netlist::Cell cell = read_case("undrawable_p_width");
+  layout::Options options;
+  options.rlimit = 1;
+  return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "exceeds the 775 nm");
+}
+
+bool narrow_finger_refused() {
+  const netlist::Cell cell = read_case("narrow_finger");
+  layout::Options options;
+  options.rlimit = 1;
+  return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "under the 420 nm");
+}
+
 bool lower_bound_inverter() {
   const netlist::Cell cell = read_cell("dcs_inv_1");
   const layout::Result result = layout::place_and_route(cell, layout::Options{});
@@ -118,6 +132,8 @@ int main(int argc, char** argv) {
       {"garbled_cdl_fails", garbled_cdl_fails},
       {"missing_port_fails", missing_port_fails},
       {"undrawable_width_refused", undrawable_width_refused},
+      {"undrawable_p_width_refused", undrawable_p_width_refused},
+      {"narrow_finger_refused", narrow_finger_refused},
       {"lower_bound_inverter", lower_bound_inverter},
       {"lower_bound_buffer", lower_bound_buffer},
       {"pick_least_width", pick_least_width},

@@ -7,7 +7,6 @@
 #include <z3++.h>
 
 #include <algorithm>
-#include <climits>
 #include <functional>
 #include <iostream>
 #include <map>
@@ -119,16 +118,12 @@ Facts gather(const netlist::Cell& cell) {
   }
 
   // Widths of each half row
-  facts.n_width_least = INT_MAX;
-  facts.p_width_least = INT_MAX;
-  for (const auto& finger : facts.fingers) {
-    int& most  = finger.row == row_n ? facts.n_width_most : facts.p_width_most;
-    int& least = finger.row == row_n ? facts.n_width_least : facts.p_width_least;
-    most  = std::max(most, finger.width);
-    least = std::min(least, finger.width);
-  }
-  if (facts.n_width_least == INT_MAX) facts.n_width_least = t::finger_min;
-  if (facts.p_width_least == INT_MAX) facts.p_width_least = t::finger_min;
+  std::vector<int> n_widths, p_widths;
+  for (const auto& finger : facts.fingers) (finger.row == row_n ? n_widths : p_widths).push_back(finger.width);
+  facts.n_width_most  = n_widths.empty() ? 0 : greatest_of(n_widths);
+  facts.p_width_most  = p_widths.empty() ? 0 : greatest_of(p_widths);
+  facts.n_width_least = n_widths.empty() ? t::finger_min : least_of(n_widths);
+  facts.p_width_least = p_widths.empty() ? t::finger_min : least_of(p_widths);
 
   // Gate contact levels in the middle band
   const int n_top    = t::ndiff_bottom + facts.n_width_most;
