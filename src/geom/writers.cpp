@@ -5,6 +5,7 @@
 #include "geom/writers.hpp"
 
 #include <cstdio>
+#include <ostream>
 #include <map>
 #include <set>
 #include <sstream>
@@ -35,6 +36,15 @@ std::string magic_layer(Layer layer) {
     case Layer::pwell: return "pwell";
     default:           return "";
   }
+}
+
+// One LAYER statement and its rectangles, at the given indent
+void write_layer(std::ostream& out, const std::string& indent, Layer layer, const std::vector<Rect>& rects) {
+  if (rects.empty()) return;
+  out << indent << "LAYER " << lef_layer(layer) << " ;\n";
+  for (const auto& r : rects)
+    out << indent << "  RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
+        << micrometres(r.y2) << " ;\n";
 }
 
 std::string port_class(const Port& port) {
@@ -136,22 +146,10 @@ std::string write_lef(const CellGeometry& cell) {
     std::string use = port.use == "power" ? "POWER" : port.use == "ground" ? "GROUND" : "SIGNAL";
     out << "    USE " << use << " ;\n";
     out << "    PORT\n";
-    if (port.layer == Layer::nwell || port.layer == Layer::pwell) {
-      for (const auto& r : merged(cell, port.layer, port.name)) {
-        out << "      LAYER " << lef_layer(port.layer) << " ;\n";
-        out << "        RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
-            << micrometres(r.y2) << " ;\n";
-      }
-    } else {
-      for (Layer layer : routing) {
-        const auto rects = merged(cell, layer, port.name);
-        if (rects.empty()) continue;
-        out << "      LAYER " << lef_layer(layer) << " ;\n";
-        for (const auto& r : rects)
-          out << "        RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
-              << micrometres(r.y2) << " ;\n";
-      }
-    }
+    if (port.layer == Layer::nwell || port.layer == Layer::pwell)
+      write_layer(out, "      ", port.layer, merged(cell, port.layer, port.name));
+    else
+      for (Layer layer : routing) write_layer(out, "      ", layer, merged(cell, layer, port.name));
     out << "    END\n";
     out << "  END " << port.name << "\n";
   }
@@ -168,11 +166,7 @@ std::string write_lef(const CellGeometry& cell) {
       std::vector<Rect> rects;
       for (const auto& net : inner)
         for (const auto& r : merged(cell, layer, net)) rects.push_back(r);
-      if (rects.empty()) continue;
-      out << "    LAYER " << lef_layer(layer) << " ;\n";
-      for (const auto& r : rects)
-        out << "      RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
-            << micrometres(r.y2) << " ;\n";
+      write_layer(out, "    ", layer, rects);
     }
     out << "  END\n";
   }

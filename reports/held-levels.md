@@ -37,7 +37,10 @@ held Y at 1.081 V at ss. The cell states the levels below in signoff/decalsize.t
 |---|---|---|
 | Y, Y_N | 0.75 V | 1.05 V |
 
-These levels move with every layout, because the foot net's wiring takes part in the charge sharing.
+These levels hold for signoff's step clocks only. Under the bench's sinusoidal clocks at ss the held
+high falls to 0.631 V, below both the stated 1.05 V and vdd/2, so the cell as drawn fails at ss, and the
+rows of section 2 stay open. The levels also move with every layout, because the foot net's wiring takes
+part in the charge sharing.
 
 ## 4. Hand calculation
 
