@@ -151,7 +151,7 @@ stays in signoff/decalsize.limits.toml as a stretch row, printed and gating noth
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
        with no violation reported.
-     - holds, not built yet. benches/late_data.sp: a swap of A later than about 826 ps before PC
+     - holds, not built yet. benches/late_data.sp: a swap of A later than about 822 ps before PC
        falls is lost, and no view reports it.
      - Setup and hold are characterised for CDCAL data against PC and for domino inputs against CLK. A
        late-input case must be reported by OpenSTA. The counter states CLK's phase against pc.

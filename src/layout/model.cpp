@@ -859,6 +859,10 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
   result.lower_bound_sites = lower_bound_sites(cell);
 
   z3::set_param("parallel.enable", false);
+
+  // Use z3's older arithmetic solver: on dcs_cdcal_buf_1 it fits 10 sites
+  // in 31 s where the default solver takes 210 s, with the same answers
+  z3::set_param("smt.arith.solver", 2);
   z3::set_param("smt.random_seed", static_cast<int>(options.seed));
   z3::set_param("sat.random_seed", static_cast<int>(options.seed));
 

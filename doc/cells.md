@@ -76,7 +76,7 @@ input that switches against PC. The Verilog model cells/dcs_cdcal_buf_1.v holds 
 ### 3.3 Held levels
 
 In hold the outputs float, and an input swap shares the held-high output's charge with the foot node.
-The cell states its held levels in signoff's `levels` as 0.75 V for the highest 0 and 1.05 V for the
+The cell states its held levels in signoff's `levels` as 0.70 V for the highest 0 and 0.95 V for the
 lowest 1. reports/held-levels.md gives the run they come from.
 
 The specification's rows in signoff/decalsize.limits.toml ask for a held high of 1.10 V and a held low

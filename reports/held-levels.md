@@ -13,10 +13,10 @@ The table lists the bench's figures at both corners and both frequencies.
 
 | figure | tt 400 MHz | ss 400 MHz | tt 1 GHz | ss 1 GHz | limit |
 |---|---|---|---|---|---|
-| lowest held high after a swap, V | 1.328 | 0.631 | 0.537 | 0.251 | at least 1.10 |
-| highest held low after a swap, V | 0.321 | 0.216 | 0.261 | 0.230 | at most 0.35 |
-| swing at the end of evaluate, V | 1.167 | 0.465 | 0.196 | -0.240 | none yet |
-| droop of the held high over a hold, V | 0.222 | 0.208 | 0.241 | 0.222 | reported |
+| lowest held high after a swap, V | 1.298 | 0.612 | 0.521 | 0.233 | at least 1.10 |
+| highest held low after a swap, V | 0.328 | 0.211 | 0.248 | 0.200 | at most 0.35 |
+| swing at the end of evaluate, V | 1.165 | 0.482 | 0.199 | -0.233 | none yet |
+| droop of the held high over a hold, V | 0.247 | 0.233 | 0.291 | 0.233 | reported |
 | first stage right at every checked cycle | 1 | 0 | 0 | 0 | reported |
 | second stage resolves at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 
@@ -28,17 +28,17 @@ task.
 ## 3. Stated levels
 
 signoff's logic check drives PC and PCBAR as steps and swaps A three times within one hold. It reports
-no level, only whether each step agrees. With the levels at 0.70 V and 1.05 V its run on an 11-site layout
-of this cell (commit 00a1027) found Y_N held at 0.708 V at tt, and the 12-site layout of commit 8eeb526
-held Y at 1.081 V at ss. The cell states the levels below in signoff/decalsize.toml, rounded outward to
-0.05 V from those figures, and the logic check passes with them on the present layout.
+a level only where a step fails, so the stated levels were stepped in `signoff run --only logic` on this
+layout until each side failed. The worst held low was 0.682 V (Y_N at tt, step 35) and the worst held
+high 0.993 V (Y at ss). The cell states the levels below in signoff/decalsize.toml, rounded outward to
+0.05 V from those figures.
 
 | output | highest 0 | lowest 1 |
 |---|---|---|
-| Y, Y_N | 0.75 V | 1.05 V |
+| Y, Y_N | 0.70 V | 0.95 V |
 
 These levels hold for signoff's step clocks only. Under the bench's sinusoidal clocks at ss the held
-high falls to 0.631 V, below both the stated 1.05 V and vdd/2, so the cell as drawn fails at ss, and the
+high falls to 0.612 V, below both the stated 0.95 V and vdd/2, so the cell as drawn fails at ss, and the
 rows of section 2 stay open. The levels also move with every layout, because the foot net's wiring takes
 part in the charge sharing.
 
@@ -46,5 +46,5 @@ part in the charge sharing.
 
 tests/hand_calc_run.sh compares the tt 400 MHz point with a hand calculation of the charge that the
 swap shares between Y and the foot, with the capacitances read from the extracted netlist of the same
-run. The bench measured a drop of 167.3 mV and the calculation gives 201.4 mV, a ratio of 1.20 within
+run. The bench measured a drop of 164.3 mV and the calculation gives 199.1 mV, a ratio of 1.21 within
 the 30 % tolerance.

@@ -14,12 +14,13 @@ The table lists each cell's width against the lower bound computed outside z3.
 | cell | lower bound | widths refuted | width found | wire cost | shortening steps |
 |---|---|---|---|---|---|
 | dcs_tap_1 | fixed | none | 1 site | none | none |
-| dcs_inv_1 | 3 sites | none | 3 sites | 4765 nm | 8 |
-| dcs_cdcal_buf_1 | 9 sites | 9 | 10 sites | 26835 nm | 0 |
+| dcs_inv_1 | 3 sites | none | 3 sites | 4720 nm | 8 |
+| dcs_cdcal_buf_1 | 9 sites | 9 | 10 sites | 29420 nm | 0 |
 
-`make all` took 233 s, nearly all of it in dcs_cdcal_buf_1. Refuting 9 sites took 56 s and fitting 10 sites the rest. The plan's budget for one central cell is
-60 s on one core, so this cell misses it, and signoff/pending holds the row. Its shortening steps found
-no shorter wiring within their rlimit.
+`make all` took 47 s, nearly all of it in dcs_cdcal_buf_1, within the plan's budget of 60 s for one
+central cell on one core. z3 runs with its older arithmetic solver (smt.arith.solver 2). With the default
+solver the same search took 233 s, 56 s to refute 9 sites and the rest to fit 10. The buffer's
+shortening steps found no shorter wiring within their rlimit.
 
 ## 3. Bounds
 
