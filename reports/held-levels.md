@@ -17,7 +17,7 @@ The table lists the bench's figures at both corners and both frequencies.
 | highest held low after a swap, V | 0.328 | 0.211 | 0.248 | 0.200 | at most 0.35 |
 | swing at the end of evaluate, V | 1.165 | 0.482 | 0.199 | -0.233 | none yet |
 | droop of the held high over a hold, V | 0.247 | 0.233 | 0.291 | 0.233 | reported |
-| first stage right at every checked cycle | 1 | 0 | 0 | 0 | reported |
+| outputs match the Verilog model at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 | second stage resolves at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 
 At tt 400 MHz every row is met. The held lows meet their row everywhere, and the other rows fail at ss and at 1 GHz. Every unmet row
