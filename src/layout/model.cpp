@@ -249,7 +249,6 @@ struct LiObject {
   bool can_mcon = false;
   z3::expr mcon;       // li branch, and its net has a trunk
   z3::expr mcon_y;
-  bool contact = false;
   z3::expr metal;      // branch on met1 from an mcon at the terminal
   z3::expr terminal_y;
   z3::expr terminal;   // exists with a metal branch
@@ -283,7 +282,7 @@ class Model {
   std::vector<std::vector<z3::expr>> occupied_, left_, right_, gate_;   // [row][slot]
   std::vector<std::vector<z3::expr>> contact_;                        // [row][contact]
   std::vector<z3::expr> shared_;
-  std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_, upright_;
+  std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_;
   std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_;
   std::vector<z3::expr> target_y_, has_trunk_;
   std::vector<LiObject> li_;
@@ -454,7 +453,6 @@ void Model::build(z3::solver& solver) {
   // ------------------------------------------------------------------
   // li1 objects
   // ------------------------------------------------------------------
-  upright_.assign(2, {});
   const z3::expr zero = value(0);
   for (int row = 0; row < 2; ++row)
     for (int k = 1; k < slots; ++k) {
@@ -465,7 +463,7 @@ void Model::build(z3::solver& solver) {
       z3::expr metal = boolean("metal_" + std::to_string(row) + "_" + std::to_string(k));
       LiObject object{Box{net != 0, net, value(x - t::li_half), zero, value(x + t::li_half), zero,
                           x - t::li_half, x + t::li_half},
-                      value(4 * k), true, zero == 0, y_target, true, metal, zero, zero == 0};
+                      value(4 * k), true, zero == 0, y_target, metal, zero, zero == 0};
 
       // A metal branch starts from an mcon on the strip's nearest track
       if (row == row_n) {
@@ -512,18 +510,17 @@ void Model::build(z3::solver& solver) {
       z3::expr upright = boolean("upright_" + std::to_string(row) + "_" + std::to_string(g));
       z3::expr half_x = z3::ite(upright, value(t::li_half), value(t::li_pad_half_x));
       z3::expr half_y = z3::ite(upright, value(t::li_pad_half_x), value(t::li_half));
-      upright_[row].push_back(upright);
       const z3::expr no = c_.bool_val(false);
       LiObject pad{Box{pad_exists_[row][g], net, x - half_x, level - half_y, x + half_x, level + half_y,
                        centre - reach, centre + reach},
-                   4 * g + 2 + shift_[row][g], false, no, zero, false, no, zero, no};
+                   4 * g + 2 + shift_[row][g], false, no, zero, no, zero, no};
       li_.push_back(pad);
       z3::expr metal = boolean("metal_pad_" + std::to_string(row) + "_" + std::to_string(g));
       LiObject branch{Box{pad_exists_[row][g] && !metal, net, x - t::li_half, minimum(level, y_target) - t::li_half,
                           x + t::li_half, maximum(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
                           centre + t::half_column + t::li_half},
-                      4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk && !metal, y_target, false,
-                      metal, level, pad_exists_[row][g] && metal};
+                      4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk && !metal, y_target, metal,
+                      level, pad_exists_[row][g] && metal};
       li_.push_back(branch);
     }
 
@@ -542,7 +539,7 @@ void Model::build(z3::solver& solver) {
     const z3::expr no = c_.bool_val(false);
     LiObject bar{Box{c_.bool_val(true), value(id), minimum(a, p) - t::li_half, target_y_[id] - t::li_half,
                      maximum(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
-                 pin_anchor_[id], false, no, zero, false, no, zero, no};
+                 pin_anchor_[id], false, no, zero, no, zero, no};
     li_.push_back(bar);
   }
 
@@ -861,7 +858,7 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
   z3::set_param("parallel.enable", false);
 
   // Use z3's older arithmetic solver: on dcs_cdcal_buf_1 it fits 10 sites
-  // in 31 s where the default solver takes 210 s, with the same answers
+  // in 31 s where the default solver takes 210 s to the same width
   z3::set_param("smt.arith.solver", 2);
   z3::set_param("smt.random_seed", static_cast<int>(options.seed));
   z3::set_param("sat.random_seed", static_cast<int>(options.seed));
