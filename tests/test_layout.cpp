@@ -87,7 +87,7 @@ bool lower_bound_inverter() {
 }
 
 bool lower_bound_buffer() {
-  const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
+  const netlist::Cell cell = read_case("dcs_case_minimum");
   const int bound = layout::lower_bound_sites(cell);
   std::cout << "buffer bound " << bound << " sites\n";
   return bound == 9;
