@@ -38,7 +38,7 @@
 *   energy_steady_fj_F  energy that xdut's sources deliver over cycle 8, in a run of equal data
 *   energy_change_fj_F  the same over cycle 10, whose data differs from cycle 9's
 *   energy_next_steady_fj_F, energy_inputs_steady_fj_F  xnext's sources and the sources of A
-*                       and A_N over cycle 8, for tests/hold_energy_check.py
+*                       and A_N over cycle 8, for tests/hold_rerun_check.py
 * and a third transient at 400 MHz with a tenth of the time step, which prints only
 *   resolve_ok_fine_400mhz, resolve_delay_fine_ps_400mhz   as above, for the step comparison
 *
@@ -150,6 +150,8 @@ foreach run 1 2 3
   let d = const.dat
 
   * ---- Resolve delay -------------------------------------------------
+  * Crossings come from vector sums rather than meas: an evaluate without a crossing is then
+  * unresolved, where a failed meas would void the run.
   let nres = 0
   let worst = -1
   let k = 6
