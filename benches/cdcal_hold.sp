@@ -132,7 +132,7 @@ foreach run 1 2 3
   alterparam freq = $&fr
   reset
 
-  * Save only what run 3 reads, since its 200000 steps of every node would fill memory
+  * Save only what run 3 reads: its 200000 steps of every node would take some 60 MB
   if $run = 3
     save v(pc) v(y) v(y_n) v(vpwr)
   end
