@@ -39,7 +39,7 @@ width found against the lower bound.
 |---|---|---|---|---|
 | dcs_tap_1 | ties the n-well to VPWR and the substrate to VGND | VGND VPWR | 1 site, 0.46 um | fixed |
 | dcs_inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites, 1.38 um | 3 sites |
-| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 10 sites, 4.60 um | 9 sites |
+| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 11 sites, 5.06 um | 9 sites |
 
 Logic cells carry no taps. A row needs a dcs_tap_1 within 15 um of every cell.
 
@@ -52,12 +52,12 @@ differential cascode adiabatic logic (CDCAL)", section 2.1. Its devices are list
 
 | device | drain | gate | source | bulk | W/L, um |
 |---|---|---|---|---|---|
-| MN1 | Y_N | A | foot | VNB | 0.42/0.15 |
-| MN2 | Y | A_N | foot | VNB | 0.42/0.15 |
-| MN3 | foot | PC | PCBAR | VNB | 0.42/0.15 |
-| MP1 | Y_N | Y | head | VPB | 0.42/0.15 |
-| MP2 | Y | Y_N | head | VPB | 0.42/0.15 |
-| MP3 | head | PCBAR | PC | VPB | 0.42/0.15 |
+| MN1 | Y_N | A | foot | VNB | 0.52/0.15 |
+| MN2 | Y | A_N | foot | VNB | 0.52/0.15 |
+| MN3 | foot | PC | PCBAR | VNB | 0.61/0.15 |
+| MP1 | Y_N | Y | head | VPB | 0.55/0.15 |
+| MP2 | Y | Y_N | head | VPB | 0.55/0.15 |
+| MP3 | head | PCBAR | PC | VPB | 0.70/0.15, two fingers |
 
 The project reads the paper's Fig. 1 connection of the control transistors as follows. PC drives the
 gate of MN3, whose source is PCBAR. PCBAR drives the gate of MP3, whose source is PC. Both conduct
@@ -73,16 +73,24 @@ In Liberty a CDCAL cell is a latch whose enable is PC and whose data is the cell
 input that switches against PC. The Verilog model cells/dcs_cdcal_buf_1.v holds Y and Y_N while PC is
 0. signoff's logic check drives the cell with `legal = "(A ^ A_N) & (PC ^ PCBAR)"`.
 
-### 3.3 Held levels
+### 3.3 Sizes
+
+The sizes above are the start of architecture.md section 5.1, from which the sizer begins. Each comes
+from a first analysis of the circuit, with its reason and figure in the header of
+cells/dcs_cdcal_buf_1.cdl. reports/start.md compares the start with the all-minimum cell and moves
+each group one step at a time on the extracted layout. The all-minimum cell is kept as
+tests/cases/dcs_case_minimum.cdl.
+
+### 3.4 Held levels
 
 In hold the outputs float, and an input swap shares the held-high output's charge with the foot node.
-The cell states its held levels in signoff's `levels` as 0.70 V for the highest 0 and 0.95 V for the
+The cell states its held levels in signoff's `levels` as 0.75 V for the highest 0 and 1.05 V for the
 lowest 1. reports/held-levels.md gives the run they come from.
 
 The specification's rows in signoff/decalsize.limits.toml ask for a held high of 1.10 V and a held low
 of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, and a second stage that
-must resolve. The unsized start meets them only in part, as reports/held-levels.md shows, and
-signoff/pending holds each unmet row until the sizer is built.
+must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
+ss. The 1 GHz rows that it misses stand in signoff/pending.
 
 ## 4. dcs_inv_1
 
