@@ -93,6 +93,15 @@ bool lower_bound_buffer() {
   return bound == 9;
 }
 
+bool widest_fingers_accepted() {
+  // Listed miss: no gate contact level fits between the widest n and p
+  // fingers, so the generator refuses sizes that the sizer may reach
+  const netlist::Cell cell = read_case("dcs_case_widest");
+  const int bound = layout::lower_bound_sites(cell);
+  std::cout << "widest fingers: bound " << bound << " sites\n";
+  return bound > 0;
+}
+
 bool pick_least_width() {
   return layout::least_of({7, 5}) == 5 && layout::least_of({5, 7}) == 5 &&
          throws<layout::LayoutError>([] { layout::least_of({}); }, "no value");
@@ -136,6 +145,7 @@ int main(int argc, char** argv) {
       {"narrow_finger_refused", narrow_finger_refused},
       {"lower_bound_inverter", lower_bound_inverter},
       {"lower_bound_buffer", lower_bound_buffer},
+      {"widest_fingers_accepted", widest_fingers_accepted},
       {"pick_least_width", pick_least_width},
       {"pick_greatest_width", pick_greatest_width},
       {"vertical_stack_limit", vertical_stack_limit},
