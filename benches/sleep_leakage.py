@@ -5,9 +5,10 @@
 # ======================================================================
 """Leakage figures of benches/sleep_leakage.sp, by the rule of architecture.md section 6.
 
-The deck writes sleep_leakage.txt in its run folder with, for every measured cell NAME, its leakage NAME_leakage_w_gminG and the
-voltages of its nodes NAME_NODE_v_gminG at gmin 1e-G for G = 17 to 21, and the settled
-levels NAME_NODE_v_settled of step 1. For each figure this script then:
+The deck writes sleep_leakage.txt in its run folder. It holds, for every measured cell
+NAME, its leakage NAME_leakage_w_gminG and the voltages of its nodes NAME_NODE_v_gminG at
+gmin 1e-G for G = 17 to 21, and the settled levels NAME_NODE_v_settled of step 1. For each
+figure this script then:
 
     steps the pair (1e-17, 1e-18) down a decade at a time until the two points agree within
     AGREEMENT (|high - low| / |low|), to (1e-20, 1e-21) at most; no agreeing pair is an error
@@ -20,8 +21,8 @@ levels NAME_NODE_v_settled of step 1. For each figure this script then:
 
 It also fails when the transient of step 1 had not settled (settled_change_v above
 SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
-it reads. The nodes of a figure are those of its own cell and, in a chain, those of stage 1,
-whose levels are its inputs.
+it reads. The nodes of a figure are the held nodes of its own dcs_cdcal_buf_1 and, in a
+chain, those of stage 1, whose levels are its inputs.
 
 Prints, for each figure NAME:
     NAME_leakage_w           the figure, W
@@ -64,7 +65,7 @@ FIGURE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$")
 
 
 class LogError(Exception):
-    """A log that can't be read: exit 2."""
+    """A figures file that can't be read: exit 2."""
 
 
 class RuleError(Exception):
