@@ -42,13 +42,10 @@
 *   settled_change_v                    greatest change of any of them from tsettle to tend
 *   NAME_leakage_w_gminG                leakage of each cell at gmin 1e-G
 *   NAME_NODE_v_gminG                   its nodes at the same point; y alone for dcs_inv_1
-* where NAME is a group above, or chain_..._stage1, _stage2 and _inverter. Writes
-* sleep_leakage_buffer_e_aA.raw, the point at gmin 1e-18 of each parking E group, for
-* tests/sleep_currents.py.
+* where NAME is a group above, or chain_..._stage1, _stage2 and _inverter.
 
-* One thread a run; device currents for tests/sleep_currents.py
+* One thread a run
 .options num_threads=1
-.options savecurrents
 
 .param cload   = 2f
 .param tramp   = 0.5n
@@ -559,14 +556,6 @@ foreach group $buffers $inverters $chains
       let level = v({$name}_y)
       echo "{$name}_leakage_w_gmin{$exponent} = $&power" >> $figures
       echo "{$name}_y_v_gmin{$exponent} = $&level" >> $figures
-    end
-
-    * the operating points that tests/sleep_currents.py reads
-    if $count < 3
-      if $exponent = 18
-        set filetype = ascii
-        write sleep_leakage_{$group}.raw
-      end
     end
   end
 
