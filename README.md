@@ -76,7 +76,7 @@ committed.
 | benches | ngspice decks for the specification's rows and the studies |
 | block | block RTL, OpenROAD Tcl and the GDS merge script |
 | signoff | decalsize.toml, its limits file and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp, the hold hand calculation and the power-clock bar check with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp, the hold hand calculation, the power-clock bar check, the sleep leakage rule and the parking E device current check with their Python cases |
 | tests/cases | test inputs written by the project |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |

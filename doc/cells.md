@@ -94,3 +94,68 @@ gate contact in the middle band.
 The tap cell holds a p tap under VGND and an n tap in the well under VPWR, each 0.19 um wide so that
 abutted taps keep the 0.27 um diffusion spacing. It has no devices, and its schematic has the ports VGND
 and VPWR only.
+
+## 6. Sleep
+
+### 6.1 Parkings
+
+A block sleeps with VPWR and VPB at vdd and VGND and VNB at 0 V, and parks its power clocks. Each
+parking below sets the PC and PCBAR pins of a dcs_cdcal_buf_1.
+
+| parking | PC pin | PCBAR pin | state of the cell |
+|---|---|---|---|
+| E | vdd | 0 V | evaluates, outputs driven from its inputs |
+| H | 0 V | vdd | holds, outputs floating |
+| Z | 0 V | 0 V | both control devices off, every output settled near 0 V |
+
+A block parked with pc high and pcbar low holds both E and H. Its cells with the PC pin on pc sit in
+E, and those with the PC pin on pcbar sit in H.
+
+### 6.2 Sleep parking of a block
+
+A block should sleep in parking Z. It enters Z when pc falls at the end of an evaluate and pcbar
+stays at 0 V. In Z the outputs of every dcs_cdcal_buf_1 settle at 11 mV to 27 mV and its head node
+at 0.27 V, so no stage drives another from a floating level. A stage then draws current from VPB
+alone, into its n-well, and the same 4.9 fW whatever it holds.
+
+A block parked with pc high and pcbar low wastes far more. Its H stages float at levels between the
+rails, 1.74 V and 0.69 V when the inputs keep their value and 0.79 V and 0.13 V after an input swap.
+Inputs at 1.74 V and 0.69 V turn on both pull-down branches of the E stage that they drive, and a
+dcs_inv_1 on a floating output conducts from VPWR to VGND.
+
+The table below gives the leakage of one cell, the sum of V I over its own supplies. Each figure is
+the mean over the states named, and each state's figure comes from the gmin pair of architecture.md
+section 6, from 1e-17 and 1e-18 down.
+
+| cell and parking | inputs | states | leakage |
+|---|---|---|---|
+| dcs_cdcal_buf_1, Z | from an identical Z-parked stage | held 0 and 1, with stage 1 holding 0 and 1 | 4.92 fW |
+| dcs_cdcal_buf_1, Z | at the rails | held 0 and 1, A 0 and 1 | 4.91 fW |
+| dcs_cdcal_buf_1, E | at the rails | A 0 and 1 | 4.11 pW |
+| dcs_cdcal_buf_1, H | at the rails | held 0 and 1, A 0 and 1 | 4.05 pW |
+| dcs_cdcal_buf_1, E | from an H-parked stage | stage 1 holding 0 and 1, A 0 and 1 | 1.19 uW |
+| dcs_inv_1 | at the rails | A 0 and 1 | 1.37 pW |
+| dcs_inv_1 | from the Y of a Z-parked stage | as the first row | 0.20 pW |
+| dcs_inv_1 | from the Y of an H-parked stage | as the fifth row | 3.32 uW |
+
+The driven parking E figure averages 2.38 uW with stage 1's inputs at its held value and 6.1 pW after
+a swap. A dcs_inv_1 on the Y of an H stage draws 10.0 uW after a swap that leaves Y at 0.79 V.
+
+In parking E, 4.05 pW of the 4.11 pW is the 2.25 pA that VPB delivers to the off p device on the low
+output, whose diffusion at 0 V faces a gate at vdd. ngspice gives that bias of a 0.42/0.15 p device
+2.25 pA of gate-induced drain leakage. tests/sleep_currents.py rebuilds the figure from the devices'
+own currents within 3e-5.
+
+All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py, in
+`signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the unsized start
+(branch sleep, commit 21a1b9f). The sizer's objective is the first row, printed as
+sleep_leakage.buffer_leakage_z_w.
+
+### 6.3 Waking from Z
+
+The power clocks resume from 0 V. In the first evaluate every stage sees both rails of its input pair
+near 0 V, an input that the cell's `legal` condition excludes, so its outputs are not data. The first
+stage reads the block's inputs, which are driven, and holds valid data after its first evaluate.
+Stage k holds valid data from its k-th evaluate on, so a pipeline flushes one stage a cycle and a
+pipeline of n stages gives valid outputs after n evaluates. No bench of this library shows the wake
+yet; the routed block's bench is to.
