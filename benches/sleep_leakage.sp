@@ -447,9 +447,10 @@ Xchain_z_held0_input0_inverter chain_z_held0_input0_stage1_y vdd
 
 .control
 * ----------------------------------------------------------------------
-* Groups, in the order of their state numbers
+* Groups
 * ----------------------------------------------------------------------
-* buffers are states 1 to 10, inverters 11 and 12, chains 13 to 20
+* Step 2 takes them in this order and tells them apart by their count: ten buffers, two
+* inverters, then eight chains.
 set buffers = ( buffer_e_a1 buffer_e_a0
 + buffer_h_held1_a1 buffer_h_held1_a0 buffer_h_held0_a1 buffer_h_held0_a0
 + buffer_z_held1_a1 buffer_z_held1_a0 buffer_z_held0_a1 buffer_z_held0_a0 )
