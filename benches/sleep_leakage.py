@@ -19,8 +19,8 @@ figure this script then:
     parked state's)
     fails unless abstol times vdd is below ABSTOL_SHARE of the figure
 
-It also fails when the transient of step 1 had not settled (settled_change_v above
-SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
+It also fails when the transient of step 1 stopped before TRANSIENT_END or had not settled
+(settled_change_v above SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
 it reads. The nodes of a figure are the held nodes of its own dcs_cdcal_buf_1 and, in a
 chain, those of stage 1, whose levels are its inputs.
 
@@ -56,6 +56,7 @@ AGREEMENT          = 0.01    # relative difference of a pair's two points
 ABSTOL_SHARE       = 0.01    # abstol times vdd against the figure
 SOLUTION_TOLERANCE = 0.050   # V, node change that counts as another solution
 SETTLE_TOLERANCE   = 0.001   # V, greatest change over the last decade of the transient
+TRANSIENT_END      = 1e4     # s, tend of the deck
 
 FIGURES_FILE = "sleep_leakage.txt"
 BUFFER_NODES = ("y", "y_n", "head", "foot")
@@ -226,6 +227,9 @@ def evaluate(figures):
     """All printed lines, as (name, value) pairs; raises LogError or RuleError."""
     abstol = figures.number("abstol_a")
     vdd = figures.number("vdd_v")
+    transient_end = figures.number("transient_end_s")
+    if abs(transient_end - TRANSIENT_END) > 1e-6 * TRANSIENT_END:
+        raise RuleError(f"step 1 ended at {transient_end:.6g} s, not at {TRANSIENT_END:g} s")
     settled_change = figures.number("settled_change_v")
     if settled_change > SETTLE_TOLERANCE:
         raise RuleError(f"step 1 has not settled: a node moved {settled_change:.4g} V over its "

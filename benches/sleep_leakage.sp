@@ -37,6 +37,7 @@
 *
 * Writes sleep_leakage.txt in the run folder, which benches/sleep_leakage.py reads:
 *   abstol_a, vdd_v                     abstol of step 2, and the supply
+*   transient_end_s                     last time point of step 1
 *   NAME_NODE_v_settled                 Y, Y_N, head and foot (NODE y, y_n, head, foot) of
 *                                       every dcs_cdcal_buf_1 at tend
 *   settled_change_v                    greatest change of any of them from tsettle to tend
@@ -480,6 +481,8 @@ echo "vdd_v = $&supply" >> $figures
 let last  = length(time) - 1
 let early = floor(mean(time lt 999)*length(time) + 0.5)
 let change = 0
+let end_time = time[last]
+echo "transient_end_s = $&end_time" >> $figures
 set stages = ( )
 foreach chain $chains
   set stages = ( $stages {$chain}_stage1 {$chain}_stage2 )

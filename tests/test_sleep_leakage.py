@@ -210,6 +210,10 @@ class RunTest(FileCase):
         self.assertEqual(self.run_text(set_value(self.text, "settled_change_v", 0.0011)), 1)
         self.assertEqual(self.run_text(set_value(self.text, "settled_change_v", 0.0009)), 0)
 
+    def test_transient_stopped_early_fails(self):
+        self.assertEqual(self.run_text(set_value(self.text, "transient_end_s", 2.048e-9)), 1)
+        self.assertIn("step 1 ended", self.errors)
+
     def test_abstol_too_large_for_parking_z_fails(self):
         self.assertEqual(self.run_text(set_value(self.text, "abstol_a", 1e-16)), 1)
         self.assertIn("abstol", self.errors)
