@@ -151,6 +151,10 @@ All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py, in
 (branch sleep, commit 21a1b9f). The sizer's objective is the first row, printed as
 sleep_leakage.buffer_leakage_z_w.
 
+At ss 1.60 V 100 C the bench gives no figure yet. In
+`signoff sim signoff/decalsize.toml sleep_leakage --corner ss` a node of step 1 still moves 35 mV
+over the last decade of the transient, and the post script refuses the run.
+
 ### 6.3 Waking from Z
 
 The power clocks resume from 0 V. In the first evaluate every stage sees both rails of its input pair
