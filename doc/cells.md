@@ -148,7 +148,7 @@ own currents within 3e-5.
 
 All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py, in
 `signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the unsized start
-(branch sleep, commit 21a1b9f). The sizer's objective is the first row, printed as
+(branch sleep, commit cfbe9b7). The sizer's objective is the first row, printed as
 sleep_leakage.buffer_leakage_z_w.
 
 At ss 1.60 V 100 C the bench gives no figure yet. In
