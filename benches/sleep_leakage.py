@@ -20,9 +20,9 @@ figure this script then:
     fails unless abstol times vdd is below ABSTOL_SHARE of the figure
 
 It also fails when the transient of step 1 stopped before TRANSIENT_END or had not settled
-(settled_change_v above SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
-it reads. The nodes of a figure are the held nodes of its own dcs_cdcal_buf_1 and, in a
-chain, those of stage 1, whose levels are its inputs.
+(settled_change_v above SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite
+value of any name that it reads. The nodes of a figure are the held nodes of its own
+dcs_cdcal_buf_1 and, in a chain, those of stage 1, whose levels are its inputs.
 
 Prints, for each figure NAME:
     NAME_leakage_w           the figure, W
@@ -34,7 +34,8 @@ figure, and settled_change_v.
 
 SOLUTION_TOLERANCE lies between the drift that gmin alone gives a held node (6 mV from
 1e-17 to 1e-18 in parking H on the unsized start) and the distance to the other solutions
-of parking H (0.4 V and more).
+of parking H (0.4 V and more). It is wider than the levels of parking Z (11 mV to 27 mV on
+the outputs), so a switch between solutions that close together passes unseen.
 
 usage:
     sleep_leakage.py [FIGURES]
@@ -117,7 +118,8 @@ MEANS = {
     "buffer_leakage_driven_e_w":   [f"chain_e_held{d}_a{a}_stage2" for d in BITS for a in BITS],
     "inverter_leakage_driven_e_w": [f"chain_e_held{d}_a{a}_inverter" for d in BITS for a in BITS],
     "buffer_leakage_z_w":          [f"chain_z_held{d}_input{i}_stage2" for d in BITS for i in BITS],
-    "inverter_leakage_driven_z_w": [f"chain_z_held{d}_input{i}_inverter" for d in BITS for i in BITS],
+    "inverter_leakage_driven_z_w": [f"chain_z_held{d}_input{i}_inverter"
+                                    for d in BITS for i in BITS],
 }
 
 
