@@ -113,8 +113,9 @@ E, and those with the PC pin on pcbar sit in H.
 
 ### 6.2 Sleep parking of a block
 
-A block should sleep in parking Z. It enters Z when pc falls at the end of an evaluate and pcbar
-stays at 0 V. In Z the outputs of every dcs_cdcal_buf_1 settle at 11 mV to 27 mV and its head node
+A block should sleep in parking Z. At tt a stage in Z leaks a thousandth of its figure in E or H with
+inputs at the rails, and a four-hundred-millionth of an E stage driven by an H stage. A block enters Z
+when pc falls at the end of an evaluate and pcbar stays at 0 V. In Z the outputs of every dcs_cdcal_buf_1 settle at 11 mV to 27 mV and its head node
 at 0.27 V, so no stage drives another from a floating level. A stage then draws current from VPB
 alone, into its n-well, and the same 4.9 fW whatever it holds.
 
@@ -157,9 +158,10 @@ over the last decade of the transient, and the post script refuses the run.
 
 ### 6.3 Waking from Z
 
-The power clocks resume from 0 V. In the first evaluate every stage sees both rails of its input pair
-near 0 V, an input that the cell's `legal` condition excludes, so its outputs are not data. The first
+The power clocks resume from 0 V. In the first evaluate every stage after the first sees both rails of
+its input pair near 0 V, an input that the cell's `legal` condition excludes, so its outputs are not
+data. The first
 stage reads the block's inputs, which are driven, and holds valid data after its first evaluate.
 Stage k holds valid data from its k-th evaluate on, so a pipeline flushes one stage a cycle and a
 pipeline of n stages gives valid outputs after n evaluates. No bench of this library shows the wake
-yet; the routed block's bench is to.
+yet. The routed block's bench is to show it.
