@@ -113,8 +113,8 @@ E, and those with the PC pin on pcbar sit in H.
 
 ### 6.2 Sleep parking of a block
 
-A block should sleep in parking Z. At tt a stage in Z leaks a thousandth of its figure in E or H with
-inputs at the rails, and a four-hundred-millionth of an E stage driven by an H stage. A block enters Z
+A block should sleep in parking Z. At tt a stage in Z leaks 1.2e-3 times its figure in E or H with
+inputs at the rails, and 4e-9 times that of an E stage driven by an H stage. A block enters Z
 when pc falls at the end of an evaluate and pcbar stays at 0 V. In Z the outputs of every dcs_cdcal_buf_1 settle at 11 mV to 27 mV and its head node
 at 0.27 V, so no stage drives another from a floating level. A stage then draws current from VPB
 alone, into its n-well, and the same 4.9 fW whatever it holds.
