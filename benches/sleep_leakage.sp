@@ -473,7 +473,10 @@ echo "abstol_a = $least_current" > $figures
 * Step 1: park and settle
 * ----------------------------------------------------------------------
 option gmin=1e-21
-tran 0.1n 10000 0 100
+
+* Keep the largest step at 1 s. ngspice takes 1e-11 of it as the least step, and at 100 s
+* that least step of 1 ns stopped the transient at 2 ns on the sized dcs_cdcal_buf_1.
+tran 0.1n 10000 0 1
 let supply = v(vdd)[0]
 echo "vdd_v = $&supply" >> $figures
 
