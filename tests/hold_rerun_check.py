@@ -27,17 +27,17 @@ equal the bench's three energy figures; this catches a source that the bench lea
 
 Tolerances
 ----------
-The figures quoted here come from the signoff run of the unsized dcs_cdcal_buf_1 at tt that
-tests/hold_rerun_run.sh read.
+The figures quoted here come from the signoff run at tt of commit fadb5fd, the start of
+dcs_cdcal_buf_1, that tests/hold_rerun_run.sh read.
 
-RESOLVE_TOLERANCE, 1 %: the fine step moved the delay from 667.77 to 667.79 ps, and a crossing
-interpolated between steps of T/1000 is off by less than 0.4 % of a 650 ps delay. The falling
+RESOLVE_TOLERANCE, 1 %: the fine step moved the delay from 569.67 to 569.69 ps, and a crossing
+interpolated between steps of T/1000 is off by less than 0.4 % of a 570 ps delay. The falling
 output, PC's falling edge or a factor of 2 moves the delay by far more than 10 %.
 
 ENERGY_TOLERANCE, 2 %: over a cycle of unchanged data every node returns to its start, so the
 energy stored in the wiring, the loads and the device charges returns too, and the supplies'
 energy equals the dissipated energy up to the trapezoid rule and the bench's interpolation
-onto its even grid. The run measured a ratio of 0.997. xdut's and xnext's figures each make
+onto its even grid. The run measured a ratio of 0.999. xdut's and xnext's figures each make
 about half the sum, so a factor of 2 or a sign error in either moves the sum by more than
 40 %. The inputs' energy over a cycle of unchanged data is near 0 fJ, so an error in that
 figure alone goes unseen.

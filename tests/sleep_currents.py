@@ -18,8 +18,11 @@ more.
 This script takes the bench's run folder (run.sp, cells.spice, sleep_leakage.txt), maps
 every device terminal of each parking E group (buffer_e_a1, buffer_e_a0) to its node from
 the deck and the extracted cell, and runs ngspice on the deck's netlist with a control
-block of its own: the operating point at gmin 1e-18 and abstol 1e-18, as in step 2 of the
-bench, where it reads the node voltages and each device's BSIM4 currents. ngspice's
+block of its own that repeats step 2 of the bench for these groups: every node set and pin
+at the settled level that sleep_leakage.txt gives, every other group pinned, and the
+operating point at gmin 1e-18 and abstol 1e-18, where it reads the node voltages and each
+device's BSIM4 currents. Without the settled levels an operating point of the whole deck
+can land the chains on another solution, so a file with none fails. ngspice's
 savecurrents gives BSIM4 only the drain current, so the terminal currents are rebuilt from
 the device's id, ibd, ibs, isub, igidl and igisl (terminal_currents below). It prints, for
 each group, GROUP_device_power_w, GROUP_supply_power_w (V I over the ammeters at the same
@@ -58,7 +61,11 @@ DEVICE_TYPES = {
     "sky130_fd_pr__pfet_01v8_hvt": -1,
 }
 
+PINNED_NODES  = ("y", "y_n", "head", "foot")
+OPEN_PIN      = 1e30   # ohm, as the bench opens a pin
+
 FIGURES_FILE = "sleep_leakage.txt"
+SETTLED_RE   = re.compile(r"^(.+)_v_settled$")
 FIGURE_RE    = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)\s*$")
 
 
@@ -228,14 +235,20 @@ def relative_difference(value, device):
 
 # ---- ngspice run ------------------------------------------------------------
 
-def control_block(groups):
+def control_block(groups, settled):
     """The control block that prints every number the comparison needs.
 
-    groups maps each group to (devices, ammeters).
+    groups maps each group to (devices, ammeters); settled lists (parameter, level) pairs,
+    the bench's node sets and pin levels.
     """
-    lines = [".control",
-             f"option gmin=1e-{GMIN_EXPONENT} abstol={ABSTOL:g}",
-             "op"]
+    lines = [".control"]
+    lines += [f"alterparam {parameter} = {level!r}" for parameter, level in settled]
+    lines += ["alterparam pinned = 1", "reset"]
+    for group in groups:
+        lines += [f"alter @r.x{group}.rpin_{node}[resistance] = {OPEN_PIN:g}"
+                  for node in PINNED_NODES]
+    lines += [f"option gmin=1e-{GMIN_EXPONENT} abstol={ABSTOL:g}",
+              "op"]
     nodes = set()
     for group, (devices, ammeters) in groups.items():
         for source, node in ammeters:
@@ -302,6 +315,22 @@ def read_figure(path, name):
     return number(values, name)
 
 
+def settled_levels(path):
+    """(parameter, level) for every settled node that the bench's step 1 wrote."""
+    levels = []
+    for line in read_lines(path):
+        match = FIGURE_RE.match(line)
+        if not match or line.lstrip().startswith("#"):
+            continue
+        name = SETTLED_RE.match(match.group(1))
+        if name:
+            levels.append((f"n_{name.group(1)}", number({match.group(1): match.group(2)},
+                                                         match.group(1))))
+    if not levels:
+        raise ReadError(f"{path}: no settled levels")
+    return levels
+
+
 # ---- Comparison -------------------------------------------------------------
 
 def group_power(devices, values):
@@ -327,7 +356,8 @@ def check(folder):
                None)
     if end is None:
         raise ReadError("run.sp has no .control block")
-    values = run_ngspice(deck[:end], control_block(groups), folder)
+    settled = settled_levels(os.path.join(folder, FIGURES_FILE))
+    values = run_ngspice(deck[:end], control_block(groups, settled), folder)
 
     output = []
     agree = True

@@ -121,10 +121,19 @@ class NetlistTest(unittest.TestCase):
     def test_control_block_reads_every_parameter(self):
         groups = {"buffer_e_a1": (check.devices_of("xbuffer_e_a1", self.subcircuits, self.top),
                                   check.ammeters_of("xbuffer_e_a1", self.subcircuits, self.top))}
-        text = "\n".join(check.control_block(groups))
+        text = "\n".join(check.control_block(groups, [("n_buffer_e_a1_y", 1.8)]))
         self.assertIn("@m.xbuffer_e_a1.xcell.x0.msky130_fd_pr__pfet_01v8_hvt[igidl]", text)
         self.assertIn("option gmin=1e-18 abstol=1e-18", text)
         self.assertEqual(text.count("[igisl]"), 2)
+
+    def test_control_block_repeats_step_two(self):
+        groups = {"buffer_e_a1": ([], [])}
+        lines = check.control_block(groups, [("n_buffer_e_a1_y", 1.8), ("n_buffer_e_a1_y_n", 0.0)])
+        self.assertIn("alterparam n_buffer_e_a1_y = 1.8", lines)
+        self.assertIn("alterparam n_buffer_e_a1_y_n = 0.0", lines)
+        self.assertIn("alter @r.xbuffer_e_a1.rpin_foot[resistance] = 1e+30", lines)
+        self.assertLess(lines.index("alterparam pinned = 1"), lines.index("reset"))
+        self.assertLess(lines.index("reset"), lines.index("op"))
 
     def test_missing_instance_fails(self):
         with self.assertRaisesRegex(check.ReadError, "no instance"):
@@ -205,6 +214,19 @@ class FolderTest(unittest.TestCase):
 
     def test_missing_figures_file_fails(self):
         os.remove(os.path.join(self.folder, "sleep_leakage.txt"))
+        self.assertEqual(self.run_main(self.folder), 2)
+
+    def test_figures_without_settled_levels_fail(self):
+        path = os.path.join(self.folder, "sleep_leakage.txt")
+        text = "".join(line for line in read_text(path).splitlines(keepends=True)
+                       if "_v_settled" not in line)
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.write(text)
+        self.assertEqual(self.run_main(self.folder), 2)
+        self.assertIn("no settled levels", self.errors)
+
+    def test_garbled_settled_level_fails(self):
+        self.set_figure("buffer_e_a1_y_v_settled", "1.8.0")
         self.assertEqual(self.run_main(self.folder), 2)
 
     def test_missing_parameter_fails(self):
