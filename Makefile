@@ -6,6 +6,8 @@
 # ---- Settings --------------------------------------------------------------
 
 CELLS       := dcs_tap_1 dcs_inv_1 dcs_cdcal_buf_1
+CASES       := dcs_case_trial dcs_case_poly4 dcs_case_licon_poly4 \
+               dcs_case_met1_inner dcs_case_met1_edge
 
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
@@ -14,14 +16,18 @@ VENV_PYTHON := $(VENV)/bin/python
 VENV_STAMP  := $(VENV)/requirements.installed
 TOOL        := $(CMAKE_DIR)/decalsize
 CONFIG      := signoff/decalsize.toml
+CASE_CONFIG := signoff/cases.toml
+CASE_DIR    := $(BUILD)/cases
 
 PYTHON      ?= python3
 JOBS        ?= $(shell nproc)
 
 MAGS        := $(CELLS:%=$(BUILD)/layout/%.mag)
 LEFS        := $(CELLS:%=$(BUILD)/lef/%.lef)
+CASE_MAGS   := $(CASES:%=$(CASE_DIR)/layout/%.mag)
+CASE_LEFS   := $(CASES:%=$(CASE_DIR)/lef/%.lef)
 
-.PHONY: all test signoff clean venv FORCE
+.PHONY: all test signoff cases clean venv FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
@@ -36,6 +42,9 @@ test: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+cases: all $(CASE_MAGS) $(CASE_LEFS)
+	signoff run $(CASE_CONFIG) --only drc,lvs
 
 clean:
 	rm -rf $(BUILD)
@@ -71,3 +80,8 @@ $(BUILD)/layout/%.mag $(BUILD)/lef/%.lef: cells/%.cdl $(TOOL) | $(BUILD)/layout 
 
 $(BUILD)/layout $(BUILD)/lef:
 	mkdir -p $@
+
+# ---- Layout test cases -----------------------------------------------------
+
+$(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
+	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)
