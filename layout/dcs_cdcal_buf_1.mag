@@ -82,46 +82,46 @@ rect 811 375 845 409
 rect 123 21 153 47
 rect 399 21 429 47
 rect 675 21 705 47
-rect 123 131 153 159
 rect 399 131 429 159
-rect 59 159 153 169
 rect 215 159 286 169
 rect 335 159 429 169
 rect 491 159 585 169
-rect 59 169 75 203
-rect 109 169 153 203
+rect 767 159 861 169
 rect 215 169 236 203
 rect 270 169 286 203
 rect 335 169 351 203
 rect 385 169 429 203
 rect 491 169 535 203
 rect 569 169 585 203
-rect 59 203 153 213
+rect 767 169 811 203
+rect 845 169 861 203
 rect 215 203 286 213
 rect 335 203 429 213
 rect 491 203 585 213
+rect 767 203 861 213
+rect 123 131 153 254
 rect 675 131 705 254
+rect 59 254 153 264
 rect 634 254 705 264
-rect 767 254 838 264
+rect 59 264 75 298
+rect 109 264 153 298
 rect 634 264 650 298
 rect 684 264 705 298
-rect 767 264 788 298
-rect 822 264 838 298
+rect 59 298 153 308
 rect 634 298 705 308
-rect 767 298 838 308
 rect 215 213 245 345
 rect 491 213 521 345
-rect 767 308 797 345
+rect 767 213 797 345
 rect 215 429 245 455
 rect 491 429 521 455
 rect 767 429 797 455
 << polycont >>
-rect 75 169 109 203
 rect 236 169 270 203
 rect 351 169 385 203
 rect 535 169 569 203
+rect 811 169 845 203
+rect 75 264 109 298
 rect 650 264 684 298
-rect 788 264 822 298
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -140,29 +140,27 @@ rect 351 51 385 67
 rect 443 51 477 67
 rect 627 51 661 67
 rect 719 51 753 67
-rect 477 85 523 119
+rect 845 85 891 119
 rect 627 101 661 153
 rect 236 119 270 169
-rect 351 153 385 169
+rect 811 119 845 169
 rect 569 153 627 187
-rect 59 169 75 203
-rect 109 169 125 203
-rect 519 169 535 203
-rect 569 187 585 203
+rect 335 169 351 203
+rect 385 169 401 203
 rect 236 203 270 219
+rect 535 203 569 219
+rect 811 203 845 219
 rect 167 101 201 221
-rect 351 203 385 221
 rect 719 101 753 221
-rect 305 221 385 255
 rect 650 248 684 264
-rect 788 119 822 264
+rect 351 203 385 289
+rect 59 264 75 298
+rect 109 264 125 298
 rect 684 289 707 298
-rect 788 298 822 314
+rect 305 289 385 323
 rect 650 298 707 323
-rect 75 203 109 357
-rect 259 323 293 375
+rect 75 298 109 357
 rect 443 119 477 375
-rect 535 323 569 375
 rect 167 409 201 425
 rect 259 409 293 425
 rect 443 409 477 425
@@ -195,15 +193,15 @@ rect 75 85 109 119
 rect 236 85 270 119
 rect 351 85 385 119
 rect 443 85 477 119
-rect 788 85 822 119
+rect 811 85 845 119
 rect 535 153 569 187
 rect 627 153 661 187
 rect 167 221 201 255
 rect 719 221 753 255
-rect 259 289 293 323
-rect 535 289 569 323
 rect 75 357 109 391
 rect 167 357 201 391
+rect 259 357 293 391
+rect 535 357 569 391
 rect 719 357 753 391
 rect 811 357 845 391
 rect 29 459 63 493
@@ -230,30 +228,28 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 920 17
 rect 0 17 920 48
-rect 83 76 89 79
-rect 63 79 89 85
-rect 141 76 147 85
-rect 224 79 282 85
+rect 63 79 121 85
+rect 221 76 227 85
+rect 279 76 285 85
 rect 339 79 397 85
 rect 431 79 489 85
-rect 776 79 834 85
+rect 799 79 857 85
 rect 63 85 75 119
-rect 141 85 236 119
-rect 270 85 282 119
+rect 109 85 227 119
+rect 279 85 305 119
 rect 339 85 351 119
 rect 385 85 397 119
 rect 431 85 443 119
-rect 477 85 788 119
-rect 822 85 857 119
-rect 63 119 89 125
-rect 224 119 282 125
+rect 477 85 811 119
+rect 845 85 857 119
+rect 63 119 121 125
 rect 431 119 489 125
-rect 776 119 834 125
-rect 83 125 89 128
-rect 141 119 147 128
+rect 799 119 857 125
+rect 221 119 227 128
+rect 279 119 285 128
 rect 523 147 581 153
 rect 615 147 673 153
-rect 431 153 535 187
+rect 454 153 535 187
 rect 569 153 627 187
 rect 661 153 857 187
 rect 523 187 581 193
@@ -266,30 +262,31 @@ rect 201 221 719 255
 rect 753 221 765 255
 rect 155 255 213 261
 rect 707 255 765 261
-rect 247 283 305 289
-rect 523 283 581 289
-rect 132 289 259 323
-rect 293 289 535 323
-rect 569 289 765 323
-rect 247 323 305 329
-rect 523 323 581 329
-rect 95 348 101 351
-rect 95 351 121 357
-rect 155 351 213 357
-rect 707 323 765 357
+rect 129 348 135 351
+rect 187 348 193 351
+rect 63 351 135 357
+rect 187 351 213 357
+rect 247 351 305 357
+rect 523 351 581 357
+rect 707 351 765 357
 rect 799 187 857 357
-rect 109 357 167 391
-rect 201 357 558 391
-rect 707 357 719 391
+rect 63 357 75 391
+rect 109 357 135 391
+rect 201 357 213 391
+rect 247 357 259 391
+rect 293 357 535 391
+rect 569 357 719 391
 rect 753 357 765 391
 rect 799 357 811 391
 rect 845 357 857 391
-rect 95 391 121 397
-rect 155 391 213 397
+rect 63 391 135 397
+rect 187 391 213 397
+rect 247 391 305 397
+rect 523 391 581 397
 rect 707 391 765 397
 rect 799 391 857 397
-rect 37 348 43 400
-rect 95 397 101 400
+rect 129 397 135 400
+rect 187 397 193 400
 rect 0 428 920 459
 rect 0 459 29 493
 rect 63 459 121 493
@@ -304,19 +301,19 @@ rect 799 459 857 493
 rect 891 459 920 493
 rect 0 493 920 524
 << via1 >>
-rect 89 76 141 128
-rect 43 348 95 400
+rect 227 76 279 128
+rect 135 348 187 400
 << metal2 >>
 rect 14 74 906 76
-rect 14 76 89 128
-rect 141 76 906 128
+rect 14 76 227 128
+rect 279 76 906 128
 rect 14 128 906 130
 rect 14 346 906 348
-rect 14 348 43 400
-rect 95 348 906 400
+rect 14 348 135 400
+rect 187 348 906 400
 rect 14 400 906 402
 << labels >>
-flabel locali s 305 221 339 255 0 FreeSans 200 0 0 0 A
+flabel locali s 305 289 339 323 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 673 289 707 323 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
@@ -334,7 +331,7 @@ flabel metal1 s 0 428 920 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
 flabel locali s 581 153 615 187 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 489 85 523 119 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 857 85 891 119 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 920 476
@@ -347,7 +344,7 @@ string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
 string NOTE1 width 10 sites against a lower bound of 9 sites
-string NOTE2 wire cost 29420 nm after 0 shortening steps
+string NOTE2 wire cost 25175 nm after 0 shortening steps
 string PLACE1 MN1 finger 0 row n drain 2300 source 1840 gate 2070
 string PLACE2 MN2 finger 0 row n drain 3220 source 3680 gate 3450
 string PLACE3 MN3 finger 0 row n drain 920 source 460 gate 690

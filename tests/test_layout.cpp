@@ -8,6 +8,7 @@
 #include <string>
 
 #include "layout/model.hpp"
+#include "layout/rules.hpp"
 #include "netlist/cdl.hpp"
 #include "tech/template.hpp"
 
@@ -110,6 +111,50 @@ bool vertical_stack_limit() {
          !layout::column_may_stack(415, 425);
 }
 
+bool abut_equal_width() {
+  // Just past the limit: 5 nm apart, the size grid, in both orders
+  return layout::fingers_may_abut(420, 420) && layout::fingers_may_abut(615, 615) &&
+         !layout::fingers_may_abut(420, 425) && !layout::fingers_may_abut(425, 420);
+}
+
+bool lower_bound_unequal_abut() {
+  // An unequal pair in series breaks the chain: two slots more
+  const int equal  = layout::lower_bound_sites(read_case("equal_abut"));
+  const int first  = layout::lower_bound_sites(read_case("unequal_abut_first"));
+  const int second = layout::lower_bound_sites(read_case("unequal_abut_second"));
+  std::cout << "bounds: equal " << equal << ", first wider " << first << ", second wider " << second << "\n";
+  return first == equal + 2 && second == equal + 2;
+}
+
+bool gate_contact_spacing() {
+  // 340 nm between centres is the 170 nm licon.2 space; 335 nm is past it
+  const int reach = tech::licon + tech::licon_space;
+  bool passed = reach == 340;
+  for (int sign : {1, -1}) {
+    passed = passed && layout::gate_contacts_apart(sign * reach, 0) && layout::gate_contacts_apart(0, sign * reach);
+    passed = passed && !layout::gate_contacts_apart(sign * (reach - 5), 0) &&
+             !layout::gate_contacts_apart(0, sign * (reach - 5));
+    passed = passed && !layout::gate_contacts_apart(sign * 5, 0) && !layout::gate_contacts_apart(0, sign * 5);
+  }
+  return passed && layout::gate_contacts_apart(0, 0);
+}
+
+bool metal_branch_enclosure() {
+  // met1.4 asks 30 nm round the mcon, met1.5 60 nm on one axis; the
+  // trunk lies on the terminal's track, one track up or one down
+  const int terminal = tech::track_y(tech::clock_pcbar_track);
+  bool passed = true;
+  for (int target : {terminal, terminal + tech::track_pitch, terminal - tech::track_pitch}) {
+    const auto [low, high] = layout::metal_branch_span(terminal, target);
+    const int below = terminal - tech::mcon / 2 - low;
+    const int above = high - (terminal + tech::mcon / 2);
+    const bool reaches = low <= target - tech::met1_wire_half && high >= target + tech::met1_wire_half;
+    std::cout << "target " << target << ": " << below << " nm below, " << above << " nm above\n";
+    passed = passed && below >= 30 && above >= 30 && reaches;
+  }
+  return passed && tech::met1_pad_half_x - tech::mcon / 2 >= 60;
+}
+
 bool inverter_layout_clean_grid() {
   // The buffer's full search runs in make all; signoff judges its views
   const netlist::Cell cell = read_cell("dcs_inv_1");
@@ -140,6 +185,10 @@ int main(int argc, char** argv) {
       {"pick_greatest_width", pick_greatest_width},
       {"vertical_stack_limit", vertical_stack_limit},
       {"inverter_layout_clean_grid", inverter_layout_clean_grid},
+      {"abut_equal_width", abut_equal_width},
+      {"lower_bound_unequal_abut", lower_bound_unequal_abut},
+      {"gate_contact_spacing", gate_contact_spacing},
+      {"metal_branch_enclosure", metal_branch_enclosure},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {

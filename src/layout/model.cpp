@@ -13,6 +13,7 @@
 #include <set>
 #include <sstream>
 
+#include "layout/rules.hpp"
 #include "tech/template.hpp"
 
 namespace decalsize::layout {
@@ -151,25 +152,23 @@ Facts gather(const netlist::Cell& cell) {
 // ----------------------------------------------------------------------
 // Lower bound on sites
 // ----------------------------------------------------------------------
-// Each diffusion chain is an Euler trail; a row needs one chain per
-// pair of odd-degree nets in each connected part, and every break
-// between chains costs two gate slots on the 0.46 um contact pitch.
-int row_slots(const Facts& facts, Row row) {
+// Each diffusion chain is an Euler trail of fingers of one width, as
+// only those abut; a row needs one chain per pair of odd-degree nets in
+// each connected part of each width, and every break between chains
+// costs two gate slots on the 0.46 um contact pitch.
+int width_chains(const Facts& facts, Row row, int width) {
   std::map<int, int> degree;
   std::map<int, int> parent;
   std::function<int(int)> root = [&](int net) {
     if (!parent.count(net)) parent[net] = net;
     return parent[net] == net ? net : parent[net] = root(parent[net]);
   };
-  int fingers = 0;
   for (const auto& finger : facts.fingers) {
-    if (finger.row != row) continue;
-    ++fingers;
+    if (finger.row != row || finger.width != width) continue;
     ++degree[finger.drain];
     ++degree[finger.source];
     parent[root(finger.drain)] = root(finger.source);
   }
-  if (fingers == 0) return 0;
   std::map<int, int> odd_per_part;
   std::set<int> parts;
   for (const auto& [net, count] : degree) {
@@ -178,6 +177,20 @@ int row_slots(const Facts& facts, Row row) {
   }
   int chains = 0;
   for (int part : parts) chains += std::max(1, odd_per_part[part] / 2);
+  return chains;
+}
+
+int row_slots(const Facts& facts, Row row) {
+  int fingers = 0;
+  std::set<int> widths;
+  for (const auto& finger : facts.fingers) {
+    if (finger.row != row) continue;
+    ++fingers;
+    widths.insert(finger.width);
+  }
+  if (fingers == 0) return 0;
+  int chains = 0;
+  for (int width : widths) chains += width_chains(facts, row, width);
   return fingers + 2 * (chains - 1);
 }
 
@@ -268,8 +281,6 @@ class Model {
   z3::expr boolean(const std::string& name) { return c_.bool_const(name.c_str()); }
   z3::expr value(int number) { return c_.int_val(number); }
   z3::expr of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise);
-  z3::expr minimum(const z3::expr& a, const z3::expr& b) { return z3::ite(a < b, a, b); }
-  z3::expr maximum(const z3::expr& a, const z3::expr& b) { return z3::ite(a > b, a, b); }
   void apart(z3::solver& solver, const Box& a, const Box& b, int space, bool any_net);
 
   z3::context& c_;
@@ -332,6 +343,8 @@ void Model::build(z3::solver& solver) {
       if (facts_.fingers[f].row != facts_.fingers[h].row) continue;
       solver.add(slot_[f] != slot_[h]);
       if (facts_.fingers[f].device == facts_.fingers[h].device) solver.add(slot_[f] < slot_[h]);
+      if (!fingers_may_abut(facts_.fingers[f].width, facts_.fingers[h].width))
+        solver.add(slot_[f] - slot_[h] != 1 && slot_[h] - slot_[f] != 1);
     }
 
   occupied_.assign(2, {});
@@ -410,6 +423,16 @@ void Model::build(z3::solver& solver) {
     }
   }
 
+  // licon.2 between gate contacts of one or neighbouring columns, any net
+  for (int g = first; g <= last; ++g)
+    for (int h = g; h <= std::min(g + 1, last); ++h)
+      for (int row = 0; row < 2; ++row)
+        for (int other = 0; other < 2; ++other) {
+          if (h == g && other <= row) continue;
+          solver.add(!(pad_exists_[row][g] && pad_exists_[other][h]) ||
+                     gate_contacts_apart(pad_x_[row][g] - pad_x_[other][h], level_[row][g] - level_[other][h]));
+        }
+
   // ------------------------------------------------------------------
   // Nets: target track, trunk, pin
   // ------------------------------------------------------------------
@@ -473,10 +496,10 @@ void Model::build(z3::solver& solver) {
         z3::expr rail = ground > 0 ? net == ground : c_.bool_val(false);
         solver.add(z3::implies(rail, !metal));
         object.box.y1 = z3::ite(rail, value(-t::rail_li_half),
-                                z3::ite(metal, value(bottom), minimum(value(bottom), y_target - t::li_half)));
+                                z3::ite(metal, value(bottom), smaller(value(bottom), y_target - t::li_half)));
         object.box.y2 = z3::ite(rail, value(top),
                                 z3::ite(metal, value(std::max(top, mcon_y + t::mcon / 2)),
-                                        maximum(value(top), y_target + t::li_half)));
+                                        larger(value(top), y_target + t::li_half)));
         object.mcon = net != 0 && !rail && trunk && !metal;
         object.terminal_y = value(mcon_y);
       } else {
@@ -487,9 +510,9 @@ void Model::build(z3::solver& solver) {
         solver.add(z3::implies(rail, !metal));
         object.box.y1 = z3::ite(rail, value(bottom),
                                 z3::ite(metal, value(std::min(bottom, mcon_y - t::mcon / 2)),
-                                        minimum(value(bottom), y_target - t::li_half)));
+                                        smaller(value(bottom), y_target - t::li_half)));
         object.box.y2 = z3::ite(rail, value(t::row_height + t::rail_li_half),
-                                z3::ite(metal, value(top), maximum(value(top), y_target + t::li_half)));
+                                z3::ite(metal, value(top), larger(value(top), y_target + t::li_half)));
         object.mcon = net != 0 && !rail && trunk && !metal;
         object.terminal_y = value(mcon_y);
       }
@@ -516,8 +539,8 @@ void Model::build(z3::solver& solver) {
                    4 * g + 2 + shift_[row][g], false, no, zero, no, zero, no};
       li_.push_back(pad);
       z3::expr metal = boolean("metal_pad_" + std::to_string(row) + "_" + std::to_string(g));
-      LiObject branch{Box{pad_exists_[row][g] && !metal, net, x - t::li_half, minimum(level, y_target) - t::li_half,
-                          x + t::li_half, maximum(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
+      LiObject branch{Box{pad_exists_[row][g] && !metal, net, x - t::li_half, smaller(level, y_target) - t::li_half,
+                          x + t::li_half, larger(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
                           centre + t::half_column + t::li_half},
                       4 * g + 2 + shift_[row][g], true, pad_exists_[row][g] && trunk && !metal, y_target, metal,
                       level, pad_exists_[row][g] && metal};
@@ -537,8 +560,8 @@ void Model::build(z3::solver& solver) {
     z3::expr a = t::grid_step * pin_anchor_[id];
     z3::expr p = t::grid_step * pin_column_[id];
     const z3::expr no = c_.bool_val(false);
-    LiObject bar{Box{c_.bool_val(true), value(id), minimum(a, p) - t::li_half, target_y_[id] - t::li_half,
-                     maximum(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
+    LiObject bar{Box{c_.bool_val(true), value(id), smaller(a, p) - t::li_half, target_y_[id] - t::li_half,
+                     larger(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
                  pin_anchor_[id], false, no, zero, no, zero, no};
     li_.push_back(bar);
   }
@@ -630,13 +653,10 @@ void Model::build(z3::solver& solver) {
                         object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
 
     // Metal branch: the mcon end carries the pad, the trunk end is flush
-    z3::expr y_target = object.mcon_y;
-    z3::expr up = y_target >= object.terminal_y;
-    met1_.push_back(Box{object.terminal, object.box.net, x - t::met1_pad_half_x,
-                        z3::ite(up, object.terminal_y - t::met1_pad_half_y, y_target - t::met1_wire_half),
-                        x + t::met1_pad_half_x,
-                        z3::ite(up, y_target + t::met1_wire_half, object.terminal_y + t::met1_pad_half_y),
-                        object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
+    const auto [branch_low, branch_high] = metal_branch_span(object.terminal_y, object.mcon_y);
+    met1_.push_back(Box{object.terminal, object.box.net, x - t::met1_pad_half_x, branch_low, x + t::met1_pad_half_x,
+                        branch_high, object.box.static_x1 - t::met1_pad_half_x,
+                        object.box.static_x2 + t::met1_pad_half_x});
     metal_branches_.push_back(met1_.size() - 1);
   }
   for (std::size_t i = 0; i < met1_.size(); ++i)

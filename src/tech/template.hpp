@@ -59,6 +59,7 @@ constexpr int stack_limit     = 835;
 // ----------------------------------------------------------------------
 constexpr int licon           = 170;
 constexpr int licon_pitch     = 340;
+constexpr int licon_space     = 170;   // licon.2
 constexpr int licon_to_diff   = 190;   // poly licon to diffusion
 constexpr int diff_end        = 145;   // diffusion past licon centre
 constexpr int poly_endcap     = 130;
