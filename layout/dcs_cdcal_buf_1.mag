@@ -82,46 +82,46 @@ rect 811 375 845 409
 rect 123 21 153 47
 rect 399 21 429 47
 rect 675 21 705 47
-rect 399 131 429 159
 rect 215 159 286 169
-rect 335 159 429 169
-rect 491 159 585 169
-rect 767 159 861 169
 rect 215 169 236 203
 rect 270 169 286 203
-rect 335 169 351 203
-rect 385 169 429 203
-rect 491 169 535 203
-rect 569 169 585 203
-rect 767 169 811 203
-rect 845 169 861 203
 rect 215 203 286 213
-rect 335 203 429 213
-rect 491 203 585 213
-rect 767 203 861 213
 rect 123 131 153 254
+rect 399 131 429 254
 rect 675 131 705 254
 rect 59 254 153 264
+rect 335 254 429 264
+rect 491 254 585 264
 rect 634 254 705 264
+rect 767 254 861 264
 rect 59 264 75 298
 rect 109 264 153 298
+rect 335 264 351 298
+rect 385 264 429 298
+rect 491 264 535 298
+rect 569 264 585 298
 rect 634 264 650 298
 rect 684 264 705 298
+rect 767 264 811 298
+rect 845 264 861 298
 rect 59 298 153 308
+rect 335 298 429 308
+rect 491 298 585 308
 rect 634 298 705 308
+rect 767 298 861 308
 rect 215 213 245 345
-rect 491 213 521 345
-rect 767 213 797 345
+rect 491 308 521 345
+rect 767 308 797 345
 rect 215 429 245 455
 rect 491 429 521 455
 rect 767 429 797 455
 << polycont >>
 rect 236 169 270 203
-rect 351 169 385 203
-rect 535 169 569 203
-rect 811 169 845 203
 rect 75 264 109 298
+rect 351 264 385 298
+rect 535 264 569 298
 rect 650 264 684 298
+rect 811 264 845 298
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -140,24 +140,27 @@ rect 351 51 385 67
 rect 443 51 477 67
 rect 627 51 661 67
 rect 719 51 753 67
-rect 845 85 891 119
+rect 477 85 523 119
 rect 627 101 661 153
 rect 236 119 270 169
-rect 811 119 845 169
 rect 569 153 627 187
-rect 335 169 351 203
-rect 385 169 401 203
 rect 236 203 270 219
-rect 535 203 569 219
-rect 811 203 845 219
 rect 167 101 201 221
 rect 719 101 753 221
+rect 305 221 385 255
+rect 335 255 385 264
+rect 535 187 569 264
 rect 650 248 684 264
-rect 351 203 385 289
+rect 811 119 845 264
 rect 59 264 75 298
 rect 109 264 125 298
+rect 335 264 351 298
+rect 385 264 401 298
+rect 519 264 535 298
+rect 569 264 585 298
 rect 684 289 707 298
-rect 305 289 385 323
+rect 795 264 811 298
+rect 845 264 861 298
 rect 650 298 707 323
 rect 75 298 109 357
 rect 443 119 477 375
@@ -228,28 +231,30 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 920 17
 rect 0 17 920 48
+rect 256 76 262 79
 rect 63 79 121 85
-rect 221 76 227 85
-rect 279 76 285 85
+rect 198 76 204 85
+rect 256 79 282 85
 rect 339 79 397 85
 rect 431 79 489 85
 rect 799 79 857 85
 rect 63 85 75 119
-rect 109 85 227 119
-rect 279 85 305 119
+rect 109 85 204 119
+rect 270 85 305 119
 rect 339 85 351 119
 rect 385 85 397 119
 rect 431 85 443 119
 rect 477 85 811 119
 rect 845 85 857 119
 rect 63 119 121 125
+rect 256 119 282 125
 rect 431 119 489 125
 rect 799 119 857 125
-rect 221 119 227 128
-rect 279 119 285 128
+rect 198 119 204 128
+rect 256 125 262 128
 rect 523 147 581 153
 rect 615 147 673 153
-rect 454 153 535 187
+rect 431 153 535 187
 rect 569 153 627 187
 rect 661 153 857 187
 rect 523 187 581 193
@@ -257,21 +262,19 @@ rect 615 187 673 193
 rect 155 215 213 221
 rect 339 119 397 221
 rect 707 215 765 221
-rect 63 221 167 255
+rect 109 221 167 255
 rect 201 221 719 255
 rect 753 221 765 255
 rect 155 255 213 261
 rect 707 255 765 261
-rect 129 348 135 351
-rect 187 348 193 351
-rect 63 351 135 357
-rect 187 351 213 357
+rect 95 348 101 351
+rect 95 351 121 357
+rect 155 351 213 357
 rect 247 351 305 357
 rect 523 351 581 357
 rect 707 351 765 357
 rect 799 187 857 357
-rect 63 357 75 391
-rect 109 357 135 391
+rect 109 357 167 391
 rect 201 357 213 391
 rect 247 357 259 391
 rect 293 357 535 391
@@ -279,14 +282,14 @@ rect 569 357 719 391
 rect 753 357 765 391
 rect 799 357 811 391
 rect 845 357 857 391
-rect 63 391 135 397
-rect 187 391 213 397
+rect 95 391 121 397
+rect 155 391 213 397
 rect 247 391 305 397
 rect 523 391 581 397
 rect 707 391 765 397
 rect 799 391 857 397
-rect 129 397 135 400
-rect 187 397 193 400
+rect 37 348 43 400
+rect 95 397 101 400
 rect 0 428 920 459
 rect 0 459 29 493
 rect 63 459 121 493
@@ -301,19 +304,19 @@ rect 799 459 857 493
 rect 891 459 920 493
 rect 0 493 920 524
 << via1 >>
-rect 227 76 279 128
-rect 135 348 187 400
+rect 204 76 256 128
+rect 43 348 95 400
 << metal2 >>
 rect 14 74 906 76
-rect 14 76 227 128
-rect 279 76 906 128
+rect 14 76 204 128
+rect 256 76 906 128
 rect 14 128 906 130
 rect 14 346 906 348
-rect 14 348 135 400
-rect 187 348 906 400
+rect 14 348 43 400
+rect 95 348 906 400
 rect 14 400 906 402
 << labels >>
-flabel locali s 305 289 339 323 0 FreeSans 200 0 0 0 A
+flabel locali s 305 221 339 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
 flabel locali s 673 289 707 323 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
@@ -331,7 +334,7 @@ flabel metal1 s 0 428 920 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
 flabel locali s 581 153 615 187 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 857 85 891 119 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 489 85 523 119 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 920 476
@@ -344,7 +347,7 @@ string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
 string NOTE1 width 10 sites against a lower bound of 9 sites
-string NOTE2 wire cost 25175 nm after 0 shortening steps
+string NOTE2 wire cost 25420 nm after 0 shortening steps
 string PLACE1 MN1 finger 0 row n drain 2300 source 1840 gate 2070
 string PLACE2 MN2 finger 0 row n drain 3220 source 3680 gate 3450
 string PLACE3 MN3 finger 0 row n drain 920 source 460 gate 690

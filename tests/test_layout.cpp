@@ -126,6 +126,20 @@ bool lower_bound_unequal_abut() {
   return first == equal + 2 && second == equal + 2;
 }
 
+bool gate_contact_levels() {
+  // Wn + Wp of 1315 nm keeps the levels apart; 5 nm more crosses them
+  return layout::lowest_level_over(610) == 1120 && layout::highest_level_under(705) == 1120 &&
+         !layout::levels_cross(610, 705) && layout::levels_cross(615, 705) && layout::levels_cross(610, 710);
+}
+
+bool widest_inverter_drawn() {
+  // Crossed levels: the n and p gate contacts take columns of their own
+  const netlist::Cell cell = read_case("widest_inverter");
+  const layout::Result result = layout::place_and_route(cell, layout::Options{});
+  std::cout << "widest inverter: bound " << result.lower_bound_sites << " sites, found " << result.sites << "\n";
+  return result.sites >= result.lower_bound_sites && result.geometry.width == result.sites * tech::site_width;
+}
+
 bool gate_contact_spacing() {
   // 340 nm between centres is the 170 nm licon.2 space; 335 nm is past it
   const int reach = tech::licon + tech::licon_space;
@@ -137,6 +151,21 @@ bool gate_contact_spacing() {
     passed = passed && !layout::gate_contacts_apart(sign * 5, 0) && !layout::gate_contacts_apart(0, sign * 5);
   }
   return passed && layout::gate_contacts_apart(0, 0);
+}
+
+bool merged_shape_width() {
+  // Overlaps of poly.1a, li.1 and met1.1 widths pass; 5 nm less is past
+  // each limit; both orders, and spans apart never hold
+  bool passed = true;
+  for (int width : {tech::poly_width, tech::li_width, tech::met1_width}) {
+    const int start = 330 - width;
+    passed = passed && layout::overlap_holds(0, 330, start, start + 330, width) &&
+             layout::overlap_holds(start, start + 330, 0, 330, width) &&
+             !layout::overlap_holds(0, 330, start + 5, start + 335, width) &&
+             !layout::overlap_holds(start + 5, start + 335, 0, 330, width) &&
+             !layout::overlap_holds(0, 330, 400, 730, width);
+  }
+  return passed;
 }
 
 bool metal_branch_enclosure() {
@@ -187,7 +216,10 @@ int main(int argc, char** argv) {
       {"inverter_layout_clean_grid", inverter_layout_clean_grid},
       {"abut_equal_width", abut_equal_width},
       {"lower_bound_unequal_abut", lower_bound_unequal_abut},
+      {"gate_contact_levels", gate_contact_levels},
+      {"widest_inverter_drawn", widest_inverter_drawn},
       {"gate_contact_spacing", gate_contact_spacing},
+      {"merged_shape_width", merged_shape_width},
       {"metal_branch_enclosure", metal_branch_enclosure},
   };
   auto found = cases.find(argv[1]);

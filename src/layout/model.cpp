@@ -60,6 +60,7 @@ struct Facts {
   bool stack_allowed = false;
   int level_lower  = 0;
   int level_upper  = 0;
+  bool levels_cross = false;
   std::vector<int> n_licons;   // licon bottoms
   std::vector<int> p_licons;
   int n_strip_top    = 0;
@@ -127,13 +128,10 @@ Facts gather(const netlist::Cell& cell) {
   facts.p_width_least = p_widths.empty() ? t::finger_min : least_of(p_widths);
 
   // Gate contact levels in the middle band
-  const int n_top    = t::ndiff_bottom + facts.n_width_most;
-  const int p_bottom = t::pdiff_top - facts.p_width_most;
-  facts.level_lower  = n_top + t::pad_to_diff;
-  facts.level_upper  = p_bottom - t::pad_to_pdiff;
+  facts.level_lower   = lowest_level_over(facts.n_width_most);
+  facts.level_upper   = highest_level_under(facts.p_width_most);
+  facts.levels_cross  = levels_cross(facts.n_width_most, facts.p_width_most);
   facts.stack_allowed = column_may_stack(facts.n_width_most, facts.p_width_most);
-  if (facts.level_upper < facts.level_lower)
-    throw LayoutError(cell.name + ": the widest n and p fingers leave no room for a gate contact");
 
   // Diffusion contacts, stacked from the rail side
   const int n_limit = t::ndiff_bottom + facts.n_width_least - 40;
@@ -281,7 +279,7 @@ class Model {
   z3::expr boolean(const std::string& name) { return c_.bool_const(name.c_str()); }
   z3::expr value(int number) { return c_.int_val(number); }
   z3::expr of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise);
-  void apart(z3::solver& solver, const Box& a, const Box& b, int space, bool any_net);
+  void apart(z3::solver& solver, const Box& a, const Box& b, int space, int width);
 
   z3::context& c_;
   const Facts& facts_;
@@ -309,12 +307,14 @@ z3::expr Model::of_net(const z3::expr& net, const std::vector<z3::expr>& table, 
   return result;
 }
 
-void Model::apart(z3::solver& solver, const Box& a, const Box& b, int space, bool any_net) {
+// Boxes of two nets keep the spacing. Boxes of one net keep it too, or
+// overlap across the gap by the least width, as the notch filling then
+// merges them into one shape.
+void Model::apart(z3::solver& solver, const Box& a, const Box& b, int space, int width) {
   if (a.static_x2 + space <= b.static_x1 || b.static_x2 + space <= a.static_x1) return;
-  z3::expr clash = a.exists && b.exists;
-  if (!any_net) clash = clash && a.net != b.net;
-  solver.add(!clash || b.x1 - a.x2 >= space || a.x1 - b.x2 >= space || b.y1 - a.y2 >= space ||
-             a.y1 - b.y2 >= space);
+  z3::expr separated = b.x1 - a.x2 >= space || a.x1 - b.x2 >= space || b.y1 - a.y2 >= space || a.y1 - b.y2 >= space;
+  z3::expr wide = overlap_holds(a.x1, a.x2, b.x1, b.x2, width) || overlap_holds(a.y1, a.y2, b.y1, b.y2, width);
+  solver.add(!(a.exists && b.exists) || separated || (a.net == b.net && wide));
 }
 
 void Model::build(z3::solver& solver) {
@@ -431,6 +431,20 @@ void Model::build(z3::solver& solver) {
           if (h == g && other <= row) continue;
           solver.add(!(pad_exists_[row][g] && pad_exists_[other][h]) ||
                      gate_contacts_apart(pad_x_[row][g] - pad_x_[other][h], level_[row][g] - level_[other][h]));
+        }
+
+  // Where the levels cross, each gate contact clears the fingers near it
+  if (facts_.levels_cross)
+    for (int row = 0; row < 2; ++row)
+      for (int g = first; g <= last; ++g)
+        for (int f = 0; f < fingers; ++f) {
+          const Finger& finger = facts_.fingers[f];
+          const int reach = finger.row == row_n ? n_reach_slots : p_reach_slots;
+          z3::expr near = pad_exists_[row][g] && slot_[f] >= g - reach && slot_[f] <= g + reach;
+          if (finger.row == row_n && facts_.level_upper < lowest_level_over(finger.width))
+            solver.add(z3::implies(near, level_[row][g] >= lowest_level_over(finger.width)));
+          if (finger.row == row_p && facts_.level_lower > highest_level_under(finger.width))
+            solver.add(z3::implies(near, level_[row][g] <= highest_level_under(finger.width)));
         }
 
   // ------------------------------------------------------------------
@@ -581,7 +595,7 @@ void Model::build(z3::solver& solver) {
 
   // li spacing
   for (std::size_t i = 0; i < li_.size(); ++i)
-    for (std::size_t j = i + 1; j < li_.size(); ++j) apart(solver, li_[i].box, li_[j].box, t::li_space, false);
+    for (std::size_t j = i + 1; j < li_.size(); ++j) apart(solver, li_[i].box, li_[j].box, t::li_space, t::li_width);
 
   // mcon spacing, same net too; an object has its mcon at the trunk
   // or at the terminal, never both
@@ -628,7 +642,7 @@ void Model::build(z3::solver& solver) {
                           level_[row][g] + t::pad_poly_half_y, x - reach, x + reach});
   }
   for (std::size_t i = 0; i < poly_.size(); ++i)
-    for (std::size_t j = i + 1; j < poly_.size(); ++j) apart(solver, poly_[i], poly_[j], t::poly_space, false);
+    for (std::size_t j = i + 1; j < poly_.size(); ++j) apart(solver, poly_[i], poly_[j], t::poly_space, t::poly_width);
 
   // ------------------------------------------------------------------
   // met1 objects
@@ -660,7 +674,7 @@ void Model::build(z3::solver& solver) {
     metal_branches_.push_back(met1_.size() - 1);
   }
   for (std::size_t i = 0; i < met1_.size(); ++i)
-    for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, false);
+    for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, t::met1_width);
 
   // ------------------------------------------------------------------
   // Wire cost

@@ -17,7 +17,7 @@ below.
 
 | command | does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests and then `signoff run signoff/decalsize.toml` on the default library |
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases` and then runs `signoff run signoff/decalsize.toml` on the default library |
 | `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
 
 `bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each
@@ -31,6 +31,7 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `all` | creates build/venv from requirements.txt, builds the tool in build/cmake, and writes build/layout/CELL.mag and build/lef/CELL.lef for each cell |
 | `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
+| `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
 | `clean` | removes build/ |
 
 The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1.
@@ -75,9 +76,9 @@ committed.
 | layout, lef | generated .mag and LEF, committed with the generator named in each header |
 | benches | ngspice decks for the specification's rows and the studies |
 | block | block RTL, OpenROAD Tcl and the GDS merge script |
-| signoff | decalsize.toml, its limits file and the pending list |
+| signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
 | tests | unit tests: ctest cases in test_layout.cpp, the hold hand calculation and the power-clock bar check with their Python cases |
-| tests/cases | test inputs written by the project |
+| tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
 | doc | cells.md and design_review.rst |

@@ -18,6 +18,8 @@ src/tech/template.hpp, and each was confirmed against the kit's rule deck as not
 | n diffusion | y from 0.235 um to 0.85 um at most, one finger 0.615 um at most |
 | p diffusion | y from 1.37 um to 2.145 um at most, one finger 0.775 um at most |
 | vertical stack | an n and a p gate contact share a column only where Wn + Wp <= 0.835 um |
+| abutting fingers | two fingers of a row share a diffusion contact only at equal widths |
+| gate contacts | centres 0.275 um over n diffusion and 0.32 um under p diffusion; licons of two gate contacts coincide or keep 0.17 um |
 | marker | areaid.standardc (81/4) over the whole cell |
 
 The diffusion limits and the well edge passed the kit's KLayout deck and Magic's full rules in the drc
