@@ -7,7 +7,9 @@
 
 CELLS       := dcs_tap_1 dcs_inv_1 dcs_cdcal_buf_1
 CASES       := dcs_case_trial dcs_case_poly4 dcs_case_licon_poly4 \
-               dcs_case_met1_inner dcs_case_met1_edge
+               dcs_case_met1_inner dcs_case_met1_edge \
+               dcs_case_spread_09 dcs_case_spread_12 dcs_case_spread_13 \
+               dcs_case_spread_14 dcs_case_spread_16
 
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
@@ -43,7 +45,11 @@ test: all
 signoff: all
 	signoff run $(CONFIG)
 
-cases: all $(CASE_MAGS) $(CASE_LEFS)
+# A case whose views fail to generate is left without them, and signoff
+# judges it missing, so that every other case is still judged
+cases: all
+	$(MAKE) --keep-going $(CASE_MAGS) $(CASE_LEFS) || \
+	    echo "make cases: some case views were not generated; signoff judges them missing" >&2
 	signoff run $(CASE_CONFIG) --only drc,lvs
 
 clean:
@@ -83,5 +89,7 @@ $(BUILD)/layout $(BUILD)/lef:
 
 # ---- Layout test cases -----------------------------------------------------
 
+# Remove the old views first, so that a failed run leaves none to judge
 $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
+	rm -f $(CASE_DIR)/layout/$*.mag $(CASE_DIR)/lef/$*.lef
 	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)

@@ -19,7 +19,7 @@ src/tech/template.hpp, and each was confirmed against the kit's rule deck as not
 | p diffusion | y from 1.37 um to 2.145 um at most, one finger 0.775 um at most |
 | vertical stack | an n and a p gate contact share a column only where Wn + Wp <= 0.835 um |
 | abutting fingers | two fingers of a row share a diffusion contact only at equal widths |
-| gate contacts | centres 0.275 um over n diffusion and 0.32 um under p diffusion; licons of two gate contacts coincide or keep 0.17 um |
+| gate contacts | centres 0.275 um over n diffusion and 0.32 um under p diffusion |
 | marker | areaid.standardc (81/4) over the whole cell |
 
 The diffusion limits and the well edge passed the kit's KLayout deck and Magic's full rules in the drc
@@ -27,6 +27,16 @@ and abutment checks of `signoff run signoff/decalsize.toml` on the three cells b
 is the sum 0.19 + 0.17 + 0.31 + 0.17 + 0.235 um of the 1.91 um between the diffusion limits. The last
 term is Magic's rule licon.9 with psdm.5a, poly contact to p diffusion 0.235 um. A generator run that
 placed a p gate contact 0.19 um from p diffusion broke it, which confirmed the figure.
+
+The generator keeps five further rules, each found as a drc error of a layout test case and listed in
+reports/layout.md, section 4. Fingers of unequal width never abut, because the wider diffusion would run
+0.01 um beside the narrower finger's gate against the 0.075 um of poly.4, and a step in it would cut the
+0.25 um that poly.7 asks past the wider gate. Two gate contacts coincide or keep the licon spacing of
+0.17 um (licon.2), whatever their nets. A met1 branch keeps the full pad round its mcon where its trunk
+lies on the mcon's own track (met1.4). Two shapes of one net that come closer than the spacing overlap
+by the least width across the gap, as the notch filling merges them (poly.1a, li.1, met1.1). Where
+Wn + Wp exceeds 1.315 um the levels of the widest fingers cross, and each gate contact then keeps its
+distance from the n fingers within one slot and the p fingers within two slots of its column.
 
 The tap cell's implants stop 0.125 um past its taps instead of running to the well edge. Where a tap's
 psdm met a logic cell's psdm corner to corner at y = 1.19 um, the abutment check found psdm.1 and psdm.2

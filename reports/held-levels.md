@@ -13,10 +13,10 @@ The table lists the bench's figures at both corners and both frequencies.
 
 | figure | tt 400 MHz | ss 400 MHz | tt 1 GHz | ss 1 GHz | limit |
 |---|---|---|---|---|---|
-| lowest held high after a swap, V | 1.298 | 0.612 | 0.521 | 0.233 | at least 1.10 |
-| highest held low after a swap, V | 0.328 | 0.211 | 0.248 | 0.200 | at most 0.35 |
-| swing at the end of evaluate, V | 1.165 | 0.482 | 0.199 | -0.233 | none yet |
-| droop of the held high over a hold, V | 0.247 | 0.233 | 0.291 | 0.233 | reported |
+| lowest held high after a swap, V | 1.324 | 0.627 | 0.538 | 0.251 | at least 1.10 |
+| highest held low after a swap, V | 0.334 | 0.220 | 0.259 | 0.216 | at most 0.35 |
+| swing at the end of evaluate, V | 1.168 | 0.459 | 0.180 | -0.252 | none yet |
+| droop of the held high over a hold, V | 0.233 | 0.219 | 0.262 | 0.198 | reported |
 | outputs match the Verilog model at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 | second stage resolves at every checked cycle | 1 | 0 | 0 | 0 | at least 1 |
 
@@ -28,9 +28,10 @@ task.
 ## 3. Stated levels
 
 signoff's logic check drives PC and PCBAR as steps and swaps A three times within one hold. It reports
-a level only where a step fails, so the stated levels were stepped in `signoff run --only logic` on this
-layout until each side failed. The worst held low was 0.682 V (Y_N at tt, step 35) and the worst held
-high 0.993 V (Y at ss). The cell states the levels below in signoff/decalsize.toml, rounded outward to
+a level only where a step fails, so the stated levels were stepped in `signoff run --only logic` on the
+layout of commit b2bb00c until each side failed. The worst held low was 0.682 V (Y_N at tt, step 35) and
+the worst held high 0.993 V (Y at ss). The layout of this commit passed the logic check at the stated
+levels; the stepping was not repeated on it. The cell states the levels below in signoff/decalsize.toml, rounded outward to
 0.05 V from those figures.
 
 | output | highest 0 | lowest 1 |
@@ -38,7 +39,7 @@ high 0.993 V (Y at ss). The cell states the levels below in signoff/decalsize.to
 | Y, Y_N | 0.70 V | 0.95 V |
 
 These levels hold for signoff's step clocks only. Under the bench's sinusoidal clocks at ss the held
-high falls to 0.612 V, below both the stated 0.95 V and vdd/2, so the cell as drawn fails at ss, and the
+high falls to 0.627 V, below both the stated 0.95 V and vdd/2, so the cell as drawn fails at ss, and the
 rows of section 2 stay open. The levels also move with every layout, because the foot net's wiring takes
 part in the charge sharing.
 
@@ -46,5 +47,5 @@ part in the charge sharing.
 
 tests/hand_calc_run.sh compares the tt 400 MHz point with a hand calculation of the charge that the
 swap shares between Y and the foot, with the capacitances read from the extracted netlist of the same
-run. The bench measured a drop of 164.3 mV and the calculation gives 199.1 mV, a ratio of 1.21 within
+run. The bench measured a drop of 151.9 mV and the calculation gives 176.8 mV, a ratio of 1.16 within
 the 30 % tolerance.
