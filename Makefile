@@ -6,6 +6,10 @@
 # ---- Settings --------------------------------------------------------------
 
 CELLS       := dcs_tap_1 dcs_inv_1 dcs_cdcal_buf_1
+CASES       := dcs_case_minimum dcs_case_trial dcs_case_poly4 dcs_case_licon_poly4 \
+               dcs_case_met1_inner dcs_case_met1_edge \
+               dcs_case_spread_09 dcs_case_spread_12 dcs_case_spread_13 \
+               dcs_case_spread_14 dcs_case_spread_16
 
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
@@ -14,32 +18,39 @@ VENV_PYTHON := $(VENV)/bin/python
 VENV_STAMP  := $(VENV)/requirements.installed
 TOOL        := $(CMAKE_DIR)/decalsize
 CONFIG      := signoff/decalsize.toml
+CASE_CONFIG := signoff/cases.toml
+CASE_DIR    := $(BUILD)/cases
 
 PYTHON      ?= python3
 JOBS        ?= $(shell nproc)
 
 MAGS        := $(CELLS:%=$(BUILD)/layout/%.mag)
 LEFS        := $(CELLS:%=$(BUILD)/lef/%.lef)
+CASE_MAGS   := $(CASES:%=$(CASE_DIR)/layout/%.mag)
+CASE_LEFS   := $(CASES:%=$(CASE_DIR)/lef/%.lef)
 
-.PHONY: all test signoff clean venv FORCE
+.PHONY: all test signoff cases clean venv FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
 
 all: $(MAGS) $(LEFS)
 
-# Listed misses fail today and stand in signoff/pending, so their run
-# prints its result and never stops the target
 test: all
-	ctest --test-dir $(CMAKE_DIR) --output-on-failure --no-tests=error --label-exclude listed_miss
-	ctest --test-dir $(CMAKE_DIR) --no-tests=error --label-regex listed_miss \
-	    || echo "listed misses failed, as signoff/pending lists them"
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure --no-tests=error
 	if [ -n "$$(find tests -name 'test_*.py' -print 2>/dev/null)" ]; then \
 	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
 	fi
 
 signoff: all
 	signoff run $(CONFIG)
+
+# A case whose views fail to generate is left without them, and signoff
+# judges it missing, so that every other case is still judged
+cases: all
+	$(MAKE) --keep-going $(CASE_MAGS) $(CASE_LEFS) || \
+	    echo "make cases: some case views were not generated; signoff judges them missing" >&2
+	signoff run $(CASE_CONFIG) --only drc,lvs
 
 clean:
 	rm -rf $(BUILD)
@@ -75,3 +86,10 @@ $(BUILD)/layout/%.mag $(BUILD)/lef/%.lef: cells/%.cdl $(TOOL) | $(BUILD)/layout 
 
 $(BUILD)/layout $(BUILD)/lef:
 	mkdir -p $@
+
+# ---- Layout test cases -----------------------------------------------------
+
+# Remove the old views first, so that a failed run leaves none to judge
+$(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
+	rm -f $(CASE_DIR)/layout/$*.mag $(CASE_DIR)/lef/$*.lef
+	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)

@@ -8,6 +8,7 @@
 #include <string>
 
 #include "layout/model.hpp"
+#include "layout/rules.hpp"
 #include "netlist/cdl.hpp"
 #include "tech/template.hpp"
 
@@ -93,15 +94,6 @@ bool lower_bound_buffer() {
   return bound == 9;
 }
 
-bool widest_fingers_accepted() {
-  // Listed miss: no gate contact level fits between the widest n and p
-  // fingers, so the generator refuses sizes that the sizer may reach
-  const netlist::Cell cell = read_case("dcs_case_widest");
-  const int bound = layout::lower_bound_sites(cell);
-  std::cout << "widest fingers: bound " << bound << " sites\n";
-  return bound > 0;
-}
-
 bool pick_least_width() {
   return layout::least_of({7, 5}) == 5 && layout::least_of({5, 7}) == 5 &&
          throws<layout::LayoutError>([] { layout::least_of({}); }, "no value");
@@ -117,6 +109,79 @@ bool vertical_stack_limit() {
   return layout::column_may_stack(415, 420) && layout::column_may_stack(420, 415) &&
          !layout::column_may_stack(420, 420) && !layout::column_may_stack(425, 415) &&
          !layout::column_may_stack(415, 425);
+}
+
+bool abut_equal_width() {
+  // Just past the limit: 5 nm apart, the size grid, in both orders
+  return layout::fingers_may_abut(420, 420) && layout::fingers_may_abut(615, 615) &&
+         !layout::fingers_may_abut(420, 425) && !layout::fingers_may_abut(425, 420);
+}
+
+bool lower_bound_unequal_abut() {
+  // An unequal pair in series breaks the chain: two slots more
+  const int equal  = layout::lower_bound_sites(read_case("equal_abut"));
+  const int first  = layout::lower_bound_sites(read_case("unequal_abut_first"));
+  const int second = layout::lower_bound_sites(read_case("unequal_abut_second"));
+  std::cout << "bounds: equal " << equal << ", first wider " << first << ", second wider " << second << "\n";
+  return first == equal + 2 && second == equal + 2;
+}
+
+bool gate_contact_levels() {
+  // Wn + Wp of 1315 nm keeps the levels apart; 5 nm more crosses them
+  return layout::lowest_level_over(610) == 1120 && layout::highest_level_under(705) == 1120 &&
+         !layout::levels_cross(610, 705) && layout::levels_cross(615, 705) && layout::levels_cross(610, 710);
+}
+
+bool widest_inverter_drawn() {
+  // Crossed levels: the n and p gate contacts take columns of their own
+  const netlist::Cell cell = read_case("widest_inverter");
+  const layout::Result result = layout::place_and_route(cell, layout::Options{});
+  std::cout << "widest inverter: bound " << result.lower_bound_sites << " sites, found " << result.sites << "\n";
+  return result.sites >= result.lower_bound_sites && result.geometry.width == result.sites * tech::site_width;
+}
+
+bool gate_contact_spacing() {
+  // 340 nm between centres is the 170 nm licon.2 space; 335 nm is past it
+  const int reach = tech::licon + tech::licon_space;
+  bool passed = reach == 340;
+  for (int sign : {1, -1}) {
+    passed = passed && layout::gate_contacts_apart(sign * reach, 0) && layout::gate_contacts_apart(0, sign * reach);
+    passed = passed && !layout::gate_contacts_apart(sign * (reach - 5), 0) &&
+             !layout::gate_contacts_apart(0, sign * (reach - 5));
+    passed = passed && !layout::gate_contacts_apart(sign * 5, 0) && !layout::gate_contacts_apart(0, sign * 5);
+  }
+  return passed && layout::gate_contacts_apart(0, 0);
+}
+
+bool merged_shape_width() {
+  // Overlaps of poly.1a, li.1 and met1.1 widths pass; 5 nm less is past
+  // each limit; both orders, and spans apart never hold
+  bool passed = true;
+  for (int width : {tech::poly_width, tech::li_width, tech::met1_width}) {
+    const int start = 330 - width;
+    passed = passed && layout::overlap_holds(0, 330, start, start + 330, width) &&
+             layout::overlap_holds(start, start + 330, 0, 330, width) &&
+             !layout::overlap_holds(0, 330, start + 5, start + 335, width) &&
+             !layout::overlap_holds(start + 5, start + 335, 0, 330, width) &&
+             !layout::overlap_holds(0, 330, 400, 730, width);
+  }
+  return passed;
+}
+
+bool metal_branch_enclosure() {
+  // met1.4 asks 30 nm round the mcon, met1.5 60 nm on one axis; the
+  // trunk lies on the terminal's track, one track up or one down
+  const int terminal = tech::track_y(tech::clock_pcbar_track);
+  bool passed = true;
+  for (int target : {terminal, terminal + tech::track_pitch, terminal - tech::track_pitch}) {
+    const auto [low, high] = layout::metal_branch_span(terminal, target);
+    const int below = terminal - tech::mcon / 2 - low;
+    const int above = high - (terminal + tech::mcon / 2);
+    const bool reaches = low <= target - tech::met1_wire_half && high >= target + tech::met1_wire_half;
+    std::cout << "target " << target << ": " << below << " nm below, " << above << " nm above\n";
+    passed = passed && below >= 30 && above >= 30 && reaches;
+  }
+  return passed && tech::met1_pad_half_x - tech::mcon / 2 >= 60;
 }
 
 bool inverter_layout_clean_grid() {
@@ -145,11 +210,17 @@ int main(int argc, char** argv) {
       {"narrow_finger_refused", narrow_finger_refused},
       {"lower_bound_inverter", lower_bound_inverter},
       {"lower_bound_buffer", lower_bound_buffer},
-      {"widest_fingers_accepted", widest_fingers_accepted},
       {"pick_least_width", pick_least_width},
       {"pick_greatest_width", pick_greatest_width},
       {"vertical_stack_limit", vertical_stack_limit},
       {"inverter_layout_clean_grid", inverter_layout_clean_grid},
+      {"abut_equal_width", abut_equal_width},
+      {"lower_bound_unequal_abut", lower_bound_unequal_abut},
+      {"gate_contact_levels", gate_contact_levels},
+      {"widest_inverter_drawn", widest_inverter_drawn},
+      {"gate_contact_spacing", gate_contact_spacing},
+      {"merged_shape_width", merged_shape_width},
+      {"metal_branch_enclosure", metal_branch_enclosure},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {
