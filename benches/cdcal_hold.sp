@@ -65,7 +65,7 @@
 
 * Resolve level: the lowest 1 that dcs_cdcal_buf_1 states for Y and Y_N in the levels of
 * signoff/decalsize.toml. Change it with those levels.
-.param resolve_level = 1.05
+.param resolve_level = 1.15
 .csparam resolve_level = {resolve_level}
 
 VPWR vpwr 0 {vdd}

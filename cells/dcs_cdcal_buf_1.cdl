@@ -24,24 +24,17 @@
 *            analysis of the circuit. Each group was moved one step from
 *            these sizes, one at a time, and the extracted cell run through
 *            benches/cdcal_hold.sp at 400 MHz (reports/start.md, section 3).
-*            Figures are at ss 1.60 V 100 C unless marked tt.
 *   head     MP3 0.70 um, two fingers. MP3 carries the charge of the
 *            evaluating output from PC, and at ss a narrow one leaves the
-*            output short of PC when PC turns back. One finger holds the high
-*            at 1.080 V, under the 1.10 V row; two hold 1.171 V.
-*   latch    MP1, MP2 0.55 um. The latch passes the same charge from head
-*            to the output. At 0.42 um the held high is 1.091 V, under the
-*            row; 0.70 um gives 1.170 V, no gain for more leakage.
-*   foot     MN3 0.61 um, the widest single n finger. MN3 pulls the low
-*            side to PCBAR while the second stage resolves from a held
-*            level. At 0.52 um the second stage's swing falls from 1.062 V to
-*            0.975 V. The n finger stays at 0.61 um with p fingers of 0.70 um
-*            at most, the widest pair that leaves a gate contact room in the
-*            middle band (Wn + Wp <= 1.315 um).
-*   pulldown MN1, MN2 0.52 um. The held low at tt rises with the foot's
-*            share of the output charge; at 0.42 um it is 0.336 V against the
-*            0.35 V row and the second stage's swing 0.971 V, at 0.52 um
-*            0.321 V and 1.062 V.
+*            output short of PC when PC turns back. One finger holds the
+*            high at 1.075 V at ss, under the 1.10 V row; two hold 1.207 V.
+*   latch    MP1, MP2 0.70 um. At 0.55 um the layout holds the low at
+*            0.374 V at tt, over the 0.35 V row; at 0.70 um 0.322 V.
+*   foot     MN3 0.61 um, the widest single n finger. At 0.52 um the
+*            layout holds the low at 0.369 V at tt, over the row.
+*   pulldown MN1, MN2 0.52 um. At 0.42 um the low holds at 0.335 V at tt,
+*            15 mV inside the row, and the second stage's least swing at
+*            ss falls from 1.074 V to 1.006 V.
 *            The all-minimum cell is tests/cases/dcs_case_minimum.cdl.
 *
 *.GROUP pulldown  MN1 MN2
@@ -53,7 +46,7 @@
 XMN1 Y_N A foot VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m=1
 XMN2 Y A_N foot VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m=1
 XMN3 foot PC PCBAR VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 m=1
-XMP1 Y_N Y head VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 m=1
-XMP2 Y Y_N head VPB sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 m=1
+XMP1 Y_N Y head VPB sky130_fd_pr__pfet_01v8_hvt w=0.70 l=0.15 m=1
+XMP2 Y Y_N head VPB sky130_fd_pr__pfet_01v8_hvt w=0.70 l=0.15 m=1
 XMP3 head PCBAR PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.70 l=0.15 m=2
 .ENDS

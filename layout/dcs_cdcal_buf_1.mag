@@ -3,54 +3,69 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 238 1050 514
+rect -38 238 1142 514
 << pwell >>
-rect 0 0 1012 238
+rect 0 0 1104 238
 << nmos >>
-rect 399 47 429 151
-rect 767 47 797 151
-rect 123 47 153 169
+rect 123 47 153 151
+rect 215 47 245 151
+rect 767 47 797 169
 << pmoshvt >>
-rect 215 289 245 429
 rect 307 289 337 429
-rect 583 319 613 429
-rect 859 319 889 429
+rect 583 289 613 429
+rect 859 289 889 429
+rect 951 289 981 429
 << ndiff >>
 rect 63 47 123 67
-rect 153 47 213 67
-rect 339 47 399 67
-rect 429 47 489 67
+rect 153 47 215 67
+rect 245 47 305 67
 rect 707 47 767 67
 rect 797 47 857 67
 rect 63 67 75 101
 rect 109 67 123 101
 rect 153 67 167 101
-rect 201 67 213 101
-rect 339 67 351 101
-rect 385 67 399 101
-rect 429 67 443 101
-rect 477 67 489 101
+rect 201 67 215 101
+rect 245 67 259 101
+rect 293 67 305 101
 rect 707 67 719 101
 rect 753 67 767 101
 rect 797 67 811 101
 rect 845 67 857 101
-rect 339 101 399 151
-rect 429 101 489 151
-rect 707 101 767 151
-rect 797 101 857 151
-rect 63 101 123 169
-rect 153 101 213 169
+rect 63 101 123 151
+rect 153 101 215 151
+rect 245 101 305 151
+rect 707 101 767 169
+rect 797 101 857 169
 << pdiff >>
-rect 155 289 215 375
-rect 245 289 307 375
-rect 337 289 397 375
-rect 523 319 583 375
-rect 613 319 673 375
-rect 799 319 859 375
-rect 889 319 949 375
-rect 155 375 167 409
-rect 201 375 215 409
-rect 245 375 259 409
+rect 247 289 307 307
+rect 337 289 397 307
+rect 523 289 583 307
+rect 613 289 673 307
+rect 799 289 859 307
+rect 889 289 951 307
+rect 981 289 1041 307
+rect 247 307 259 341
+rect 293 307 307 341
+rect 337 307 351 341
+rect 385 307 397 341
+rect 523 307 535 341
+rect 569 307 583 341
+rect 613 307 627 341
+rect 661 307 673 341
+rect 799 307 811 341
+rect 845 307 859 341
+rect 889 307 903 341
+rect 937 307 951 341
+rect 981 307 995 341
+rect 1029 307 1041 341
+rect 247 341 307 375
+rect 337 341 397 375
+rect 523 341 583 375
+rect 613 341 673 375
+rect 799 341 859 375
+rect 889 341 951 375
+rect 981 341 1041 375
+rect 247 375 259 409
 rect 293 375 307 409
 rect 337 375 351 409
 rect 385 375 397 409
@@ -61,76 +76,88 @@ rect 661 375 673 409
 rect 799 375 811 409
 rect 845 375 859 409
 rect 889 375 903 409
-rect 937 375 949 409
-rect 155 409 215 429
-rect 245 409 307 429
+rect 937 375 951 409
+rect 981 375 995 409
+rect 1029 375 1041 409
+rect 247 409 307 429
 rect 337 409 397 429
 rect 523 409 583 429
 rect 613 409 673 429
 rect 799 409 859 429
-rect 889 409 949 429
+rect 889 409 951 429
+rect 981 409 1041 429
 << ndiffc >>
 rect 75 67 109 101
 rect 167 67 201 101
-rect 351 67 385 101
-rect 443 67 477 101
+rect 259 67 293 101
 rect 719 67 753 101
 rect 811 67 845 101
 << pdiffc >>
-rect 167 375 201 409
+rect 259 307 293 341
+rect 351 307 385 341
+rect 535 307 569 341
+rect 627 307 661 341
+rect 811 307 845 341
+rect 903 307 937 341
+rect 995 307 1029 341
 rect 259 375 293 409
 rect 351 375 385 409
 rect 535 375 569 409
 rect 627 375 661 409
 rect 811 375 845 409
 rect 903 375 937 409
+rect 995 375 1029 409
 << poly >>
 rect 123 21 153 47
-rect 399 21 429 47
+rect 215 21 245 47
 rect 767 21 797 47
-rect 123 169 153 198
-rect 215 197 309 198
-rect 399 151 429 198
-rect 767 151 797 198
-rect 215 198 337 207
-rect 519 197 613 207
-rect 859 197 930 207
-rect 59 198 153 208
-rect 381 198 447 208
-rect 726 198 797 208
-rect 519 207 535 241
-rect 569 207 613 241
-rect 859 207 880 241
-rect 914 207 930 241
-rect 59 208 75 242
-rect 109 208 153 242
-rect 215 207 259 242
-rect 293 207 337 242
-rect 381 208 397 242
-rect 431 208 447 242
-rect 726 208 742 242
-rect 776 208 797 242
-rect 519 241 613 251
-rect 859 241 930 251
-rect 59 242 153 252
-rect 215 242 337 252
-rect 381 242 447 252
-rect 726 242 797 252
-rect 215 252 245 289
+rect 123 151 153 197
+rect 215 151 245 198
+rect 767 169 797 198
+rect 82 197 153 207
+rect 841 197 907 207
+rect 951 197 1022 207
+rect 197 198 263 208
+rect 307 198 401 208
+rect 519 198 613 208
+rect 703 198 797 208
+rect 82 207 98 241
+rect 132 207 153 241
+rect 841 207 857 241
+rect 891 207 907 241
+rect 951 207 972 241
+rect 1006 207 1022 241
+rect 197 208 213 242
+rect 247 208 263 242
+rect 307 208 351 242
+rect 385 208 401 242
+rect 519 208 535 242
+rect 569 208 613 242
+rect 703 208 719 242
+rect 753 208 797 242
+rect 82 241 153 251
+rect 841 241 907 251
+rect 951 241 1022 251
+rect 197 242 263 252
+rect 307 242 401 252
+rect 519 242 613 252
+rect 703 242 797 252
 rect 307 252 337 289
-rect 583 251 613 319
-rect 859 251 889 319
-rect 215 429 245 455
+rect 583 252 613 289
+rect 859 251 889 289
+rect 951 251 981 289
 rect 307 429 337 455
 rect 583 429 613 455
 rect 859 429 889 455
+rect 951 429 981 455
 << polycont >>
-rect 535 207 569 241
-rect 880 207 914 241
-rect 75 208 109 242
-rect 259 207 293 242
-rect 397 208 431 242
-rect 742 208 776 242
+rect 98 207 132 241
+rect 857 207 891 241
+rect 972 207 1006 241
+rect 213 208 247 242
+rect 351 208 385 242
+rect 535 208 569 242
+rect 719 208 753 242
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -143,43 +170,54 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
+rect 983 -17 1041 17
+rect 1075 -17 1104 17
 rect 75 51 109 67
 rect 167 51 201 67
-rect 351 51 385 67
-rect 443 51 477 67
+rect 259 51 293 67
 rect 719 51 753 67
 rect 811 51 845 67
-rect 661 85 719 119
-rect 489 153 535 187
-rect 259 119 293 207
-rect 519 187 569 207
-rect 880 119 914 207
-rect 742 192 776 208
-rect 811 101 845 221
-rect 519 207 535 241
-rect 569 207 585 241
-rect 59 208 75 242
-rect 109 208 125 242
-rect 243 207 259 242
-rect 293 207 309 242
-rect 381 208 397 242
-rect 431 208 447 242
-rect 880 241 914 257
-rect 742 242 776 289
-rect 397 242 431 323
-rect 742 289 799 323
-rect 75 242 109 357
-rect 167 323 201 375
-rect 535 323 569 375
-rect 627 119 661 375
-rect 167 409 201 425
+rect 581 85 627 119
+rect 98 153 155 187
+rect 98 187 148 207
+rect 972 119 1006 207
+rect 213 153 247 208
+rect 351 119 385 208
+rect 719 192 753 208
+rect 519 208 535 221
+rect 82 207 98 241
+rect 132 207 148 241
+rect 841 207 857 241
+rect 891 207 907 241
+rect 956 207 972 241
+rect 1006 207 1022 241
+rect 197 208 213 242
+rect 247 208 263 242
+rect 335 208 351 242
+rect 385 208 401 242
+rect 569 208 585 242
+rect 489 221 535 255
+rect 259 291 293 307
+rect 351 291 385 307
+rect 535 291 569 307
+rect 627 119 661 307
+rect 811 291 845 307
+rect 995 291 1029 307
+rect 259 341 293 357
+rect 351 341 385 357
+rect 535 341 569 357
+rect 719 242 753 357
+rect 811 341 845 357
+rect 995 341 1029 357
+rect 627 341 661 375
+rect 903 341 937 375
 rect 259 409 293 425
 rect 351 409 385 425
 rect 535 409 569 425
 rect 627 409 661 425
 rect 811 409 845 425
 rect 903 409 937 425
+rect 995 409 1029 425
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -191,7 +229,8 @@ rect 615 459 673 493
 rect 707 459 765 493
 rect 799 459 857 493
 rect 891 459 949 493
-rect 983 459 1012 493
+rect 983 459 1041 493
+rect 1075 459 1104 493
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -204,23 +243,24 @@ rect 673 -17 707 17
 rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
+rect 1041 -17 1075 17
 rect 75 85 109 119
 rect 167 85 201 119
 rect 259 85 293 119
 rect 351 85 385 119
-rect 443 85 477 119
 rect 627 85 661 119
 rect 719 85 753 119
-rect 880 85 914 119
-rect 535 153 569 187
-rect 811 221 845 255
-rect 167 289 201 323
-rect 535 289 569 323
-rect 75 357 109 391
+rect 811 85 845 119
+rect 972 85 1006 119
+rect 857 207 891 241
+rect 535 221 569 255
+rect 903 289 937 323
 rect 259 357 293 391
 rect 351 357 385 391
+rect 535 357 569 391
+rect 719 357 753 391
 rect 811 357 845 391
-rect 903 357 937 391
+rect 995 357 1029 391
 rect 29 459 63 493
 rect 121 459 155 493
 rect 213 459 247 493
@@ -232,8 +272,9 @@ rect 673 459 707 493
 rect 765 459 799 493
 rect 857 459 891 493
 rect 949 459 983 493
+rect 1041 459 1075 493
 << metal1 >>
-rect 0 -48 1012 -17
+rect 0 -48 1104 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -245,78 +286,80 @@ rect 615 -17 673 17
 rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
-rect 983 -17 1012 17
-rect 0 17 1012 48
-rect 175 76 181 79
-rect 233 76 239 79
+rect 983 -17 1041 17
+rect 1075 -17 1104 17
+rect 0 17 1104 48
+rect 819 76 825 79
 rect 63 79 121 85
-rect 155 79 181 85
-rect 233 79 305 85
+rect 155 79 213 85
+rect 247 79 305 85
 rect 339 79 397 85
-rect 431 79 489 85
 rect 615 79 673 85
 rect 707 79 765 85
-rect 868 79 926 85
+rect 799 79 825 85
+rect 877 76 883 85
+rect 960 79 1018 85
 rect 63 85 75 119
 rect 109 85 121 119
 rect 155 85 167 119
-rect 233 85 259 119
-rect 293 85 305 119
-rect 339 85 351 119
-rect 385 85 397 119
-rect 431 85 443 119
-rect 477 85 489 119
-rect 546 85 627 119
-rect 661 85 719 119
-rect 753 85 880 119
-rect 914 85 949 119
-rect 155 119 181 125
-rect 233 119 305 125
+rect 201 85 213 119
+rect 247 85 259 119
+rect 293 85 351 119
+rect 385 85 627 119
+rect 661 85 673 119
+rect 707 85 719 119
+rect 753 85 765 119
+rect 799 85 811 119
+rect 877 85 972 119
+rect 1006 85 1041 119
+rect 247 119 305 125
+rect 339 119 397 125
 rect 615 119 673 125
-rect 707 119 765 125
-rect 868 119 926 125
-rect 175 125 181 128
-rect 233 125 239 128
-rect 431 119 489 153
-rect 523 147 581 153
-rect 431 153 535 187
-rect 569 153 949 187
-rect 523 187 581 193
+rect 799 119 825 125
+rect 960 119 1018 125
+rect 819 125 825 128
+rect 877 119 903 128
+rect 155 119 213 153
+rect 707 119 765 153
+rect 155 153 788 187
+rect 845 128 903 207
 rect 63 119 121 221
-rect 339 119 397 221
-rect 799 215 857 221
-rect 40 221 811 255
-rect 845 221 857 255
-rect 799 255 857 261
-rect 155 283 213 289
-rect 523 283 581 289
-rect 132 289 167 323
-rect 201 289 535 323
-rect 569 289 857 323
-rect 155 323 213 329
-rect 523 323 581 329
-rect 95 348 101 351
-rect 95 351 121 357
-rect 247 351 305 357
+rect 523 215 581 221
+rect 845 207 857 241
+rect 891 207 903 241
+rect 845 241 903 247
+rect 40 221 535 255
+rect 569 221 811 255
+rect 523 255 581 261
+rect 891 283 949 289
+rect 339 289 903 323
+rect 937 289 972 323
+rect 891 323 949 329
+rect 1003 348 1009 351
+rect 247 255 305 357
 rect 339 323 397 357
-rect 799 323 857 357
-rect 891 187 949 357
-rect 109 357 259 391
+rect 523 323 581 357
+rect 707 351 765 357
+rect 799 351 857 357
+rect 983 351 1009 357
+rect 247 357 259 391
 rect 293 357 305 391
 rect 339 357 351 391
 rect 385 357 397 391
-rect 799 357 811 391
-rect 845 357 857 391
-rect 891 357 903 391
-rect 937 357 949 391
-rect 95 391 121 397
+rect 523 357 535 391
+rect 569 357 581 391
+rect 661 357 719 391
+rect 753 357 811 391
+rect 845 357 995 391
 rect 247 391 305 397
 rect 339 391 397 397
+rect 523 391 581 397
+rect 707 391 765 397
 rect 799 391 857 397
-rect 891 391 949 397
-rect 37 348 43 400
-rect 95 397 101 400
-rect 0 428 1012 459
+rect 983 391 1009 397
+rect 1003 397 1009 400
+rect 1061 348 1067 400
+rect 0 428 1104 459
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -328,58 +371,59 @@ rect 615 459 673 493
 rect 707 459 765 493
 rect 799 459 857 493
 rect 891 459 949 493
-rect 983 459 1012 493
-rect 0 493 1012 524
+rect 983 459 1041 493
+rect 1075 459 1104 493
+rect 0 493 1104 524
 << via1 >>
-rect 181 76 233 128
-rect 43 348 95 400
+rect 825 76 877 128
+rect 1009 348 1061 400
 << metal2 >>
-rect 14 74 998 76
-rect 14 76 181 128
-rect 233 76 998 128
-rect 14 128 998 130
-rect 14 346 998 348
-rect 14 348 43 400
-rect 95 348 998 400
-rect 14 400 998 402
+rect 14 74 1090 76
+rect 14 76 825 128
+rect 877 76 1090 128
+rect 14 128 1090 130
+rect 14 346 1090 348
+rect 14 348 1009 400
+rect 1061 348 1090 400
+rect 14 400 1090 402
 << labels >>
-flabel locali s 397 289 431 323 0 FreeSans 200 0 0 0 A
+flabel locali s 121 153 155 187 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 765 289 799 323 0 FreeSans 200 0 0 0 A_N
+flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel metal2 s 14 346 998 402 0 FreeSans 200 0 0 0 PC
+flabel metal2 s 14 346 1090 402 0 FreeSans 200 0 0 0 PC
 port 3 nsew signal input
-flabel metal2 s 14 74 998 130 0 FreeSans 200 0 0 0 PCBAR
+flabel metal2 s 14 74 1090 130 0 FreeSans 200 0 0 0 PCBAR
 port 4 nsew signal input
-flabel metal1 s 0 -48 1012 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1104 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
 flabel pwell s 29 0 63 17 0 FreeSans 200 0 0 0 VNB
 port 6 nsew ground bidirectional
 flabel nwell s 29 459 63 493 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
-flabel metal1 s 0 428 1012 524 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 428 1104 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali s 673 85 707 119 0 FreeSans 200 0 0 0 Y
+flabel locali s 581 85 615 119 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 489 153 523 187 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1012 476
-string MASKHINTS_STDCELL 0 0 1012 476
-string MASKHINTS_HVTP 0 238 1012 476
-string MASKHINTS_NSDM 0 0 1012 238
-string MASKHINTS_PSDM 0 238 1012 476
+string FIXED_BBOX 0 0 1104 476
+string MASKHINTS_STDCELL 0 0 1104 476
+string MASKHINTS_HVTP 0 238 1104 476
+string MASKHINTS_NSDM 0 0 1104 238
+string MASKHINTS_PSDM 0 238 1104 476
 string LEFclass CORE
 string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
-string NOTE1 width 11 sites against a lower bound of 9 sites
-string NOTE2 wire cost 31430 nm after 0 shortening steps
-string PLACE1 MN1 finger 0 row n drain 2300 source 1840 gate 2070
-string PLACE2 MN2 finger 0 row n drain 3680 source 4140 gate 3910
-string PLACE3 MN3 finger 0 row n drain 460 source 920 gate 690
-string PLACE4 MP1 finger 0 row p drain 4600 source 4140 gate 4370
+string NOTE1 width 12 sites against a lower bound of 9 sites
+string NOTE2 wire cost 31820 nm after 0 shortening steps
+string PLACE1 MN1 finger 0 row n drain 460 source 920 gate 690
+string PLACE2 MN2 finger 0 row n drain 1380 source 920 gate 1150
+string PLACE3 MN3 finger 0 row n drain 3680 source 4140 gate 3910
+string PLACE4 MP1 finger 0 row p drain 1380 source 1840 gate 1610
 string PLACE5 MP2 finger 0 row p drain 3220 source 2760 gate 2990
-string PLACE6 MP3 finger 0 row p drain 920 source 1380 gate 1150
-string PLACE7 MP3 finger 1 row p drain 1840 source 1380 gate 1610
+string PLACE6 MP3 finger 0 row p drain 4600 source 4140 gate 4370
+string PLACE7 MP3 finger 1 row p drain 4600 source 5060 gate 4830
 << end >>
