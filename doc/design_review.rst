@@ -125,9 +125,10 @@ The findings of the first review, and the design's answer to each, are listed be
 3. Second review
 ================
 
-The cases of the second review are listed below. Both belong to parts that are not built yet, so each
-gives the rule that the part takes on. A short bench at tt on the extracted cells shows each case, and
-stays in signoff/decalsize.limits.toml as a stretch row, printed and gating nothing.
+The cases of the second review are listed below. S1 and S2 came first, each with a short bench at tt
+on the extracted cells that stays in signoff/decalsize.limits.toml as a stretch row, printed and gating
+nothing. S3 to S9 came with the change of the plan that made sizing start from a working cell and
+parking Z the block sleep state.
 
 .. list-table::
    :header-rows: 1

@@ -51,7 +51,7 @@ width found against the lower bound.
 |---|---|---|---|---|
 | dcs_tap_1 | ties the n-well to VPWR and the substrate to VGND | VGND VPWR | 1 site, 0.46 um | fixed |
 | dcs_inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites, 1.38 um | 3 sites |
-| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 11 sites, 5.06 um | 9 sites |
+| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 12 sites, 5.52 um | 9 sites |
 
 Logic cells carry no taps. A row needs a dcs_tap_1 within 15 um of every cell.
 
@@ -67,8 +67,8 @@ differential cascode adiabatic logic (CDCAL)", section 2.1. Its devices are list
 | MN1 | Y_N | A | foot | VNB | 0.52/0.15 |
 | MN2 | Y | A_N | foot | VNB | 0.52/0.15 |
 | MN3 | foot | PC | PCBAR | VNB | 0.61/0.15 |
-| MP1 | Y_N | Y | head | VPB | 0.55/0.15 |
-| MP2 | Y | Y_N | head | VPB | 0.55/0.15 |
+| MP1 | Y_N | Y | head | VPB | 0.70/0.15 |
+| MP2 | Y | Y_N | head | VPB | 0.70/0.15 |
 | MP3 | head | PCBAR | PC | VPB | 0.70/0.15, two fingers |
 
 The project reads the paper's Fig. 1 connection of the control transistors as follows. PC drives the
@@ -96,13 +96,19 @@ tests/cases/dcs_case_minimum.cdl.
 ### 3.4 Held levels
 
 In hold the outputs float, and an input swap shares the held-high output's charge with the foot node.
-The cell states its held levels in signoff's `levels` as 0.75 V for the highest 0 and 1.05 V for the
+The cell states its held levels in signoff's `levels` as 0.65 V for the highest 0 and 1.15 V for the
 lowest 1. reports/held-levels.md gives the run they come from.
 
 The specification's rows in signoff/decalsize.limits.toml ask for a held high of 1.10 V and a held low
 of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, and a second stage that
 must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
 ss. The 1 GHz rows that it misses stand in signoff/pending.
+
+The held low at tt has the least margin, 0.322 V against 0.35 V. At the end of an evaluate the low
+output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in hold pulls it down
+through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
+new layout of the cell must be run through the bench again. reports/start.md shows two layouts of
+nearby sizes whose held low rose to 0.37 V.
 
 ## 4. dcs_inv_1
 

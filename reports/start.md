@@ -4,7 +4,7 @@
 
 The start is the cell of architecture.md section 5.1, the sizes that the sizer begins from. The figures
 of section 2 come from benches/cdcal_hold.sp as `signoff run signoff/decalsize.toml` ran it on the
-extracted cells of commit fadb5fd. The all-minimum figures come from the same bench at commit 1fedbd8,
+extracted cells of commit 549a65f. The all-minimum figures come from the same bench at commit 1fedbd8,
 where the cell was drawn with every device at 0.42/0.15 um, one finger. That netlist is kept as
 tests/cases/dcs_case_minimum.cdl. Power clocks are sinusoidal, PC = vdd/2 (1 + sin 2 pi f t), each
 output carries 2 fF, and A and A_N swap in hold.
@@ -15,7 +15,7 @@ The start's sizes are listed below, with their reasons in the header of cells/dc
 |---|---|---|---|
 | pulldown | MN1, MN2 | 0.52 | 1 |
 | foot | MN3 | 0.61 | 1 |
-| latch | MP1, MP2 | 0.55 | 1 |
+| latch | MP1, MP2 | 0.70 | 1 |
 | head | MP3 | 0.70 | 2 |
 
 ## 2. Start against the all-minimum cell
@@ -26,53 +26,49 @@ figure that the bench does not print there.
 | figure | cell | tt 400 MHz | ss 400 MHz | tt 1 GHz | ss 1 GHz | row |
 |---|---|---|---|---|---|---|
 | lowest held high after a swap, V | minimum | 1.298 | 0.612 | 0.521 | 0.233 | at least 1.10 |
-| | start | 1.327 | 1.171 | 0.978 | 0.415 | |
+| | start | 1.339 | 1.207 | 1.111 | 0.414 | |
 | highest held low after a swap, V | minimum | 0.328 | 0.211 | 0.248 | 0.200 | at most 0.35 |
-| | start | 0.321 | 0.232 | 0.251 | 0.212 | |
+| | start | 0.322 | 0.245 | 0.262 | 0.231 | |
 | swing at the end of evaluate, V | minimum | 1.165 | 0.482 | 0.199 | -0.233 | none |
-| | start | 1.155 | 1.076 | 0.849 | -0.032 | |
+| | start | 1.146 | 1.089 | 0.966 | -0.034 | |
 | outputs match the Verilog model | minimum | 1 | 0 | 0 | 0 | at least 1 |
 | | start | 1 | 1 | 1 | 0 | |
 | second stage resolves | minimum | 1 | 0 | 0 | 0 | at least 1 |
 | | start | 1 | 1 | 0 | 0 | |
-| resolve delay, ps | start | 569.7 | 747.6 | 392.3 | - | none |
-| energy per cycle, unchanged data, fJ | start | 1.322 | 1.154 | 1.602 | 1.792 | none |
+| resolve delay, ps | start | 559.3 | 730.0 | 376.5 | - | none |
+| energy per cycle, unchanged data, fJ | start | 1.193 | 1.060 | 1.477 | 1.400 | none |
 | width, sites | minimum | 10 | | | | |
-| | start | 11 | | | | |
+| | start | 12 | | | | |
 
-The start meets every 400 MHz row at tt and ss. At 1 GHz it misses the held high at both corners and
-the second stage at both corners, and its outputs miss the Verilog model at ss. Those rows stand in
+The start meets every 400 MHz row at tt and ss. At 1 GHz it meets the held high at tt, misses it at
+ss, misses the second stage at both corners, and its outputs miss the Verilog model at ss. Those rows stand in
 signoff/pending under keys that name the corner. At ss 1 GHz only 8 of the 14 checked evaluates
 resolve, so the bench prints no resolve delay there. signoff's logic check passes with the levels that
 reports/held-levels.md states.
 
 ## 3. One group at a time
 
-Each row below is the start's CDL with one group moved one step, drawn by `decalsize layout` at commit
-81a866c (the generator of section 2) and run through benches/cdcal_hold.sp by
-`signoff run signoff/decalsize.toml --only lvs,spec` in a copy of the tree. The figures are at
+Each row below is the start's CDL with one group moved one step, drawn by `decalsize layout` with the
+generator of commit 549a65f and run through benches/cdcal_hold.sp by
+`signoff sim signoff/decalsize.toml cdcal_hold` at tt and ss in a copy of the tree. The figures are at
 400 MHz.
 
-| variant | sites | held high, ss, V | end of evaluate high, ss, V | second-stage swing, ss, V | held low, tt, V |
-|---|---|---|---|---|---|
-| start | 11 | 1.171 | 1.375 | 1.062 | 0.321 |
-| MP3 one finger | 11 | 1.080 | 1.305 | 0.921 | 0.342 |
-| MP1, MP2 0.42 um | 11 | 1.091 | 1.327 | 0.988 | 0.325 |
-| MP1, MP2 0.70 um | 12 | 1.170 | not kept | 1.065 | 0.319 |
-| MN3 0.52 um | 11 | 1.153 | 1.343 | 0.975 | 0.317 |
-| MN1, MN2 0.42 um | 11 | 1.191 | 1.369 | 0.971 | 0.336 |
+| variant | sites | wire cost, nm | held high, ss, V | end of evaluate high, ss, V | second-stage least swing, ss, V | held low, tt, V |
+|---|---|---|---|---|---|---|
+| start | 12 | 31820 | 1.207 | 1.384 | 1.074 | 0.322 |
+| MP3 one finger | 11 | 31010 | 1.075 | 1.293 | 0.692 | 0.346 |
+| MP1, MP2 0.55 um | 12 | 35645 | 1.161 | 1.381 | 1.066 | 0.374 |
+| MN3 0.52 um | 12 | 35315 | 1.198 | 1.382 | 1.073 | 0.369 |
+| MN1, MN2 0.42 um | 12 | 31820 | 1.224 | 1.379 | 1.006 | 0.335 |
 
-The head and the latch set the held high at ss. One finger of MP3, or a latch of 0.42 um, leaves the
-output lower at the end of evaluate and holds it under the 1.10 V row. A latch of 0.70 um gains nothing
-over 0.55 um. The foot and the pull-down set the second stage's margin at ss, which falls by about
-0.09 V at the narrower width. The narrower pull-down also raises the held low at tt to within 14 mV of
-the 0.35 V row.
+The head sets the held high at ss. One finger of MP3 leaves the output lower at the end of evaluate
+and holds it under the 1.10 V row. The held low at tt is the row with the least margin. At the end of
+an evaluate the low output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in hold
+then couples it down through the gate of MN1 or MN2 and the wiring. How far it is pulled down moves
+with the wiring that z3 draws. The narrower latch and the narrower foot were drawn with longer wiring,
+and both hold the low over the 0.35 V row. The narrower pull-down holds it 15 mV inside the row and
+cuts the second stage's margin at ss.
 
-## 4. Drawing limit
-
-An n finger of 0.61 um beside a p finger of 0.77 um cannot be drawn. The generator needs a gate
-contact level in the middle band, which leaves room only where Wn + Wp <= 1.315 um. A trial of
-MN3 at 0.61 um with MP3 at 0.77 um ended with "the widest n and p fingers leave no room for a gate
-contact". The start keeps every p finger at 0.70 um or less for that reason. signoff/pending holds the
-limit under plan:layout:widest_fingers, and the ctest case widest_fingers_accepted fails on it as a
-listed miss.
+A first choice of the latch at 0.55 um met every 400 MHz row on the generator of commit 81a866c. The
+generator mended for the drc cases of issue 6 drew it with other wiring, and its held low at tt rose
+to 0.374 V, so the start moved to the latch of 0.70 um.
