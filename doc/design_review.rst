@@ -51,8 +51,8 @@ The findings of the first review, and the design's answer to each, are listed be
      - benches/cdcal_hold.sp (held levels after an input swap in hold, 2 fF, tt and ss, second stage
        resolving) in signoff's spec check, and tests/hand_calc_run.sh in .ci/run (the tt 400 MHz point
        of that run against a hand calculation of the charge shared, with the extracted capacitances).
-       The unsized start misses the rows at ss and at 1 GHz, which stand in signoff/pending, and the
-       sizer's constraint stays open under ``plan:row:sizing``.
+       The start meets every 400 MHz row at tt and ss. The 1 GHz rows that it misses stand in
+       signoff/pending, and the sizer's constraint stays open under ``plan:row:sizing``.
    * - R4
      - One Liberty file per corner cannot hold two delay definitions. A resolve-level delay shifts a
        CDCAL arc by about 75 ps against signoff's 50 % reading.
@@ -64,10 +64,12 @@ The findings of the first review, and the design's answer to each, are listed be
      - At ngspice's default gmin of 1e-12 S, gmin current swamps the off current of a device, so the
        leakage objective counts junctions.
      - degrades the main figure
-     - Leakage operating points run at gmin 1e-15 and 1e-14, and an evaluation whose two values differ
-       by more than 1 % is rejected. One state is compared with a hand sum of the devices' off
+     - Leakage operating points run as a gmin pair one decade apart, stepped down from 1e-17 and
+       1e-18 until the two agree within 1 % (S8). One state is compared with the devices' own
        currents. The objective is taken at tt 1.80 V 25 °C.
-     - Open. The sizer is not built yet. Pending row ``plan:row:sizing``.
+     - benches/sleep_leakage.sp with benches/sleep_leakage.py, and tests/sleep_currents.py, which
+       rebuilds parking E from each device's terminal currents, in the sleep_currents stage of
+       .ci/run. The sizer that rejects an evaluation is open under ``plan:row:sizing``.
    * - R6
      - Model loading of 5.3 s for each ngspice process puts delay, setup and hold tables at about 64
        minutes on 8 cores and 257 on 2.
@@ -152,8 +154,74 @@ parking Z the block sleep state.
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
        with no violation reported.
-     - holds, not built yet. benches/late_data.sp: a swap of A later than about 822 ps before PC
-       falls is lost, and no view reports it.
+     - holds, not built yet. benches/late_data.sp on the start of dcs_cdcal_buf_1: a swap of A later
+       than about 702 ps before PC falls is lost, and no view reports it.
      - Setup and hold are characterised for CDCAL data against PC and for domino inputs against CLK. A
        late-input case must be reported by OpenSTA. The counter states CLK's phase against pc.
      - ``plan:row:setup_hold``
+   * - S3
+     - Parking H with A high leaves Y, Y_N, head and foot floating. The operating point reaches the
+       settled levels only at gmin 1e-17 or less and has more than one solution there, so the
+       objective takes whichever solution the solver finds.
+     - answered
+     - A state in H or Z is the inputs and the held value, settled by a transient that ends an
+       evaluate and parks. Both operating points start from those levels as .nodeset, and a node that
+       moves more than 50 mV between them is an error. Each state is solved on its own with the others
+       pinned, because a whole-circuit operating point at gmin 1e-18 switched one H state to the other
+       held value.
+     - benches/sleep_leakage.sp with benches/sleep_leakage.py in signoff's spec check, and
+       tests/test_sleep_leakage.py (a change of solution fails)
+   * - S4
+     - An objective of the mean per-state leakage in parkings E and H, inputs at the rails, is drawn
+       by no sleeping block, and a step could raise the block's sleep leakage unseen.
+     - the figure is built; the sizer that takes it is not
+     - The objective is the leakage in parking Z with the inputs at the levels of an identical parked
+       stage, the mean over held values. The figures of E and H per state and of E driven by an H
+       stage are printed beside it.
+     - ``plan:row:sizing``. The objective prints as sleep_leakage.buffer_leakage_z_w (stretch row
+       sleep_objective_z).
+   * - S5
+     - A sized cell fails signoff's logic check, its held level beyond the level it states.
+     - answered for the start
+     - The start's levels were bisected in signoff's logic check on its own layout and rounded outward
+       (reports/held-levels.md, section 3). Every sizing step runs ``signoff run --only
+       drc,lvs,logic`` with the start's levels.
+     - The logic check of ``signoff run signoff/decalsize.toml`` in .ci/run, on the start with its
+       stated levels. The sizer's step check stays open under ``plan:row:sizing``.
+   * - S6
+     - The generator draws drc errors at sizes that the sizer can reach: licon.2 on the trial CDL,
+       poly.4 and met1.4 on four drawn size sets, and poly.1a and li.1 on a spread of sizes. It also
+       refused an n and a p finger whose widths sum over 1.315 um.
+     - mended for every size that it draws. Five sizes of the spread are drawn at no width, z3
+       giving unknown.
+     - A generated layout that fails drc is a generator defect, kept as a case in tests/cases and
+       judged by ``signoff run signoff/cases.toml --only drc,lvs`` in the cases stage of .ci/run.
+       Each rule of the model has a ctest case at and just past its limit.
+     - signoff/cases.toml and reports/layout.md, section 4. ``cases:drc:dcs_case_spread_09`` and the
+       nine rows like it keep the undrawn sizes open.
+   * - S7
+     - Rows judged by spec name alone hide a step that breaks tt under a key pending for ss, and at
+       1 GHz the worst delay is undefined at ss.
+     - answered for the hold bench
+     - Each hold-bench row holds one corner, so each pending key names one case with its figure. The
+       bench prints whether every checked evaluate resolves, and a resolve delay only where all do.
+     - The rows of signoff/decalsize.limits.toml and the ``decalsize:spec:*_tt`` and ``*_ss`` rows
+       of signoff/pending. The sizer's worst delay over resolving pairs stays open under
+       ``plan:row:sizing``.
+   * - S8
+     - In parking Z a stage leaks femtowatts, and gmin across the reverse-biased junctions moves the
+       figure by about 6 % between 1e-17 and 1e-18, so a fixed gmin pair fails the 1 % rule.
+     - answered
+     - The gmin pair starts at 1e-17 and 1e-18 and steps down a decade until its two points agree
+       within 1 %, to 1e-21 at most. The pair used is printed, and no agreement is an error. abstol is
+       1e-18 A.
+     - benches/sleep_leakage.py and tests/test_sleep_leakage.py (a pair just past 1 % steps down, a
+       pair that never agrees fails). tests/sleep_currents.py compares parking E with the devices'
+       own currents in the sleep_currents stage of .ci/run.
+   * - S9
+     - In a trial block OpenROAD's detailed router finds no access point for pin A of
+       dcs_cdcal_buf_1, whose only on-track li1 crossing lies under met1 of other nets.
+     - holds, not built yet
+     - An access point is an on-track li1 crossing whose mcon and met1 landing are free of the cell's
+       other nets in every row orientation, and the routed block comes before the sizer.
+     - ``decalsize:routed``

@@ -6,9 +6,11 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 2.38 um rows, and writes Magic .mag and LEF views. Every cell is judged by
 `signoff run signoff/decalsize.toml`, and only a run whose last line is SIGNOFF PASS is signed off.
 
-This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. Sizing against sleep leakage, Liberty
-characterisation and the routed block are not built yet, and stand in signoff/pending with every other
-part of the plan that is missing. doc/cells.md describes the template and the cells.
+This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
+the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
+cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt. The sizer,
+Liberty characterisation and the routed block are not built yet, and stand in signoff/pending with every
+other part of the plan that is missing. doc/cells.md describes the template and the cells.
 
 ## 1. Set-up and use
 
@@ -17,7 +19,7 @@ below.
 
 | command | does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases` and then runs `signoff run signoff/decalsize.toml` on the default library |
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, runs `signoff run signoff/decalsize.toml` on the default library, and then compares the hold and sleep figures of that run with a hand calculation and second simulations |
 | `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
 
 `bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each
