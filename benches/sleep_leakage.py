@@ -57,7 +57,7 @@ AGREEMENT          = 0.01    # relative difference of a pair's two points
 ABSTOL_SHARE       = 0.01    # abstol times vdd against the figure
 SOLUTION_TOLERANCE = 0.050   # V, node change that counts as another solution
 SETTLE_TOLERANCE   = 0.001   # V, greatest change over the last decade of the transient
-TRANSIENT_END      = 1e4     # s, tend of the deck
+TRANSIENT_END      = 2e4     # s, tend of the deck
 
 FIGURES_FILE = "sleep_leakage.txt"
 BUFFER_NODES = ("y", "y_n", "head", "foot")

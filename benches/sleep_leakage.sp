@@ -56,8 +56,8 @@
 .param tpark   = 4n
 .param tdata   = 1.75n
 .param tswap   = 5n
-.param tsettle = 1000
-.param tend    = 10000
+.param tsettle = 2000
+.param tend    = 20000
 .param pinned  = 0
 
 * ----------------------------------------------------------------------
@@ -474,15 +474,17 @@ echo "abstol_a = $least_current" > $figures
 * ----------------------------------------------------------------------
 option gmin=1e-21
 
-* Keep the largest step at 1 s. ngspice takes 1e-11 of it as the least step, and at 100 s
-* that least step of 1 ns stopped the transient at 2 ns on the sized dcs_cdcal_buf_1.
-tran 0.1n 10000 0 1
+* The transient runs to tend, 20000 s. The held lows of parking H drift about 1 mV a decade
+* and came to 1.05 mV over the decade to 10000 s on the start of dcs_cdcal_buf_1. Keep the
+* largest step at 2 s: ngspice takes 1e-11 of it as the least step, and at 100 s that least
+* step of 1 ns stopped the transient at 2 ns.
+tran 0.1n 20000 0 2
 let supply = v(vdd)[0]
 echo "vdd_v = $&supply" >> $figures
 
 * last point, at tend, and the point at tsettle
 let last  = length(time) - 1
-let early = floor(mean(time lt 999)*length(time) + 0.5)
+let early = floor(mean(time lt 1999)*length(time) + 0.5)
 let change = 0
 let end_time = time[last]
 echo "transient_end_s = $&end_time" >> $figures
