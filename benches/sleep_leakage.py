@@ -19,9 +19,11 @@ figure this script then:
     parked state's)
     fails unless abstol times vdd is below ABSTOL_SHARE of the figure
 
-It also fails when the transient of step 1 stopped before TRANSIENT_END or had not settled
-(settled_change_v above SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite
-value of any name that it reads. The nodes of a figure are the held nodes of its own
+A figure that fails is withheld, with its error on standard error, and counted in
+rule_errors; a mean that takes it is withheld too. The whole run fails when the transient of
+step 1 stopped before TRANSIENT_END or had not settled (settled_change_v above
+SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
+it reads. The nodes of a figure are the held nodes of its own
 dcs_cdcal_buf_1 and, in a chain, those of stage 1, whose levels are its inputs.
 
 Prints, for each figure NAME:
@@ -30,7 +32,7 @@ Prints, for each figure NAME:
     NAME_gmin_difference     relative difference of the pair's two points
     NAME_solution_change_v   greatest node change between the pair's two points
 and the means of section 5.1 (MEANS below), the greatest difference and change over every
-figure, and settled_change_v.
+figure taken, settled_change_v, and rule_errors, the count of figures withheld.
 
 SOLUTION_TOLERANCE lies between the drift that gmin alone gives a held node (6 mV from
 1e-17 to 1e-18 in parking H on the unsized start) and the distance to the other solutions
@@ -40,8 +42,9 @@ the outputs), so a switch between solutions that close together passes unseen.
 usage:
     sleep_leakage.py [FIGURES]
 
-FIGURES defaults to $SIGNOFF_DIR/sleep_leakage.txt. Exit status: 0 when every figure is
-taken, 1 on any error above, 2 for a file that can't be read.
+FIGURES defaults to $SIGNOFF_DIR/sleep_leakage.txt. Exit status: 0 when the figures are
+printed, rule_errors among them, 1 when step 1 fails its rule, 2 for a file that can't be
+read. signoff/decalsize.limits.toml binds rule_errors to 0.
 """
 
 import math
@@ -238,6 +241,7 @@ def evaluate(figures):
                         f"last decade, against {SETTLE_TOLERANCE} V")
 
     output = []
+    errors = []
     chosen = {}
     for name, nodes in figure_nodes().items():
         leakage = {g: figures.number(f"{name}_leakage_w_gmin{g}") for g in GMIN_EXPONENTS}
@@ -245,8 +249,14 @@ def evaluate(figures):
                   for g in GMIN_EXPONENTS}
         settled = {node: figures.number(f"{node}_v_settled") for node in nodes}
 
-        choice = choose(name, leakage, levels, settled)
-        check_abstol(name, choice.value, abstol, vdd)
+        # A figure that breaks the rule is withheld and counted, so that one state whose
+        # operating point will not settle leaves the others standing
+        try:
+            choice = choose(name, leakage, levels, settled)
+            check_abstol(name, choice.value, abstol, vdd)
+        except RuleError as error:
+            errors.append(str(error))
+            continue
         chosen[name] = choice
 
         output += [(f"{name}_leakage_w", choice.value),
@@ -255,12 +265,15 @@ def evaluate(figures):
                    (f"{name}_solution_change_v", choice.change)]
 
     for mean, names in MEANS.items():
-        output.append((mean, sum(chosen[name].value for name in names) / len(names)))
+        if all(name in chosen for name in names):
+            output.append((mean, sum(chosen[name].value for name in names) / len(names)))
 
-    output.append(("greatest_gmin_difference", max(c.difference for c in chosen.values())))
-    output.append(("greatest_solution_change_v", max(c.change for c in chosen.values())))
+    if chosen:
+        output.append(("greatest_gmin_difference", max(c.difference for c in chosen.values())))
+        output.append(("greatest_solution_change_v", max(c.change for c in chosen.values())))
     output.append(("settled_change_v", settled_change))
-    return output
+    output.append(("rule_errors", len(errors)))
+    return output, errors
 
 
 # ---- Command line -----------------------------------------------------------
@@ -279,7 +292,7 @@ def main(argv):
 
     try:
         values, repeated = read_log(path)
-        output = evaluate(Figures(values, repeated, path))
+        output, errors = evaluate(Figures(values, repeated, path))
     except LogError as error:
         print(f"sleep_leakage: {error}", file=sys.stderr)
         return 2
@@ -287,6 +300,8 @@ def main(argv):
         print(f"sleep_leakage: {error}", file=sys.stderr)
         return 1
 
+    for error in errors:
+        print(f"sleep_leakage: {error}", file=sys.stderr)
     for name, value in output:
         print(f"{name} = {value:.6g}")
     return 0

@@ -145,11 +145,13 @@ parking Z the block sleep state.
      - Sleep leakage is taken per input state with inputs at the rails. In a parked pipeline an E-parked
        stage is driven by H-parked outputs that float and drift from the rails, so its off devices, and
        static cells fed the same way, leak far more than the figure says.
-     - holds, not built yet. benches/sleep_driven.sp: an E-parked dcs_cdcal_buf_1 driven by an
-       H-parked one leaks about 5e5 times its per-state figure, a dcs_inv_1 about 1e6 times.
-     - Leakage in parking E is measured with the inputs driven by an H-parked stage at its settled
-       levels, and that value enters the objective. A static cell driven the same way is measured too.
-     - ``plan:row:sleep_leakage_driven``
+     - holds, and is measured. benches/sleep_leakage.sp at tt on the start of dcs_cdcal_buf_1: an
+       E-parked stage driven by an H-parked one leaks 14.6 uW to 14.8 uW against 2.72 pW with inputs
+       at the rails, and a dcs_inv_1 on a floating output up to 10.0 uW.
+     - The figures of a block parked in E or H are printed beside the objective, which is parking Z
+       (S4), where a stage leaks 6.57 fW. doc/cells.md section 6 tells a block to sleep in Z.
+     - ``decalsize:spec:sleep_rule_errors`` for the driven state whose gmin pair never agrees, and
+       ``plan:row:sizing`` for the objective.
    * - S2
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle

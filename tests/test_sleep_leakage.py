@@ -203,8 +203,25 @@ class RunTest(FileCase):
 
     def test_switch_of_a_held_state_fails(self):
         text = set_value(self.text, "buffer_h_held1_a0_y_n_v_gmin18", 1.7364)
-        self.assertEqual(self.run_text(text), 1)
+        self.assertEqual(self.run_text(text), 0)
         self.assertIn("buffer_h_held1_a0_y_n moves", self.errors)
+        self.assertEqual(self.printed("rule_errors"), 1)
+        self.assertNotIn("buffer_h_held1_a0_leakage_w =", self.output)
+        self.assertIn("buffer_h_held0_a1_leakage_w =", self.output)
+
+    def test_case_file_has_no_rule_error(self):
+        self.assertEqual(self.run_main(CASE), 0, self.errors)
+        self.assertEqual(self.printed("rule_errors"), 0)
+
+    def test_failed_chain_withholds_the_objective(self):
+        text = self.text
+        for exponent in (17, 18, 19, 20, 21):
+            name = f"chain_z_held0_input0_stage2_leakage_w_gmin{exponent}"
+            text = set_value(text, name, value_of(self.text, name) * (1 + 0.02 * exponent))
+        self.assertEqual(self.run_text(text), 0)
+        self.assertEqual(self.printed("rule_errors"), 1)
+        self.assertIn("chain_z_held0_input0_stage2: no gmin pair", self.errors)
+        self.assertNotIn("buffer_leakage_z_w =", self.output)
 
     def test_unsettled_transient_fails(self):
         self.assertEqual(self.run_text(set_value(self.text, "settled_change_v", 0.0011)), 1)
@@ -215,8 +232,10 @@ class RunTest(FileCase):
         self.assertIn("step 1 ended", self.errors)
 
     def test_abstol_too_large_for_parking_z_fails(self):
-        self.assertEqual(self.run_text(set_value(self.text, "abstol_a", 1e-16)), 1)
+        self.assertEqual(self.run_text(set_value(self.text, "abstol_a", 1e-16)), 0)
         self.assertIn("abstol", self.errors)
+        self.assertGreater(self.printed("rule_errors"), 0)
+        self.assertNotIn("buffer_leakage_z_w =", self.output)
 
     def test_greatest_difference_in_both_orders(self):
         low_a = value_of(self.text, "buffer_e_a1_leakage_w_gmin18")

@@ -139,16 +139,17 @@ E, and those with the PC pin on pcbar sit in H.
 
 ### 6.2 Sleep parking of a block
 
-A block should sleep in parking Z. At tt a stage in Z leaks 1.2e-3 times its figure in E or H with
-inputs at the rails, and 4e-9 times that of an E stage driven by an H stage. A block enters Z
-when pc falls at the end of an evaluate and pcbar stays at 0 V. In Z the outputs of every dcs_cdcal_buf_1 settle at 11 mV to 27 mV and its head node
-at 0.27 V, so no stage drives another from a floating level. A stage then draws current from VPB
-alone, into its n-well, and the same 4.9 fW whatever it holds.
+A block should sleep in parking Z. At tt a dcs_cdcal_buf_1 in Z leaks 2.4e-3 times its figure in E
+with inputs at the rails, and 4.5e-10 times that of an E stage driven by an H stage. A block enters Z
+when pc falls at the end of an evaluate and pcbar stays at 0 V. In Z the outputs of every
+dcs_cdcal_buf_1 settle at 6 mV and 12 mV and its head node at 0.23 V, so no stage drives another from
+a floating level. A stage then draws current from VPB alone, into its n-well, and the same 6.6 fW
+whatever it holds.
 
 A block parked with pc high and pcbar low wastes far more. Its H stages float at levels between the
-rails, 1.74 V and 0.69 V when the inputs keep their value and 0.79 V and 0.13 V after an input swap.
-Inputs at 1.74 V and 0.69 V turn on both pull-down branches of the E stage that they drive, and a
-dcs_inv_1 on a floating output conducts from VPWR to VGND.
+rails, 1.69 V and 0.80 V at the end of the settling transient. Inputs at those levels turn on both
+pull-down branches of the E stage that they drive, and a dcs_inv_1 on the output at 0.80 V conducts
+from VPWR to VGND.
 
 The table below gives the leakage of one cell, the sum of V I over its own supplies. Each figure is
 the mean over the states named, and each state's figure comes from the gmin pair of architecture.md
@@ -156,31 +157,32 @@ section 6, from 1e-17 and 1e-18 down.
 
 | cell and parking | inputs | states | leakage |
 |---|---|---|---|
-| dcs_cdcal_buf_1, Z | from an identical Z-parked stage | held 0 and 1, with stage 1 holding 0 and 1 | 4.92 fW |
-| dcs_cdcal_buf_1, Z | at the rails | held 0 and 1, A 0 and 1 | 4.91 fW |
-| dcs_cdcal_buf_1, E | at the rails | A 0 and 1 | 4.11 pW |
-| dcs_cdcal_buf_1, H | at the rails | held 0 and 1, A 0 and 1 | 4.05 pW |
-| dcs_cdcal_buf_1, E | from an H-parked stage | stage 1 holding 0 and 1, A 0 and 1 | 1.19 uW |
+| dcs_cdcal_buf_1, Z | from an identical Z-parked stage | held 0 and 1, with stage 1 holding 0 and 1 | 6.57 fW |
+| dcs_cdcal_buf_1, Z | at the rails | held 0 and 1, A 0 and 1 | 6.56 fW |
+| dcs_cdcal_buf_1, E | at the rails | A 0 and 1 | 2.72 pW |
+| dcs_cdcal_buf_1, H | at the rails | held 0 and 1, A 0 and 1 | 5.19 pW |
+| dcs_cdcal_buf_1, E | from an H-parked stage | three of the four states of stage 1 | 14.6 uW to 14.8 uW |
 | dcs_inv_1 | at the rails | A 0 and 1 | 1.37 pW |
-| dcs_inv_1 | from the Y of a Z-parked stage | as the first row | 0.20 pW |
-| dcs_inv_1 | from the Y of an H-parked stage | as the fifth row | 3.32 uW |
+| dcs_inv_1 | from the Y of a Z-parked stage | as the first row | 0.15 pW |
+| dcs_inv_1 | from the Y of an H-parked stage | as the fifth row, all four | 5.00 uW |
 
-The driven parking E figure averages 2.38 uW with stage 1's inputs at its held value and 6.1 pW after
-a swap. A dcs_inv_1 on the Y of an H stage draws 10.0 uW after a swap that leaves Y at 0.79 V.
+The fourth state of the driven E stage, stage 1 holding 0 after an input swap, finds no gmin pair
+within 1 %. Its Y_N sits where MP1 fights MN1, and its operating points move 56 mV from one gmin to the
+next, so benches/sleep_leakage.py withholds it and its mean, and the binding row sleep_rule_errors
+stands in signoff/pending. A dcs_inv_1 on the Y of an H stage draws 1.7 pW where Y holds 1.69 V and
+10.0 uW where it holds 0.80 V.
 
-In parking E, 4.05 pW of the 4.11 pW is the 2.25 pA that VPB delivers to the off p device on the low
-output, whose diffusion at 0 V faces a gate at vdd. ngspice gives that bias of a 0.42/0.15 p device
-2.25 pA of gate-induced drain leakage. tests/sleep_currents.py rebuilds the figure from the devices'
-own currents within 3e-5.
+tests/sleep_currents.py rebuilds the parking E figure from the devices' own terminal currents, within
+3e-5 of the sum over the supplies on this run.
 
-All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py, in
-`signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the unsized start
-(branch sleep, commit cfbe9b7). The sizer's objective is the first row, printed as
-sleep_leakage.buffer_leakage_z_w.
+All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py in
+`signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the start of
+dcs_cdcal_buf_1, at the commit that holds this section. The sizer's objective is the first row,
+printed as sleep_leakage.buffer_leakage_z_w.
 
-At ss 1.60 V 100 C the bench gives no figure yet. In
-`signoff sim signoff/decalsize.toml sleep_leakage --corner ss` a node of step 1 still moves 35 mV
-over the last decade of the transient, and the post script refuses the run.
+At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
+`signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV
+over the last decade of the transient, and the post script refused the run.
 
 ### 6.3 Waking from Z
 

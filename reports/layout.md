@@ -2,8 +2,9 @@
 
 ## 1. Run
 
-The figures of sections 2 and 3 come from `make all` with the generator of commit c2663cb, on an 8-core
-machine that other jobs shared, where each `decalsize layout` call runs z3 on one thread with seed 1.
+The figures of sections 2 and 3 come from `make all` at commit 549a65f (the generator of commit
+c2663cb), on an 8-core machine that other jobs shared, where each `decalsize layout` call runs z3 on
+one thread with seed 1.
 The rlimit is 1,000,000,000 for each width and 20,000,000 for each of at most 8 wire-shortening steps.
 The elapsed time is the shell's for the whole `make all` after the tool was built.
 
@@ -15,10 +16,11 @@ The table lists each cell's width against the lower bound computed outside z3.
 |---|---|---|---|---|---|
 | dcs_tap_1 | fixed | none | 1 site | none | none |
 | dcs_inv_1 | 3 sites | none | 3 sites | 4535 nm | 8 |
-| dcs_cdcal_buf_1 | 9 sites | 9 | 10 sites | 25420 nm | 0 |
+| dcs_cdcal_buf_1 | 9 sites | 9, 10, 11 | 12 sites | 31820 nm | 0 |
 
-`make all` took 56 s, nearly all of it in dcs_cdcal_buf_1, while two layout test cases ran beside it.
-The plan's budget is 60 s for one central cell on one core. z3 runs with its older arithmetic solver
+`make all` took 87 s, nearly all of it in dcs_cdcal_buf_1 at its start sizes (reports/start.md),
+against the plan's budget of 60 s for one central cell on one core. The all-minimum buffer of the same
+generator, tests/cases/dcs_case_minimum.cdl, fits 10 sites. z3 runs with its older arithmetic solver
 (smt.arith.solver 2). With the default solver the search of commit b2bb00c took 233 s, 56 s to refute
 9 sites and the rest to fit 10; that comparison was not repeated. The buffer's shortening steps found
 no shorter wiring within their rlimit.
@@ -27,8 +29,8 @@ no shorter wiring within their rlimit.
 
 The lower bound is the greatest of three counts. Only fingers of one width abut, so each diffusion row
 needs one slot per finger and two more per break between its Euler chains, counted for each width on
-its own. Where no column may stack an n and a p gate contact, as in dcs_cdcal_buf_1 with
-Wn + Wp = 0.84 um against 0.835 um, n and p fingers need columns of their own unless they share a gate
+its own. Where no column may stack an n and a p gate contact, as in dcs_cdcal_buf_1 whose
+widest fingers sum to 1.31 um against 0.835 um, n and p fingers need columns of their own unless they share a gate
 net. The gate contacts of two nets then stand 575 nm apart on the routing grid, and six nets need 9
 sites. A branch may run on li1 or, from an mcon at its terminal, on met1. The width between the bound
 and the width found failed on the li1 spacing. A trial with the li1 spacing constraints removed, before
