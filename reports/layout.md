@@ -89,7 +89,8 @@ stated pair by pair, so it also refuses two shapes whose narrow overlap a third 
 The spread below covers the four groups of the buffer at one and two fingers of the least and greatest
 widths, n 0.42 and 0.61 um and p 0.42 and 0.77 um. Its 15 points are an orthogonal array of strength 2,
 so every pair of two groups' choices occurs once. The sixteenth point, every device at 0.42 um and one
-finger, is dcs_cdcal_buf_1 itself and was not run again. The devices of a group share their sizes.
+finger, is tests/cases/dcs_case_minimum.cdl, the buffer as first committed, which make cases judges
+with the others. The devices of a group share their sizes.
 
 | case | pulldown | foot | latch | head | sites | lower bound | solve time | drc |
 |---|---|---|---|---|---|---|---|---|
@@ -116,14 +117,16 @@ of the six points of 10 fingers.
 
 ### 4.4 make cases
 
-`make -j3 cases` from an empty build/cases, at the commit that holds this report, took 23 min 33 s of
-wall time and 59.6 min of CPU time. CI runs it with one job per core. The verdicts are listed below.
+`make -j8 cases` from an empty build/cases at commit 549a65f, on the 8-core machine with a signoff run
+beside it, took 11 min 16 s of wall time and 58.4 min of CPU time. CI runs it with one job per core.
+The verdicts are listed below.
 
 | cells | drc | lvs |
 |---|---|---|
-| dcs_tap_1 and the five cases of issue 6 | pass | pass |
+| dcs_tap_1, dcs_case_minimum and the five cases of issue 6 | pass | pass |
 | dcs_case_spread_09, 12, 13, 14 and 16 | fail, no views | fail, no views |
 
-The run ended in SIGNOFF FAIL on the five spread cases. The plan's budget for the layout cases is 5
+The five spread cases stand in signoff/pending, so `signoff run signoff/cases.toml --only drc,lvs`
+ends SIGNOFF PARTIAL with drc and lvs open, and exit 0. The plan's budget for the layout cases is 5
 minutes. Each call that ends in unknown spends 7 to 10 minutes before it fails, so the cases stage
 overruns that budget until the model is faster.
