@@ -27,11 +27,11 @@ equal the bench's three energy figures; this catches a source that the bench lea
 
 Tolerances
 ----------
-The figures quoted here come from the signoff run at tt of commit fadb5fd, the start of
+The figures quoted here come from the signoff run at tt of commit 4b6e365, the start of
 dcs_cdcal_buf_1, that tests/hold_rerun_run.sh read.
 
-RESOLVE_TOLERANCE, 1 %: the fine step moved the delay from 569.67 to 569.69 ps, and a crossing
-interpolated between steps of T/1000 is off by less than 0.4 % of a 570 ps delay. The falling
+RESOLVE_TOLERANCE, 1 %: the fine step moved the delay from 559.31 to 559.32 ps, and a crossing
+interpolated between steps of T/1000 is off by less than 0.4 % of a 560 ps delay. The falling
 output, PC's falling edge or a factor of 2 moves the delay by far more than 10 %.
 
 ENERGY_TOLERANCE, 2 %: over a cycle of unchanged data every node returns to its start, so the

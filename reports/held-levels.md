@@ -45,5 +45,5 @@ because the foot net's wiring takes part in the charge sharing.
 
 tests/hand_calc_run.sh compares the tt 400 MHz point with a hand calculation of the charge that the
 swap shares between Y and the foot, with the capacitances read from the extracted netlist of the same
-run. On the run of section 1 the bench measured a drop of 180.4 mV and the calculation gives 222.8 mV, a
-ratio of 1.24 within the 30 % tolerance.
+run. On the run of section 1 the bench measured a drop of 133.3 mV and the calculation gives 164.1 mV, a
+ratio of 1.23 within the 30 % tolerance.
