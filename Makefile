@@ -29,7 +29,14 @@ LEFS        := $(CELLS:%=$(BUILD)/lef/%.lef)
 CASE_MAGS   := $(CASES:%=$(CASE_DIR)/layout/%.mag)
 CASE_LEFS   := $(CASES:%=$(CASE_DIR)/lef/%.lef)
 
-.PHONY: all test signoff cases clean venv FORCE
+BLOCK_DIR   := $(BUILD)/block
+GDS_DIR     := $(BUILD)/gds
+CELL_GDS    := $(CELLS:%=$(GDS_DIR)/%.gds)
+TECH_LEF    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PY  ?= $(PYTHON_EXE)
+
+.PHONY: all test signoff cases clean venv block FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
@@ -41,6 +48,8 @@ test: all
 	if [ -n "$$(find tests -name 'test_*.py' -print 2>/dev/null)" ]; then \
 	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
 	fi
+
+block: all $(BLOCK_DIR)/dcs_block.gds doc/block.png
 
 signoff: all
 	signoff run $(CONFIG)
@@ -93,3 +102,21 @@ $(BUILD)/layout $(BUILD)/lef:
 $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 	rm -f $(CASE_DIR)/layout/$*.mag $(CASE_DIR)/lef/$*.lef
 	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)
+
+# ---- Routed block ----------------------------------------------------------
+
+$(GDS_DIR)/%.gds: $(BUILD)/layout/%.mag block/cell_gds.tcl
+	DCS_CELLS="$*" magic -dnull -noconsole -rcfile $(MAGIC_RC) block/cell_gds.tcl
+
+$(BLOCK_DIR)/dcs_block.def $(BLOCK_DIR)/dcs_block.odb &: block/flow.tcl block/dcs_block.v $(LEFS) | $(MAGS)
+	mkdir -p $(BLOCK_DIR)
+	openroad -exit -no_init -log $(BLOCK_DIR)/flow.log block/flow.tcl
+
+$(BLOCK_DIR)/dcs_block.gds: $(BLOCK_DIR)/dcs_block.def $(CELL_GDS) block/merge_gds.py
+	$(KLAYOUT_PY) block/merge_gds.py --def $(BLOCK_DIR)/dcs_block.def \
+	    --lef $(TECH_LEF) $(BUILD)/lef/dcs_site.lef $(LEFS) \
+	    --gds $(CELL_GDS) --top dcs_block --out $@ \
+	    --pins d pc pcbar q VPWR VGND
+
+doc/block.png: $(BLOCK_DIR)/dcs_block.gds block/picture.py
+	$(KLAYOUT_PY) block/picture.py $(BLOCK_DIR)/dcs_block.gds $@
