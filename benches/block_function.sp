@@ -1,0 +1,143 @@
+* ======================================================================
+* block_function.sp
+* Function of the extracted routed block dcs_block
+* ======================================================================
+* Block function bench: extracted dcs_block against its two-cycle delay, and its wake from Z
+* The block is build/block/dcs_block.spice, which block/extract.tcl writes from the routed GDS
+* (make build/block/dcs_block.spice). Its ports are d pc pcbar q VPWR VGND.
+*
+* Power clocks PC = vdd/2 (1 + sin 2 pi f t) and PCBAR = vdd/2 (1 - sin 2 pi f t) at 400 MHz,
+* T = 2.5 ns, as in cdcal_hold.sp. s1 and s3 evaluate in PC's upper half, t in (k T, (k + 1/2) T),
+* and s2 and s4 in PCBAR's upper half, ((k + 1/2) T, (k + 1) T). d carries the data of s1's
+* evaluate k, D[k], and changes only at (k - 1/4) T, the middle of s1's hold before evaluate k,
+* with a ramp of T/20. q carries 2 fF and the input of a dcs_inv_1, the next cell of a row.
+*
+* The data of evaluate k, k = 0 to 19, is
+*   D[k] = 0 1 0 1, 0 0 1 1 0 1 0 0 0 1 1 1 1 0 1 0
+* The first four cycles let every stage leave its power-up state. The checked ones, 4 to 19,
+* hold runs of one, two, three and four cycles of each value.
+*
+* Run 1, function. The clocks run from t = 0. Evaluate k reaches q at the end of s4's evaluate,
+* t = (k + 2) T, which is the instant PCBAR falls through vdd/2. The run samples q there for
+* every checked k.
+*
+* Run 2, wake from Z. Both clocks stay at 0 V (parking Z) for the first park_cycles = 4 cycles.
+* Each then takes up its sine at its own trough, PCBAR at (park_cycles + 1/4) T and PC at
+* (park_cycles + 3/4) T, so that neither steps. The first evaluate of s1 after waking is
+* evaluate W = park_cycles + 1 = 5. The run samples q at (k + 2) T for k = W to 19, the
+* evaluates that s1 takes after waking.
+*
+* Writes block_function.txt in the run folder, which benches/block_function.py reads:
+*   vdd_v, frequency_hz      supply and clock frequency
+*   function_rows            rows of run 1, 16
+*   wake_rows                rows of run 2, 15
+*   wake_evaluate            W, the first evaluate of s1 after waking
+* and a table under the header "run cycle time_s d q_v", one row a sample: the run (function or
+* wake), k, the instant (k + 2) T, D[k] and q at that instant.
+
+* One thread a run
+.options num_threads=1
+
+.param freq  = 400e6
+.param cload = 2f
+.param trin  = {0.05/freq}
+
+* Cycles in parking Z before the clocks start; 0 runs them from t = 0
+.param park_cycles = 0
+.param start_pc    = {park_cycles > 0 ? (park_cycles + 0.75)/freq : -1}
+.param start_pcbar = {park_cycles > 0 ? (park_cycles + 0.25)/freq : -1}
+
+* Supply for the samples file
+.csparam supply_level = {vdd}
+
+.include $ROOT/build/block/dcs_block.spice
+
+VPWR vpwr 0 {vdd}
+VGND vgnd 0 0
+
+* ----------------------------------------------------------------------
+* Power clocks
+* ----------------------------------------------------------------------
+* Each clock is 0 V before its start and the sine of cdcal_hold.sp after it. In run 1 both
+* starts lie before t = 0.
+BPC  pc    0 V = time < {start_pc}    ? 0 : {vdd/2}*(1 + sin({2*pi*freq}*time))
+BPCB pcbar 0 V = time < {start_pcbar} ? 0 : {vdd/2}*(1 - sin({2*pi*freq}*time))
+
+* ----------------------------------------------------------------------
+* Data
+* ----------------------------------------------------------------------
+* d follows D, changing at (k - 1/4) T before each evaluate k whose data differs
+VD d 0 PWL(
++ 0 0
++ {0.75/freq - trin/2} 0      {0.75/freq + trin/2} {vdd}
++ {1.75/freq - trin/2} {vdd}  {1.75/freq + trin/2} 0
++ {2.75/freq - trin/2} 0      {2.75/freq + trin/2} {vdd}
++ {3.75/freq - trin/2} {vdd}  {3.75/freq + trin/2} 0
++ {5.75/freq - trin/2} 0      {5.75/freq + trin/2} {vdd}
++ {7.75/freq - trin/2} {vdd}  {7.75/freq + trin/2} 0
++ {8.75/freq - trin/2} 0      {8.75/freq + trin/2} {vdd}
++ {9.75/freq - trin/2} {vdd}  {9.75/freq + trin/2} 0
++ {12.75/freq - trin/2} 0     {12.75/freq + trin/2} {vdd}
++ {16.75/freq - trin/2} {vdd} {16.75/freq + trin/2} 0
++ {17.75/freq - trin/2} 0     {17.75/freq + trin/2} {vdd}
++ {18.75/freq - trin/2} {vdd} {18.75/freq + trin/2} 0)
+
+* ----------------------------------------------------------------------
+* Block
+* ----------------------------------------------------------------------
+Xblock d pc pcbar q vpwr vgnd dcs_block
+
+* Load of q. signoff also takes the bench's cells from this instance, since the extracted
+* block holds devices alone.
+Xload q vgnd vgnd vpwr vpwr q_load dcs_inv_1
+CQ    q 0 {cload}
+
+.control
+compose dat values 0 1 0 1 0 0 1 1 0 1 0 0 0 1 1 1 1 0 1 0
+
+* Write the samples to a file of their own: ngspice's notes on stderr can split a line of
+* the log.
+set figures = block_function.txt
+let fr = 400e6
+let supply = const.supply_level
+echo "vdd_v = $&supply" > $figures
+echo "frequency_hz = $&fr" >> $figures
+echo "function_rows = 16" >> $figures
+echo "wake_rows = 15" >> $figures
+echo "wake_evaluate = 5" >> $figures
+echo "run cycle time_s d q_v" >> $figures
+
+* Run 1 is the function run, run 2 the wake run
+foreach run 1 2
+  set name = function
+  if $run = 2
+    set name = wake
+    alterparam park_cycles = 4
+    reset
+  end
+
+  * 1000 steps a cycle, to 21 1/4 cycles so that the last sample at 21 T has a point past it
+  let per = 1/fr
+  let dt = per/1000
+  let tstop = 21.25*per
+  tran $&dt $&tstop 0 $&dt
+  linearize v(q) v(vpwr)
+  let dt = time[1] - time[0]
+  let d = const.dat
+
+  * checked cycles, and from W after waking
+  let k = 4
+  if $run = 2
+    let k = 5
+  end
+  while k < 20
+    let i = floor((k + 2)*per/dt + 0.5)
+    let t = time[i]
+    let dk = d[k]
+    let qk = v(q)[i]
+    echo "$name $&k $&t $&dk $&qk" >> $figures
+    let k = k + 1
+  end
+end
+.endc
+.end
