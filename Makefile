@@ -87,6 +87,26 @@ $(BUILD)/layout/%.mag $(BUILD)/lef/%.lef: cells/%.cdl $(TOOL) | $(BUILD)/layout 
 $(BUILD)/layout $(BUILD)/lef:
 	mkdir -p $@
 
+# ---- Routed block netlist --------------------------------------------------
+
+# The flow writes the merged GDS, and its target block is to depend on this
+# netlist. Magic runs in a work folder of its own, which takes its .ext files.
+BLOCK_DIR   := $(BUILD)/block
+BLOCK_GDS   := $(BLOCK_DIR)/dcs_block.gds
+BLOCK_SPICE := $(BLOCK_DIR)/dcs_block.spice
+BLOCK_TOP   := dcs_block
+BLOCK_PORTS := d pc pcbar q VPWR VGND
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+$(BLOCK_SPICE): $(BLOCK_GDS) block/extract.tcl
+	rm -rf $(BLOCK_DIR)/extract
+	mkdir -p $(BLOCK_DIR)/extract
+	cd $(BLOCK_DIR)/extract && \
+	    EXTRACT_GDS=$(abspath $(BLOCK_GDS)) EXTRACT_TOP=$(BLOCK_TOP) \
+	    EXTRACT_PORTS="$(BLOCK_PORTS)" EXTRACT_SPICE=$(abspath $(BLOCK_SPICE)) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath block/extract.tcl) \
+	    > extract.log 2>&1 || { tail -n 5 extract.log >&2; exit 1; }
+
 # ---- Layout test cases -----------------------------------------------------
 
 # Remove the old views first, so that a failed run leaves none to judge

@@ -38,6 +38,9 @@ The Makefile has the targets below. Each may be run with `make -j`.
 
 The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1.
 
+`make build/block/dcs_block.spice` extracts the routed block's flat netlist, with capacitance, from
+build/block/dcs_block.gds by block/extract.tcl in Magic. benches/block_function.sp simulates it.
+
 ## 2. Tools
 
 The project needs the tools below on PATH, and PDK_ROOT must name the folder that holds sky130A.
