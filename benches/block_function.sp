@@ -47,8 +47,9 @@
 .param start_pc    = {park_cycles > 0 ? (park_cycles + 0.75)/freq : -1}
 .param start_pcbar = {park_cycles > 0 ? (park_cycles + 0.25)/freq : -1}
 
-* Supply for the samples file
-.csparam supply_level = {vdd}
+* Supply and frequency for the samples file
+.csparam supply_level    = {vdd}
+.csparam clock_frequency = {freq}
 
 .include $ROOT/build/block/dcs_block.spice
 
@@ -66,7 +67,8 @@ BPCB pcbar 0 V = time < {start_pcbar} ? 0 : {vdd/2}*(1 - sin({2*pi*freq}*time))
 * ----------------------------------------------------------------------
 * Data
 * ----------------------------------------------------------------------
-* d follows D, changing at (k - 1/4) T before each evaluate k whose data differs
+* d follows D, changing at (k - 1/4) T before each evaluate k whose data differs. The
+* control part holds D as well, to write it beside q; change both together.
 VD d 0 PWL(
 + 0 0
 + {0.75/freq - trin/2} 0      {0.75/freq + trin/2} {vdd}
@@ -93,12 +95,13 @@ Xload q vgnd vgnd vpwr vpwr q_load dcs_inv_1
 CQ    q 0 {cload}
 
 .control
+* D[k], the data that VD carries; change both together
 compose dat values 0 1 0 1 0 0 1 1 0 1 0 0 0 1 1 1 1 0 1 0
 
 * Write the samples to a file of their own: ngspice's notes on stderr can split a line of
 * the log.
 set figures = block_function.txt
-let fr = 400e6
+let fr = const.clock_frequency
 let supply = const.supply_level
 echo "vdd_v = $&supply" > $figures
 echo "frequency_hz = $&fr" >> $figures
@@ -121,7 +124,7 @@ foreach run 1 2
   let dt = per/1000
   let tstop = 21.25*per
   tran $&dt $&tstop 0 $&dt
-  linearize v(q) v(vpwr)
+  linearize v(q)
   let dt = time[1] - time[0]
   let d = const.dat
 
