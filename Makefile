@@ -30,13 +30,17 @@ CASE_MAGS   := $(CASES:%=$(CASE_DIR)/layout/%.mag)
 CASE_LEFS   := $(CASES:%=$(CASE_DIR)/lef/%.lef)
 
 BLOCK_DIR   := $(BUILD)/block
+BLOCK_TOP   := dcs_block
+BLOCK_PORTS := d pc pcbar q VPWR VGND
+BLOCK_GDS   := $(BLOCK_DIR)/$(BLOCK_TOP).gds
+BLOCK_SPICE := $(BLOCK_DIR)/$(BLOCK_TOP).spice
 GDS_DIR     := $(BUILD)/gds
 CELL_GDS    := $(CELLS:%=$(GDS_DIR)/%.gds)
 TECH_LEF    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(PYTHON_EXE)
 
-.PHONY: all test signoff cases clean venv block FORCE
+.PHONY: all test signoff cases clean venv block picture FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
@@ -49,7 +53,11 @@ test: all
 	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
 	fi
 
-block: all $(BLOCK_DIR)/dcs_block.gds doc/block.png
+block: all $(BLOCK_GDS) $(BLOCK_SPICE)
+
+# The picture in doc/block.md, redrawn by hand when the block changes
+picture: $(BLOCK_GDS) block/picture.py
+	$(KLAYOUT_PY) block/picture.py $(BLOCK_GDS) doc/block.png
 
 signoff: all
 	signoff run $(CONFIG)
@@ -96,26 +104,6 @@ $(BUILD)/layout/%.mag $(BUILD)/lef/%.lef: cells/%.cdl $(TOOL) | $(BUILD)/layout 
 $(BUILD)/layout $(BUILD)/lef:
 	mkdir -p $@
 
-# ---- Routed block netlist --------------------------------------------------
-
-# The flow writes the merged GDS, and its target block is to depend on this
-# netlist. Magic runs in a work folder of its own, which takes its .ext files.
-BLOCK_DIR   := $(BUILD)/block
-BLOCK_GDS   := $(BLOCK_DIR)/dcs_block.gds
-BLOCK_SPICE := $(BLOCK_DIR)/dcs_block.spice
-BLOCK_TOP   := dcs_block
-BLOCK_PORTS := d pc pcbar q VPWR VGND
-MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-$(BLOCK_SPICE): $(BLOCK_GDS) block/extract.tcl
-	rm -rf $(BLOCK_DIR)/extract
-	mkdir -p $(BLOCK_DIR)/extract
-	cd $(BLOCK_DIR)/extract && \
-	    EXTRACT_GDS=$(abspath $(BLOCK_GDS)) EXTRACT_TOP=$(BLOCK_TOP) \
-	    EXTRACT_PORTS="$(BLOCK_PORTS)" EXTRACT_SPICE=$(abspath $(BLOCK_SPICE)) \
-	    magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath block/extract.tcl) \
-	    > extract.log 2>&1 || { tail -n 5 extract.log >&2; exit 1; }
-
 # ---- Layout test cases -----------------------------------------------------
 
 # Remove the old views first, so that a failed run leaves none to judge
@@ -128,15 +116,22 @@ $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 $(GDS_DIR)/%.gds: $(BUILD)/layout/%.mag block/cell_gds.tcl
 	DCS_CELLS="$*" magic -dnull -noconsole -rcfile $(MAGIC_RC) block/cell_gds.tcl
 
-$(BLOCK_DIR)/dcs_block.def $(BLOCK_DIR)/dcs_block.odb &: block/flow.tcl block/dcs_block.v $(LEFS) | $(MAGS)
+$(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_DIR)/$(BLOCK_TOP).odb &: block/flow.tcl block/$(BLOCK_TOP).v $(LEFS) | $(MAGS)
 	mkdir -p $(BLOCK_DIR)
 	openroad -exit -no_init -log $(BLOCK_DIR)/flow.log block/flow.tcl
 
-$(BLOCK_DIR)/dcs_block.gds: $(BLOCK_DIR)/dcs_block.def $(CELL_GDS) block/merge_gds.py
-	$(KLAYOUT_PY) block/merge_gds.py --def $(BLOCK_DIR)/dcs_block.def \
+$(BLOCK_GDS): $(BLOCK_DIR)/$(BLOCK_TOP).def $(CELL_GDS) block/merge_gds.py
+	$(KLAYOUT_PY) block/merge_gds.py --def $(BLOCK_DIR)/$(BLOCK_TOP).def \
 	    --lef $(TECH_LEF) $(BUILD)/lef/dcs_site.lef $(LEFS) \
-	    --gds $(CELL_GDS) --top dcs_block --out $@ \
-	    --pins d pc pcbar q VPWR VGND
+	    --gds $(CELL_GDS) --top $(BLOCK_TOP) --out $@ \
+	    --pins $(BLOCK_PORTS)
 
-doc/block.png: $(BLOCK_DIR)/dcs_block.gds block/picture.py
-	$(KLAYOUT_PY) block/picture.py $(BLOCK_DIR)/dcs_block.gds $@
+# Magic runs in a work folder of its own, which takes its .ext files
+$(BLOCK_SPICE): $(BLOCK_GDS) block/extract.tcl
+	rm -rf $(BLOCK_DIR)/extract
+	mkdir -p $(BLOCK_DIR)/extract
+	cd $(BLOCK_DIR)/extract && \
+	    EXTRACT_GDS=$(abspath $(BLOCK_GDS)) EXTRACT_TOP=$(BLOCK_TOP) \
+	    EXTRACT_PORTS="$(BLOCK_PORTS)" EXTRACT_SPICE=$(abspath $(BLOCK_SPICE)) \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath block/extract.tcl) \
+	    > extract.log 2>&1 || { tail -n 5 extract.log >&2; exit 1; }

@@ -8,46 +8,50 @@ rect -38 238 1142 514
 rect 0 0 1104 238
 << nmos >>
 rect 123 47 153 151
-rect 215 47 245 151
+rect 399 47 429 151
 rect 767 47 797 169
 << pmoshvt >>
-rect 307 289 337 429
+rect 215 289 245 429
 rect 583 289 613 429
 rect 859 289 889 429
 rect 951 289 981 429
 << ndiff >>
 rect 63 47 123 67
-rect 153 47 215 67
-rect 245 47 305 67
+rect 153 47 213 67
+rect 339 47 399 67
+rect 429 47 489 67
 rect 707 47 767 67
 rect 797 47 857 67
 rect 63 67 75 101
 rect 109 67 123 101
 rect 153 67 167 101
-rect 201 67 215 101
-rect 245 67 259 101
-rect 293 67 305 101
+rect 201 67 213 101
+rect 339 67 351 101
+rect 385 67 399 101
+rect 429 67 443 101
+rect 477 67 489 101
 rect 707 67 719 101
 rect 753 67 767 101
 rect 797 67 811 101
 rect 845 67 857 101
 rect 63 101 123 151
-rect 153 101 215 151
-rect 245 101 305 151
+rect 153 101 213 151
+rect 339 101 399 151
+rect 429 101 489 151
 rect 707 101 767 169
 rect 797 101 857 169
 << pdiff >>
-rect 247 289 307 307
-rect 337 289 397 307
+rect 155 289 215 307
+rect 245 289 305 307
 rect 523 289 583 307
 rect 613 289 673 307
 rect 799 289 859 307
 rect 889 289 951 307
 rect 981 289 1041 307
-rect 247 307 259 341
-rect 293 307 307 341
-rect 337 307 351 341
-rect 385 307 397 341
+rect 155 307 167 341
+rect 201 307 215 341
+rect 245 307 259 341
+rect 293 307 305 341
 rect 523 307 535 341
 rect 569 307 583 341
 rect 613 307 627 341
@@ -58,17 +62,17 @@ rect 889 307 903 341
 rect 937 307 951 341
 rect 981 307 995 341
 rect 1029 307 1041 341
-rect 247 341 307 375
-rect 337 341 397 375
+rect 155 341 215 375
+rect 245 341 305 375
 rect 523 341 583 375
 rect 613 341 673 375
 rect 799 341 859 375
 rect 889 341 951 375
 rect 981 341 1041 375
-rect 247 375 259 409
-rect 293 375 307 409
-rect 337 375 351 409
-rect 385 375 397 409
+rect 155 375 167 409
+rect 201 375 215 409
+rect 245 375 259 409
+rect 293 375 305 409
 rect 523 375 535 409
 rect 569 375 583 409
 rect 613 375 627 409
@@ -79,8 +83,8 @@ rect 889 375 903 409
 rect 937 375 951 409
 rect 981 375 995 409
 rect 1029 375 1041 409
-rect 247 409 307 429
-rect 337 409 397 429
+rect 155 409 215 429
+rect 245 409 305 429
 rect 523 409 583 429
 rect 613 409 673 429
 rect 799 409 859 429
@@ -89,19 +93,20 @@ rect 981 409 1041 429
 << ndiffc >>
 rect 75 67 109 101
 rect 167 67 201 101
-rect 259 67 293 101
+rect 351 67 385 101
+rect 443 67 477 101
 rect 719 67 753 101
 rect 811 67 845 101
 << pdiffc >>
+rect 167 307 201 341
 rect 259 307 293 341
-rect 351 307 385 341
 rect 535 307 569 341
 rect 627 307 661 341
 rect 811 307 845 341
 rect 903 307 937 341
 rect 995 307 1029 341
+rect 167 375 201 409
 rect 259 375 293 409
-rect 351 375 385 409
 rect 535 375 569 409
 rect 627 375 661 409
 rect 811 375 845 409
@@ -109,53 +114,50 @@ rect 903 375 937 409
 rect 995 375 1029 409
 << poly >>
 rect 123 21 153 47
-rect 215 21 245 47
+rect 399 21 429 47
 rect 767 21 797 47
-rect 123 151 153 197
-rect 215 151 245 198
+rect 399 151 429 197
+rect 123 151 153 198
 rect 767 169 797 198
-rect 82 197 153 207
-rect 841 197 907 207
-rect 951 197 1022 207
-rect 197 198 263 208
-rect 307 198 401 208
+rect 215 197 309 207
+rect 358 197 429 207
+rect 841 197 999 207
+rect 59 198 153 208
 rect 519 198 613 208
 rect 703 198 797 208
-rect 82 207 98 241
-rect 132 207 153 241
+rect 215 207 259 241
+rect 293 207 309 241
+rect 358 207 374 241
+rect 408 207 429 241
 rect 841 207 857 241
-rect 891 207 907 241
-rect 951 207 972 241
-rect 1006 207 1022 241
-rect 197 208 213 242
-rect 247 208 263 242
-rect 307 208 351 242
-rect 385 208 401 242
+rect 891 207 949 241
+rect 983 207 999 241
+rect 59 208 75 242
+rect 109 208 153 242
 rect 519 208 535 242
 rect 569 208 613 242
 rect 703 208 719 242
 rect 753 208 797 242
-rect 82 241 153 251
-rect 841 241 907 251
-rect 951 241 1022 251
-rect 197 242 263 252
-rect 307 242 401 252
+rect 215 241 309 251
+rect 358 241 429 251
+rect 841 241 999 251
+rect 59 242 153 252
 rect 519 242 613 252
 rect 703 242 797 252
-rect 307 252 337 289
+rect 215 251 245 289
 rect 583 252 613 289
 rect 859 251 889 289
 rect 951 251 981 289
-rect 307 429 337 455
+rect 215 429 245 455
 rect 583 429 613 455
 rect 859 429 889 455
 rect 951 429 981 455
 << polycont >>
-rect 98 207 132 241
+rect 259 207 293 241
+rect 374 207 408 241
 rect 857 207 891 241
-rect 972 207 1006 241
-rect 213 208 247 242
-rect 351 208 385 242
+rect 949 207 983 241
+rect 75 208 109 242
 rect 535 208 569 242
 rect 719 208 753 242
 << locali >>
@@ -174,45 +176,46 @@ rect 983 -17 1041 17
 rect 1075 -17 1104 17
 rect 75 51 109 67
 rect 167 51 201 67
-rect 259 51 293 67
+rect 351 51 385 67
+rect 443 51 477 67
 rect 719 51 753 67
 rect 811 51 845 67
-rect 581 85 627 119
-rect 98 153 155 187
-rect 98 187 148 207
-rect 972 119 1006 207
-rect 213 153 247 208
-rect 351 119 385 208
-rect 719 192 753 208
+rect 213 153 259 187
+rect 243 187 293 207
+rect 374 191 408 207
+rect 949 119 983 207
+rect 443 101 477 221
 rect 519 208 535 221
-rect 82 207 98 241
-rect 132 207 148 241
+rect 243 207 259 241
+rect 293 207 309 241
 rect 841 207 857 241
-rect 891 207 907 241
-rect 956 207 972 241
-rect 1006 207 1022 241
-rect 197 208 213 242
-rect 247 208 263 242
-rect 335 208 351 242
-rect 385 208 401 242
+rect 891 207 949 241
+rect 983 207 999 241
+rect 59 208 75 242
+rect 109 208 125 242
 rect 569 208 585 242
-rect 489 221 535 255
-rect 259 291 293 307
-rect 351 291 385 307
+rect 703 208 719 242
+rect 753 208 769 242
+rect 477 221 535 255
+rect 75 242 109 289
+rect 167 255 201 307
 rect 535 291 569 307
-rect 627 119 661 307
+rect 627 187 661 307
 rect 811 291 845 307
 rect 995 291 1029 307
-rect 259 341 293 357
-rect 351 341 385 357
+rect 29 289 75 323
+rect 374 241 408 357
 rect 535 341 569 357
 rect 719 242 753 357
 rect 811 341 845 357
 rect 995 341 1029 357
+rect 167 341 201 375
+rect 259 341 293 375
 rect 627 341 661 375
 rect 903 341 937 375
+rect 374 357 431 391
+rect 167 409 201 425
 rect 259 409 293 425
-rect 351 409 385 425
 rect 535 409 569 425
 rect 627 409 661 425
 rect 811 409 845 425
@@ -246,17 +249,19 @@ rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 75 85 109 119
 rect 167 85 201 119
-rect 259 85 293 119
 rect 351 85 385 119
-rect 627 85 661 119
 rect 719 85 753 119
 rect 811 85 845 119
-rect 972 85 1006 119
+rect 949 85 983 119
+rect 259 153 293 187
+rect 627 153 661 187
 rect 857 207 891 241
+rect 167 221 201 255
+rect 443 221 477 255
 rect 535 221 569 255
+rect 75 289 109 323
+rect 259 289 293 323
 rect 903 289 937 323
-rect 259 357 293 391
-rect 351 357 385 391
 rect 535 357 569 391
 rect 719 357 753 391
 rect 811 357 845 391
@@ -292,67 +297,70 @@ rect 0 17 1104 48
 rect 819 76 825 79
 rect 63 79 121 85
 rect 155 79 213 85
-rect 247 79 305 85
 rect 339 79 397 85
-rect 615 79 673 85
 rect 707 79 765 85
 rect 799 79 825 85
 rect 877 76 883 85
-rect 960 79 1018 85
+rect 937 79 995 85
 rect 63 85 75 119
 rect 109 85 121 119
 rect 155 85 167 119
-rect 201 85 213 119
-rect 247 85 259 119
-rect 293 85 351 119
-rect 385 85 627 119
-rect 661 85 673 119
-rect 707 85 719 119
+rect 201 85 351 119
+rect 385 85 719 119
 rect 753 85 765 119
 rect 799 85 811 119
-rect 877 85 972 119
-rect 1006 85 1041 119
-rect 247 119 305 125
+rect 877 85 949 119
+rect 983 85 995 119
+rect 155 119 213 125
 rect 339 119 397 125
-rect 615 119 673 125
+rect 707 119 765 125
 rect 799 119 825 125
-rect 960 119 1018 125
+rect 937 119 995 125
 rect 819 125 825 128
 rect 877 119 903 128
-rect 155 119 213 153
-rect 707 119 765 153
-rect 155 153 788 187
+rect 63 119 121 153
+rect 247 147 305 153
+rect 615 147 673 153
+rect 63 153 259 187
+rect 293 153 627 187
+rect 661 153 788 187
+rect 247 187 305 193
+rect 615 187 673 193
 rect 845 128 903 207
-rect 63 119 121 221
+rect 155 215 213 221
+rect 431 215 489 221
 rect 523 215 581 221
 rect 845 207 857 241
 rect 891 207 903 241
 rect 845 241 903 247
-rect 40 221 535 255
+rect 63 221 167 255
+rect 201 221 443 255
+rect 477 221 535 255
 rect 569 221 811 255
+rect 155 255 213 261
+rect 431 255 489 261
 rect 523 255 581 261
+rect 63 283 121 289
+rect 247 283 305 289
 rect 891 283 949 289
-rect 339 289 903 323
+rect 17 289 75 323
+rect 109 289 190 323
+rect 224 289 259 323
+rect 293 289 903 323
 rect 937 289 972 323
+rect 63 323 121 329
+rect 247 323 305 329
 rect 891 323 949 329
 rect 1003 348 1009 351
-rect 247 255 305 357
-rect 339 323 397 357
 rect 523 323 581 357
 rect 707 351 765 357
 rect 799 351 857 357
 rect 983 351 1009 357
-rect 247 357 259 391
-rect 293 357 305 391
-rect 339 357 351 391
-rect 385 357 397 391
 rect 523 357 535 391
 rect 569 357 581 391
-rect 661 357 719 391
+rect 615 357 719 391
 rect 753 357 811 391
 rect 845 357 995 391
-rect 247 391 305 397
-rect 339 391 397 397
 rect 523 391 581 397
 rect 707 391 765 397
 rect 799 391 857 397
@@ -387,9 +395,9 @@ rect 14 348 1009 400
 rect 1061 348 1090 400
 rect 14 400 1090 402
 << labels >>
-flabel locali s 121 153 155 187 0 FreeSans 200 0 0 0 A
+flabel locali s 29 289 63 323 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 A_N
+flabel locali s 397 357 431 391 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
 flabel metal2 s 14 346 1090 402 0 FreeSans 200 0 0 0 PC
 port 3 nsew signal input
@@ -403,9 +411,9 @@ flabel nwell s 29 459 63 493 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 s 0 428 1104 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali s 581 85 615 119 0 FreeSans 200 0 0 0 Y
+flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1104 476
@@ -418,12 +426,12 @@ string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
 string NOTE1 width 12 sites against a lower bound of 9 sites
-string NOTE2 wire cost 31820 nm after 0 shortening steps
+string NOTE2 wire cost 32470 nm after 0 shortening steps
 string PLACE1 MN1 finger 0 row n drain 460 source 920 gate 690
-string PLACE2 MN2 finger 0 row n drain 1380 source 920 gate 1150
+string PLACE2 MN2 finger 0 row n drain 2300 source 1840 gate 2070
 string PLACE3 MN3 finger 0 row n drain 3680 source 4140 gate 3910
-string PLACE4 MP1 finger 0 row p drain 1380 source 1840 gate 1610
-string PLACE5 MP2 finger 0 row p drain 3220 source 2760 gate 2990
+string PLACE4 MP1 finger 0 row p drain 3220 source 2760 gate 2990
+string PLACE5 MP2 finger 0 row p drain 920 source 1380 gate 1150
 string PLACE6 MP3 finger 0 row p drain 4600 source 4140 gate 4370
 string PLACE7 MP3 finger 1 row p drain 4600 source 5060 gate 4830
 << end >>

@@ -7,6 +7,7 @@
 #include <map>
 #include <string>
 
+#include "layout/access.hpp"
 #include "layout/model.hpp"
 #include "layout/rules.hpp"
 #include "netlist/cdl.hpp"
@@ -193,6 +194,142 @@ bool inverter_layout_clean_grid() {
   return result.geometry.width == result.sites * tech::site_width;
 }
 
+// ----------------------------------------------------------------------
+// Pin access
+// ----------------------------------------------------------------------
+// A 4-site cell whose pin A is li1 over the crossing (690, 850) alone,
+// with shapes of net B placed around the landing
+geom::CellGeometry access_cell(const std::vector<geom::Shape>& others) {
+  geom::CellGeometry cell;
+  cell.name   = "access_case";
+  cell.width  = 4 * tech::site_width;
+  cell.height = tech::row_height;
+  cell.shapes.push_back({geom::Layer::li, geom::Rect{605, 765, 775, 935}, "A"});
+  for (const auto& shape : others) cell.shapes.push_back(shape);
+  cell.ports.push_back({"A", geom::Layer::li, geom::Rect{605, 765, 775, 935}, "signal", "input"});
+  return cell;
+}
+
+std::size_t points_with(const std::vector<geom::Shape>& others) {
+  return layout::access_points(access_cell(others), "A").size();
+}
+
+bool access_point_spacing() {
+  // The met1 landing spans x 545..835 and y 735..965, the mcon 605..775
+  // by 765..935; each other-net shape stands at the spacing, then 5 nm in
+  using geom::Layer;
+  bool passed = layout::access_points(access_cell({}), "A").size() == 1;
+  const std::vector<std::pair<geom::Shape, geom::Shape>> pairs = {
+      {{Layer::met1, {975, 700, 1200, 1000}, "B"}, {Layer::met1, {970, 700, 1200, 1000}, "B"}},
+      {{Layer::met1, {200, 700, 405, 1000}, "B"}, {Layer::met1, {200, 700, 410, 1000}, "B"}},
+      {{Layer::met1, {500, 1105, 900, 1300}, "B"}, {Layer::met1, {500, 1100, 900, 1300}, "B"}},
+      {{Layer::met1, {500, 400, 900, 595}, "B"}, {Layer::met1, {500, 400, 900, 600}, "B"}},
+      {{Layer::mcon, {965, 765, 1135, 935}, "B"}, {Layer::mcon, {960, 765, 1130, 935}, "B"}},
+      {{Layer::mcon, {605, 1125, 775, 1295}, "B"}, {Layer::mcon, {605, 1120, 775, 1290}, "B"}},
+  };
+  for (const auto& [clear, near] : pairs) {
+    const std::size_t at_space = points_with({clear});
+    const std::size_t inside = points_with({near});
+    std::cout << "at the spacing " << at_space << " points, 5 nm in " << inside << "\n";
+    passed = passed && at_space == 1 && inside == 0;
+  }
+
+  // Own-net met1 over the landing joins it; own mcon off the crossing
+  // by less than the spacing does not
+  passed = passed && points_with({{Layer::met1, {400, 765, 1200, 935}, "A"}}) == 1;
+  passed = passed && points_with({{Layer::mcon, {605, 765, 775, 935}, "A"}}) == 1;
+  passed = passed && points_with({{Layer::mcon, {705, 765, 875, 935}, "A"}}) == 0;
+
+  // li1 that stops 5 nm short of the mcon gives no point
+  geom::CellGeometry short_li = access_cell({});
+  short_li.shapes[0].rect.x2 = 770;
+  return passed && layout::access_points(short_li, "A").empty();
+}
+
+bool access_point_lane() {
+  // The left lane is cut; the right lane, y 780..920 from x 690 to the
+  // edge, has other-net met1 above and below it at the spacing, then
+  // 5 nm in, clear of the landing
+  using geom::Layer;
+  const geom::Shape cut_left{Layer::met1, {100, 700, 200, 1000}, "B"};
+  const std::vector<std::pair<geom::Shape, geom::Shape>> pairs = {
+      {{Layer::met1, {1000, 1060, 1700, 1300}, "B"}, {Layer::met1, {1000, 1055, 1700, 1300}, "B"}},
+      {{Layer::met1, {1000, 400, 1700, 640}, "B"}, {Layer::met1, {1000, 400, 1700, 645}, "B"}},
+  };
+  bool passed = points_with({cut_left}) == 1;
+  for (const auto& [clear, near] : pairs) {
+    const std::size_t at_space = points_with({cut_left, clear});
+    const std::size_t inside = points_with({cut_left, near});
+    std::cout << "right lane: at the spacing " << at_space << " points, 5 nm in " << inside << "\n";
+    passed = passed && at_space == 1 && inside == 0;
+  }
+
+  // Own met1 across the lane joins it
+  return passed && points_with({cut_left, {Layer::met1, {1000, 600, 1200, 1300}, "A"}}) == 1;
+}
+
+bool access_point_orientations() {
+  // The crossing moves with the cell and stays on the tracks
+  const geom::CellGeometry cell = access_cell({});
+  const std::map<layout::Orientation, std::pair<int, int>> expected = {
+      {layout::Orientation::north, {690, 850}},
+      {layout::Orientation::flipped_south, {690, 1530}},
+      {layout::Orientation::flipped_north, {1150, 850}},
+      {layout::Orientation::south, {1150, 1530}},
+  };
+  bool passed = true;
+  for (layout::Orientation orientation : layout::row_orientations()) {
+    const auto points = layout::access_points(layout::oriented(cell, orientation), "A");
+    const auto [x, y] = expected.at(orientation);
+    std::cout << layout::orientation_name(orientation) << ": " << points.size() << " points\n";
+    passed = passed && points.size() == 1 && points[0].x == x && points[0].y == y;
+  }
+  return passed;
+}
+
+bool access_point_bad_input() {
+  // An unknown pin, a width off the site grid and a pin with no point
+  geom::CellGeometry odd = access_cell({});
+  odd.width = 4 * tech::site_width + 5;
+  geom::CellGeometry blocked = access_cell({{geom::Layer::met1, {0, 700, 1840, 1000}, "B"}});
+  return throws<layout::LayoutError>([] { layout::access_points(access_cell({}), "Z"); }, "no port Z") &&
+         throws<layout::LayoutError>([&] { layout::access_points(odd, "A"); }, "not a whole number of sites") &&
+         throws<layout::LayoutError>([&] { layout::require_access(blocked); }, "pin A has no access point");
+}
+
+bool trial_pin_blocked() {
+  // Pin A and the met1 over it as the trial block's LEF gave them (design
+  // review S9): the detailed router found no access point, nor does this
+  geom::CellGeometry cell;
+  cell.name   = "trial_buffer";
+  cell.width  = 9 * tech::site_width;
+  cell.height = tech::row_height;
+  cell.shapes = {{geom::Layer::li, {1755, 765, 1925, 1105}, "A"},
+                 {geom::Layer::li, {1525, 1105, 1925, 1275}, "A"},
+                 {geom::Layer::met1, {315, 1105, 3825, 1275}, "other"},
+                 {geom::Layer::met1, {1695, 395, 1985, 1105}, "other"}};
+  cell.ports.push_back({"A", geom::Layer::li, geom::Rect{1755, 1105, 1925, 1275}, "signal", "input"});
+  return throws<layout::LayoutError>([&] { layout::require_access(cell); }, "pin A has no access point");
+}
+
+bool pin_access_minimum() {
+  // The all-minimum buffer, whose pin A had no access point in the trial
+  const netlist::Cell cell = read_case("dcs_case_minimum");
+  const layout::Result result = layout::place_and_route(cell, layout::Options{});
+  bool passed = true;
+  for (layout::Orientation orientation : layout::row_orientations()) {
+    const geom::CellGeometry placed = layout::oriented(result.geometry, orientation);
+    for (const auto& port : placed.ports) {
+      if (port.layer != geom::Layer::li) continue;
+      const auto points = layout::access_points(placed, port.name);
+      std::cout << layout::orientation_name(orientation) << " " << port.name << ": " << points.size()
+                << " points\n";
+      passed = passed && !points.empty();
+    }
+  }
+  return passed;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -221,6 +358,12 @@ int main(int argc, char** argv) {
       {"gate_contact_spacing", gate_contact_spacing},
       {"merged_shape_width", merged_shape_width},
       {"metal_branch_enclosure", metal_branch_enclosure},
+      {"access_point_spacing", access_point_spacing},
+      {"access_point_lane", access_point_lane},
+      {"access_point_orientations", access_point_orientations},
+      {"access_point_bad_input", access_point_bad_input},
+      {"trial_pin_blocked", trial_pin_blocked},
+      {"pin_access_minimum", pin_access_minimum},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {

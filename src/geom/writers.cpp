@@ -5,8 +5,8 @@
 #include "geom/writers.hpp"
 
 #include <cstdio>
-#include <ostream>
 #include <map>
+#include <ostream>
 #include <set>
 #include <sstream>
 
@@ -138,6 +138,7 @@ std::string write_lef(const CellGeometry& cell) {
 
   const Layer routing[] = {Layer::li, Layer::met1, Layer::met2};
   std::set<std::string> port_nets;
+  std::map<Layer, std::vector<Rect>> obstructions;
   for (const auto& port : cell.ports) {
     port_nets.insert(port.name);
     out << "  PIN " << port.name << "\n";
@@ -146,10 +147,17 @@ std::string write_lef(const CellGeometry& cell) {
     std::string use = port.use == "power" ? "POWER" : port.use == "ground" ? "GROUND" : "SIGNAL";
     out << "    USE " << use << " ;\n";
     out << "    PORT\n";
-    if (port.layer == Layer::nwell || port.layer == Layer::pwell)
+    if (port.layer == Layer::nwell || port.layer == Layer::pwell) {
       write_layer(out, "      ", port.layer, merged(cell, port.layer, port.name));
-    else
+    } else if (port.layer == Layer::met2) {
+      // A power-clock pin offers its met2 bar alone, so that a router
+      // never drops a via1 beside the cell's own
+      write_layer(out, "      ", Layer::met2, merged(cell, Layer::met2, port.name));
+      for (Layer layer : {Layer::li, Layer::met1})
+        for (const auto& r : merged(cell, layer, port.name)) obstructions[layer].push_back(r);
+    } else {
       for (Layer layer : routing) write_layer(out, "      ", layer, merged(cell, layer, port.name));
+    }
     out << "    END\n";
     out << "  END " << port.name << "\n";
   }
@@ -160,14 +168,13 @@ std::string write_lef(const CellGeometry& cell) {
     if (!port_nets.count(shape.net) && !lef_layer(shape.layer).empty() && shape.layer != Layer::nwell &&
         shape.layer != Layer::pwell)
       inner.insert(shape.net);
-  if (!inner.empty()) {
+  for (Layer layer : routing)
+    for (const auto& net : inner)
+      for (const auto& r : merged(cell, layer, net)) obstructions[layer].push_back(r);
+  if (!obstructions.empty()) {
     out << "  OBS\n";
-    for (Layer layer : routing) {
-      std::vector<Rect> rects;
-      for (const auto& net : inner)
-        for (const auto& r : merged(cell, layer, net)) rects.push_back(r);
-      write_layer(out, "    ", layer, rects);
-    }
+    for (Layer layer : routing)
+      if (obstructions.count(layer)) write_layer(out, "    ", layer, obstructions[layer]);
     out << "  END\n";
   }
   out << "END " << cell.name << "\n";

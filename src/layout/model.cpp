@@ -13,6 +13,7 @@
 #include <set>
 #include <sstream>
 
+#include "layout/access.hpp"
 #include "layout/rules.hpp"
 #include "tech/template.hpp"
 
@@ -292,12 +293,13 @@ class Model {
   std::vector<std::vector<z3::expr>> contact_;                        // [row][contact]
   std::vector<z3::expr> shared_;
   std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_;
-  std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_;
-  std::vector<z3::expr> target_y_, has_trunk_;
+  std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_, pin_track_, pin_y_;
+  std::vector<z3::expr> target_y_, has_trunk_, pin_via_;
   std::vector<LiObject> li_;
   std::vector<Box> poly_;
   std::vector<Box> met1_;
   std::vector<std::size_t> metal_branches_;
+  std::set<std::size_t> landings_;   // met1 kept free for the router, not drawn
   z3::expr cost_{c_};
 };
 
@@ -457,6 +459,8 @@ void Model::build(z3::solver& solver) {
   via_.assign(nets, value(0));
   pin_column_.assign(nets, value(0));
   pin_anchor_.assign(nets, value(0));
+  pin_track_.assign(nets, value(0));
+  pin_y_.assign(nets, value(0));
   target_y_.assign(nets, value(0));
   has_trunk_.assign(nets, c_.bool_val(false));
   for (int id = 1; id < nets; ++id) {
@@ -482,6 +486,10 @@ void Model::build(z3::solver& solver) {
       solver.add(pin_column_[id] >= 2 && pin_column_[id] <= columns_ - 2);
       solver.add(pin_column_[id] % 4 == 2);
       solver.add(pin_column_[id] - pin_anchor_[id] <= 2 && pin_anchor_[id] - pin_column_[id] <= 2);
+      // The pin's bar may take a track other than the trunk's
+      pin_track_[id] = integer("pin_track_" + tag);
+      solver.add(pin_track_[id] >= 1 && pin_track_[id] <= 5);
+      pin_y_[id] = t::track_first + t::track_pitch * pin_track_[id];
     }
     target_y_[id]  = t::track_first + t::track_pitch * target_[id];
     has_trunk_[id] = trunk_[id];
@@ -561,7 +569,8 @@ void Model::build(z3::solver& solver) {
       li_.push_back(branch);
     }
 
-  // Pin anchors lie on a branch or contact column of the net
+  // Pin anchors lie on a branch or contact column of the net, whose li1
+  // crosses the track of the pin's bar
   const std::size_t terminal_objects = li_.size();
   for (int id = 1; id < nets; ++id) {
     if (!facts_.nets[id].pin) continue;
@@ -569,13 +578,14 @@ void Model::build(z3::solver& solver) {
     for (std::size_t i = 0; i < terminal_objects; ++i)
       if (li_[i].can_mcon)
         anchored = anchored || (li_[i].box.exists && !li_[i].metal && li_[i].box.net == id &&
-                                li_[i].column == pin_anchor_[id]);
+                                li_[i].column == pin_anchor_[id] && li_[i].box.y1 <= pin_y_[id] - t::li_half &&
+                                li_[i].box.y2 >= pin_y_[id] + t::li_half);
     solver.add(anchored);
     z3::expr a = t::grid_step * pin_anchor_[id];
     z3::expr p = t::grid_step * pin_column_[id];
     const z3::expr no = c_.bool_val(false);
-    LiObject bar{Box{c_.bool_val(true), value(id), smaller(a, p) - t::li_half, target_y_[id] - t::li_half,
-                     larger(a, p) + t::li_half, target_y_[id] + t::li_half, 0, t::column_x(columns_)},
+    LiObject bar{Box{c_.bool_val(true), value(id), smaller(a, p) - t::li_half, pin_y_[id] - t::li_half,
+                     larger(a, p) + t::li_half, pin_y_[id] + t::li_half, 0, t::column_x(columns_)},
                  pin_anchor_[id], false, no, zero, no, zero, no};
     li_.push_back(bar);
   }
@@ -609,6 +619,17 @@ void Model::build(z3::solver& solver) {
     z3::expr x = t::grid_step * li_[i].column;
     cuts.push_back({i, li_[i].mcon, x, li_[i].mcon_y});
     cuts.push_back({i, li_[i].terminal, x, li_[i].terminal_y});
+  }
+
+  // Access point of each pin at the bar's end: on the net's own trunk,
+  // or through the block router's mcon
+  pin_via_.assign(nets, c_.bool_val(false));
+  for (int id = 1; id < nets; ++id) {
+    if (!facts_.nets[id].pin) continue;
+    pin_via_[id] = !(trunk_[id] && pin_track_[id] == target_[id] && pin_column_[id] >= low_[id] &&
+                     pin_column_[id] <= high_[id]);
+    cuts.push_back({li_.size() + static_cast<std::size_t>(id), pin_via_[id], t::grid_step * pin_column_[id],
+                    pin_y_[id]});
   }
   const int cut_reach = t::mcon + t::mcon_space;
   for (std::size_t i = 0; i < cuts.size(); ++i)
@@ -672,6 +693,23 @@ void Model::build(z3::solver& solver) {
                         branch_high, object.box.static_x1 - t::met1_pad_half_x,
                         object.box.static_x2 + t::met1_pad_half_x});
     metal_branches_.push_back(met1_.size() - 1);
+  }
+
+  // The router's met1 landing and a met1 lane from it to the left or
+  // right cell edge keep clear of other nets and merge with their own
+  const int width = sites_ * t::site_width;
+  for (int id = 1; id < nets; ++id) {
+    if (!facts_.nets[id].pin) continue;
+    z3::expr x = t::grid_step * pin_column_[id];
+    z3::expr y = pin_y_[id];
+    met1_.push_back(Box{pin_via_[id], value(id), x - t::met1_pad_half_x, y - t::met1_pad_half_y,
+                        x + t::met1_pad_half_x, y + t::met1_pad_half_y, 0, t::column_x(columns_)});
+    landings_.insert(met1_.size() - 1);
+
+    z3::expr left = boolean("lane_left_" + std::to_string(id));
+    met1_.push_back(Box{c_.bool_val(true), value(id), z3::ite(left, value(0), x), y - t::access_lane_half,
+                        z3::ite(left, x, value(width)), y + t::access_lane_half, 0, t::column_x(columns_)});
+    landings_.insert(met1_.size() - 1);
   }
   for (std::size_t i = 0; i < met1_.size(); ++i)
     for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, t::met1_width);
@@ -779,8 +817,9 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
       }
     }
   }
-  for (const auto& box : met1_) {
-    if (!truth(box.exists)) continue;
+  for (std::size_t index = 0; index < met1_.size(); ++index) {
+    const Box& box = met1_[index];
+    if (landings_.count(index) || !truth(box.exists)) continue;
     add(Layer::met1, number(box.x1), number(box.y1), number(box.x2), number(box.y2), net_name(number(box.net)));
   }
 
@@ -856,7 +895,7 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
         if (facts_.nets[n].name == port) id = n;
       if (id == 0 || !facts_.nets[id].pin) throw LayoutError(cell.name + ": port " + port + " has no pin");
       const int x = t::grid_step * number(pin_column_[id]);
-      const int y = number(target_y_[id]);
+      const int y = number(pin_y_[id]);
       entry.layer = Layer::li;
       entry.label = {x - t::li_half, y - t::li_half, x + t::li_half, y + t::li_half};
       entry.use = "signal";
@@ -936,6 +975,7 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
       ++improvements;
     }
     result.geometry = model.extract(best, cell);
+    require_access(result.geometry);
     result.sites = sites;
     result.wire_cost = best_cost;
     result.improvements = improvements;
