@@ -3,9 +3,11 @@
 # Tests of the block's GDS merge and picture
 # ======================================================================
 import os
+import random
 import sys
 import tempfile
 import unittest
+from unittest import mock
 
 import klayout.db as db
 
@@ -29,6 +31,22 @@ def write_cell_gds(path, name="test_cell"):
     layout.dbu = 0.001
     cell = layout.create_cell(name)
     cell.shapes(layout.layer(68, 20)).insert(db.Box(0, 1000, 460, 1300))
+    layout.write(path)
+
+
+def write_noise_gds(path, boxes_per_layer=10000, seed=1):
+    """A dcs_block of random boxes on li1 to met3, whose PNG is about 600 kB."""
+    generator = random.Random(seed)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("dcs_block")
+    for layer in (67, 68, 69, 70):
+        shapes = cell.shapes(layout.layer(layer, 20))
+        for _ in range(boxes_per_layer):
+            x = generator.randrange(0, 100000, 50)
+            y = generator.randrange(0, 100000, 50)
+            shapes.insert(db.Box(x, y, x + generator.randrange(100, 600, 50),
+                                 y + generator.randrange(100, 600, 50)))
     layout.write(path)
 
 
@@ -127,6 +145,29 @@ class PictureTest(unittest.TestCase):
         write_cell_gds(gds, "dcs_block")
         self.assertEqual(picture.render(gds, self.png), [])
         self.assertLess(os.path.getsize(self.png), picture.SIZE_LIMIT_BYTES)
+
+    def test_picture_over_the_limit_fails(self):
+        gds = os.path.join(self.folder.name, "dcs_block.gds")
+        write_noise_gds(gds)
+        problems = picture.render(gds, self.png)
+        self.assertEqual(len(problems), 1)
+        self.assertRegex(problems[0], r" is \d+ bytes, over 300000$")
+
+    # Test change: the limit is set to the picture's own size and to one
+    # byte under it, since no drawing lands a PNG at exactly 300,001 bytes
+    def test_picture_one_byte_over_the_limit_fails(self):
+        gds = os.path.join(self.folder.name, "dcs_block.gds")
+        write_cell_gds(gds, "dcs_block")
+        self.assertEqual(picture.render(gds, self.png), [])
+        size = os.path.getsize(self.png)
+
+        with mock.patch.object(picture, "SIZE_LIMIT_BYTES", size):
+            self.assertEqual(picture.render(gds, self.png), [])
+        self.assertEqual(os.path.getsize(self.png), size)
+
+        with mock.patch.object(picture, "SIZE_LIMIT_BYTES", size - 1):
+            problems = picture.render(gds, self.png)
+        self.assertEqual(problems, ["%s is %d bytes, over %d" % (self.png, size, size - 1)])
 
 
 if __name__ == "__main__":
