@@ -248,13 +248,15 @@ set clock_layers {}
 set net ""
 set handle [open $clock_report]
 foreach line [split [read $handle] "\n"] {
-    if {[regexp {Net (\S+) detailed route wire length} $line -> name]} {
+    if {[regexp {^\[INFO GRT-0240\] Net (\S+) detailed route wire length: [0-9.]+um$} $line -> name]} {
         set net $name
-    } elseif {[regexp {Layer (\S+) :\s*([0-9.]+)um} $line -> layer length]} {
+    } elseif {[regexp {^\s*Layer (\S+) :\s*([0-9.]+)um$} $line -> layer length]} {
         if {$net eq ""} {
             error "flow: $clock_report gives a layer before a net"
         }
         lappend clock_layers "$net $layer $length"
+    } elseif {[string trim $line] ne ""} {
+        error "flow: $clock_report has an unread line: $line"
     }
 }
 close $handle
@@ -288,9 +290,23 @@ set drc_report $out_dir/route_drc.rpt
 if {![file exists $drc_report]} {
     error "flow: the detailed router wrote no $drc_report"
 }
+# Each marker is a type line, a sources line and a box line
+set violations 0
+set boxes      0
 set handle [open $drc_report]
-set violations [regexp -all -line {^\s*violation type:} [read $handle]]
+foreach line [split [read $handle] "\n"] {
+    if {[regexp {^violation type: \S} $line]} {
+        incr violations
+    } elseif {[regexp {^\s+bbox = } $line]} {
+        incr boxes
+    } elseif {![regexp {^\s+srcs: } $line] && [string trim $line] ne ""} {
+        error "flow: $drc_report has an unread line: $line"
+    }
+}
 close $handle
+if {$boxes != $violations} {
+    error "flow: $drc_report gives $violations violation types and $boxes boxes"
+}
 
 set core      [$block getCoreArea]
 set core_area [expr {double([$core dx]) * [$core dy] / ($dbu * $dbu)}]

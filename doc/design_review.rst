@@ -223,7 +223,14 @@ parking Z the block sleep state.
    * - S9
      - In a trial block OpenROAD's detailed router finds no access point for pin A of
        dcs_cdcal_buf_1, whose only on-track li1 crossing lies under met1 of other nets.
-     - holds, not built yet
-     - An access point is an on-track li1 crossing whose mcon and met1 landing are free of the cell's
-       other nets in every row orientation, and the routed block comes before the sizer.
-     - ``decalsize:routed``
+     - answered
+     - Each signal pin has an on-track crossing where the router lands on the pin's own met1, or on
+       its li1 through an mcon and met1 landing clear of other nets, in every row orientation. A met1
+       lane of the least width runs from it to a cell edge, because the router also needs a met1
+       exit and the met2 bars leave no room to rise inside a CDCAL cell. The z3 model states the
+       point, and ``decalsize layout`` finds it again on the drawn cell before it writes the views.
+       The block places cells two sites apart with dcs_tap_1 in the gaps, where pins rise to met2.
+     - ctest cases ``pin_access_minimum`` (the all-minimum buffer, every pin in N, FS, FN and S),
+       ``trial_pin_blocked`` (the trial's pin A and met1, no point found), ``access_point_spacing``
+       and ``access_point_lane``. The routed block of doc/block.md, with no DRT-0073 and no
+       violation, passes signoff's routed check in every ``signoff run``.

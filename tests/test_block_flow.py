@@ -127,8 +127,12 @@ CASES = {
          "# Test change: stop the router after its first iteration\n"
          "detailed_route -droute_end_iter 1 \\\n")],
     "drc_report_one_violation": [after(DRC_REPORT, append_line(
+        "$drc_report", "violation type: Short\n\tsrcs: net:d net:q\n"
+        "\tbbox = (5.0000, 3.0000) - (5.1400, 3.1400) on Layer met1",
+        "one violation, as the router writes it, added to the clean report"))],
+    "drc_report_type_alone": [after(DRC_REPORT, append_line(
         "$drc_report", "violation type: Short",
-        "one violation added to the clean report"))],
+        "a violation type with no box added to the clean report"))],
     "drc_report_missing": [after(DRC_REPORT,
         "# Test change: delete the router's report before it is read\n"
         "file delete $drc_report\n")],
@@ -318,14 +322,17 @@ class RouterReportTest(FlowCase):
         self.assertStops(run, r"flow: the detailed router ends with 1 violations")
         self.assertEqual(run.figure("drt_violations"), "1")
 
+    def test_type_without_box_stops(self):
+        self.assertStops(self.run_of("drc_report_type_alone"),
+                         r"flow: \S*route_drc\.rpt gives 1 violation types and 0 boxes")
+
     def test_missing_report_stops(self):
         self.assertStops(self.run_of("drc_report_missing"),
                          r"flow: the detailed router wrote no \S*route_drc\.rpt")
 
-    # A report that holds text but no counted violation is garbled
     def test_garbled_report_stops(self):
         self.assertStops(self.run_of("drc_report_garbled"),
-                         r"Error: .*route_drc\.rpt")
+                         r"flow: \S*route_drc\.rpt has an unread line: violation typ")
 
 
 class LengthReportTest(FlowCase):
@@ -355,7 +362,7 @@ class ClockReportTest(FlowCase):
 
     def test_garbled_layer_line_stops(self):
         self.assertStops(self.run_of("clock_report_garbled"),
-                         r"Error: .*clock_layers\.rpt")
+                         r"flow: \S*clock_layers\.rpt has an unread line:\s+Layer met2 : garbled")
 
 
 if __name__ == "__main__":

@@ -268,6 +268,20 @@ bool access_point_lane() {
   return passed && points_with({cut_left, {Layer::met1, {1000, 600, 1200, 1300}, "A"}}) == 1;
 }
 
+bool access_point_own_metal() {
+  // Own met1 10 nm above and 15 nm left of the landing leaves a notch
+  // and gives no point; an own shape that joins it to the landing makes
+  // one polygon of them
+  using geom::Layer;
+  const geom::Shape cut_left{Layer::met1, {100, 700, 200, 1000}, "B"};
+  const geom::Shape corner{Layer::met1, {300, 975, 530, 1005}, "A"};
+  const geom::Shape bridge{Layer::met1, {300, 700, 560, 975}, "A"};
+  const std::size_t alone = points_with({cut_left, corner});
+  const std::size_t joined = points_with({cut_left, corner, bridge});
+  std::cout << "own corner alone " << alone << " points, joined " << joined << "\n";
+  return alone == 0 && joined == 1;
+}
+
 bool access_point_orientations() {
   // The crossing moves with the cell and stays on the tracks
   const geom::CellGeometry cell = access_cell({});
@@ -360,6 +374,7 @@ int main(int argc, char** argv) {
       {"metal_branch_enclosure", metal_branch_enclosure},
       {"access_point_spacing", access_point_spacing},
       {"access_point_lane", access_point_lane},
+      {"access_point_own_metal", access_point_own_metal},
       {"access_point_orientations", access_point_orientations},
       {"access_point_bad_input", access_point_bad_input},
       {"trial_pin_blocked", trial_pin_blocked},

@@ -47,12 +47,31 @@ bool covered(const Rect& square, const std::vector<Rect>& rects) {
   return bp::area(inside) == 0;
 }
 
-// Other nets keep the spacing from box; own shapes merge with it
+bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 && b.x1 <= a.x2 && a.y1 <= b.y2 && b.y1 <= a.y2; }
+
+// Other nets keep the spacing from box. Own shapes that join it, alone
+// or through one another, make one polygon with it; other own shapes
+// merge with it across their gap or keep the spacing.
 bool clear_of_others(const geom::CellGeometry& cell, const std::string& pin, Layer layer, const Rect& box,
                      int space, int width) {
+  std::vector<Rect> own;
+  for (const auto& shape : cell.shapes)
+    if (shape.layer == layer && shape.net == pin) own.push_back(shape.rect);
+  std::vector<bool> joined(own.size(), false);
+  std::vector<Rect> reached = {box};
+  for (std::size_t next = 0; next < reached.size(); ++next)
+    for (std::size_t i = 0; i < own.size(); ++i)
+      if (!joined[i] && touch(own[i], reached[next])) {
+        joined[i] = true;
+        reached.push_back(own[i]);
+      }
+
   for (const auto& shape : cell.shapes) {
     if (shape.layer != layer || apart(shape.rect, box, space)) continue;
-    if (shape.net != pin || !merge_well(shape.rect, box, width)) return false;
+    if (shape.net != pin) return false;
+    const auto found = std::find_if(own.begin(), own.end(), [&](const Rect& r) { return same(r, shape.rect); });
+    if (found != own.end() && joined[found - own.begin()]) continue;
+    if (!merge_well(shape.rect, box, width)) return false;
   }
   return true;
 }

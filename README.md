@@ -8,9 +8,11 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
-cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt. The sizer,
-Liberty characterisation and the routed block are not built yet, and stand in signoff/pending with every
-other part of the plan that is missing. doc/cells.md describes the template and the cells.
+cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt. A routed
+block of every row cell, placed and routed by OpenROAD, passes signoff's routed check and is simulated
+after extraction (doc/block.md). The sizer and Liberty characterisation are not built yet, and stand in
+signoff/pending with every other part of the plan that is missing. doc/cells.md describes the template
+and the cells.
 
 ## 1. Set-up and use
 
@@ -19,7 +21,7 @@ below.
 
 | command | does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, runs `signoff run signoff/decalsize.toml` on the default library, and then compares the hold and sleep figures of that run with a hand calculation and second simulations |
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, places, routes and extracts the block with `make block`, runs `signoff run signoff/decalsize.toml` on the default library, and then compares the hold and sleep figures of that run with a hand calculation and second simulations |
 | `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
 
 `bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each
@@ -34,12 +36,12 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
 | `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
+| `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
+| `picture` | redraws doc/block.png from the merged GDS |
 | `clean` | removes build/ |
 
-The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1.
-
-`make build/block/dcs_block.spice` extracts the routed block's flat netlist, with capacitance, from
-build/block/dcs_block.gds by block/extract.tcl in Magic. benches/block_function.sp simulates it.
+The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. `signoff run` judges the
+block that `make block` leaves under build/block/, and benches/block_function.sp simulates its netlist.
 
 ## 2. Tools
 
@@ -51,7 +53,8 @@ The project needs the tools below on PATH, and PDK_ROOT must name the folder tha
 | magic | extraction and DRC in signoff's checks |
 | netgen | LVS in signoff's checks |
 | ngspice | benches, characterisation and sleep leakage |
-| klayout | DRC in signoff's checks, and the block's GDS merge |
+| klayout | DRC in signoff's checks; the block's GDS merge and picture through the klayout module of $PYTHON_EXE |
+| openroad | the block's floorplan, placement and routing |
 | cmake, g++ | the C++17 build |
 | Boost | Boost.Polygon geometry, from Debian's libboost-dev |
 | z3 | the layout model, from the z3-solver package pinned in requirements.txt |
@@ -80,13 +83,13 @@ committed.
 | cells | CDL schematics, written from the circuit and never from layout, and Verilog models |
 | layout, lef | generated .mag and LEF, committed with the generator named in each header |
 | benches | ngspice decks for the specification's rows and the studies |
-| block | block RTL, OpenROAD Tcl and the GDS merge script |
+| block | the block's Verilog netlist, OpenROAD Tcl, cell GDS, merge, extraction and picture scripts |
 | signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule and the parking E device current check with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp, pin access among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, with their Python cases |
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
-| doc | cells.md and design_review.rst |
+| doc | cells.md, block.md with its picture, and design_review.rst |
 | reports | short figures, each naming the run that made it |
 | build | generated tool, views, venv and signoff reports |
 

@@ -10,7 +10,8 @@ src/tech/template.hpp, and each was confirmed against the kit's rule deck as not
 | site | dcs_site, 0.46 x 2.38 um, CLASS CORE, SYMMETRY Y |
 | row | 2.38 um, rows flipped N and FS, sharing rails |
 | rails | VGND on met1 centred on y = 0, VPWR on met1 centred on y = 2.38, 0.48 um wide, with li1 rails 0.17 um wide under them |
-| signal pins | li1, covering a crossing of x = 0.23 + 0.46 i and y = 0.17 + 0.34 j |
+| signal pins | li1, covering a crossing of x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, with a met1 landing and a met1 lane to a cell edge clear of other nets (reports/layout.md, section 5) |
+| clock pins | PC and PCBAR offer the router their met2 bars alone; their li1 and met1 are obstructions in the LEF |
 | wells | nwell from y = 1.19 um to 0.19 um past the top edge, and 0.19 um past each side |
 | implants | nsdm below and psdm and hvtp above y = 1.19 um, edge to edge in logic cells |
 | power clocks | met2 bars 0.28 um wide, PC centred on y = 1.87 um and PCBAR on y = 0.51 um, 0.07 um inside each cell edge |
@@ -104,7 +105,12 @@ of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, 
 must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
 ss. The 1 GHz rows that it misses stand in signoff/pending.
 
-The held low at tt has the least margin, 0.322 V against 0.35 V. At the end of an evaluate the low
+The layout of commit a77539b, drawn with the pin access of reports/layout.md section 5, still meets
+every 400 MHz row. It carries 0.27 fF more on Y than the layout before it and holds Y at 1.113 V after
+an input swap in hold at ss, under the stated 1.15 V, and 0.92 V at 1 GHz at tt. Both stand in
+signoff/pending for the sizer.
+
+The held low at tt has the least margin, 0.319 V against 0.35 V on the layout of commit a77539b. At the end of an evaluate the low
 output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in hold pulls it down
 through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
 new layout of the cell must be run through the bench again. reports/start.md shows two layouts of
@@ -177,8 +183,12 @@ tests/sleep_currents.py rebuilds the parking E figure from the devices' own term
 
 All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py in
 `signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the start of
-dcs_cdcal_buf_1, at the commit that holds this section. The sizer's objective is the first row,
-printed as sleep_leakage.buffer_leakage_z_w.
+dcs_cdcal_buf_1 at commit 1664de3, its layout before pin access. The sizer's objective is the first
+row, printed as sleep_leakage.buffer_leakage_z_w.
+
+On the layout of commit a77539b the bench gives no figure at tt. A held low of parking H moved 1.247 mV
+over the last decade of step 1, against the bench's 1 mV, and the post script refused the run. The
+row sleep_rule_errors in signoff/pending says so.
 
 At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
 `signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV
@@ -191,5 +201,6 @@ its input pair near 0 V, an input that the cell's `legal` condition excludes, so
 data. The first
 stage reads the block's inputs, which are driven, and holds valid data after its first evaluate.
 Stage k holds valid data from its k-th evaluate on, so a pipeline flushes one stage a cycle and a
-pipeline of n stages gives valid outputs after n evaluates. No bench of this library shows the wake
-yet. The routed block's bench is to show it.
+pipeline of n stages gives valid outputs after n evaluates. The routed block's bench,
+benches/block_function.sp, parks both clocks at 0 V for four cycles and starts them again. At tt its q
+follows d from s1's first evaluate after waking, two cycles on (doc/block.md, reports/block.md).

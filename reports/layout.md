@@ -2,11 +2,10 @@
 
 ## 1. Run
 
-The figures of sections 2 and 3 come from `make all` at commit 549a65f (the generator of commit
-c2663cb), on an 8-core machine that other jobs shared, where each `decalsize layout` call runs z3 on
-one thread with seed 1.
-The rlimit is 1,000,000,000 for each width and 20,000,000 for each of at most 8 wire-shortening steps.
-The elapsed time is the shell's for the whole `make all` after the tool was built.
+The figures of sections 2 and 3 come from `make -j8 all` with the generator of commit a77539b, on an
+8-core machine that other jobs shared, where each `decalsize layout` call runs z3 on one thread with
+seed 1. The rlimit is 1,000,000,000 for each width and 20,000,000 for each of at most 8 wire-shortening
+steps. The elapsed time is the shell's for the whole `make all`, the tool's build included.
 
 ## 2. Results
 
@@ -15,15 +14,14 @@ The table lists each cell's width against the lower bound computed outside z3.
 | cell | lower bound | widths refuted | width found | wire cost | shortening steps |
 |---|---|---|---|---|---|
 | dcs_tap_1 | fixed | none | 1 site | none | none |
-| dcs_inv_1 | 3 sites | none | 3 sites | 4535 nm | 8 |
-| dcs_cdcal_buf_1 | 9 sites | 9, 10, 11 | 12 sites | 31820 nm | 0 |
+| dcs_inv_1 | 3 sites | none | 3 sites | 4605 nm | 8 |
+| dcs_cdcal_buf_1 | 9 sites | 9, 10, 11 | 12 sites | 32470 nm | 0 |
 
-`make all` took 87 s, nearly all of it in dcs_cdcal_buf_1 at its start sizes (reports/start.md),
-against the plan's budget of 60 s for one central cell on one core. The all-minimum buffer of the same
-generator, tests/cases/dcs_case_minimum.cdl, fits 10 sites. z3 runs with its older arithmetic solver
-(smt.arith.solver 2). With the default solver the search of commit b2bb00c took 233 s, 56 s to refute
-9 sites and the rest to fit 10; that comparison was not repeated. The buffer's shortening steps found
-no shorter wiring within their rlimit.
+`make all` took 55 s, nearly all of it in dcs_cdcal_buf_1 at its start sizes (reports/start.md),
+within the plan's budget of 60 s for one central cell on one core. The all-minimum buffer,
+tests/cases/dcs_case_minimum.cdl, fits 11 sites in 66 s, one site more than before the pin access of
+section 5. z3 runs with its older arithmetic solver (smt.arith.solver 2). The buffer's shortening steps
+found no shorter wiring within their rlimit.
 
 ## 3. Bounds
 
@@ -130,3 +128,42 @@ The five spread cases stand in signoff/pending, so `signoff run signoff/cases.to
 ends SIGNOFF PARTIAL with drc and lvs open, and exit 0. The plan's budget for the layout cases is 5
 minutes. Each call that ends in unknown spends 7 to 10 minutes before it fails, so the cases stage
 overruns that budget until the model is faster.
+
+## 5. Pin access
+
+Each signal pin on li1 gets an access point that OpenROAD's detailed router can use, in every row
+orientation (N, FS, FN and S). The z3 model states it, and `decalsize layout` finds it again on the
+drawn cell (src/layout/access.cpp) and stops with an error before it writes the views if any pin has
+none. The conditions are listed below.
+
+| condition | figure |
+|---|---|
+| place | a crossing of x = 0.23 + 0.46 i and y = 0.17 + 0.34 j on the pin's li1 bar |
+| landing | the pin's own met1 under the point, or an mcon wholly on the pin's li1 whose L1M1_PR met1 (0.29 x 0.23 um) keeps 0.14 um from other nets' met1 |
+| mcon | 0.19 um from other nets' mcons; an mcon of the pin's own net coincides or keeps 0.19 um |
+| exit | a met1 lane 0.14 um wide from the point to the left or right cell edge, 0.14 um from other nets' met1, the rails included |
+
+The exit follows a trial on branch flow of this issue, in which LEF copies with met1 removed around a
+pin were routed. OpenROAD kept an li1 access point only where a met1 stub 0.49 um long left it clear of
+other nets. A stub alone led into met1 that no route could leave, because inside a CDCAL cell via1
+has room between the met2 bars only at y = 1.19 um and the cell's wiring fills that track. Two runs of
+the block with 0.49 um stubs and the cells abutting ended the detailed router's iterations with 14 and
+13 violations. The block with lanes to the cell edges and the cells two sites apart routed with none
+(reports/block.md). Stubs with gaps, and lanes with abutting cells, were not run.
+
+The model puts the pin's bar on any track that an li1 branch or contact of its net crosses, no longer
+only on the net's trunk track. PC and PCBAR are not signal pins here. Their LEF offers the met2 bar
+alone and lists their li1 and met1 as obstructions, so that a router never drops a via1 beside the
+cell's own. A router via1 that overlapped the cell's via1 on PC's met1 gave KLayout's via.1a_b in the
+first routed block.
+
+The ctest cases are listed below.
+
+| case | shows |
+|---|---|
+| access_point_spacing | other-net met1 and mcon at the spacing from the landing and mcon, then 5 nm in, on each side; own met1 and mcon |
+| access_point_lane | other-net met1 at the spacing above and below the lane, then 5 nm in |
+| access_point_orientations | the point moves with the cell in N, FS, FN and S and stays on the tracks |
+| access_point_bad_input | an unknown pin, a width off the site grid and a pin with no point fail |
+| trial_pin_blocked | pin A and the met1 over it as the trial block's LEF gave them: no point |
+| pin_access_minimum | the all-minimum buffer: every pin has a point in every orientation |
