@@ -115,19 +115,27 @@ of the six points of 10 fingers.
 
 ### 4.4 make cases
 
-`make -j8 cases` from an empty build/cases at commit 549a65f, on the 8-core machine with a signoff run
-beside it, took 11 min 16 s of wall time and 58.4 min of CPU time. CI runs it with one job per core.
-The verdicts are listed below.
+`make -j8 cases` from an empty build/cases with the generator of commit a77539b and the access
+finder of commit 4221f1f, on the 8-core machine, took 7 min 34 s of wall time and 36.9 min of CPU
+time. CI runs it with one job per core. The widths and verdicts are listed below.
 
-| cells | drc | lvs |
-|---|---|---|
-| dcs_tap_1, dcs_case_minimum and the five cases of issue 6 | pass | pass |
-| dcs_case_spread_09, 12, 13, 14 and 16 | fail, no views | fail, no views |
+| cells | sites | drc | lvs |
+|---|---|---|---|
+| dcs_tap_1 | 1 | pass | pass |
+| dcs_case_minimum | 11 | pass | pass |
+| dcs_case_trial | 14 | pass | pass |
+| dcs_case_licon_poly4 | 12 | pass | pass |
+| dcs_case_met1_inner | 12 | pass | pass |
+| dcs_case_met1_edge | 13 | pass | pass |
+| dcs_case_poly4 | none, unknown at 16 | fail, no views | fail, no views |
+| dcs_case_spread_09, 12, 13, 14 and 16 | none, unknown at 14, 17, 19, 16 and 15 | fail, no views | fail, no views |
 
-The five spread cases stand in signoff/pending, so `signoff run signoff/cases.toml --only drc,lvs`
-ends SIGNOFF PARTIAL with drc and lvs open, and exit 0. The plan's budget for the layout cases is 5
-minutes. Each call that ends in unknown spends 7 to 10 minutes before it fails, so the cases stage
-overruns that budget until the model is faster.
+Before pin access the generator drew dcs_case_poly4 at 15 sites. With the access points z3 refutes 12
+to 15 sites and gives unknown at 16 within its rlimit. dcs_case_trial and dcs_case_met1_edge take one
+site more than in section 4.2. The cases without views stand in signoff/pending, so
+`signoff run signoff/cases.toml --only drc,lvs` ends SIGNOFF PARTIAL with drc and lvs open, and exit
+0. The plan's budget for the layout cases is 5 minutes. Each call that ends in unknown spends several
+minutes before it fails, so the cases stage overruns that budget until the model is faster.
 
 ## 5. Pin access
 
