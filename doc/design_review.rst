@@ -231,6 +231,6 @@ parking Z the block sleep state.
        point, and ``decalsize layout`` finds it again on the drawn cell before it writes the views.
        The block places cells two sites apart with dcs_tap_1 in the gaps, where pins rise to met2.
      - ctest cases ``pin_access_minimum`` (the all-minimum buffer, every pin in N, FS, FN and S),
-       ``trial_pin_blocked`` (the trial's pin A and met1, no point found), ``access_point_spacing``
-       and ``access_point_lane``. The routed block of doc/block.md, with no DRT-0073 and no
+       ``trial_pin_blocked`` (the trial's pin A and met1, no point found), ``access_point_spacing``,
+       ``access_point_lane`` and ``access_point_own_metal``. The routed block of doc/block.md, with no DRT-0073 and no
        violation, passes signoff's routed check in every ``signoff run``.

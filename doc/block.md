@@ -17,8 +17,8 @@ The ports are listed below.
 | port | direction | layer | function |
 |---|---|---|---|
 | d | input | met3, left edge | data, single rail, static levels |
-| pc | input | met3, right edge | power clock of s1 and s3, PC of s2 and s4 swapped in |
-| pcbar | input | met3, right edge | power clock of s2 and s4 |
+| pc | input | met3, right edge | power clock, PC of s1 and s3 and PCBAR of s2 and s4 |
+| pcbar | input | met3, right edge | power clock, PC of s2 and s4 and PCBAR of s1 and s3 |
 | q | output | met3, left edge | d delayed by two cycles, static levels |
 | VPWR | power | met4 straps | 1.8 V, also the n-well bias |
 | VGND | ground | met4 straps | 0 V, also the substrate bias |
