@@ -9,12 +9,11 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
 cycle of dcs_cdcal_buf_1 at tt and ss. Its sleep leakage in parkings E, H and Z at tt comes from the
-layout before pin access; on the present layout the sleep bench refuses its settling step, as
-signoff/pending says. A routed
-block of every row cell, placed and routed by OpenROAD, passes signoff's routed check and is simulated
-after extraction (doc/block.md). The sizer and Liberty characterisation are not built yet, and stand in
-signoff/pending with every other part of the plan that is missing. doc/cells.md describes the template
-and the cells.
+layout before pin access. On the present layout the sleep bench refuses its settling step, as
+signoff/pending says. A routed block of every row cell, placed and routed by OpenROAD, passes signoff's
+routed check and is simulated after extraction (doc/block.md). The sizer and Liberty characterisation
+are not built yet, and stand in signoff/pending with every other part of the plan that is missing.
+doc/cells.md describes the template and the cells.
 
 ## 1. Set-up and use
 

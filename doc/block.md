@@ -27,14 +27,14 @@ The ports are listed below.
 
 The instances are listed below, in the order of the data path.
 
-| instance | cell | inputs | outputs | row |
-|---|---|---|---|---|
-| u_in | dcs_inv_1 | d | d_n | 0, N |
-| s1 | dcs_cdcal_buf_1 | d, d_n; PC = pc | x1, x1_n | 0, N |
-| s2 | dcs_cdcal_buf_1 | x1, x1_n; PC = pcbar | x2, x2_n | 0, N |
-| s3 | dcs_cdcal_buf_1 | x2, x2_n; PC = pc | x3, x3_n | 1, FS |
-| s4 | dcs_cdcal_buf_1 | x3, x3_n; PC = pcbar | x4, x4_n | 1, FS |
-| u_out | dcs_inv_1 | x4_n | q | 1, FS |
+| instance | cell | inputs | PC pin | PCBAR pin | outputs | row |
+|---|---|---|---|---|---|---|
+| u_in | dcs_inv_1 | d | none | none | d_n | 0, N |
+| s1 | dcs_cdcal_buf_1 | d, d_n | pc | pcbar | x1, x1_n | 0, N |
+| s2 | dcs_cdcal_buf_1 | x1, x1_n | pcbar | pc | x2, x2_n | 0, N |
+| s3 | dcs_cdcal_buf_1 | x2, x2_n | pc | pcbar | x3, x3_n | 1, FS |
+| s4 | dcs_cdcal_buf_1 | x3, x3_n | pcbar | pc | x4, x4_n | 1, FS |
+| u_out | dcs_inv_1 | x4_n | none | none | q | 1, FS |
 
 u_in forms the complement rail of d. u_out restores a static level from x4_n, so q follows x4. x4
 drives nothing.

@@ -148,7 +148,7 @@ none. The conditions are listed below.
 |---|---|
 | place | a crossing of x = 0.23 + 0.46 i and y = 0.17 + 0.34 j on the pin's li1 bar |
 | landing | the pin's own met1 under the point, or an mcon wholly on the pin's li1 whose L1M1_PR met1 (0.29 x 0.23 um) keeps 0.14 um from other nets' met1 |
-| mcon | 0.19 um from other nets' mcons; an mcon of the pin's own net coincides or keeps 0.19 um |
+| mcon | 0.19 um from other nets' mcons, and from the pin's own unless the two coincide |
 | exit | a met1 lane 0.14 um wide from the point to the left or right cell edge, 0.14 um from other nets' met1, the rails included |
 
 The exit follows a trial on branch flow of this issue, in which LEF copies with met1 removed around a
@@ -169,7 +169,7 @@ The ctest cases are listed below.
 
 | case | shows |
 |---|---|
-| access_point_spacing | other-net met1 and mcon at the spacing from the landing and mcon, then 5 nm in, on each side; own met1 and mcon |
+| access_point_spacing | other-net met1 and mcon at the spacing from the landing and mcon, then 5 nm in, on each side, and own met1 and mcon |
 | access_point_lane | other-net met1 at the spacing above and below the lane, then 5 nm in |
 | access_point_orientations | the point moves with the cell in N, FS, FN and S and stays on the tracks |
 | access_point_bad_input | an unknown pin, a width off the site grid and a pin with no point fail |
