@@ -55,7 +55,7 @@ test: all
 
 block: all $(BLOCK_GDS) $(BLOCK_SPICE)
 
-# The picture in doc/block.md, redrawn by hand when the block changes
+# The picture in doc/block.md, made again when the block changes
 picture: $(BLOCK_GDS) block/picture.py
 	$(KLAYOUT_PY) block/picture.py $(BLOCK_GDS) doc/block.png
 
@@ -116,7 +116,7 @@ $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 $(GDS_DIR)/%.gds: $(BUILD)/layout/%.mag block/cell_gds.tcl
 	DCS_CELLS="$*" magic -dnull -noconsole -rcfile $(MAGIC_RC) block/cell_gds.tcl
 
-$(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_DIR)/$(BLOCK_TOP).odb &: block/flow.tcl block/$(BLOCK_TOP).v $(LEFS) | $(MAGS)
+$(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_DIR)/$(BLOCK_TOP).odb &: block/flow.tcl block/$(BLOCK_TOP).v $(LEFS)
 	mkdir -p $(BLOCK_DIR)
 	openroad -exit -no_init -log $(BLOCK_DIR)/flow.log block/flow.tcl
 

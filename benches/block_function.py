@@ -27,11 +27,11 @@ Prints, with F the frequency tag (400mhz):
                             data of its first evaluate gives 2, the delay of the line.
     wake_margin_v_F         least margin over those samples; printed with wake_cycles_F
 
-Blank lines and lines that start with "#" are skipped. The file fails to read, and the script prints nothing and exits 2, when it is missing, when a
-line is neither a value, the header nor a full row, when a value or column is missing or
-repeated, when a number is not finite, when d is not 0 or 1, when a run's cycles do not follow
-one another or their count differs from the one stated, when the wake run starts at another
-cycle than W, and when a sample lies off (k + 2) T.
+Blank lines and lines that start with "#" carry no data. The file fails to read, and the script
+prints nothing and exits 2, when it is missing, when a line is neither a value, the header nor a
+full row, when a value or column is missing or repeated, when a number is not finite, when d is
+not 0 or 1, when a run's cycles do not follow one another or their count differs from the one
+stated, when the wake run starts at another cycle than W, and when a sample lies off (k + 2) T.
 
 usage:
     block_function.py [SAMPLES]

@@ -46,9 +46,8 @@ set strap_width   1.60
 set strap_pitch   9.20
 set strap_offset  2.30
 
-# Top pins: name, layer, x, y (um, on the die edge, on the layer's track)
+# Top pin size on met3, x by y in um
 set pin_size_hor  {0.60 0.30}
-set pin_size_ver  {0.14 0.60}
 
 set seed          1
 

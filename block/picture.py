@@ -12,7 +12,6 @@ Run with a Python that has the klayout module ($PYTHON_EXE):
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # ---- Settings ----------------------------------------------------------
@@ -41,17 +40,15 @@ def render(gds_path, png_path):
     """Write png_path; returns the list of problems found (empty when clean)."""
     if not os.path.isfile(gds_path):
         return ["missing input %s" % gds_path]
-    layout = db.Layout()
-    layout.read(gds_path)
-    top = layout.cell(TOP)
-    if top is None:
-        return ["%s holds no cell %s" % (gds_path, TOP)]
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     index = view.load_layout(gds_path, True)
+    top = view.cellview(index).layout().cell(TOP)
+    if top is None:
+        return ["%s holds no cell %s" % (gds_path, TOP)]
     view.active_cellview().cell = top
     view.clear_layers()
     for layer, datatype, name, colour, stipple in LAYERS:

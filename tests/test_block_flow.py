@@ -55,7 +55,7 @@ def move_row(dx, dy, drop_sites):
     initialize_floorplan snaps the core origin up to whole sites (0.46 um)
     and whole rows (2.38 um = 7 x 0.34 um), counted from 0, so no value of
     core_x, core_y or the die origin puts a row off the li1 track grid. The
-    case therefore moves the row by hand with odb after the floorplan.
+    case therefore moves the row with odb after the floorplan.
     """
     return before(ROW_CHECK, (
         "# Test change: build ROW_0 again %d dbu right and %d dbu above its\n"

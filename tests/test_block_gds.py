@@ -21,7 +21,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 # DEF text kept as .txt, since the repository ignores *.def as build output
 DEF_TEXT = os.path.join(CASES, "block_merge_def.txt")
 LEF = os.path.join(CASES, "block_merge_cell.lef")
-TECH_LEF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref",
+# PDK_ROOT names the kit; without it the module fails to load
+TECH_LEF = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref",
                         "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
 
 

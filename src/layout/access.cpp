@@ -37,6 +37,8 @@ bool merge_well(const Rect& a, const Rect& b, int width) {
 
 bool same(const Rect& a, const Rect& b) { return a.x1 == b.x1 && a.y1 == b.y1 && a.x2 == b.x2 && a.y2 == b.y2; }
 
+bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 && b.x1 <= a.x2 && a.y1 <= b.y2 && b.y1 <= a.y2; }
+
 // Area of square covered by the union of rects equals its own
 bool covered(const Rect& square, const std::vector<Rect>& rects) {
   bp::polygon_90_set_data<int> cover;
@@ -47,50 +49,45 @@ bool covered(const Rect& square, const std::vector<Rect>& rects) {
   return bp::area(inside) == 0;
 }
 
-bool touch(const Rect& a, const Rect& b) { return a.x1 <= b.x2 && b.x1 <= a.x2 && a.y1 <= b.y2 && b.y1 <= a.y2; }
-
 // Other nets keep the spacing from box. Own shapes that join it, alone
 // or through one another, make one polygon with it; other own shapes
 // merge with it across their gap or keep the spacing.
 bool clear_of_others(const geom::CellGeometry& cell, const std::string& pin, Layer layer, const Rect& box,
                      int space, int width) {
-  std::vector<Rect> own;
-  for (const auto& shape : cell.shapes)
-    if (shape.layer == layer && shape.net == pin) own.push_back(shape.rect);
-  std::vector<bool> joined(own.size(), false);
+  const auto& shapes = cell.shapes;
+  std::vector<bool> joined(shapes.size(), false);
   std::vector<Rect> reached = {box};
   for (std::size_t next = 0; next < reached.size(); ++next)
-    for (std::size_t i = 0; i < own.size(); ++i)
-      if (!joined[i] && touch(own[i], reached[next])) {
+    for (std::size_t i = 0; i < shapes.size(); ++i)
+      if (!joined[i] && shapes[i].layer == layer && shapes[i].net == pin && touch(shapes[i].rect, reached[next])) {
         joined[i] = true;
-        reached.push_back(own[i]);
+        reached.push_back(shapes[i].rect);
       }
 
-  for (const auto& shape : cell.shapes) {
-    if (shape.layer != layer || apart(shape.rect, box, space)) continue;
-    if (shape.net != pin) return false;
-    const auto found = std::find_if(own.begin(), own.end(), [&](const Rect& r) { return same(r, shape.rect); });
-    if (found != own.end() && joined[found - own.begin()]) continue;
-    if (!merge_well(shape.rect, box, width)) return false;
+  for (std::size_t i = 0; i < shapes.size(); ++i) {
+    if (shapes[i].layer != layer || joined[i] || apart(shapes[i].rect, box, space)) continue;
+    if (shapes[i].net != pin || !merge_well(shapes[i].rect, box, width)) return false;
   }
   return true;
 }
 
+// The pin's own li1 and met1
+struct PinMetal {
+  std::vector<Rect> li;
+  std::vector<Rect> met1;
+};
+
 // The router lands on the pin's own met1, or on its li1 through a new
 // mcon, whose own neighbours either coincide with it or keep the spacing
-bool landed(const geom::CellGeometry& cell, const std::string& pin, const std::vector<Rect>& pin_li, int x,
-            int y) {
+bool landed(const geom::CellGeometry& cell, const std::string& pin, const PinMetal& metal, int x, int y) {
   const Rect lane_start{x - t::access_lane_half, y - t::access_lane_half, x + t::access_lane_half,
                         y + t::access_lane_half};
-  std::vector<Rect> pin_met1;
-  for (const auto& shape : cell.shapes)
-    if (shape.layer == Layer::met1 && shape.net == pin) pin_met1.push_back(shape.rect);
-  if (covered(lane_start, pin_met1)) return true;
+  if (covered(lane_start, metal.met1)) return true;
 
   const Rect cut{x - t::mcon / 2, y - t::mcon / 2, x + t::mcon / 2, y + t::mcon / 2};
   const Rect landing{x - t::met1_pad_half_x, y - t::met1_pad_half_y, x + t::met1_pad_half_x,
                      y + t::met1_pad_half_y};
-  if (!covered(cut, pin_li)) return false;
+  if (!covered(cut, metal.li)) return false;
   if (!clear_of_others(cell, pin, Layer::met1, landing, t::met1_space, t::met1_width)) return false;
   for (const auto& shape : cell.shapes)
     if (shape.layer == Layer::mcon && !apart(shape.rect, cut, t::mcon_space) &&
@@ -110,9 +107,8 @@ bool leaves(const geom::CellGeometry& cell, const std::string& pin, int x, int y
   return false;
 }
 
-bool usable(const geom::CellGeometry& cell, const std::string& pin, const std::vector<Rect>& pin_li, int x,
-            int y) {
-  return landed(cell, pin, pin_li, x, y) && leaves(cell, pin, x, y);
+bool usable(const geom::CellGeometry& cell, const std::string& pin, const PinMetal& metal, int x, int y) {
+  return landed(cell, pin, metal, x, y) && leaves(cell, pin, x, y);
 }
 
 }  // namespace
@@ -163,14 +159,17 @@ std::vector<AccessPoint> access_points(const geom::CellGeometry& cell, const std
     throw LayoutError(cell.name + ": " + std::to_string(cell.width) + " x " + std::to_string(cell.height) +
                       " nm is not a whole number of sites on the row");
 
-  std::vector<Rect> pin_li;
-  for (const auto& shape : cell.shapes)
-    if (shape.layer == Layer::li && shape.net == pin) pin_li.push_back(shape.rect);
+  PinMetal metal;
+  for (const auto& shape : cell.shapes) {
+    if (shape.net != pin) continue;
+    if (shape.layer == Layer::li) metal.li.push_back(shape.rect);
+    if (shape.layer == Layer::met1) metal.met1.push_back(shape.rect);
+  }
 
   std::vector<AccessPoint> points;
   for (int x = t::half_column; x < cell.width; x += t::site_width)
     for (int y = t::track_first; y < cell.height; y += t::track_pitch)
-      if (usable(cell, pin, pin_li, x, y)) points.push_back({x, y});
+      if (usable(cell, pin, metal, x, y)) points.push_back({x, y});
   return points;
 }
 

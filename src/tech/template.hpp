@@ -84,12 +84,12 @@ constexpr int via1_tile       = 260;
 constexpr int via1_pad_half_x = 160;
 constexpr int via1_pad_half_y = 130;
 constexpr int licon_to_pdiff  = 235;   // licon.9 with psdm.5a
+constexpr int pad_to_diff     = licon_to_diff + licon / 2;    // 275
+constexpr int pad_to_pdiff    = licon_to_pdiff + licon / 2;   // 320
 
 // Router access: a met1 lane of the least width from a pin's access
 // point to a cell edge, where a block router finds room to rise
-constexpr int access_lane_half  = 70;
-constexpr int pad_to_diff     = licon_to_diff + licon / 2;    // 275
-constexpr int pad_to_pdiff    = licon_to_pdiff + licon / 2;   // 320
+constexpr int access_lane_half = met1_width / 2;
 
 // ----------------------------------------------------------------------
 // Devices

@@ -56,7 +56,7 @@ block/flow.tcl runs the flow in OpenROAD. The floorplan figures are listed below
 The core origin is a whole number of 0.46 um sites and 0.34 um pitches, so every cell's on-track pin
 crossing lands on the block's tracks in both orientations. The flow stops if a row starts off that grid.
 
-The flow places the delay line by hand as it snakes between the rows, then runs detailed_placement and
+The flow places the delay line at fixed positions as it snakes between the rows, then runs detailed_placement and
 check_placement. It stops if any row cell lacks the N or the FS orientation. Cells stand two sites
 apart because a CDCAL cell's met2 bars span its width. A pin leaves its cell along a met1 lane and
 rises to met2 in the gap beside it, where dcs_tap_1 holds no met2. dcs_tap_1 fills the gaps so that

@@ -23,7 +23,7 @@ flow.tcl writes the figures below to build/block/figures.txt.
 | detailed router violations | 0 after its last iteration |
 | DRT-0073 | none |
 
-By hand, the core is 48 x 0.46 um by 2 x 2.38 um, 22.08 x 4.76 um or 105.10 um2. Its cells are four
+From the sizes alone, the core is 48 x 0.46 um by 2 x 2.38 um, 22.08 x 4.76 um or 105.10 um2. Its cells are four
 buffers of 5.52 um, two inverters of 1.38 um and two taps of 0.46 um, 25.76 um of row at 2.38 um or
 61.31 um2, which gives 58.3 %. The router's own log gives a total wire length of 141 um, 1.4 um more
 than the 139.59 um summed from its report of each net. The difference was not traced.
