@@ -64,6 +64,7 @@ struct CellGeometry {
   std::vector<std::string> notes;     // header lines of the views
   std::vector<MaskHint> hints;        // implants drawn edge to edge
   std::vector<std::string> places;    // one line a finger: terminal x in nm
+  std::vector<std::string> sharing;   // one line a shareable diffusion node
 };
 
 // Layer name of the kit's LEF, empty where LEF has none

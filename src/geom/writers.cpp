@@ -111,6 +111,8 @@ std::string write_mag(const CellGeometry& cell) {
   for (const auto& line : cell.notes) out << "string NOTE" << note++ << " " << line << "\n";
   int place = 1;
   for (const auto& line : cell.places) out << "string PLACE" << place++ << " " << line << "\n";
+  int share = 1;
+  for (const auto& line : cell.sharing) out << "string SHARE" << share++ << " " << line << "\n";
   out << "<< end >>\n";
   return out.str();
 }

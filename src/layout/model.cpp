@@ -7,9 +7,11 @@
 #include <z3++.h>
 
 #include <algorithm>
+#include <array>
 #include <functional>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -52,6 +54,7 @@ struct NetInfo {
 struct Facts {
   std::vector<NetInfo> nets;   // id 0 is no net
   std::vector<Finger> fingers;
+  std::vector<int> finger_counts;   // by device
   int ground = -1;
   int power  = -1;
   int n_width_most  = 0;
@@ -92,6 +95,7 @@ Facts gather(const netlist::Cell& cell) {
   for (std::size_t d = 0; d < cell.devices.size(); ++d) {
     const auto& device = cell.devices[d];
     const Row row = device.model == t::nfet_model ? row_n : row_p;
+    facts.finger_counts.push_back(device.fingers);
     for (int i = 0; i < device.fingers; ++i) {
       Finger finger;
       finger.device = static_cast<int>(d);
@@ -153,44 +157,56 @@ Facts gather(const netlist::Cell& cell) {
 // ----------------------------------------------------------------------
 // Each diffusion chain is an Euler trail of fingers of one width, as
 // only those abut; a row needs one chain per pair of odd-degree nets in
-// each connected part of each width, and every break between chains
-// costs two gate slots on the 0.46 um contact pitch.
-int width_chains(const Facts& facts, Row row, int width) {
-  std::map<int, int> degree;
+// each connected part of each width. Chains that meet at a net join
+// through a bridge of one empty slot; chains of parts that share no net
+// need a break of two.
+struct Parts {
   std::map<int, int> parent;
-  std::function<int(int)> root = [&](int net) {
+  int root(int net) {
     if (!parent.count(net)) parent[net] = net;
     return parent[net] == net ? net : parent[net] = root(parent[net]);
-  };
+  }
+  void join(int a, int b) { parent[root(a)] = root(b); }
+};
+
+// Chains of one width, by the part of the whole row that holds them
+std::map<int, int> width_chains(const Facts& facts, Row row, int width, Parts& row_parts) {
+  std::map<int, int> degree;
+  Parts parts;
   for (const auto& finger : facts.fingers) {
     if (finger.row != row || finger.width != width) continue;
     ++degree[finger.drain];
     ++degree[finger.source];
-    parent[root(finger.drain)] = root(finger.source);
+    parts.join(finger.drain, finger.source);
   }
   std::map<int, int> odd_per_part;
-  std::set<int> parts;
+  std::map<int, int> row_part_of;
   for (const auto& [net, count] : degree) {
-    parts.insert(root(net));
-    if (count % 2) ++odd_per_part[root(net)];
+    row_part_of[parts.root(net)] = row_parts.root(net);
+    if (count % 2) ++odd_per_part[parts.root(net)];
   }
-  int chains = 0;
-  for (int part : parts) chains += std::max(1, odd_per_part[part] / 2);
+  std::map<int, int> chains;
+  for (const auto& [part, row_part] : row_part_of) chains[row_part] += std::max(1, odd_per_part[part] / 2);
   return chains;
 }
 
 int row_slots(const Facts& facts, Row row) {
   int fingers = 0;
   std::set<int> widths;
+  Parts row_parts;
   for (const auto& finger : facts.fingers) {
     if (finger.row != row) continue;
     ++fingers;
     widths.insert(finger.width);
+    row_parts.join(finger.drain, finger.source);
   }
   if (fingers == 0) return 0;
-  int chains = 0;
-  for (int width : widths) chains += width_chains(facts, row, width);
-  return fingers + 2 * (chains - 1);
+  std::map<int, int> chains;
+  for (int width : widths)
+    for (const auto& [part, count] : width_chains(facts, row, width, row_parts)) chains[part] += count;
+  int slots = fingers + 2 * (static_cast<int>(chains.size()) - 1);
+  for (const auto& [part, count] : chains) slots += count - 1;
+  return slots;
 }
 
 // Where no column may stack, an n and a p finger share a column only
@@ -255,6 +271,10 @@ struct Box {
   int static_x2 = 0;
 };
 
+// Parts of the model, added and measured in this order
+enum class Part { placement, sharing, gates, routing, access };
+constexpr int part_count = 5;
+
 struct LiObject {
   Box box;
   z3::expr column;
@@ -271,8 +291,15 @@ class Model {
   Model(z3::context& context, const Facts& facts, int sites)
       : c_(context), facts_(facts), sites_(sites), columns_(4 * sites) {}
 
-  void build(z3::solver& solver);
+  void build();
+  const std::vector<z3::expr>& part(Part which) const { return parts_[static_cast<int>(which)]; }
   z3::expr cost() const { return cost_; }
+  int sites() const { return sites_; }
+  int fingers() const { return static_cast<int>(slot_.size()); }
+  const z3::expr& slot(int finger) const { return slot_[finger]; }
+  const z3::expr& flip(int finger) const { return flip_[finger]; }
+  std::vector<z3::expr> placement_choices() const;
+  z3::expr contacts() const;
   geom::CellGeometry extract(const z3::model& model, const netlist::Cell& cell) const;
 
  private:
@@ -280,17 +307,23 @@ class Model {
   z3::expr boolean(const std::string& name) { return c_.bool_const(name.c_str()); }
   z3::expr value(int number) { return c_.int_val(number); }
   z3::expr of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise);
-  void apart(z3::solver& solver, const Box& a, const Box& b, int space, int width);
+  void apart(Part which, const Box& a, const Box& b, int space, int width);
+  void add(Part which, const z3::expr& fact) { parts_[static_cast<int>(which)].push_back(fact); }
+  z3::expr named(Part which, const std::string& name, const z3::expr& term);
+  void name_box(Part which, const std::string& name, Box& box);
 
   z3::context& c_;
   const Facts& facts_;
   int sites_;
   int columns_;
+  std::array<std::vector<z3::expr>, part_count> parts_;
 
  public:
   std::vector<z3::expr> slot_, flip_;
-  std::vector<std::vector<z3::expr>> occupied_, left_, right_, gate_;   // [row][slot]
+  std::vector<std::vector<z3::expr>> occupied_, left_, right_, gate_, width_;   // [row][slot]
   std::vector<std::vector<z3::expr>> contact_;                        // [row][contact]
+  std::vector<std::vector<z3::expr>> bridge_;                         // [row][slot]
+  std::vector<std::vector<z3::expr>> routed_;                         // [row][contact], bridged ones 0
   std::vector<z3::expr> shared_;
   std::vector<std::vector<z3::expr>> upper_, shift_, level_, pad_x_, pad_exists_;
   std::vector<z3::expr> target_, trunk_, low_, high_, via_, pin_column_, pin_anchor_, pin_track_, pin_y_;
@@ -303,6 +336,24 @@ class Model {
   z3::expr cost_{c_};
 };
 
+// A term given a name of its own, so that the many spacing facts that
+// read it share one variable rather than copies of a deep ite
+z3::expr Model::named(Part which, const std::string& name, const z3::expr& term) {
+  if (term.is_numeral() || term.is_const()) return term;
+  z3::expr constant = term.is_bool() ? boolean(name) : integer(name);
+  add(which, constant == term);
+  return constant;
+}
+
+void Model::name_box(Part which, const std::string& name, Box& box) {
+  box.exists = named(which, name + "_exists", box.exists);
+  box.net    = named(which, name + "_net", box.net);
+  box.x1     = named(which, name + "_x1", box.x1);
+  box.y1     = named(which, name + "_y1", box.y1);
+  box.x2     = named(which, name + "_x2", box.x2);
+  box.y2     = named(which, name + "_y2", box.y2);
+}
+
 z3::expr Model::of_net(const z3::expr& net, const std::vector<z3::expr>& table, const z3::expr& otherwise) {
   z3::expr result = otherwise;
   for (int id = static_cast<int>(table.size()) - 1; id >= 1; --id) result = z3::ite(net == id, table[id], result);
@@ -312,14 +363,14 @@ z3::expr Model::of_net(const z3::expr& net, const std::vector<z3::expr>& table, 
 // Boxes of two nets keep the spacing. Boxes of one net keep it too, or
 // overlap across the gap by the least width, as the notch filling then
 // merges them into one shape.
-void Model::apart(z3::solver& solver, const Box& a, const Box& b, int space, int width) {
+void Model::apart(Part which, const Box& a, const Box& b, int space, int width) {
   if (a.static_x2 + space <= b.static_x1 || b.static_x2 + space <= a.static_x1) return;
   z3::expr separated = b.x1 - a.x2 >= space || a.x1 - b.x2 >= space || b.y1 - a.y2 >= space || a.y1 - b.y2 >= space;
   z3::expr wide = overlap_holds(a.x1, a.x2, b.x1, b.x2, width) || overlap_holds(a.y1, a.y2, b.y1, b.y2, width);
-  solver.add(!(a.exists && b.exists) || separated || (a.net == b.net && wide));
+  add(which, !(a.exists && b.exists) || separated || (a.net == b.net && wide));
 }
 
-void Model::build(z3::solver& solver) {
+void Model::build() {
   const int nets = static_cast<int>(facts_.nets.size());
   const int fingers = static_cast<int>(facts_.fingers.size());
   const int slots = sites_;   // slot g at x = 230 + 460 g, usable 1 .. sites-2
@@ -334,29 +385,43 @@ void Model::build(z3::solver& solver) {
   for (int f = 0; f < fingers; ++f) {
     slot_.push_back(integer("slot_" + std::to_string(f)));
     flip_.push_back(boolean("flip_" + std::to_string(f)));
-    solver.add(slot_[f] >= first && slot_[f] <= last);
+    add(Part::placement, slot_[f] >= first && slot_[f] <= last);
   }
   // The model is symmetric under a left-right mirror of the cell, so
   // the first finger keeps to the left half
-  if (fingers > 0) solver.add(2 * slot_[0] <= sites_ - 1);
+  if (fingers > 0) add(Part::placement, 2 * slot_[0] <= sites_ - 1);
 
   for (int f = 0; f < fingers; ++f)
     for (int h = f + 1; h < fingers; ++h) {
       if (facts_.fingers[f].row != facts_.fingers[h].row) continue;
-      solver.add(slot_[f] != slot_[h]);
-      if (facts_.fingers[f].device == facts_.fingers[h].device) solver.add(slot_[f] < slot_[h]);
+      add(Part::placement, slot_[f] != slot_[h]);
+      if (facts_.fingers[f].device == facts_.fingers[h].device) add(Part::placement, slot_[f] < slot_[h]);
       if (!fingers_may_abut(facts_.fingers[f].width, facts_.fingers[h].width))
-        solver.add(slot_[f] - slot_[h] != 1 && slot_[h] - slot_[f] != 1);
+        add(Part::placement, slot_[f] - slot_[h] != 1 && slot_[h] - slot_[f] != 1);
+    }
+
+  // Devices alike in row, width, gate and diffusion nets are
+  // interchangeable, so their first fingers keep their CDL order
+  for (int f = 0; f < fingers; ++f)
+    for (int h = f + 1; h < fingers; ++h) {
+      const Finger& a = facts_.fingers[f];
+      const Finger& b = facts_.fingers[h];
+      if (a.index != 0 || b.index != 0 || a.device == b.device) continue;
+      const bool same_ends = (a.drain == b.drain && a.source == b.source) || (a.drain == b.source && a.source == b.drain);
+      if (a.row == b.row && a.width == b.width && a.gate == b.gate && same_ends &&
+          facts_.finger_counts[a.device] == facts_.finger_counts[b.device])
+        add(Part::placement, slot_[f] < slot_[h]);
     }
 
   occupied_.assign(2, {});
   left_.assign(2, {});
   right_.assign(2, {});
   gate_.assign(2, {});
+  width_.assign(2, {});
   for (int row = 0; row < 2; ++row)
     for (int g = 0; g < slots; ++g) {
       z3::expr here = c_.bool_val(false);
-      z3::expr left = value(0), right = value(0), gate = value(0);
+      z3::expr left = value(0), right = value(0), gate = value(0), width = value(0);
       for (int f = 0; f < fingers; ++f) {
         const Finger& finger = facts_.fingers[f];
         if (finger.row != row) continue;
@@ -365,29 +430,50 @@ void Model::build(z3::solver& solver) {
         left  = z3::ite(at, z3::ite(flip_[f], value(finger.drain), value(finger.source)), left);
         right = z3::ite(at, z3::ite(flip_[f], value(finger.source), value(finger.drain)), right);
         gate  = z3::ite(at, value(finger.gate), gate);
+        width = z3::ite(at, value(finger.width), width);
       }
-      occupied_[row].push_back(here.simplify());
-      left_[row].push_back(left);
-      right_[row].push_back(right);
-      gate_[row].push_back(gate);
+      const std::string tag = std::to_string(row) + "_" + std::to_string(g);
+      occupied_[row].push_back(named(Part::placement, "occupied_" + tag, here.simplify()));
+      left_[row].push_back(named(Part::placement, "left_" + tag, left));
+      right_[row].push_back(named(Part::placement, "right_" + tag, right));
+      gate_[row].push_back(named(Part::placement, "gate_" + tag, gate));
+      width_[row].push_back(named(Part::placement, "width_" + tag, width));
     }
 
   // Contact k sits between slots k-1 and k
   contact_.assign(2, {});
+  bridge_.assign(2, {});
+  routed_.assign(2, {});
   for (int row = 0; row < 2; ++row) {
     for (int k = 0; k <= slots; ++k) {
       z3::expr net = value(0);
       if (k - 1 >= 0 && k - 1 < slots) net = z3::ite(occupied_[row][k - 1], right_[row][k - 1], net);
       if (k < slots) net = z3::ite(occupied_[row][k], left_[row][k], net);
-      contact_[row].push_back(net);
+      contact_[row].push_back(named(Part::placement, "contact_" + std::to_string(row) + "_" + std::to_string(k), net));
     }
     for (int g = 0; g + 1 < slots; ++g)
-      solver.add(z3::implies(occupied_[row][g] && occupied_[row][g + 1], right_[row][g] == left_[row][g + 1]));
+      add(Part::sharing, z3::implies(occupied_[row][g] && occupied_[row][g + 1], right_[row][g] == left_[row][g + 1]));
+    // Diffusion runs on through an empty slot between two contacts of
+    // one net where the fingers' widths differ, as such fingers may not
+    // abut; the right contact is then left out, as the diffusion joins
+    // it to the left one
+    bridge_[row].push_back(c_.bool_val(false));
+    for (int g = 1; g + 1 < slots; ++g)
+      bridge_[row].push_back(named(Part::placement, "bridge_" + std::to_string(row) + "_" + std::to_string(g),
+                                   !occupied_[row][g] && contact_[row][g] != 0 &&
+                                       contact_[row][g] == contact_[row][g + 1] &&
+                                       width_[row][g - 1] != width_[row][g + 1]));
+    bridge_[row].push_back(c_.bool_val(false));
     for (int g = 0; g < slots; ++g)
-      solver.add(z3::implies(!occupied_[row][g], !(contact_[row][g] != 0 && contact_[row][g + 1] != 0)));
+      add(Part::sharing, z3::implies(!occupied_[row][g] && !bridge_[row][g],
+                                     !(contact_[row][g] != 0 && contact_[row][g + 1] != 0)));
+    for (int k = 0; k <= slots; ++k)
+      routed_[row].push_back(k == 0 ? contact_[row][k]
+                                    : named(Part::placement, "routed_" + std::to_string(row) + "_" + std::to_string(k),
+                                            z3::ite(bridge_[row][k - 1], value(0), contact_[row][k])));
     for (int k = 0; k <= slots; ++k) {
-      if (row == row_n && power > 0) solver.add(contact_[row][k] != power);
-      if (row == row_p && ground > 0) solver.add(contact_[row][k] != ground);
+      if (row == row_n && power > 0) add(Part::sharing, contact_[row][k] != power);
+      if (row == row_p && ground > 0) add(Part::sharing, contact_[row][k] != ground);
     }
   }
 
@@ -405,24 +491,28 @@ void Model::build(z3::solver& solver) {
     z3::expr shared = both && gate_[row_n][g] == gate_[row_p][g];
     shared_.push_back(shared);
     z3::expr split = both && gate_[row_n][g] != gate_[row_p][g];
-    if (!facts_.stack_allowed) solver.add(!split);
+    if (!facts_.stack_allowed) add(Part::placement, !split);
     for (int row = 0; row < 2; ++row) {
       const std::string tag = std::to_string(row) + "_" + std::to_string(g);
       upper_[row].push_back(boolean("upper_" + tag));
       shift_[row].push_back(integer("shift_" + tag));
-      solver.add(shift_[row][g] >= -2 && shift_[row][g] <= 2);
+      add(Part::gates, shift_[row][g] >= -2 && shift_[row][g] <= 2);
       level_[row].push_back(z3::ite(upper_[row][g], value(facts_.level_upper), value(facts_.level_lower)));
       pad_x_[row].push_back(value(t::column_x(2 * g + 1)) + t::grid_step * shift_[row][g]);
     }
     pad_exists_[row_n].push_back(occupied_[row_n][g]);
     pad_exists_[row_p].push_back(occupied_[row_p][g] && !shared);
-    solver.add(z3::implies(split, !upper_[row_n][g] && upper_[row_p][g]));
-    solver.add(z3::implies(upper_[row_n][g], !occupied_[row_p][g] || shared));
-    solver.add(z3::implies(!upper_[row_p][g], !occupied_[row_n][g] || shared));
-    solver.add(z3::implies(shared, upper_[row_n][g] == upper_[row_p][g] && shift_[row_n][g] == shift_[row_p][g]));
+    add(Part::gates, z3::implies(split, !upper_[row_n][g] && upper_[row_p][g]));
+    add(Part::gates, z3::implies(upper_[row_n][g], !occupied_[row_p][g] || shared));
+    add(Part::gates, z3::implies(!upper_[row_p][g], !occupied_[row_n][g] || shared));
+    add(Part::gates, z3::implies(shared, upper_[row_n][g] == upper_[row_p][g] && shift_[row_n][g] == shift_[row_p][g]));
     for (int row = 0; row < 2; ++row) {
-      if (g < first || g > last) solver.add(shift_[row][g] == 0);
+      if (g < first || g > last) add(Part::gates, shift_[row][g] == 0);
     }
+
+    // Choices of absent pads are fixed, so that z3 need not try them
+    add(Part::gates, z3::implies(!occupied_[row_n][g], !upper_[row_n][g] && shift_[row_n][g] == 0));
+    add(Part::gates, z3::implies(!occupied_[row_p][g], upper_[row_p][g] && shift_[row_p][g] == 0));
   }
 
   // licon.2 between gate contacts of one or neighbouring columns, any net
@@ -431,7 +521,7 @@ void Model::build(z3::solver& solver) {
       for (int row = 0; row < 2; ++row)
         for (int other = 0; other < 2; ++other) {
           if (h == g && other <= row) continue;
-          solver.add(!(pad_exists_[row][g] && pad_exists_[other][h]) ||
+          add(Part::gates, !(pad_exists_[row][g] && pad_exists_[other][h]) ||
                      gate_contacts_apart(pad_x_[row][g] - pad_x_[other][h], level_[row][g] - level_[other][h]));
         }
 
@@ -444,9 +534,9 @@ void Model::build(z3::solver& solver) {
           const int reach = finger.row == row_n ? n_reach_slots : p_reach_slots;
           z3::expr near = pad_exists_[row][g] && slot_[f] >= g - reach && slot_[f] <= g + reach;
           if (finger.row == row_n && facts_.level_upper < lowest_level_over(finger.width))
-            solver.add(z3::implies(near, level_[row][g] >= lowest_level_over(finger.width)));
+            add(Part::gates, z3::implies(near, level_[row][g] >= lowest_level_over(finger.width)));
           if (finger.row == row_p && facts_.level_lower > highest_level_under(finger.width))
-            solver.add(z3::implies(near, level_[row][g] <= highest_level_under(finger.width)));
+            add(Part::gates, z3::implies(near, level_[row][g] <= highest_level_under(finger.width)));
         }
 
   // ------------------------------------------------------------------
@@ -471,24 +561,25 @@ void Model::build(z3::solver& solver) {
     trunk_[id]  = boolean("trunk_" + tag);
     low_[id]    = integer("low_" + tag);
     high_[id]   = integer("high_" + tag);
-    solver.add(target_[id] >= 1 && target_[id] <= 5);
-    solver.add(low_[id] >= 2 && high_[id] <= columns_ - 2 && low_[id] <= high_[id]);
-    solver.add(z3::implies(trunk_[id], high_[id] - low_[id] >= 2));
+    add(Part::routing, target_[id] >= 1 && target_[id] <= 5);
+    add(Part::routing, low_[id] >= 2 && high_[id] <= columns_ - 2 && low_[id] <= high_[id]);
+    add(Part::routing, z3::implies(trunk_[id], high_[id] - low_[id] >= 2));
+    add(Part::routing, z3::implies(!trunk_[id], high_[id] == low_[id]));
     if (info.pc || info.pcbar) {
-      solver.add(target_[id] == (info.pc ? t::clock_pc_track : t::clock_pcbar_track));
-      solver.add(trunk_[id]);
+      add(Part::routing, target_[id] == (info.pc ? t::clock_pc_track : t::clock_pcbar_track));
+      add(Part::routing, trunk_[id]);
       via_[id] = integer("via_" + tag);
-      solver.add(via_[id] >= low_[id] && via_[id] <= high_[id]);
+      add(Part::routing, via_[id] >= low_[id] && via_[id] <= high_[id]);
     }
     if (info.pin) {
       pin_column_[id] = integer("pin_" + tag);
       pin_anchor_[id] = integer("anchor_" + tag);
-      solver.add(pin_column_[id] >= 2 && pin_column_[id] <= columns_ - 2);
-      solver.add(pin_column_[id] % 4 == 2);
-      solver.add(pin_column_[id] - pin_anchor_[id] <= 2 && pin_anchor_[id] - pin_column_[id] <= 2);
+      add(Part::access, pin_column_[id] >= 2 && pin_column_[id] <= columns_ - 2);
+      add(Part::access, pin_column_[id] % 4 == 2);
+      add(Part::access, pin_column_[id] - pin_anchor_[id] <= 2 && pin_anchor_[id] - pin_column_[id] <= 2);
       // The pin's bar may take a track other than the trunk's
       pin_track_[id] = integer("pin_track_" + tag);
-      solver.add(pin_track_[id] >= 1 && pin_track_[id] <= 5);
+      add(Part::access, pin_track_[id] >= 1 && pin_track_[id] <= 5);
       pin_y_[id] = t::track_first + t::track_pitch * pin_track_[id];
     }
     target_y_[id]  = t::track_first + t::track_pitch * target_[id];
@@ -501,11 +592,13 @@ void Model::build(z3::solver& solver) {
   const z3::expr zero = value(0);
   for (int row = 0; row < 2; ++row)
     for (int k = 1; k < slots; ++k) {
-      z3::expr net = contact_[row][k];
-      z3::expr y_target = of_net(net, target_y_, zero);
-      z3::expr trunk = of_net(net, has_trunk_, c_.bool_val(false));
+      z3::expr net = routed_[row][k];
+      const std::string tag = std::to_string(row) + "_" + std::to_string(k);
+      z3::expr y_target = named(Part::routing, "contact_target_" + tag, of_net(net, target_y_, zero));
+      z3::expr trunk = named(Part::routing, "contact_trunk_" + tag, of_net(net, has_trunk_, c_.bool_val(false)));
       const int x = t::column_x(2 * k);
       z3::expr metal = boolean("metal_" + std::to_string(row) + "_" + std::to_string(k));
+      add(Part::routing, z3::implies(net == 0, !metal));
       LiObject object{Box{net != 0, net, value(x - t::li_half), zero, value(x + t::li_half), zero,
                           x - t::li_half, x + t::li_half},
                       value(4 * k), true, zero == 0, y_target, metal, zero, zero == 0};
@@ -516,7 +609,7 @@ void Model::build(z3::solver& solver) {
         const int top = facts_.n_strip_top;
         const int mcon_y = t::track_y(t::clock_pcbar_track);
         z3::expr rail = ground > 0 ? net == ground : c_.bool_val(false);
-        solver.add(z3::implies(rail, !metal));
+        add(Part::routing, z3::implies(rail, !metal));
         object.box.y1 = z3::ite(rail, value(-t::rail_li_half),
                                 z3::ite(metal, value(bottom), smaller(value(bottom), y_target - t::li_half)));
         object.box.y2 = z3::ite(rail, value(top),
@@ -529,7 +622,7 @@ void Model::build(z3::solver& solver) {
         const int top = t::p_strip_top();
         const int mcon_y = t::track_y(t::clock_pc_track);
         z3::expr rail = power > 0 ? net == power : c_.bool_val(false);
-        solver.add(z3::implies(rail, !metal));
+        add(Part::routing, z3::implies(rail, !metal));
         object.box.y1 = z3::ite(rail, value(bottom),
                                 z3::ite(metal, value(std::min(bottom, mcon_y - t::mcon / 2)),
                                         smaller(value(bottom), y_target - t::li_half)));
@@ -545,14 +638,16 @@ void Model::build(z3::solver& solver) {
   for (int row = 0; row < 2; ++row)
     for (int g = first; g <= last; ++g) {
       z3::expr net = gate_[row][g];
-      z3::expr y_target = of_net(net, target_y_, zero);
-      z3::expr trunk = of_net(net, has_trunk_, c_.bool_val(false));
+      const std::string tag = std::to_string(row) + "_" + std::to_string(g);
+      z3::expr y_target = named(Part::routing, "pad_target_" + tag, of_net(net, target_y_, zero));
+      z3::expr trunk = named(Part::routing, "pad_trunk_" + tag, of_net(net, has_trunk_, c_.bool_val(false)));
       z3::expr level = level_[row][g];
       z3::expr x = pad_x_[row][g];
       const int centre = t::column_x(2 * g + 1);
       const int reach = t::half_column + t::li_pad_half_x;
       // li takes its 0.08 um licon end along x or along y
       z3::expr upright = boolean("upright_" + std::to_string(row) + "_" + std::to_string(g));
+      add(Part::routing, z3::implies(!pad_exists_[row][g], !upright));
       z3::expr half_x = z3::ite(upright, value(t::li_half), value(t::li_pad_half_x));
       z3::expr half_y = z3::ite(upright, value(t::li_pad_half_x), value(t::li_half));
       const z3::expr no = c_.bool_val(false);
@@ -561,6 +656,7 @@ void Model::build(z3::solver& solver) {
                    4 * g + 2 + shift_[row][g], false, no, zero, no, zero, no};
       li_.push_back(pad);
       z3::expr metal = boolean("metal_pad_" + std::to_string(row) + "_" + std::to_string(g));
+      add(Part::routing, z3::implies(!pad_exists_[row][g], !metal));
       LiObject branch{Box{pad_exists_[row][g] && !metal, net, x - t::li_half, smaller(level, y_target) - t::li_half,
                           x + t::li_half, larger(level, y_target) + t::li_half, centre - t::half_column - t::li_half,
                           centre + t::half_column + t::li_half},
@@ -580,7 +676,7 @@ void Model::build(z3::solver& solver) {
         anchored = anchored || (li_[i].box.exists && !li_[i].metal && li_[i].box.net == id &&
                                 li_[i].column == pin_anchor_[id] && li_[i].box.y1 <= pin_y_[id] - t::li_half &&
                                 li_[i].box.y2 >= pin_y_[id] + t::li_half);
-    solver.add(anchored);
+    add(Part::access, anchored);
     z3::expr a = t::grid_step * pin_anchor_[id];
     z3::expr p = t::grid_step * pin_column_[id];
     const z3::expr no = c_.bool_val(false);
@@ -598,27 +694,33 @@ void Model::build(z3::solver& solver) {
       const LiObject& object = li_[i];
       if (!object.can_mcon) continue;
       z3::expr mine = (object.box.exists || object.terminal) && object.box.net == id;
-      solver.add(z3::implies(mine && !trunk_[id], object.column == low_[id] && !object.metal));
-      solver.add(z3::implies(mine && trunk_[id], object.column >= low_[id] && object.column <= high_[id]));
+      add(Part::routing, z3::implies(mine && !trunk_[id], object.column == low_[id] && !object.metal));
+      add(Part::routing, z3::implies(mine && trunk_[id], object.column >= low_[id] && object.column <= high_[id]));
     }
   }
 
   // li spacing
   for (std::size_t i = 0; i < li_.size(); ++i)
-    for (std::size_t j = i + 1; j < li_.size(); ++j) apart(solver, li_[i].box, li_[j].box, t::li_space, t::li_width);
+    name_box(i >= terminal_objects ? Part::access : Part::routing, "li_" + std::to_string(i), li_[i].box);
+  for (std::size_t i = 0; i < li_.size(); ++i)
+    for (std::size_t j = i + 1; j < li_.size(); ++j)
+      apart(j >= terminal_objects ? Part::access : Part::routing, li_[i].box, li_[j].box, t::li_space, t::li_width);
 
   // mcon spacing, same net too; an object has its mcon at the trunk
   // or at the terminal, never both
   struct Cut {
     std::size_t owner;
     z3::expr exists, x, y;
+    int least_x, most_x;   // reach of x, for pruning pairs
   };
   std::vector<Cut> cuts;
   for (std::size_t i = 0; i < li_.size(); ++i) {
     if (!li_[i].can_mcon) continue;
     z3::expr x = t::grid_step * li_[i].column;
-    cuts.push_back({i, li_[i].mcon, x, li_[i].mcon_y});
-    cuts.push_back({i, li_[i].terminal, x, li_[i].terminal_y});
+    const int least_x = li_[i].box.static_x1 + t::li_half;
+    const int most_x = li_[i].box.static_x2 - t::li_half;
+    cuts.push_back({i, li_[i].mcon, x, li_[i].mcon_y, least_x, most_x});
+    cuts.push_back({i, li_[i].terminal, x, li_[i].terminal_y, least_x, most_x});
   }
 
   // Access point of each pin at the bar's end: on the net's own trunk,
@@ -629,7 +731,7 @@ void Model::build(z3::solver& solver) {
     pin_via_[id] = !(trunk_[id] && pin_track_[id] == target_[id] && pin_column_[id] >= low_[id] &&
                      pin_column_[id] <= high_[id]);
     cuts.push_back({li_.size() + static_cast<std::size_t>(id), pin_via_[id], t::grid_step * pin_column_[id],
-                    pin_y_[id]});
+                    pin_y_[id], 0, t::column_x(columns_)});
   }
   const int cut_reach = t::mcon + t::mcon_space;
   for (std::size_t i = 0; i < cuts.size(); ++i)
@@ -637,7 +739,9 @@ void Model::build(z3::solver& solver) {
       if (cuts[i].owner == cuts[j].owner) continue;
       const Cut& a = cuts[i];
       const Cut& b = cuts[j];
-      solver.add(!(a.exists && b.exists) || (a.x == b.x && a.y == b.y) || b.x - a.x >= cut_reach ||
+      if (a.most_x + cut_reach <= b.least_x || b.most_x + cut_reach <= a.least_x) continue;
+      add(a.owner >= li_.size() || b.owner >= li_.size() ? Part::access : Part::routing,
+          !(a.exists && b.exists) || (a.x == b.x && a.y == b.y) || b.x - a.x >= cut_reach ||
                  a.x - b.x >= cut_reach || b.y - a.y >= cut_reach || a.y - b.y >= cut_reach);
     }
 
@@ -662,8 +766,10 @@ void Model::build(z3::solver& solver) {
                           z3::ite(shift_[row][g] < 0, value(x + t::poly_half), pad_x_[row][g] + t::pad_poly_half_x),
                           level_[row][g] + t::pad_poly_half_y, x - reach, x + reach});
   }
+  for (std::size_t i = 0; i < poly_.size(); ++i) name_box(Part::gates, "poly_" + std::to_string(i), poly_[i]);
   for (std::size_t i = 0; i < poly_.size(); ++i)
-    for (std::size_t j = i + 1; j < poly_.size(); ++j) apart(solver, poly_[i], poly_[j], t::poly_space, t::poly_width);
+    for (std::size_t j = i + 1; j < poly_.size(); ++j)
+      apart(Part::gates, poly_[i], poly_[j], t::poly_space, t::poly_width);
 
   // ------------------------------------------------------------------
   // met1 objects
@@ -712,7 +818,11 @@ void Model::build(z3::solver& solver) {
     landings_.insert(met1_.size() - 1);
   }
   for (std::size_t i = 0; i < met1_.size(); ++i)
-    for (std::size_t j = i + 1; j < met1_.size(); ++j) apart(solver, met1_[i], met1_[j], t::met1_space, t::met1_width);
+    name_box(landings_.count(i) ? Part::access : Part::routing, "met1_" + std::to_string(i), met1_[i]);
+  for (std::size_t i = 0; i < met1_.size(); ++i)
+    for (std::size_t j = i + 1; j < met1_.size(); ++j)
+      apart(landings_.count(i) || landings_.count(j) ? Part::access : Part::routing, met1_[i], met1_[j],
+            t::met1_space, t::met1_width);
 
   // ------------------------------------------------------------------
   // Wire cost
@@ -727,6 +837,24 @@ void Model::build(z3::solver& solver) {
   for (std::size_t index : metal_branches_)
     cost = cost + z3::ite(met1_[index].exists, met1_[index].y2 - met1_[index].y1, value(0));
   cost_ = cost;
+}
+
+// Diffusion contacts drawn; fewer is more shared diffusion
+z3::expr Model::contacts() const {
+  z3::expr count = c_.int_val(0);
+  for (const auto& row : routed_)
+    for (const auto& net : row) count = count + z3::ite(net != 0, c_.int_val(1), c_.int_val(0));
+  return count;
+}
+
+// The choices that fix a placement: each finger's slot and flip
+std::vector<z3::expr> Model::placement_choices() const {
+  std::vector<z3::expr> choices;
+  for (std::size_t f = 0; f < slot_.size(); ++f) {
+    for (int g = 1; g <= sites_ - 2; ++g) choices.push_back(slot_[f] == g);
+    choices.push_back(flip_[f]);
+  }
+  return choices;
 }
 
 // ----------------------------------------------------------------------
@@ -768,10 +896,53 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
     out.places.push_back(line.str());
   }
 
+  // Shareable nodes: diffusion nets of two or more fingers of one row
+  for (int row = 0; row < 2; ++row) {
+    std::map<int, int> ends;
+    for (const Finger& finger : facts_.fingers)
+      if (finger.row == row) {
+        ++ends[finger.drain];
+        if (finger.source != finger.drain) ++ends[finger.source];
+      }
+    std::set<int> shared;
+    for (int k = 1; k < sites_; ++k) {
+      const int net = number(contact_[row][k]);
+      const bool abutting = k < sites_ - 1 && truth(occupied_[row][k - 1]) && truth(occupied_[row][k]);
+      if (net != 0 && (abutting || truth(bridge_[row][k - 1]) || (k + 1 < sites_ && truth(bridge_[row][k]))))
+        shared.insert(net);
+    }
+    for (const auto& [net, count] : ends) {
+      if (count < 2) continue;
+      std::ostringstream line;
+      line << "node " << facts_.nets[net].name << " row " << (row == row_n ? "n" : "p") << " fingers " << count
+           << (shared.count(net) ? " shared" : " not shared");
+      out.sharing.push_back(line.str());
+    }
+  }
+
+  // Bridges at the narrower finger's width
+  for (int row = 0; row < 2; ++row)
+    for (int g = 1; g + 1 < sites_; ++g) {
+      if (!truth(bridge_[row][g])) continue;
+      int width = 0;
+      for (int f = 0; f < fingers; ++f) {
+        const Finger& finger = facts_.fingers[f];
+        const int at = number(slot_[f]);
+        if (finger.row == row && (at == g - 1 || at == g + 1))
+          width = width == 0 ? finger.width : least_of({width, finger.width});
+      }
+      const int x1 = t::column_x(2 * g);
+      const int x2 = t::column_x(2 * g + 2);
+      if (row == row_n)
+        add(Layer::ndiff, x1, t::ndiff_bottom, x2, t::ndiff_bottom + width, "");
+      else
+        add(Layer::pdiff, x1, t::pdiff_top - width, x2, t::pdiff_top, "");
+    }
+
   // Diffusion contacts
   for (int row = 0; row < 2; ++row)
     for (int k = 1; k < sites_; ++k) {
-      const int net = number(contact_[row][k]);
+      const int net = number(routed_[row][k]);
       if (net == 0) continue;
       const int x = t::column_x(2 * k);
       const auto& licons = row == row_n ? facts_.n_licons : facts_.p_licons;
@@ -909,11 +1080,170 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
 // Solver set-up
 // ----------------------------------------------------------------------
 void configure(z3::context& context, z3::solver& solver, unsigned rlimit, unsigned seed) {
-  (void)context;
   z3::params params(context);
   params.set("rlimit", rlimit);
   params.set("random_seed", seed);
   solver.set(params);
+}
+
+// Resource count that a solver has spent so far
+std::uint64_t spent(const z3::solver& solver) {
+  const z3::stats statistics = solver.statistics();
+  for (unsigned i = 0; i < statistics.size(); ++i)
+    if (statistics.key(i) == "rlimit count")
+      return statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<std::uint64_t>(statistics.double_value(i));
+  return 0;
+}
+
+void add_part(z3::solver& solver, const Model& model, Part which) {
+  for (const auto& fact : model.part(which)) solver.add(fact);
+}
+
+[[noreturn]] void undecided(const std::string& cell, int sites, const std::string& what, const std::string& reason) {
+  throw LayoutError(cell + ": z3 gave unknown at " + std::to_string(sites) + " sites in " + what + " (" + reason +
+                    "); the width search stops");
+}
+
+// ----------------------------------------------------------------------
+// One width
+// ----------------------------------------------------------------------
+// Placement and diffusion sharing are solved first. Each placement is
+// then tried against the whole model with the placement as assumptions;
+// a placement that cannot be routed is refused through the core of
+// assumptions that z3 names, which the whole model refutes wherever it
+// holds, so no width is refused that the whole model accepts.
+struct Trial {
+  z3::check_result answer = z3::unsat;
+  std::optional<z3::model> model;
+  int placements = 0;
+  std::uint64_t placement_count = 0;
+  std::uint64_t routing_count = 0;
+};
+
+Trial try_width(z3::context& context, z3::solver& whole, Model& model, const netlist::Cell& cell,
+               const Options& options) {
+  Trial trial;
+  z3::solver placement(context);
+  configure(context, placement, options.rlimit, options.seed);
+  configure(context, whole, options.rlimit, options.seed);
+  for (Part which : {Part::placement, Part::sharing, Part::gates}) {
+    add_part(placement, model, which);
+    add_part(whole, model, which);
+  }
+  for (Part which : {Part::routing, Part::access}) add_part(whole, model, which);
+
+  // The placement with its gate contacts alone refutes many widths for
+  // a small count, and a width that it refutes the whole model refutes
+  {
+    const std::uint64_t before = spent(placement);
+    const z3::check_result answer = placement.check();
+    trial.placement_count += spent(placement) - before;
+    if (answer == z3::unknown) undecided(cell.name, model.sites(), "placement", placement.reason_unknown());
+    if (answer == z3::unsat) return trial;
+  }
+
+  if (options.search == Search::whole) {
+    const std::uint64_t before = spent(whole);
+    trial.answer = whole.check();
+    trial.routing_count = spent(whole) - before;
+    if (trial.answer == z3::unknown) undecided(cell.name, model.sites(), "the whole model", whole.reason_unknown());
+    if (trial.answer == z3::sat) trial.model = whole.get_model();
+    return trial;
+  }
+
+  // A literal for each finger's slot, made when first used
+  std::map<std::pair<int, int>, z3::expr> at_slot;
+  std::vector<std::pair<z3::expr, z3::expr>> meaning;   // literal, the choice it stands for
+  auto slot_literal = [&](int finger, int slot) {
+    auto found = at_slot.find({finger, slot});
+    if (found != at_slot.end()) return found->second;
+    z3::expr literal = context.bool_const(("at_" + std::to_string(finger) + "_" + std::to_string(slot)).c_str());
+    z3::expr choice = model.slot(finger) == slot;
+    whole.add(literal == choice);
+    at_slot.emplace(std::make_pair(finger, slot), literal);
+    meaning.push_back({literal, choice});
+    return literal;
+  };
+  auto choice_of = [&](const z3::expr& literal) {
+    for (const auto& [known, choice] : meaning)
+      if (z3::eq(known, literal)) return choice;
+    return literal;
+  };
+  auto check = [&](const z3::expr_vector& assumptions, unsigned rlimit) {
+    configure(context, whole, rlimit, options.seed);
+    const std::uint64_t start = spent(whole);
+    const z3::check_result answer = whole.check(assumptions);
+    trial.routing_count += spent(whole) - start;
+    return answer;
+  };
+
+  while (true) {
+    const std::uint64_t before = spent(placement);
+    const z3::check_result answer = placement.check();
+    trial.placement_count += spent(placement) - before;
+    if (answer == z3::unknown) undecided(cell.name, model.sites(), "placement", placement.reason_unknown());
+    if (answer == z3::unsat) return trial;
+    if (trial.placements == options.placement_trials)
+      throw LayoutError(cell.name + ": " + std::to_string(options.placement_trials) + " placements at " +
+                        std::to_string(model.sites()) + " sites were refused by routing and the count is spent; " +
+                        "the width search stops");
+    ++trial.placements;
+
+    const z3::model found = placement.get_model();
+    z3::expr_vector assumptions(context);
+    for (int f = 0; f < model.fingers(); ++f) {
+      assumptions.push_back(slot_literal(f, found.eval(model.slot(f), true).get_numeral_int()));
+      assumptions.push_back(found.eval(model.flip(f), true).is_true() ? model.flip(f) : !model.flip(f));
+    }
+    const z3::check_result routed = check(assumptions, options.rlimit);
+    if (routed == z3::unknown) undecided(cell.name, model.sites(), "routing", whole.reason_unknown());
+    if (routed == z3::sat) {
+      trial.answer = z3::sat;
+      trial.model = whole.get_model();
+      return trial;
+    }
+
+    // Drop each literal of the core that the rest refutes alone; a
+    // check that ends unknown keeps the literal, which is always sound
+    std::vector<z3::expr> core;
+    {
+      const z3::expr_vector named = whole.unsat_core();
+      for (unsigned i = 0; i < named.size(); ++i) core.push_back(named[i]);
+    }
+    for (std::size_t i = 0; i < core.size();) {
+      z3::expr_vector rest(context);
+      for (std::size_t j = 0; j < core.size(); ++j)
+        if (j != i) rest.push_back(core[j]);
+      if (check(rest, options.core_rlimit) == z3::unsat) {
+        const z3::expr_vector named = whole.unsat_core();
+        core.clear();
+        for (unsigned j = 0; j < named.size(); ++j) core.push_back(named[j]);
+        continue;
+      }
+      ++i;
+    }
+
+    // Refuse every placement that holds the core
+    z3::expr refused = context.bool_val(true);
+    for (const auto& literal : core) refused = refused && choice_of(literal);
+    placement.add(!refused);
+  }
+}
+
+// Rlimit spent by each part of the model, added one after another
+void profile_width(z3::context& context, Model& model, const netlist::Cell& cell, const Options& options) {
+  z3::solver solver(context);
+  configure(context, solver, options.rlimit, options.seed);
+  const char* names[] = {"placement", "sharing", "gates", "routing", "access"};
+  for (int which = 0; which < part_count; ++which) {
+    add_part(solver, model, static_cast<Part>(which));
+    const std::uint64_t before = spent(solver);
+    const z3::check_result answer = solver.check();
+    std::cout << cell.name << ": profile sites " << model.sites() << " part " << names[which] << " answer "
+              << (answer == z3::sat ? "sat" : answer == z3::unsat ? "unsat" : "unknown") << " rlimit "
+              << spent(solver) - before << "\n";
+    if (answer != z3::sat) return;
+  }
 }
 
 }  // namespace
@@ -939,24 +1269,47 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
   const int start = std::max(result.lower_bound_sites, options.first_sites);
   for (int sites = start; sites <= result.lower_bound_sites + options.extra_sites; ++sites) {
     z3::context context;
-    z3::solver solver(context);
-    configure(context, solver, options.rlimit, options.seed);
     Model model(context, facts, sites);
-    model.build(solver);
-    const z3::check_result answer = solver.check();
-    if (answer == z3::unknown)
-      throw LayoutError(cell.name + ": z3 gave unknown at " + std::to_string(sites) + " sites (" +
-                        solver.reason_unknown() + "); the width search stops");
-    if (answer == z3::unsat) {
-      std::cout << cell.name << ": " << sites << " sites do not fit\n";
-      continue;
-    }
+    model.build();
+    if (options.profile) profile_width(context, model, cell, options);
+    z3::solver whole(context);
+    Trial trial = try_width(context, whole, model, cell, options);
+    std::cout << cell.name << ": " << sites << " sites " << (trial.answer == z3::sat ? "fit" : "do not fit")
+              << " after " << trial.placements << " placements, rlimit " << trial.placement_count
+              << " in placement and " << trial.routing_count << " in routing\n";
+    result.widths.push_back({sites, trial.answer == z3::sat, trial.placements, trial.placement_count,
+                             trial.routing_count});
+    if (trial.answer == z3::unsat) continue;
 
-    // Shorten wire under its own count, in the same solver so that what
-    // it learnt while fitting carries over
-    z3::model best = solver.get_model();
+    // Share more diffusion, then shorten wire with that placement kept,
+    // each step under its own count. Sharing goes on in the solver that
+    // fitted the width, so that what it learnt there carries over.
+    z3::solver& sharer = whole;
+    configure(context, sharer, options.shorten_rlimit, options.seed);
+    z3::model best = *trial.model;
+    long best_contacts = best.eval(model.contacts(), true).get_numeral_int64();
+    int sharing_steps = 0;
+    const std::uint64_t shorten_start = spent(sharer);
+    while (sharing_steps < options.shorten_steps) {
+      sharer.push();
+      sharer.add(model.contacts() < static_cast<int>(best_contacts));
+      const z3::check_result step = sharer.check();
+      if (step != z3::sat) {
+        sharer.pop();
+        break;
+      }
+      z3::model found = sharer.get_model();
+      sharer.pop();
+      best_contacts = found.eval(model.contacts(), true).get_numeral_int64();
+      best = found;
+      ++sharing_steps;
+    }
+    result.sharing_steps = sharing_steps;
+
+    z3::solver& solver = whole;
+    solver.push();
+    for (const auto& choice : model.placement_choices()) solver.add(choice == best.eval(choice, true));
     long best_cost = best.eval(model.cost(), true).get_numeral_int64();
-    configure(context, solver, options.shorten_rlimit, options.seed);
     int improvements = 0;
     while (improvements < options.shorten_steps) {
       solver.push();
@@ -974,6 +1327,8 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
       best = found;
       ++improvements;
     }
+    solver.pop();
+    result.shorten_count = spent(solver) - shorten_start;
     result.geometry = model.extract(best, cell);
     require_access(result.geometry);
     result.sites = sites;
@@ -984,6 +1339,9 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
     result.geometry.notes.push_back(note.str());
     note.str("");
     note << "wire cost " << best_cost << " nm after " << improvements << " shortening steps";
+    result.geometry.notes.push_back(note.str());
+    note.str("");
+    note << "diffusion contacts " << best_contacts << " after " << sharing_steps << " sharing steps";
     result.geometry.notes.push_back(note.str());
     return result;
   }

@@ -4,8 +4,10 @@
 // ======================================================================
 #pragma once
 
+#include <cstdint>
 #include <stdexcept>
 #include <string>
+#include <vector>
 
 #include "geom/shapes.hpp"
 #include "netlist/cdl.hpp"
@@ -16,6 +18,10 @@ struct LayoutError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// whole: one solve of the whole model at each width
+// staged: placement first, routing refusals sent back to placement
+enum class Search { staged, whole };
+
 struct Options {
   unsigned rlimit         = 1000000000; // z3 resource count, each width
   unsigned shorten_rlimit = 20000000;   // z3 resource count, each shortening step
@@ -23,6 +29,18 @@ struct Options {
   unsigned seed           = 1;
   int extra_sites         = 12;         // widths tried past the lower bound
   int first_sites         = 0;          // start of the search; 0 is the lower bound
+  int placement_trials    = 400;        // placements tried at one width at most
+  unsigned core_rlimit    = 2000000;    // z3 resource count, each check that narrows a refusal
+  Search search           = Search::whole;
+  bool profile            = false;      // print the rlimit of each part at each width
+};
+
+struct WidthTrial {
+  int sites                     = 0;
+  bool fits                     = false;
+  int placements                = 0;
+  std::uint64_t placement_count = 0;   // rlimit spent in placement
+  std::uint64_t routing_count   = 0;   // rlimit spent in routing
 };
 
 struct Result {
@@ -31,6 +49,9 @@ struct Result {
   int lower_bound_sites = 0;
   long wire_cost        = 0;
   int improvements      = 0;
+  std::vector<WidthTrial> widths;
+  std::uint64_t shorten_count = 0;
+  int sharing_steps = 0;
 };
 
 // Least sites that the rows can fit, computed without z3

@@ -24,6 +24,7 @@ namespace {
 int usage() {
   std::cerr << "usage: decalsize layout CELL [--cells DIR] [--out DIR] [--rlimit N] [--shorten-rlimit N]\n"
                "                             [--extra-sites N] [--seed N] [--first-sites N]\n"
+               "                             [--placements N] [--search staged|whole] [--profile]\n"
                "  reads DIR/CELL.cdl (default cells/) and writes OUT/layout/CELL.mag,\n"
                "  OUT/lef/CELL.lef and OUT/lef/dcs_site.lef (default OUT build/)\n";
   return 2;
@@ -58,6 +59,10 @@ int run_layout(const std::vector<std::string>& words) {
   layout::Options options;
   for (std::size_t i = 1; i < words.size(); ++i) {
     const std::string& option = words[i];
+    if (option == "--profile") {
+      options.profile = true;
+      continue;
+    }
     if (i + 1 >= words.size()) return usage();
     const std::string& value = words[++i];
     if (option == "--cells") cells = value;
@@ -67,6 +72,13 @@ int run_layout(const std::vector<std::string>& words) {
     else if (option == "--extra-sites") options.extra_sites = static_cast<int>(parse_count(option, value));
     else if (option == "--seed") options.seed = parse_count(option, value);
     else if (option == "--first-sites") options.first_sites = static_cast<int>(parse_count(option, value));
+    else if (option == "--core-rlimit") options.core_rlimit = parse_count(option, value);
+    else if (option == "--placements") options.placement_trials = static_cast<int>(parse_count(option, value));
+    else if (option == "--search") {
+      if (value == "whole") options.search = layout::Search::whole;
+      else if (value == "staged") options.search = layout::Search::staged;
+      else throw std::runtime_error("--search takes staged or whole, not '" + value + "'");
+    }
     else return usage();
   }
 
@@ -82,7 +94,9 @@ int run_layout(const std::vector<std::string>& words) {
     const layout::Result result = layout::place_and_route(cell, options);
     geometry = result.geometry;
     std::cout << cell_name << ": " << result.sites << " sites, lower bound " << result.lower_bound_sites
-              << ", wire cost " << result.wire_cost << " nm after " << result.improvements << " steps\n";
+              << ", wire cost " << result.wire_cost << " nm after " << result.improvements << " steps, "
+              << result.sharing_steps << " sharing steps, rlimit " << result.shorten_count << " in shortening\n";
+    for (const auto& line : geometry.sharing) std::cout << cell_name << ": " << line << "\n";
   }
   write_file(out / "layout" / (cell_name + ".mag"), geom::write_mag(geometry));
   write_file(out / "lef" / (cell_name + ".lef"), geom::write_lef(geometry));
