@@ -119,12 +119,12 @@ bool abut_equal_width() {
 }
 
 bool lower_bound_unequal_abut() {
-  // An unequal pair in series breaks the chain: two slots more
+  // An unequal pair in series joins through a bridge: one slot more
   const int equal  = layout::lower_bound_sites(read_case("equal_abut"));
   const int first  = layout::lower_bound_sites(read_case("unequal_abut_first"));
   const int second = layout::lower_bound_sites(read_case("unequal_abut_second"));
   std::cout << "bounds: equal " << equal << ", first wider " << first << ", second wider " << second << "\n";
-  return first == equal + 2 && second == equal + 2;
+  return first == equal + 1 && second == equal + 1;
 }
 
 bool gate_contact_levels() {
@@ -344,6 +344,86 @@ bool pin_access_minimum() {
   return passed;
 }
 
+// ----------------------------------------------------------------------
+// Model speed and shape
+// ----------------------------------------------------------------------
+void print_widths(const layout::Result& result) {
+  for (const auto& width : result.widths)
+    std::cout << width.sites << " sites " << (width.fits ? "fit" : "refuted") << " after " << width.placements
+              << " placements, rlimit " << width.placement_count << " + " << width.routing_count << "\n";
+  std::cout << "width " << result.sites << " sites against a bound of " << result.lower_bound_sites << "\n";
+}
+
+bool buffer_two_fingers_solved() {
+  // Twelve fingers, two in every group, within the default rlimit
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_buf_two"), layout::Options{});
+  print_widths(result);
+  return result.sites >= result.lower_bound_sites;
+}
+
+bool twelve_transistors_solved() {
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_majority"), layout::Options{});
+  print_widths(result);
+  return result.sites >= result.lower_bound_sites;
+}
+
+bool unique_placement_solvable() {
+  // Only one slot assignment fits at the bound; symmetry breaking keeps it
+  const netlist::Cell cell = read_case("dcs_case_unique");
+  layout::Options options;
+  options.extra_sites = 0;
+  const layout::Result result = layout::place_and_route(cell, options);
+  print_widths(result);
+  return result.sites == result.lower_bound_sites && result.sites == 4;
+}
+
+bool staged_equals_whole() {
+  // The bridge case refuses placements at 5 sites in routing, and both
+  // searches end at the same width
+  const netlist::Cell cell = read_case("dcs_case_bridge");
+  layout::Options staged;
+  staged.search = layout::Search::staged;
+  layout::Options whole;
+  whole.search = layout::Search::whole;
+  const layout::Result first = layout::place_and_route(cell, staged);
+  const layout::Result second = layout::place_and_route(cell, whole);
+  print_widths(first);
+  print_widths(second);
+  int refused = 0;
+  for (const auto& width : first.widths)
+    if (!width.fits) refused += width.placements;
+  return first.sites == second.sites && refused > 0;
+}
+
+bool staged_count_spent_fails() {
+  // One placement allowed where the bridge case needs three at 5 sites
+  layout::Options options;
+  options.search = layout::Search::staged;
+  options.placement_trials = 1;
+  const netlist::Cell cell = read_case("dcs_case_bridge");
+  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "the count is spent");
+}
+
+bool staged_rlimit_one_fails() {
+  layout::Options options;
+  options.search = layout::Search::staged;
+  options.rlimit = 1;
+  const netlist::Cell cell = read_case("dcs_case_bridge");
+  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "unknown");
+}
+
+bool bridge_unequal_series() {
+  // MN1 0.52 and MN2 0.61 um meet at node middle through a bridge
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_bridge"), layout::Options{});
+  print_widths(result);
+  bool bridged = false;
+  for (const auto& line : result.geometry.sharing) {
+    std::cout << line << "\n";
+    if (line == "node middle row n fingers 2 shared") bridged = true;
+  }
+  return bridged;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -379,6 +459,13 @@ int main(int argc, char** argv) {
       {"access_point_bad_input", access_point_bad_input},
       {"trial_pin_blocked", trial_pin_blocked},
       {"pin_access_minimum", pin_access_minimum},
+      {"buffer_two_fingers_solved", buffer_two_fingers_solved},
+      {"twelve_transistors_solved", twelve_transistors_solved},
+      {"unique_placement_solvable", unique_placement_solvable},
+      {"staged_equals_whole", staged_equals_whole},
+      {"staged_count_spent_fails", staged_count_spent_fails},
+      {"staged_rlimit_one_fails", staged_rlimit_one_fails},
+      {"bridge_unequal_series", bridge_unequal_series},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {
