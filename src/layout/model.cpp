@@ -331,7 +331,7 @@ class Model {
   std::vector<LiObject> li_;
   std::vector<Box> poly_;
   std::vector<Box> met1_;
-  std::vector<std::size_t> metal_branches_;
+  std::vector<std::pair<std::size_t, z3::expr>> metal_branches_;   // box, and whether it is a branch
   std::set<std::size_t> landings_;   // met1 kept free for the router, not drawn
   z3::expr cost_{c_};
 };
@@ -719,8 +719,8 @@ void Model::build() {
     z3::expr x = t::grid_step * li_[i].column;
     const int least_x = li_[i].box.static_x1 + t::li_half;
     const int most_x = li_[i].box.static_x2 - t::li_half;
-    cuts.push_back({i, li_[i].mcon, x, li_[i].mcon_y, least_x, most_x});
-    cuts.push_back({i, li_[i].terminal, x, li_[i].terminal_y, least_x, most_x});
+    cuts.push_back({i, li_[i].mcon || li_[i].terminal, x, z3::ite(li_[i].terminal, li_[i].terminal_y, li_[i].mcon_y),
+                    least_x, most_x});
   }
 
   // Access point of each pin at the bar's end: on the net's own trunk,
@@ -789,16 +789,17 @@ void Model::build() {
   for (const auto& object : li_) {
     if (!object.can_mcon) continue;
     z3::expr x = t::grid_step * object.column;
-    met1_.push_back(Box{object.mcon, object.box.net, x - t::met1_pad_half_x, object.mcon_y - t::met1_pad_half_y,
-                        x + t::met1_pad_half_x, object.mcon_y + t::met1_pad_half_y,
-                        object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
 
-    // Metal branch: the mcon end carries the pad, the trunk end is flush
+    // One box: the pad round the mcon at the trunk, or the metal branch,
+    // whose mcon end carries the pad and whose trunk end is flush. An
+    // object never has both, so one box halves the pairs to keep apart.
     const auto [branch_low, branch_high] = metal_branch_span(object.terminal_y, object.mcon_y);
-    met1_.push_back(Box{object.terminal, object.box.net, x - t::met1_pad_half_x, branch_low, x + t::met1_pad_half_x,
-                        branch_high, object.box.static_x1 - t::met1_pad_half_x,
-                        object.box.static_x2 + t::met1_pad_half_x});
-    metal_branches_.push_back(met1_.size() - 1);
+    met1_.push_back(Box{object.mcon || object.terminal, object.box.net, x - t::met1_pad_half_x,
+                        z3::ite(object.terminal, branch_low, object.mcon_y - t::met1_pad_half_y),
+                        x + t::met1_pad_half_x,
+                        z3::ite(object.terminal, branch_high, object.mcon_y + t::met1_pad_half_y),
+                        object.box.static_x1 - t::met1_pad_half_x, object.box.static_x2 + t::met1_pad_half_x});
+    metal_branches_.push_back({met1_.size() - 1, object.terminal});
   }
 
   // The router's met1 landing and a met1 lane from it to the left or
@@ -834,8 +835,8 @@ void Model::build() {
     cost = cost + z3::ite(trunk_[id], t::grid_step * (high_[id] - low_[id]), value(0));
   }
   for (const auto& object : li_) cost = cost + z3::ite(object.box.exists, object.box.y2 - object.box.y1, value(0));
-  for (std::size_t index : metal_branches_)
-    cost = cost + z3::ite(met1_[index].exists, met1_[index].y2 - met1_[index].y1, value(0));
+  for (const auto& [index, branch] : metal_branches_)
+    cost = cost + z3::ite(branch, met1_[index].y2 - met1_[index].y1, value(0));
   cost_ = cost;
 }
 
