@@ -88,7 +88,12 @@ The findings of the first review, and the design's answer to each, are listed be
        rlimit. An unknown result or a spent rlimit at any width ends the run with an error.
      - The layout tool's ctest cases in tests/test_layout.cpp for the width search upward from the
        lower bound (lower_bound_inverter, lower_bound_buffer), and for an rlimit of one, which leaves
-       z3's answer unknown, failing the run (rlimit_one_fails).
+       z3's answer unknown, failing the run (rlimit_one_fails, staged_rlimit_one_fails). The staged
+       search, placement ahead of routing, ends at the width of the whole model on dcs_case_bridge
+       after refusing placements in routing (staged_equals_whole), and fails when its count of
+       placements is spent (staged_count_spent_fails). The buffer at two fingers in every group still
+       ends unknown within the rlimit (buffer_two_fingers_solved, a listed miss in reports/layout.md
+       section 6).
    * - R8
      - An n and a p gate contact in one column fit only where Wn + Wp <= 0.835 um, and n widths from
        0.62 to 0.83 um cannot be drawn.

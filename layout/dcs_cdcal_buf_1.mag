@@ -121,31 +121,34 @@ rect 123 151 153 198
 rect 767 169 797 198
 rect 215 197 309 207
 rect 358 197 429 207
-rect 841 197 999 207
+rect 519 197 613 207
+rect 841 197 907 207
+rect 951 197 1022 207
 rect 59 198 153 208
-rect 519 198 613 208
 rect 703 198 797 208
 rect 215 207 259 241
 rect 293 207 309 241
 rect 358 207 374 241
 rect 408 207 429 241
+rect 519 207 535 241
+rect 569 207 613 241
 rect 841 207 857 241
-rect 891 207 949 241
-rect 983 207 999 241
+rect 891 207 907 241
+rect 951 207 972 241
+rect 1006 207 1022 241
 rect 59 208 75 242
 rect 109 208 153 242
-rect 519 208 535 242
-rect 569 208 613 242
 rect 703 208 719 242
 rect 753 208 797 242
 rect 215 241 309 251
 rect 358 241 429 251
-rect 841 241 999 251
+rect 519 241 613 251
+rect 841 241 907 251
+rect 951 241 1022 251
 rect 59 242 153 252
-rect 519 242 613 252
 rect 703 242 797 252
 rect 215 251 245 289
-rect 583 252 613 289
+rect 583 251 613 289
 rect 859 251 889 289
 rect 951 251 981 289
 rect 215 429 245 455
@@ -155,10 +158,10 @@ rect 951 429 981 455
 << polycont >>
 rect 259 207 293 241
 rect 374 207 408 241
+rect 535 207 569 241
 rect 857 207 891 241
-rect 949 207 983 241
+rect 972 207 1006 241
 rect 75 208 109 242
-rect 535 208 569 242
 rect 719 208 753 242
 << locali >>
 rect 0 -17 29 17
@@ -180,30 +183,32 @@ rect 351 51 385 67
 rect 443 51 477 67
 rect 719 51 753 67
 rect 811 51 845 67
-rect 213 153 259 187
-rect 243 187 293 207
+rect 443 101 477 153
+rect 293 153 339 187
+rect 259 187 309 207
 rect 374 191 408 207
-rect 949 119 983 207
-rect 443 101 477 221
-rect 519 208 535 221
+rect 535 191 569 207
+rect 972 119 1006 207
+rect 167 101 201 221
 rect 243 207 259 241
 rect 293 207 309 241
 rect 841 207 857 241
-rect 891 207 949 241
-rect 983 207 999 241
+rect 891 207 907 241
+rect 956 207 972 241
+rect 1006 207 1022 241
 rect 59 208 75 242
 rect 109 208 125 242
-rect 569 208 585 242
 rect 703 208 719 242
 rect 753 208 769 242
-rect 477 221 535 255
+rect 489 221 535 255
+rect 535 255 569 257
 rect 75 242 109 289
 rect 167 255 201 307
 rect 535 291 569 307
 rect 627 187 661 307
 rect 811 291 845 307
 rect 995 291 1029 307
-rect 29 289 75 323
+rect 29 289 109 323
 rect 374 241 408 357
 rect 535 341 569 357
 rect 719 242 753 357
@@ -213,6 +218,7 @@ rect 167 341 201 375
 rect 259 341 293 375
 rect 627 341 661 375
 rect 903 341 937 375
+rect 75 323 109 391
 rect 374 357 431 391
 rect 167 409 201 425
 rect 259 409 293 425
@@ -248,18 +254,16 @@ rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
 rect 75 85 109 119
-rect 167 85 201 119
 rect 351 85 385 119
 rect 719 85 753 119
 rect 811 85 845 119
-rect 949 85 983 119
+rect 972 85 1006 119
 rect 259 153 293 187
+rect 443 153 477 187
 rect 627 153 661 187
 rect 857 207 891 241
 rect 167 221 201 255
-rect 443 221 477 255
 rect 535 221 569 255
-rect 75 289 109 323
 rect 259 289 293 323
 rect 903 289 937 323
 rect 535 357 569 391
@@ -294,61 +298,54 @@ rect 891 -17 949 17
 rect 983 -17 1041 17
 rect 1075 -17 1104 17
 rect 0 17 1104 48
-rect 819 76 825 79
+rect 969 76 975 79
 rect 63 79 121 85
-rect 155 79 213 85
 rect 339 79 397 85
 rect 707 79 765 85
-rect 799 79 825 85
-rect 877 76 883 85
-rect 937 79 995 85
-rect 63 85 75 119
-rect 109 85 121 119
-rect 155 85 167 119
-rect 201 85 351 119
+rect 799 79 857 85
+rect 911 76 917 85
+rect 969 79 1018 85
+rect 40 85 75 119
+rect 109 85 351 119
 rect 385 85 719 119
 rect 753 85 765 119
 rect 799 85 811 119
-rect 877 85 949 119
-rect 983 85 995 119
-rect 155 119 213 125
+rect 845 85 917 119
+rect 969 85 972 119
+rect 1006 85 1018 119
+rect 63 119 121 125
 rect 339 119 397 125
 rect 707 119 765 125
-rect 799 119 825 125
-rect 937 119 995 125
-rect 819 125 825 128
-rect 877 119 903 128
-rect 63 119 121 153
+rect 799 119 917 125
+rect 969 119 1018 125
+rect 845 125 917 128
+rect 969 125 975 128
 rect 247 147 305 153
+rect 431 147 489 153
 rect 615 147 673 153
 rect 63 153 259 187
-rect 293 153 627 187
-rect 661 153 788 187
+rect 293 153 443 187
+rect 477 153 627 187
+rect 661 153 811 187
 rect 247 187 305 193
+rect 431 187 489 193
 rect 615 187 673 193
 rect 845 128 903 207
 rect 155 215 213 221
-rect 431 215 489 221
 rect 523 215 581 221
 rect 845 207 857 241
 rect 891 207 903 241
 rect 845 241 903 247
-rect 63 221 167 255
-rect 201 221 443 255
-rect 477 221 535 255
-rect 569 221 811 255
+rect 40 221 167 255
+rect 201 221 535 255
+rect 569 221 627 255
 rect 155 255 213 261
-rect 431 255 489 261
 rect 523 255 581 261
-rect 63 283 121 289
 rect 247 283 305 289
 rect 891 283 949 289
-rect 17 289 75 323
-rect 109 289 190 323
-rect 224 289 259 323
+rect 109 289 259 323
 rect 293 289 903 323
 rect 937 289 972 323
-rect 63 323 121 329
 rect 247 323 305 329
 rect 891 323 949 329
 rect 1003 348 1009 351
@@ -358,7 +355,7 @@ rect 799 351 857 357
 rect 983 351 1009 357
 rect 523 357 535 391
 rect 569 357 581 391
-rect 615 357 719 391
+rect 638 357 719 391
 rect 753 357 811 391
 rect 845 357 995 391
 rect 523 391 581 397
@@ -383,12 +380,12 @@ rect 983 459 1041 493
 rect 1075 459 1104 493
 rect 0 493 1104 524
 << via1 >>
-rect 825 76 877 128
+rect 917 76 969 128
 rect 1009 348 1061 400
 << metal2 >>
 rect 14 74 1090 76
-rect 14 76 825 128
-rect 877 76 1090 128
+rect 14 76 917 128
+rect 969 76 1090 128
 rect 14 128 1090 130
 rect 14 346 1090 348
 rect 14 348 1009 400
@@ -411,9 +408,9 @@ flabel nwell s 29 459 63 493 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
 flabel metal1 s 0 428 1104 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y
+flabel locali s 305 153 339 187 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 213 153 247 187 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 1104 476
@@ -426,12 +423,16 @@ string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
 string NOTE1 width 12 sites against a lower bound of 9 sites
-string NOTE2 wire cost 32470 nm after 0 shortening steps
-string PLACE1 MN1 finger 0 row n drain 460 source 920 gate 690
+string NOTE2 wire cost 32890 nm after 0 shortening steps
+string NOTE3 diffusion contacts 13 after 0 sharing steps
+string PLACE1 MN1 finger 0 row n drain 920 source 460 gate 690
 string PLACE2 MN2 finger 0 row n drain 2300 source 1840 gate 2070
 string PLACE3 MN3 finger 0 row n drain 3680 source 4140 gate 3910
-string PLACE4 MP1 finger 0 row p drain 3220 source 2760 gate 2990
-string PLACE5 MP2 finger 0 row p drain 920 source 1380 gate 1150
+string PLACE4 MP1 finger 0 row p drain 920 source 1380 gate 1150
+string PLACE5 MP2 finger 0 row p drain 3220 source 2760 gate 2990
 string PLACE6 MP3 finger 0 row p drain 4600 source 4140 gate 4370
 string PLACE7 MP3 finger 1 row p drain 4600 source 5060 gate 4830
+string SHARE1 node foot row n fingers 3 not shared
+string SHARE2 node PC row p fingers 2 not shared
+string SHARE3 node head row p fingers 4 shared
 << end >>

@@ -8,9 +8,8 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
-cycle of dcs_cdcal_buf_1 at tt and ss. Its sleep leakage in parkings E, H and Z at tt comes from the
-layout before pin access. On the present layout the sleep bench refuses its settling step, as
-signoff/pending says. A routed block of every row cell, placed and routed by OpenROAD, passes signoff's
+cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where five
+chain figures of parking E are withheld as signoff/pending says. A routed block of every row cell, placed and routed by OpenROAD, passes signoff's
 routed check and is simulated after extraction (doc/block.md). The sizer and Liberty characterisation
 are not built yet, and stand in signoff/pending with every other part of the plan that is missing.
 doc/cells.md describes the template and the cells.
@@ -34,7 +33,7 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | target | does |
 |---|---|
 | `all` | creates build/venv from requirements.txt, builds the tool in build/cmake, and writes build/layout/CELL.mag and build/lef/CELL.lef for each cell |
-| `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py |
+| `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 6), which run and print their verdict without failing the target |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
 | `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
 | `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
@@ -43,6 +42,9 @@ The Makefile has the targets below. Each may be run with `make -j`.
 
 The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. `signoff run` judges the
 block that `make block` leaves under build/block/, and benches/block_function.sp simulates its netlist.
+`python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N`
+runs `decalsize layout` on the library, the layout cases and the buffer at one and two fingers in every
+group, one call a core, and writes the CSV of reports/layout.md section 6. CI does not run it.
 
 ## 2. Tools
 
@@ -91,7 +93,7 @@ committed.
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
 | doc | cells.md, block.md with its picture, and design_review.rst |
-| reports | short figures, each naming the run that made it |
+| reports | short figures, each naming the run that made it, and layout_study.py, which writes the layout study's CSV files |
 | build | generated tool, views, venv and signoff reports |
 
 ## 4. Open items

@@ -20,6 +20,7 @@ src/tech/template.hpp, and each was confirmed against the kit's rule deck as not
 | p diffusion | y from 1.37 um to 2.145 um at most, one finger 0.775 um at most |
 | vertical stack | an n and a p gate contact share a column only where Wn + Wp <= 0.835 um |
 | abutting fingers | two fingers of a row share a diffusion contact only at equal widths |
+| bridge | fingers of unequal width on one node join through diffusion across one empty slot, at the narrower width |
 | gate contacts | centres 0.275 um over n diffusion and 0.32 um under p diffusion |
 | marker | areaid.standardc (81/4) over the whole cell |
 
@@ -32,7 +33,10 @@ placed a p gate contact 0.19 um from p diffusion broke it, which confirmed the f
 The generator keeps five further rules, each found as a drc error of a layout test case and listed in
 reports/layout.md, section 4. Fingers of unequal width never abut, because the wider diffusion would run
 0.01 um beside the narrower finger's gate against the 0.075 um of poly.4, and a step in it would cut the
-0.25 um that poly.7 asks past the wider gate. Two gate contacts coincide or keep the licon spacing of
+0.25 um that poly.7 asks past the wider gate. Such fingers share their node through a bridge instead,
+a diffusion of the narrower width across one empty slot, with one diffusion contact on the left side.
+Each finger's own diffusion then reaches 0.3 um past its gate at full width, and the step stands
+0.47 um from the other gate. Two gate contacts coincide or keep the licon spacing of
 0.17 um (licon.2), whatever their nets. A met1 branch keeps the full pad round its mcon where its trunk
 lies on the mcon's own track (met1.4). Two shapes of one net that come closer than the spacing overlap
 by the least width across the gap, as the notch filling merges them (poly.1a, li.1, met1.1). Where
@@ -105,12 +109,12 @@ of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, 
 must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
 ss. The 1 GHz rows that it misses stand in signoff/pending.
 
-The layout of commit a77539b, drawn with the pin access of reports/layout.md section 5, still meets
-every 400 MHz row. It carries 0.27 fF more on Y than the layout before it and holds Y at 1.113 V after
-an input swap in hold at ss, under the stated 1.15 V, and 0.92 V at 1 GHz at tt. Both stand in
-signoff/pending for the sizer.
+The layout that the model of commit 7246aa4 draws (reports/layout.md section 6) still meets every
+400 MHz row of the single stage. It holds Y at 1.131 V after an input swap in hold at ss, under the
+stated 1.15 V, and 0.94 V at 1 GHz at tt. Both stand in signoff/pending for the sizer. In the routed
+block four stages in a row misread two of sixteen cycles at tt (reports/block.md).
 
-The held low at tt has the least margin, 0.319 V against 0.35 V on the layout of commit a77539b. At the end of an evaluate the low
+The held low at tt has the least margin, 0.334 V against 0.35 V on the present layout. At the end of an evaluate the low
 output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in hold pulls it down
 through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
 new layout of the cell must be run through the bench again. reports/start.md shows two layouts of
@@ -186,9 +190,12 @@ All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py in
 dcs_cdcal_buf_1 at commit 1664de3, its layout before pin access. The sizer's objective is the first
 row, printed as sleep_leakage.buffer_leakage_z_w.
 
-On the layout of commit a77539b the bench gives no figure at tt. A held low of parking H moved 1.247 mV
-over the last decade of step 1, against the bench's 1 mV, and the post script refused the run. The
-row sleep_rule_errors in signoff/pending says so.
+On the layout of commit a77539b the bench gave no figure at tt, as a held low of parking H moved 1.247
+mV over the last decade of step 1 against the bench's 1 mV. On the layout of the model of commit
+7246aa4, step 1 moves 0.91 mV and the bench gives its figures. The first four rows and the inverter at
+the rails read as in the table. The E stage driven by an H stage draws 1.02 and 1.03 uW in the two states that give a
+figure, where it drew 14.6 to 14.8 uW, and three chain figures find no gmin pair within 1 %, so the
+row sleep_rule_errors stays in signoff/pending.
 
 At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
 `signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV
@@ -202,5 +209,7 @@ data. The first
 stage reads the block's inputs, which are driven, and holds valid data after its first evaluate.
 Stage k holds valid data from its k-th evaluate on, so a pipeline flushes one stage a cycle and a
 pipeline of n stages gives valid outputs after n evaluates. The routed block's bench,
-benches/block_function.sp, parks both clocks at 0 V for four cycles and starts them again. At tt its q
-follows d from s1's first evaluate after waking, two cycles on (doc/block.md, reports/block.md).
+benches/block_function.sp, parks both clocks at 0 V for four cycles and starts them again. At tt, with
+the cell views of commit 3f0705c, its q followed d from s1's first evaluate after waking, two cycles
+on. With the present views it misreads cycles 8 and 17 after waking as in the running block
+(doc/block.md, reports/block.md).
