@@ -5,6 +5,7 @@
 #include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 
 #include "layout/access.hpp"
@@ -424,6 +425,48 @@ bool bridge_unequal_series() {
   return bridged;
 }
 
+bool profile_parts_in_order() {
+  // Each width lists the parts in order and stops at the first that is
+  // not satisfiable; the fitting width lists all five
+  const netlist::Cell cell = read_case("dcs_case_bridge");
+  layout::Options options;
+  options.profile = true;
+  std::ostringstream captured;
+  std::streambuf* saved = std::cout.rdbuf(captured.rdbuf());
+  layout::Result result;
+  try {
+    result = layout::place_and_route(cell, options);
+  } catch (...) {
+    std::cout.rdbuf(saved);
+    throw;
+  }
+  std::cout.rdbuf(saved);
+  std::cout << captured.str();
+  const std::vector<std::string> parts = {"placement", "sharing", "gates", "routing", "access"};
+  std::map<int, std::vector<std::string>> seen;
+  std::map<int, std::string> last_answer;
+  std::istringstream lines(captured.str());
+  std::string line;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string name, profile, sites_word, part_word, part, answer_word, answer, rlimit_word;
+    int sites = 0;
+    long long count = -1;
+    words >> name >> profile;
+    if (profile != "profile") continue;
+    words >> sites_word >> sites >> part_word >> part >> answer_word >> answer >> rlimit_word >> count;
+    if (count < 0 || (answer != "sat" && answer != "unsat" && answer != "unknown")) return false;
+    if (!last_answer[sites].empty() && last_answer[sites] != "sat") return false;
+    seen[sites].push_back(part);
+    last_answer[sites] = answer;
+  }
+  for (const auto& [sites, listed] : seen)
+    for (std::size_t i = 0; i < listed.size(); ++i)
+      if (listed[i] != parts[i]) return false;
+  return seen.count(result.sites) && seen[result.sites].size() == parts.size() &&
+         last_answer[result.sites] == "sat" && seen.size() == result.widths.size();
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -466,6 +509,7 @@ int main(int argc, char** argv) {
       {"staged_count_spent_fails", staged_count_spent_fails},
       {"staged_rlimit_one_fails", staged_rlimit_one_fails},
       {"bridge_unequal_series", bridge_unequal_series},
+      {"profile_parts_in_order", profile_parts_in_order},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {
