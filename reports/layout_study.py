@@ -9,6 +9,7 @@ one CSV row a run.
     python3 reports/layout_study.py --tool build/cmake/decalsize \
         --out build/study --csv reports/layout-study.csv --workers 6
     python3 reports/layout_study.py --table AFTER.csv BEFORE.csv
+    python3 reports/layout_study.py --profile-table PROFILE.csv
 
 Each call runs z3 on one thread; the time given is the call's user CPU
 time from the kernel, which for one thread is its time on one core.
@@ -168,6 +169,30 @@ def table(after_path, before_path):
     return "\n".join(lines)
 
 
+def profile_table(path):
+    """Markdown rows of the rlimit of each part, in millions, by width."""
+    parts = ["placement", "sharing", "gates", "routing", "access"]
+    lines = ["| cell | sites | " + " | ".join(parts) + " | shortening |",
+             "|---|---|" + "---|" * (len(parts) + 1)]
+    for name, row in read_rows(path).items():
+        widths = {}
+        for entry in row["profile"].split():
+            fields = entry.split(":")
+            if len(fields) != 4 or fields[1] not in parts:
+                raise ValueError("%s: garbled profile entry %s" % (name, entry))
+            sites, part, answer, count = fields
+            mark = "" if answer == "sat" else " " + answer
+            widths.setdefault(int(sites), {})[part] = "%.1f%s" % (int(count) / 1e6, mark)
+        if not widths:
+            raise ValueError("%s has no profile" % name)
+        last = max(widths)
+        for sites in sorted(widths):
+            cells = [widths[sites].get(part, "") for part in parts]
+            shortening = ("%.1f" % (int(row["shorten_rlimit"]) / 1e6)) if sites == last and row["shorten_rlimit"] else ""
+            lines.append("| %s | %d | %s | %s |" % (name, sites, " | ".join(cells), shortening))
+    return "\n".join(lines)
+
+
 # ----------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------
@@ -182,9 +207,14 @@ def main(argv):
     parser.add_argument("--only", nargs="*", default=None, help="cell names to run, all when absent")
     parser.add_argument("--table", nargs=2, metavar=("AFTER", "BEFORE"),
                         help="print the markdown table of two CSV files and run nothing")
+    parser.add_argument("--profile-table", metavar="CSV",
+                        help="print the markdown table of a --profile run's CSV and run nothing")
     options = parser.parse_args(argv)
     if options.table:
         print(table(*options.table))
+        return 0
+    if options.profile_table:
+        print(profile_table(options.profile_table))
         return 0
     if not (options.tool and options.out and options.csv):
         parser.error("--tool, --out and --csv are needed for a run")

@@ -87,6 +87,21 @@ class TableCases(unittest.TestCase):
         self.assertIn("| a |  | 5 | 7 sites | 20.0 s | 6 sites | 11.6 s | 5 |", text)
         self.assertIn("| b |  |  | not run | not run | unknown at 16 | 400.0 s | 9 |", text)
 
+    def test_profile_table(self):
+        header = ",".join(layout_study.FIELDS) + "\n"
+        path = self.write("profile.csv", header +
+                          "a,,fit,6,5,5,2.1,1,21000000,,,5:placement:sat:100000 5:gates:unsat:2000000 "
+                          "6:placement:sat:100000 6:access:sat:3000000,\n")
+        text = layout_study.profile_table(path)
+        self.assertIn("| a | 5 | 0.1 |  | 2.0 unsat |  |  |  |", text)
+        self.assertIn("| a | 6 | 0.1 |  |  |  | 3.0 | 21.0 |", text)
+
+    def test_garbled_profile_fails(self):
+        header = ",".join(layout_study.FIELDS) + "\n"
+        path = self.write("profile.csv", header + "a,,fit,6,5,5,2.1,1,1,,,5:wiring:sat:1,\n")
+        with self.assertRaises(ValueError):
+            layout_study.profile_table(path)
+
     def test_garbled_csv_fails(self):
         path = self.write("garbled.csv", "cell,sites\na,6\n")
         with self.assertRaises(ValueError):

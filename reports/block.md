@@ -62,8 +62,9 @@ its 1. The same block with the cell views of commit 3f0705c read every cycle rig
 its evaluate on cycles whose data changes. With the views of commit 3f0705c, a run of the same deck
 with probes on the stage outputs read x1_n at 0.66 V at the end of evaluate 8, where it should stand
 near 1.4 V. The routed wires add to each stage's load, now 14.63 um on x1 and 19.65 um on x1_n. The
-hold bench's single stage with 2 fF loads resolves at ss in 769 ps of the 1250 ps evaluate. The rows block_function_400mhz_ss and block_wake_400mhz_ss stand in
-signoff/pending until the sizer (order of work, step 5) sizes the buffer for the block.
+hold bench's single stage with 2 fF loads resolves at ss in 769 ps of the 1250 ps evaluate. The rows
+block_function_400mhz_ss and block_wake_400mhz_ss stand in signoff/pending until the sizer (order of
+work, step 5) sizes the buffer for the block.
 
 The phase_swap fault swaps PC and PCBAR on s2 in the block's netlist, rebuilds the block and fails
 block_function_400mhz_tt. With the views of commit 3f0705c it passed in the faults check. With the
