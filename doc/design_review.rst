@@ -199,13 +199,15 @@ parking Z the block sleep state.
      - The generator draws drc errors at sizes that the sizer can reach: licon.2 on the trial CDL,
        poly.4 and met1.4 on four drawn size sets, and poly.1a and li.1 on a spread of sizes. It also
        refused an n and a p finger whose widths sum over 1.315 um.
-     - mended for every size that it draws. Five sizes of the spread, and dcs_case_poly4 since the
-       pin access of S9, are drawn at no width, z3 giving unknown.
+     - mended for every size that it draws. Three sizes of the spread, dcs_case_poly4, and the speed
+       cases dcs_case_majority and dcs_case_buf_two are drawn at no width, z3 giving unknown
+       (reports/layout.md section 6).
      - A generated layout that fails drc is a generator defect, kept as a case in tests/cases and
        judged by ``signoff run signoff/cases.toml --only drc,lvs`` in the cases stage of .ci/run.
        Each rule of the model has a ctest case at and just past its limit.
      - signoff/cases.toml and reports/layout.md, section 4. ``cases:drc:dcs_case_spread_09`` and the
-       eleven rows like it keep the undrawn sizes open.
+       eleven rows like it keep the undrawn sizes open, and ``plan:row:layout_speed`` the model's
+       speed.
    * - S7
      - Rows judged by spec name alone hide a step that breaks tt under a key pending for ss, and at
        1 GHz the worst delay is undefined at ss.

@@ -88,7 +88,7 @@ committed.
 | benches | ngspice decks for the specification's rows and the studies |
 | block | the block's Verilog netlist, OpenROAD Tcl, cell GDS, merge, extraction and picture scripts |
 | signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp, pin access among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp, pin access among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |

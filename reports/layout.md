@@ -2,48 +2,52 @@
 
 ## 1. Run
 
-The figures of sections 2 and 3 come from `make -j8 all` with the generator of commit a77539b, on an
-8-core machine that other jobs shared, where each `decalsize layout` call runs z3 on one thread with
-seed 1. The rlimit is 1,000,000,000 for each width and 20,000,000 for each of at most 8 wire-shortening
-steps. The elapsed time is the shell's for the whole `make all`, the tool's build included.
+The figures of sections 2, 3, 4.4 and 6 come from `reports/layout_study.py` with the generator of
+commit 7246aa4, on an 8-core machine shared with other jobs, six calls side by side. Each
+`decalsize layout` call runs z3 on one thread with seed 1. The rlimit is 1,000,000,000 for each width
+and 20,000,000 for each of at most 8 sharing steps and 8 wire-shortening steps. The time given is the
+call's user CPU time, which for one thread is its time on one core. The figures before this model
+come from the same script with the generator of commit 3f0705c, three calls side by side. The CSV
+files are reports/layout-study.csv and reports/layout-study-3f0705c.csv.
 
 ## 2. Results
 
 The table lists each cell's width against the lower bound computed outside z3.
 
-| cell | lower bound | widths refuted | width found | wire cost | shortening steps |
-|---|---|---|---|---|---|
-| dcs_tap_1 | fixed | none | 1 site | none | none |
-| dcs_inv_1 | 3 sites | none | 3 sites | 4605 nm | 8 |
-| dcs_cdcal_buf_1 | 9 sites | 9, 10, 11 | 12 sites | 32470 nm | 0 |
+| cell | lower bound | widths refuted | width found | time | before, 3f0705c | shared nodes | nodes not shared |
+|---|---|---|---|---|---|---|---|
+| dcs_tap_1 | fixed | none | 1 site | none | 1 site | none | none |
+| dcs_inv_1 | 3 sites | none | 3 sites | 0.7 s | 3 sites | none | none |
+| dcs_cdcal_buf_1 | 9 sites | 9, 10, 11 | 12 sites | 45.6 s | 12 sites | head (p) | foot (n), PC (p) |
 
-`make all` took 55 s, nearly all of it in dcs_cdcal_buf_1 at its start sizes (reports/start.md),
-within the plan's budget of 60 s for one central cell on one core. The all-minimum buffer,
-tests/cases/dcs_case_minimum.cdl, fits 11 sites in 66 s, one site more than before the pin access of
-section 5. z3 runs with its older arithmetic solver (smt.arith.solver 2). The buffer's shortening steps
-found no shorter wiring within their rlimit.
+dcs_cdcal_buf_1 took 45.6 s of one core against the plan's 60 s, and its width is unchanged. Its
+sharing and wire-shortening steps found nothing within their rlimit. A node is shareable where two or
+more fingers of one row meet at it, and shared where two of them meet at one diffusion contact or
+through a bridge (section 6.4). The .mag header lists each shareable node under SHARE.
 
 ## 3. Bounds
 
-The lower bound is the greatest of three counts. Only fingers of one width abut, so each diffusion row
-needs one slot per finger and two more per break between its Euler chains, counted for each width on
-its own. Where no column may stack an n and a p gate contact, as in dcs_cdcal_buf_1 whose
-widest fingers sum to 1.31 um against 0.835 um, n and p fingers need columns of their own unless they share a gate
-net. The gate contacts of two nets then stand 575 nm apart on the routing grid, and six nets need 9
-sites. A branch may run on li1 or, from an mcon at its terminal, on met1. The width between the bound
-and the width found failed on the li1 spacing. A trial with the li1 spacing constraints removed, before
-the met1 branches were added, fitted the buffer at 9 sites.
+The lower bound is the greatest of three counts. Each diffusion row needs one slot per finger, one more
+for each join between Euler chains of fingers that meet at a node of the row, and two more for each
+break between parts of the row that share no node. The chains are counted for each width on its own,
+as only fingers of one width abut, and chains of two widths join through a bridge of one empty slot
+(section 6.4). Where no column may stack an n and a p gate contact, as in dcs_cdcal_buf_1 whose
+widest fingers sum to 1.31 um against 0.835 um, n and p fingers need columns of their own unless they
+share a gate net. The gate contacts of two nets then stand 575 nm apart on the routing grid, and six
+nets need 9 sites.
 
-The bound leaves out the rule that keeps shapes of one net apart or merged at the least width, and the
-crossed gate contact levels of cells with Wn + Wp over 1.315 um. On the spread of section 4.3 it fell 3
-to 7 sites short of the width found, and z3 refutes each width between in turn.
+The bound leaves out the routing and the pin access. On the buffer at its start sizes the placement
+with its gate contacts refutes 9 sites before routing is tried, and in the trials of section 6.1 met1
+refuted 10 and 11. The two points of the spread that are drawn lie 4 and 6 sites over the bound
+(section 6.3).
 
 ## 4. Layout test cases
 
 ### 4.1 Cases
 
 The layout test cases hold the netlist of dcs_cdcal_buf_1 at sizes where the generator drew drc errors
-or drew nothing. Each is a CDL in tests/cases named dcs_case_*. `make cases` generates their views under
+or drew nothing, and four cells of the model's speed study in section 6: dcs_case_bridge,
+dcs_case_unique, dcs_case_majority and dcs_case_buf_two. Each is a CDL in tests/cases named dcs_case_*. `make cases` generates their views under
 build/cases and judges them beside dcs_tap_1 with `signoff run signoff/cases.toml --only drc,lvs`. A
 case whose views fail to generate is left without them, and signoff judges it missing. No library or
 block takes the cases.
@@ -115,9 +119,10 @@ of the six points of 10 fingers.
 
 ### 4.4 make cases
 
-`make -j8 cases` from an empty build/cases with the generator of commit a77539b and the access
-finder of commit 4221f1f, on the 8-core machine, took 7 min 34 s of wall time and 36.9 min of CPU
-time. CI runs it with one job per core. The widths and verdicts are listed below.
+The views judged below are those of the layout study of section 1, with the generator of commit
+7246aa4, copied to build/cases and judged with `signoff run signoff/cases.toml --only drc,lvs`. CI
+draws them again in `make cases`, with the same seed and rlimit. The widths and verdicts are listed
+below.
 
 | cells | sites | drc | lvs |
 |---|---|---|---|
@@ -127,15 +132,20 @@ time. CI runs it with one job per core. The widths and verdicts are listed below
 | dcs_case_licon_poly4 | 12 | pass | pass |
 | dcs_case_met1_inner | 12 | pass | pass |
 | dcs_case_met1_edge | 13 | pass | pass |
+| dcs_case_spread_12 | 18 | pass | pass |
+| dcs_case_spread_16 | 16 | pass | pass |
+| dcs_case_bridge | 6 | pass | pass |
+| dcs_case_unique | 4 | pass | pass |
 | dcs_case_poly4 | none, unknown at 16 | fail, no views | fail, no views |
-| dcs_case_spread_09, 12, 13, 14 and 16 | none, unknown at 14, 17, 19, 16 and 15 | fail, no views | fail, no views |
+| dcs_case_spread_09, 13 and 14 | none, unknown at 15, 20 and 17 | fail, no views | fail, no views |
+| dcs_case_majority | none, unknown at 12 | fail, no views | fail, no views |
+| dcs_case_buf_two | none, unknown at 18 | fail, no views | fail, no views |
 
-Before pin access the generator drew dcs_case_poly4 at 15 sites. With the access points z3 refutes 12
-to 15 sites and gives unknown at 16 within its rlimit. dcs_case_trial and dcs_case_met1_edge take one
-site more than in section 4.2. The cases without views stand in signoff/pending, so
-`signoff run signoff/cases.toml --only drc,lvs` ends SIGNOFF PARTIAL with drc and lvs open, and exit
-0. The plan's budget for the layout cases is 5 minutes. Each call that ends in unknown spends several
-minutes before it fails, so the cases stage overruns that budget until the model is faster.
+dcs_case_spread_12 and dcs_case_spread_16 are drawn for the first time since pin access. The cases
+without views stand in signoff/pending, so `signoff run signoff/cases.toml --only drc,lvs` ends
+SIGNOFF PARTIAL with drc and lvs open, and exit 0. The plan's budget for the layout cases is 5
+minutes. Each call that ends in unknown spends 1.5 to 7.5 minutes of one core before it fails, so the
+cases stage overruns that budget.
 
 ## 5. Pin access
 
@@ -175,3 +185,188 @@ The ctest cases are listed below.
 | access_point_bad_input | an unknown pin, a width off the site grid and a pin with no point fail |
 | trial_pin_blocked | pin A and the met1 over it as the trial block's LEF gave them: no point |
 | pin_access_minimum | the all-minimum buffer: every pin has a point in every orientation |
+
+## 6. Model speed and diffusion sharing
+
+### 6.1 Where the time goes
+
+`decalsize layout --profile` adds the parts of the model to one z3 solver one after another at each
+width and prints the rlimit that each check spends. The parts are the placement of fingers, diffusion
+sharing, gate contacts with their poly, routing on li1 and met1 with its mcons, and pin access. A part
+that ends unsat ends the profile of that width, so later parts show no figure there. The rlimit of the
+sharing and shortening steps is given in the last column. The table below comes from the layout study
+with --profile, generator of commit 7246aa4. Figures are in millions.
+
+| cell | sites | placement | sharing | gates | routing | access | shortening |
+|---|---|---|---|---|---|---|---|
+| dcs_study_buf_1111 | 9 | 0.0 | 0.0 | 0.4 | 31.6 unsat |  |  |
+| dcs_study_buf_1111 | 10 | 0.0 | 0.0 | 0.6 | 133.7 | 151.1 unsat |  |
+| dcs_study_buf_1111 | 11 | 0.0 | 0.0 | 0.4 | 124.2 | 1000.0 unknown | 41.3 |
+| dcs_study_buf_2222 | 14 | 0.1 | 0.3 | 43.6 unsat |  |  |  |
+| dcs_study_buf_2222 | 15 | 0.1 | 0.2 | 85.8 unsat |  |  |  |
+| dcs_study_buf_2222 | 16 | 0.1 | 0.1 | 4.8 | 1000.0 unknown |  |  |
+| dcs_case_trial | 10 | 0.0 | 0.0 | 2.9 unsat |  |  |  |
+| dcs_case_trial | 11 | 0.0 | 0.1 | 0.7 | 189.8 unsat |  |  |
+| dcs_case_trial | 12 | 0.0 | 0.1 | 1.1 | 465.0 unsat |  |  |
+| dcs_case_trial | 13 | 0.0 | 0.1 | 0.8 | 475.1 | 579.4 unsat |  |
+| dcs_case_trial | 14 | 0.0 | 0.1 | 0.9 | 345.8 | 1000.0 unknown | 41.6 |
+| dcs_case_poly4 | 12 | 0.1 | 0.1 | 2.2 | 81.9 unsat |  |  |
+| dcs_case_poly4 | 13 | 0.1 | 0.1 | 1.7 | 534.7 unsat |  |  |
+| dcs_case_poly4 | 14 | 0.1 | 0.1 | 1.3 | 1000.0 unknown |  |  |
+| dcs_case_poly4 | 15 | 0.1 | 0.1 | 0.5 | 1000.0 unknown |  |  |
+| dcs_case_poly4 | 16 | 0.1 | 0.1 | 0.4 | 1000.0 unknown |  |  |
+| dcs_case_licon_poly4 | 9 | 0.0 | 0.0 | 0.7 unsat |  |  |  |
+| dcs_case_licon_poly4 | 10 | 0.0 | 0.0 | 1.2 | 29.6 unsat |  |  |
+| dcs_case_licon_poly4 | 11 | 0.0 | 0.0 | 0.8 | 132.5 | 367.2 unsat |  |
+| dcs_case_licon_poly4 | 12 | 0.0 | 0.0 | 0.4 | 265.2 | 662.8 | 41.5 |
+| dcs_case_met1_inner | 9 | 0.0 | 0.1 | 0.6 unsat |  |  |  |
+| dcs_case_met1_inner | 10 | 0.0 | 0.1 | 0.5 | 71.3 unsat |  |  |
+| dcs_case_met1_inner | 11 | 0.0 | 0.0 | 0.4 | 297.4 | 214.4 unsat |  |
+| dcs_case_met1_inner | 12 | 0.0 | 0.0 | 0.4 | 216.3 | 721.7 | 41.3 |
+| dcs_case_met1_edge | 10 | 0.0 | 0.0 | 1.5 unsat |  |  |  |
+| dcs_case_met1_edge | 11 | 0.0 | 0.0 | 3.6 | 23.4 unsat |  |  |
+| dcs_case_met1_edge | 12 | 0.0 | 0.0 | 0.9 | 1000.0 unknown |  |  |
+| dcs_case_met1_edge | 13 | 0.0 | 0.0 | 1.2 | 693.9 | 1000.0 unknown | 41.6 |
+| dcs_case_majority | 8 | 0.1 | 0.6 unsat |  |  |  |  |
+| dcs_case_majority | 9 | 0.1 | 0.9 | 0.5 unsat |  |  |  |
+| dcs_case_majority | 10 | 0.1 | 0.2 | 1.8 | 355.0 unsat |  |  |
+| dcs_case_majority | 11 | 0.1 | 0.6 | 2.1 | 595.7 unsat |  |  |
+
+Placement and diffusion sharing cost under a million at every width. The gate contacts refute the
+narrowest widths, mostly for under 4 million, and for 44 and 86 million on the buffer at two fingers.
+Routing and pin access spend nearly all the rest. The profile's checks, each added to the last, end
+unknown at some widths that the search itself decides in one check of the whole model, such as
+dcs_study_buf_1111 at 11 sites and dcs_case_trial at 14. The profile's solver also shares z3's context
+with the search, and a run with --profile may end otherwise than one without: dcs_case_majority, which
+the search refutes at 11 sites, ended unknown at 11 sites under --profile. The CSV is
+reports/layout-study-profile.csv. Two
+checks on dcs_cdcal_buf_1 at 10 and 11 sites, made on copies of the generator of commit 58d9f8c with
+parts of the routing moved out, found li1 with its mcons satisfiable at both widths in under 7 million.
+Only the met1 spacing, checked together with the pin access, refuted them.
+
+### 6.2 Changes to the model
+
+The changes below keep every answer of the model exact. None raises the rlimit.
+
+| change | what it does |
+|---|---|
+| parts | the model is built as five lists of facts, so that each can be measured and the placement solved alone |
+| placement first | at each width the placement, diffusion sharing and gate contacts are solved alone first. A width that they refute is refuted, as the whole model holds those facts |
+| staged search | `--search staged` solves the placement and then the whole model with that placement as assumptions. A placement that cannot be routed is refused through the assumptions that z3 names in its core, each narrowed by checks under their own count that drop a literal only when the rest is refuted. A check that ends unknown keeps the literal, and a count of placements at each width ends the run when spent |
+| named terms | each deep term of a slot's nets and each box's corners is given a name, so that spacing facts share one variable |
+| one box for an mcon | an object's met1 at the trunk or at its terminal is one box, as it never has both, and one cut; this halves those pairs |
+| pruned pairs | cuts that can never come within the mcon spacing are not paired |
+| absent pads | the choices of a gate contact that does not exist are fixed |
+| symmetry | devices alike in row, width, gate and diffusion nets keep their CDL order, beside the mirror of the first finger and the order of a device's fingers |
+| bridges | fingers of unequal width share a node through a bridge of one empty slot (section 6.4) |
+| sharing steps | after the width is found, steps under their own count ask for fewer diffusion contacts before the wire is shortened |
+
+The staged search is exact but slower here. On dcs_cdcal_buf_1, with the generator of commit 7246aa4,
+it refused 49 placements at 10 sites for 1.04 billion of rlimit, then spent its count of 400
+placements at 11 sites and stopped after 14 min 24 s of one core. The whole model draws the cell at 12
+sites in 45.6 s. Each refusal costs several checks to narrow its core, most of them ending unknown or
+satisfiable. The default is therefore the whole model after the placement check. ctest case
+staged_equals_whole runs dcs_case_bridge both ways: the staged search refuses placements at 5 sites
+in routing and both end at 6 sites.
+
+Three trials were made on uncommitted variants of the generator and left out. On a variant of commit
+7246aa4, a net swap that maps the netlist onto itself (A with A_N and Y with Y_N) used to order MN1
+before MN2 spent 41, 113 and 208 million on dcs_cdcal_buf_1 at 10, 11 and 12 sites, against 43, 103
+and 187 million without it. On a variant before commit 58d9f8c, z3's own core minimisation
+(core.minimize) took about 25 s for a core, outside the rlimit count, so it cannot be bounded by a
+count. On another, a hard rule that every shareable node be shared widened dcs_cdcal_buf_1 to 13 sites
+and took 88 s.
+
+### 6.3 The buffer at one and two fingers in every group
+
+The table below gives dcs_cdcal_buf_1 at its start widths with one or two fingers in each group
+(pulldown, foot, latch, head), the library cells and the layout cases, before (commit 3f0705c) and after
+(commit 7246aa4). It was printed by `reports/layout_study.py --table`. A time is one core's.
+
+| cell | fingers | bound | before | time before | after | time after | refuted after |
+|---|---|---|---|---|---|---|---|
+| dcs_study_buf_1111 | 1-1-1-1 | 9 | 11 sites | 45.3 s | 11 sites | 55.2 s | 9 10 |
+| dcs_study_buf_1112 | 1-1-1-2 | 9 | 12 sites | 76.3 s | 12 sites | 45.8 s | 9 10 11 |
+| dcs_study_buf_1121 | 1-1-2-1 | 10 | 14 sites | 214.7 s | 14 sites | 142.2 s | 10 11 12 13 |
+| dcs_study_buf_1122 | 1-1-2-2 | 11 | unknown at 15 | 245.7 s | 16 sites | 213.3 s | 11 12 13 14 15 |
+| dcs_study_buf_1211 | 1-2-1-1 | 9 | 13 sites | 108.2 s | 13 sites | 49.0 s | 9 10 11 12 |
+| dcs_study_buf_1212 | 1-2-1-2 | 10 | 14 sites | 136.0 s | 14 sites | 92.7 s | 10 11 12 13 |
+| dcs_study_buf_1221 | 1-2-2-1 | 11 | unknown at 15 | 249.6 s | 16 sites | 221.6 s | 11 12 13 14 15 |
+| dcs_study_buf_1222 | 1-2-2-2 | 12 | unknown at 16 | 284.5 s | 17 sites | 274.5 s | 12 13 14 15 16 |
+| dcs_study_buf_2111 | 2-1-1-1 | 10 | unknown at 14 | 224.8 s | 14 sites | 181.4 s | 10 11 12 13 |
+| dcs_study_buf_2112 | 2-1-1-2 |  | 15 sites | 188.2 s | unknown at 15 | 256.5 s | 11 12 13 14 |
+| dcs_study_buf_2121 | 2-1-2-1 |  | unknown at 15 | 227.5 s | unknown at 16 | 348.1 s | 12 13 14 15 |
+| dcs_study_buf_2122 | 2-1-2-2 |  | unknown at 15 | 179.6 s | unknown at 17 | 393.3 s | 13 14 15 16 |
+| dcs_study_buf_2211 | 2-2-1-1 |  | unknown at 16 | 294.9 s | unknown at 16 | 317.8 s | 11 12 13 14 15 |
+| dcs_study_buf_2212 | 2-2-1-2 |  | unknown at 16 | 236.6 s | unknown at 17 | 395.1 s | 12 13 14 15 16 |
+| dcs_study_buf_2221 | 2-2-2-1 |  | unknown at 16 | 231.8 s | unknown at 17 | 369.2 s | 13 14 15 16 |
+| dcs_study_buf_2222 | 2-2-2-2 |  | unknown at 16 | 195.9 s | unknown at 18 | 443.3 s | 14 15 16 17 |
+| dcs_inv_1 |  | 3 | 3 sites | 0.2 s | 3 sites | 0.7 s | none |
+| dcs_cdcal_buf_1 |  | 9 | 12 sites | 68.8 s | 12 sites | 45.6 s | 9 10 11 |
+| dcs_case_minimum |  | 9 | 11 sites | 71.1 s | 11 sites | 38.5 s | 9 10 |
+| dcs_case_trial |  | 10 | 14 sites | 170.0 s | 14 sites | 110.5 s | 10 11 12 13 |
+| dcs_case_poly4 |  |  | unknown at 16 | 333.6 s | unknown at 16 | 358.9 s | 12 13 14 15 |
+| dcs_case_licon_poly4 |  | 9 | 12 sites | 59.6 s | 12 sites | 45.2 s | 9 10 11 |
+| dcs_case_met1_inner |  | 9 | 12 sites | 48.7 s | 12 sites | 56.2 s | 9 10 11 |
+| dcs_case_met1_edge |  | 10 | 13 sites | 178.2 s | 13 sites | 148.5 s | 10 11 12 |
+| dcs_case_spread_09 |  |  | unknown at 14 | 180.1 s | unknown at 15 | 266.2 s | 13 14 |
+| dcs_case_spread_12 |  | 12 | unknown at 17 | 282.7 s | 18 sites | 386.9 s | 12 13 14 15 16 17 |
+| dcs_case_spread_13 |  |  | unknown at 19 | 328.5 s | unknown at 20 | 454.1 s | 13 14 15 16 17 18 19 |
+| dcs_case_spread_14 |  |  | unknown at 16 | 232.2 s | unknown at 17 | 309.8 s | 12 13 14 15 16 |
+| dcs_case_spread_16 |  | 12 | unknown at 15 | 254.5 s | 16 sites | 243.2 s | 12 13 14 15 |
+| dcs_case_majority |  |  | unknown at 12 | 130.4 s | unknown at 12 | 82.8 s | 8 9 10 11 |
+| dcs_case_bridge |  | 5 | 6 sites | 4.5 s | 6 sites | 2.1 s | 5 |
+| dcs_case_unique |  | 4 | 4 sites | 1.8 s | 4 sites | 3.4 s | none |
+| dcs_case_buf_two |  |  | not run | not run | unknown at 18 | 401.2 s | 14 15 16 17 |
+
+### 6.4 Diffusion sharing
+
+Fingers of one width abut at a shared contact, as before. Fingers of unequal width may not abut
+(doc/cells.md), so the model now lets them meet through a bridge: an empty slot between two contacts
+of one node, across which the diffusion runs at the narrower width. The right contact is left out, as
+the diffusion joins the two. Each finger's diffusion reaches 0.3 um past its gate at full width, and
+the step stands 0.47 um from the other gate. dcs_case_bridge, a NAND2 with MN1 0.52 um and MN2 0.61 um
+in series, is drawn at 6 sites with node middle bridged, and passes drc and lvs (section 4.4).
+
+The shared nodes of each cell are listed in section 2 and in the study's CSV. In dcs_cdcal_buf_1 head is
+shared and foot and PC are not. The sharing steps found no layout with fewer contacts within their
+rlimit on any cell of the study. The model does not ask that every shareable node be shared, as that
+rule widened the buffer in the trial of section 6.2.
+
+### 6.5 Tests
+
+The ctest cases of the model's speed and shape are listed below.
+
+| case | shows |
+|---|---|
+| buffer_two_fingers_solved | dcs_case_buf_two, twelve fingers, within the default rlimit; a listed miss |
+| twelve_transistors_solved | dcs_case_majority within the default rlimit; a listed miss |
+| unique_placement_solvable | dcs_case_unique fits its bound of 4 sites, with one slot assignment, under the symmetry breaking |
+| staged_equals_whole | the staged search refuses placements of dcs_case_bridge at 5 sites and ends at the whole model's width |
+| staged_count_spent_fails | a count of one placement fails the staged search with a message |
+| staged_rlimit_one_fails | an rlimit of one fails the staged search as unknown |
+| bridge_unequal_series | node middle of dcs_case_bridge is shared |
+| lower_bound_unequal_abut | an unequal pair in series costs one slot over an equal pair |
+
+`make test` runs the cases labelled miss after the others, prints their verdict, and does not fail on
+them. tests/test_layout_study.py checks that every cell and case has a row of the study, with the lower
+bound at or under the width found.
+
+### 6.6 Listed misses
+
+The items below miss the issue's aims. Each stands in signoff/pending or in the closing note.
+
+| item | figure | pending row |
+|---|---|---|
+| the buffer at every set of one and two fingers a group within 60 s on one core | 3 of 16 within 60 s, 6 in 93 to 275 s, 7 unknown within the rlimit | plan:row:layout_speed |
+| the twelve-transistor case solved | dcs_case_majority unknown at 12 sites after 83 s | plan:row:layout_speed, cases:drc:dcs_case_majority |
+| ctest buffer_two_fingers_solved | unknown at 18 sites | cases:drc:dcs_case_buf_two |
+| ctest twelve_transistors_solved | unknown at 12 sites | cases:drc:dcs_case_majority |
+| diffusion shared wherever the netlist allows | foot and PC of dcs_cdcal_buf_1 not shared | plan:row:diffusion_sharing |
+| the lower bound against the width found | equal on dcs_inv_1 and dcs_case_unique, 1 site under on dcs_case_bridge, 2 to 5 under on the buffer's finger sets and 2 to 6 under on the other cases; the bound leaves out routing and pin access | none; section 3 |
+| dcs_study_buf_2112 | drawn at 15 sites by the generator of commit 3f0705c, unknown at 15 now | plan:row:layout_speed |
+| the staged search | slower than the whole model on the buffer, its count spent at 11 sites | none; section 6.2 |
+| the layout cases stage | over its 5-minute budget | none; section 4.4 |
+
+The gates that the issue asks of the model stay as they were. An unknown result still fails the call,
+and the rlimit of each width is 1,000,000,000 as before.
