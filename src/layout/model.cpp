@@ -1093,7 +1093,7 @@ std::uint64_t spent(const z3::solver& solver) {
   for (unsigned i = 0; i < statistics.size(); ++i)
     if (statistics.key(i) == "rlimit count")
       return statistics.is_uint(i) ? statistics.uint_value(i) : static_cast<std::uint64_t>(statistics.double_value(i));
-  return 0;
+  throw LayoutError("z3 gave no rlimit count in its statistics");
 }
 
 void add_part(z3::solver& solver, const Model& model, Part which) {

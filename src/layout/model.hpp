@@ -24,8 +24,8 @@ enum class Search { staged, whole };
 
 struct Options {
   unsigned rlimit         = 1000000000; // z3 resource count, each width
-  unsigned shorten_rlimit = 20000000;   // z3 resource count, each shortening step
-  int shorten_steps       = 8;          // shortening steps at most
+  unsigned shorten_rlimit = 20000000;   // z3 resource count, each sharing or shortening step
+  int shorten_steps       = 8;          // sharing steps and shortening steps, each at most
   unsigned seed           = 1;
   int extra_sites         = 12;         // widths tried past the lower bound
   int first_sites         = 0;          // start of the search; 0 is the lower bound
@@ -49,9 +49,9 @@ struct Result {
   int lower_bound_sites = 0;
   long wire_cost        = 0;
   int improvements      = 0;
+  int sharing_steps     = 0;
+  std::uint64_t shorten_count = 0;   // rlimit of the sharing and shortening steps
   std::vector<WidthTrial> widths;
-  std::uint64_t shorten_count = 0;
-  int sharing_steps = 0;
 };
 
 // Least sites that the rows can fit, computed without z3

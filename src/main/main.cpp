@@ -24,7 +24,8 @@ namespace {
 int usage() {
   std::cerr << "usage: decalsize layout CELL [--cells DIR] [--out DIR] [--rlimit N] [--shorten-rlimit N]\n"
                "                             [--extra-sites N] [--seed N] [--first-sites N]\n"
-               "                             [--placements N] [--search staged|whole] [--profile]\n"
+               "                             [--placements N] [--core-rlimit N] [--search staged|whole]\n"
+               "                             [--profile]\n"
                "  reads DIR/CELL.cdl (default cells/) and writes OUT/layout/CELL.mag,\n"
                "  OUT/lef/CELL.lef and OUT/lef/dcs_site.lef (default OUT build/)\n";
   return 2;
