@@ -347,6 +347,7 @@ The ctest cases of the model's speed and shape are listed below.
 | staged_rlimit_one_fails | an rlimit of one fails the staged search as unknown |
 | bridge_unequal_series | node middle of dcs_case_bridge is shared |
 | lower_bound_unequal_abut | an unequal pair in series costs one slot over an equal pair |
+| profile_parts_in_order | --profile lists the five parts in order at each width, stops at the first part not satisfiable, and lists all five at the width found |
 
 `make test` runs the cases labelled miss after the others, prints their verdict, and does not fail on
 them. tests/test_layout_study.py checks that every cell and case has a row of the study, with the lower
@@ -366,7 +367,10 @@ The items below miss the issue's aims. Each stands in signoff/pending or in the 
 | the lower bound against the width found | equal on dcs_inv_1 and dcs_case_unique, 1 site under on dcs_case_bridge, 2 to 5 under on the buffer's finger sets and 2 to 6 under on the other cases; the bound leaves out routing and pin access | none; section 3 |
 | dcs_study_buf_2112 | drawn at 15 sites by the generator of commit 3f0705c, unknown at 15 now | plan:row:layout_speed |
 | the staged search | slower than the whole model on the buffer, its count spent at 11 sites | none; section 6.2 |
-| the layout cases stage | over its 5-minute budget | none; section 4.4 |
+| the layout cases stage | over its 5-minute budget, 580 s in a CI run of commit 223a2c3 | none; section 4.4 |
+| the build and unit tests | over their 5-minute budget, 578 s in the same CI run, of which the two listed misses above take 438 s side by side | none |
+| the routed block at tt with the new views of dcs_cdcal_buf_1 | 2 of 16 cycles misread, margin -1.44 V, where the views of 3f0705c read all 16 | decalsize:spec:block_function_400mhz_tt |
+| the phase_swap fault | not judged, as its row fails without the fault | decalsize:faults:phase_swap |
 
 The gates that the issue asks of the model stay as they were. An unknown result still fails the call,
 and the rlimit of each width is 1,000,000,000 as before.
