@@ -1231,6 +1231,29 @@ Trial try_width(z3::context& context, z3::solver& whole, Model& model, const net
   }
 }
 
+// Steps that each ask for a lower objective than the best so far, until
+// one is not satisfiable within its count; returns the steps taken
+int improve(z3::solver& solver, const z3::expr& objective, int steps, z3::model& best, long& best_value) {
+  int taken = 0;
+  while (taken < steps) {
+    solver.push();
+    solver.add(objective < static_cast<int>(best_value));
+    const z3::check_result step = solver.check();
+    if (step != z3::sat) {
+      solver.pop();
+      break;
+    }
+    z3::model found = solver.get_model();
+    const long value = found.eval(objective, true).get_numeral_int64();
+    solver.pop();
+    if (value >= best_value) break;
+    best_value = value;
+    best = found;
+    ++taken;
+  }
+  return taken;
+}
+
 // Rlimit spent by each part of the model, added one after another
 void profile_width(z3::context& context, Model& model, const netlist::Cell& cell, const Options& options) {
   z3::solver solver(context);
@@ -1283,51 +1306,20 @@ Result place_and_route(const netlist::Cell& cell, const Options& options) {
     if (trial.answer == z3::unsat) continue;
 
     // Share more diffusion, then shorten wire with that placement kept,
-    // each step under its own count. Sharing goes on in the solver that
+    // each step under its own count. Both go on in the solver that
     // fitted the width, so that what it learnt there carries over.
-    z3::solver& sharer = whole;
-    configure(context, sharer, options.shorten_rlimit, options.seed);
+    z3::solver& solver = whole;
+    configure(context, solver, options.shorten_rlimit, options.seed);
     z3::model best = *trial.model;
+    const std::uint64_t shorten_start = spent(solver);
     long best_contacts = best.eval(model.contacts(), true).get_numeral_int64();
-    int sharing_steps = 0;
-    const std::uint64_t shorten_start = spent(sharer);
-    while (sharing_steps < options.shorten_steps) {
-      sharer.push();
-      sharer.add(model.contacts() < static_cast<int>(best_contacts));
-      const z3::check_result step = sharer.check();
-      if (step != z3::sat) {
-        sharer.pop();
-        break;
-      }
-      z3::model found = sharer.get_model();
-      sharer.pop();
-      best_contacts = found.eval(model.contacts(), true).get_numeral_int64();
-      best = found;
-      ++sharing_steps;
-    }
+    const int sharing_steps = improve(solver, model.contacts(), options.shorten_steps, best, best_contacts);
     result.sharing_steps = sharing_steps;
 
-    z3::solver& solver = whole;
     solver.push();
     for (const auto& choice : model.placement_choices()) solver.add(choice == best.eval(choice, true));
     long best_cost = best.eval(model.cost(), true).get_numeral_int64();
-    int improvements = 0;
-    while (improvements < options.shorten_steps) {
-      solver.push();
-      solver.add(model.cost() < static_cast<int>(best_cost));
-      const z3::check_result step = solver.check();
-      if (step != z3::sat) {
-        solver.pop();
-        break;
-      }
-      z3::model found = solver.get_model();
-      const long cost = found.eval(model.cost(), true).get_numeral_int64();
-      solver.pop();
-      if (cost >= best_cost) break;
-      best_cost = cost;
-      best = found;
-      ++improvements;
-    }
+    const int improvements = improve(solver, model.cost(), options.shorten_steps, best, best_cost);
     solver.pop();
     result.shorten_count = spent(solver) - shorten_start;
     result.geometry = model.extract(best, cell);
