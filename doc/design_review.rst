@@ -150,9 +150,11 @@ parking Z the block sleep state.
      - Sleep leakage is taken per input state with inputs at the rails. In a parked pipeline an E-parked
        stage is driven by H-parked outputs that float and drift from the rails, so its off devices, and
        static cells fed the same way, leak far more than the figure says.
-     - holds, and is measured. benches/sleep_leakage.sp at tt on the start of dcs_cdcal_buf_1: an
-       E-parked stage driven by an H-parked one leaks 14.6 uW to 14.8 uW against 2.72 pW with inputs
-       at the rails, and a dcs_inv_1 on a floating output up to 10.0 uW.
+     - holds, and is measured. benches/sleep_leakage.sp at tt on the start of dcs_cdcal_buf_1 as drawn
+       at commit 1664de3: an E-parked stage driven by an H-parked one leaks 14.6 uW to 14.8 uW against
+       2.72 pW with inputs at the rails, and a dcs_inv_1 on a floating output up to 10.0 uW. On the
+       layout of the model of commit 7246aa4 the driven E stage leaks 1.02 and 1.03 uW in the two
+       states that give a figure.
      - The figures of a block parked in E or H are printed beside the objective, which is parking Z
        (S4), where a stage leaks 6.57 fW. doc/cells.md section 6 tells a block to sleep in Z.
      - ``decalsize:spec:sleep_rule_errors`` for the driven state whose gmin pair never agrees, and

@@ -86,16 +86,17 @@ def run(tool, cell, cells, out, profile):
 
 
 def parse(cell, status, stdout, stderr, user_seconds):
+    """One CSV row; a line that reads as none of the tool's fails the row."""
     row = dict.fromkeys(FIELDS, "")
     row["cell"] = cell
     row["user_seconds"] = "%.1f" % user_seconds
-    refuted, profile, shared, not_shared = [], [], [], []
-    fit = 0
+    refuted, profile, shared, not_shared, unread = [], [], [], [], []
+    fit = None
     for line in stdout.splitlines():
         match = re.match(r".*: (\d+) sites (fit|do not fit) after \d+ placements, rlimit (\d+) in placement "
                          r"and (\d+) in routing", line)
         if match:
-            fit += int(match.group(3)) + int(match.group(4))
+            fit = (fit or 0) + int(match.group(3)) + int(match.group(4))
             if match.group(2) == "do not fit":
                 refuted.append(match.group(1))
             continue
@@ -114,12 +115,17 @@ def parse(cell, status, stdout, stderr, user_seconds):
         match = re.match(r".*: (\d+) sites do not fit$", line)
         if match:
             refuted.append(match.group(1))
+            continue
+        unread.append(line)
     row["refuted"] = " ".join(refuted)
-    row["fit_rlimit"] = str(fit)
+    row["fit_rlimit"] = "" if fit is None else str(fit)
     row["profile"] = " ".join(profile)
     row["shared"] = " ".join(shared)
     row["not_shared"] = " ".join(not_shared)
-    if status == 0 and row["sites"]:
+    if unread:
+        row["answer"] = "failed"
+        row["message"] = "unread line: " + unread[0]
+    elif status == 0 and row["sites"]:
         row["answer"] = "fit"
     else:
         row["answer"] = "failed"
@@ -221,17 +227,24 @@ def main(argv):
         parser.error("--tool, --out and --csv are needed for a run")
 
     study_cells = os.path.join(options.out, "cells")
-    os.makedirs(study_cells, exist_ok=True)
+    variants = {}
     jobs = []
     for counts in itertools.product([1, 2], repeat=len(GROUPS)):
         name, text = buffer_variant(counts)
-        with open(os.path.join(study_cells, name + ".cdl"), "w") as file:
-            file.write(text)
+        variants[name] = text
         jobs.append((name, study_cells, "-".join(map(str, counts))))
     jobs += [(cell, os.path.join(ROOT, "cells"), "") for cell in LIBRARY]
     jobs += [(cell, os.path.join(ROOT, "tests", "cases"), "") for cell in CASES]
     if options.only is not None:
+        unknown = set(options.only) - {entry[0] for entry in jobs}
+        if unknown:
+            parser.error("no cell of the study is named %s" % " ".join(sorted(unknown)))
         jobs = [entry for entry in jobs if entry[0] in options.only]
+    os.makedirs(study_cells, exist_ok=True)
+    for name, _, _ in jobs:
+        if name in variants:
+            with open(os.path.join(study_cells, name + ".cdl"), "w") as file:
+                file.write(variants[name])
 
     arguments = [(options.tool, cell, cells, os.path.join(options.out, cell), options.profile, fingers)
                  for cell, cells, fingers in jobs]

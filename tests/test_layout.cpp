@@ -355,18 +355,17 @@ void print_widths(const layout::Result& result) {
   std::cout << "width " << result.sites << " sites against a bound of " << result.lower_bound_sites << "\n";
 }
 
-bool buffer_two_fingers_solved() {
-  // Twelve fingers, two in every group, within the default rlimit
-  const layout::Result result = layout::place_and_route(read_case("dcs_case_buf_two"), layout::Options{});
+// Passes when the case is drawn within the default rlimit
+bool solved(const std::string& name) {
+  const layout::Result result = layout::place_and_route(read_case(name), layout::Options{});
   print_widths(result);
   return result.sites >= result.lower_bound_sites;
 }
 
-bool twelve_transistors_solved() {
-  const layout::Result result = layout::place_and_route(read_case("dcs_case_majority"), layout::Options{});
-  print_widths(result);
-  return result.sites >= result.lower_bound_sites;
-}
+// Twelve fingers, two in every group
+bool buffer_two_fingers_solved() { return solved("dcs_case_buf_two"); }
+
+bool twelve_transistors_solved() { return solved("dcs_case_majority"); }
 
 bool unique_placement_solvable() {
   // Only one slot assignment fits at the bound; symmetry breaking keeps it
@@ -396,21 +395,24 @@ bool staged_equals_whole() {
   return first.sites == second.sites && refused > 0;
 }
 
-bool staged_count_spent_fails() {
-  // One placement allowed where the bridge case needs three at 5 sites
-  layout::Options options;
+// Passes when the staged search fails on the bridge case with a message
+bool staged_fails(layout::Options options, const std::string& says) {
   options.search = layout::Search::staged;
-  options.placement_trials = 1;
   const netlist::Cell cell = read_case("dcs_case_bridge");
-  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "the count is spent");
+  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, says);
+}
+
+bool staged_count_spent_fails() {
+  // One placement allowed where the bridge case tries three at 5 sites
+  layout::Options options;
+  options.placement_trials = 1;
+  return staged_fails(options, "the count is spent");
 }
 
 bool staged_rlimit_one_fails() {
   layout::Options options;
-  options.search = layout::Search::staged;
   options.rlimit = 1;
-  const netlist::Cell cell = read_case("dcs_case_bridge");
-  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "unknown");
+  return staged_fails(options, "unknown");
 }
 
 bool bridge_unequal_series() {

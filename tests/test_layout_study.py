@@ -55,6 +55,24 @@ class ParseCases(unittest.TestCase):
         row = layout_study.parse("x", 0, "x: six sites, lower bound five\n", "", 1.0)
         self.assertEqual(row["answer"], "failed")
 
+    def test_unread_line_fails(self):
+        # A full run with one line that reads as none of the tool's
+        row = layout_study.parse("x", 0, FITTED + "x: seven sites found\n", "", 1.0)
+        self.assertEqual(row["answer"], "failed")
+        self.assertIn("unread line: x: seven sites found", row["message"])
+
+    def test_rlimit_not_printed_is_empty(self):
+        # The generator before this study printed no rlimit: no figure, not a zero
+        old = "x: 5 sites do not fit\nx: 6 sites, lower bound 5, wire cost 100 nm after 0 steps\n"
+        row = layout_study.parse("x", 0, old, "", 1.0)
+        self.assertEqual(row["answer"], "fit")
+        self.assertEqual(row["fit_rlimit"], "")
+        self.assertEqual(row["refuted"], "5")
+
+    def test_unknown_cell_refused(self):
+        with self.assertRaises(SystemExit):
+            layout_study.main(["--tool", "t", "--out", "unused", "--csv", "unused.csv", "--only", "dcs_case_none"])
+
     def test_variant_counts(self):
         name, text = layout_study.buffer_variant((2, 1, 1, 2))
         self.assertEqual(name, "dcs_study_buf_2112")

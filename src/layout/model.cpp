@@ -925,13 +925,7 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
   for (int row = 0; row < 2; ++row)
     for (int g = 1; g + 1 < sites_; ++g) {
       if (!truth(bridge_[row][g])) continue;
-      int width = 0;
-      for (int f = 0; f < fingers; ++f) {
-        const Finger& finger = facts_.fingers[f];
-        const int at = number(slot_[f]);
-        if (finger.row == row && (at == g - 1 || at == g + 1))
-          width = width == 0 ? finger.width : least_of({width, finger.width});
-      }
+      const int width = least_of({number(width_[row][g - 1]), number(width_[row][g + 1])});
       const int x1 = t::column_x(2 * g);
       const int x2 = t::column_x(2 * g + 2);
       if (row == row_n)

@@ -5,8 +5,9 @@
 *
 * The buffer at the start sizes of cells/dcs_cdcal_buf_1.cdl with every
 * device at two fingers, twelve fingers in all, the largest finger count
-* of the sizer's first steps. tests/test_layout.cpp solves it within the
-* default rlimit.
+* of the sizer's first steps. tests/test_layout.cpp asks that it be
+* drawn within the default rlimit; the model gives unknown at 18 sites,
+* a listed miss (reports/layout.md section 6.6).
 *
 .SUBCKT dcs_case_buf_two A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N
 *.PININFO A:I A_N:I PC:I PCBAR:I VGND:B VNB:B VPB:B VPWR:B Y:O Y_N:O

@@ -8,9 +8,10 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
-cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where five
-chain figures of parking E are withheld as signoff/pending says. A routed block of every row cell, placed and routed by OpenROAD, passes signoff's
-routed check and is simulated after extraction (doc/block.md). The sizer and Liberty characterisation
+cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where three
+chain figures of parking E are withheld as signoff/pending says. A routed block of every row cell,
+placed and routed by OpenROAD, passes signoff's routed check and is simulated after extraction
+(doc/block.md). The sizer and Liberty characterisation
 are not built yet, and stand in signoff/pending with every other part of the plan that is missing.
 doc/cells.md describes the template and the cells.
 

@@ -114,8 +114,9 @@ The layout that the model of commit 7246aa4 draws (reports/layout.md section 6) 
 stated 1.15 V, and 0.94 V at 1 GHz at tt. Both stand in signoff/pending for the sizer. In the routed
 block four stages in a row misread two of sixteen cycles at tt (reports/block.md).
 
-The held low at tt has the least margin, 0.334 V against 0.35 V on the present layout. At the end of an evaluate the low
-output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in hold pulls it down
+The held low at tt has the least margin, 0.334 V against 0.35 V on the present layout. At the end
+of an evaluate the low output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in
+hold pulls it down
 through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
 new layout of the cell must be run through the bench again. reports/start.md shows two layouts of
 nearby sizes whose held low rose to 0.37 V.
@@ -193,9 +194,9 @@ row, printed as sleep_leakage.buffer_leakage_z_w.
 On the layout of commit a77539b the bench gave no figure at tt, as a held low of parking H moved 1.247
 mV over the last decade of step 1 against the bench's 1 mV. On the layout of the model of commit
 7246aa4, step 1 moves 0.91 mV and the bench gives its figures. The first four rows and the inverter at
-the rails read as in the table. The E stage driven by an H stage draws 1.02 and 1.03 uW in the two states that give a
-figure, where it drew 14.6 to 14.8 uW, and three chain figures find no gmin pair within 1 %, so the
-row sleep_rule_errors stays in signoff/pending.
+the rails read as in the table. The E stage driven by an H stage draws 1.02 and 1.03 uW in the two
+states that give a figure, where it drew 14.6 to 14.8 uW, and three chain figures find no gmin pair
+within 1 %, so the row sleep_rule_errors stays in signoff/pending.
 
 At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
 `signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV

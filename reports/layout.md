@@ -8,7 +8,9 @@ commit 7246aa4, on an 8-core machine shared with other jobs, six calls side by s
 and 20,000,000 for each of at most 8 sharing steps and 8 wire-shortening steps. The time given is the
 call's user CPU time, which for one thread is its time on one core. The figures before this model
 come from the same script with the generator of commit 3f0705c, three calls side by side. The CSV
-files are reports/layout-study.csv and reports/layout-study-3f0705c.csv.
+files are reports/layout-study.csv and reports/layout-study-3f0705c.csv. The generator of commit
+3f0705c prints no rlimit, and the script of that run wrote 0 in the fit_rlimit column for it; that
+column of the 3f0705c file holds no figure. The script now leaves it empty.
 
 ## 2. Results
 
