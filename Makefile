@@ -10,7 +10,8 @@ CASES       := dcs_case_minimum dcs_case_trial dcs_case_poly4 dcs_case_licon_pol
                dcs_case_met1_inner dcs_case_met1_edge \
                dcs_case_spread_09 dcs_case_spread_12 dcs_case_spread_13 \
                dcs_case_spread_14 dcs_case_spread_16 \
-               dcs_case_bridge dcs_case_unique dcs_case_majority dcs_case_buf_two
+               dcs_case_bridge dcs_case_unique dcs_case_majority dcs_case_buf_two \
+               dcs_case_nand2_wide
 
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
@@ -48,7 +49,7 @@ KLAYOUT_PY  ?= $(PYTHON_EXE)
 
 all: $(MAGS) $(LEFS)
 
-# Cases labelled miss are listed misses (reports/layout.md section 6).
+# Cases labelled miss are listed misses (reports/layout.md sections 6 and 7).
 # They run and print their verdict, and their failure does not fail the
 # run; every other case must pass.
 test: all
@@ -112,10 +113,12 @@ $(BUILD)/layout $(BUILD)/lef:
 
 # ---- Layout test cases -----------------------------------------------------
 
-# Remove the old views first, so that a failed run leaves none to judge
+# Remove the old views first, so that a failed run leaves none to judge.
+# The cases are drawn by the discrete model, which decides every one of
+# them (reports/layout.md section 7).
 $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 	rm -f $(CASE_DIR)/layout/$*.mag $(CASE_DIR)/lef/$*.lef
-	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)
+	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR) --model discrete
 
 # ---- Routed block ----------------------------------------------------------
 

@@ -5,9 +5,9 @@ decalsize design-review cases
 1. Scope
 ========
 
-This table follows each case found against the plan in two reviews. The first review gave findings R1
-to R11 with a severity each. The second gave two cases without a severity. Each row names the test or
-run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
+This table follows each case found against the plan in three reviews. The first review gave findings R1
+to R11 with a severity each. The second gave cases S1 to S9, and the third cases S10 to S14. Each row
+names the test or run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
 with ``plan:`` is a row of the project's own.
 
 2. First review
@@ -243,3 +243,64 @@ parking Z the block sleep state.
        ``trial_pin_blocked`` (the trial's pin A and met1, no point found), ``access_point_spacing``,
        ``access_point_lane`` and ``access_point_own_metal``. The routed block of doc/block.md, with no DRT-0073 and no
        violation, passes signoff's routed check in every ``signoff run``.
+
+4. Third review
+===============
+
+The third review read the change of the plan that replaced the geometric layout model by the discrete
+model of architecture.md section 5.2. Its cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 30 23
+
+   * - id
+     - failing case
+     - status
+     - rule for the part
+     - covered by, or kept open by
+   * - S10
+     - The start misreads the routed block at tt and ss, and the block's q margin gives the sizer no
+       direction.
+     - open
+     - A repair phase raises the least high level of the CDCAL stage outputs until every required row
+       passes with its margin, within the area bound, and its result starts the leakage search.
+     - ``decalsize:spec:block_function_400mhz_tt`` and the block rows beside it, and
+       ``plan:row:sizing``
+   * - S11
+     - Rule clauses only between different nets bring back errors already mended: two mcons of one
+       net 0.115 um apart, licon.2 between gate contacts of one net, a 75 nm poly neck, licon.14 to a
+       neighbouring diffusion.
+     - answered
+     - Rules blind to nets (mcon.2, licon.2, licon.14, licon.9 with psdm.5a, poly.4) forbid a pair of
+       positions for any nets unless the two coincide. The least width and least area of one net's
+       merged shapes, and spacing after the notch filling, are judged on the drawn layout, and each
+       fault goes back to z3 as a clause (reports/layout.md section 7.3).
+     - ctest cases ``rule_mcon_spacing``, ``rule_licon_spacing`` and ``rule_licon_to_diffusion``
+       (one net too, at the rule and 5 nm closer), ``rule_li_spacing``, ``rule_met1_spacing``,
+       ``neck_least_width``, ``neck_notch_fill`` and ``neck_corner_overlap``; the layout study's drc
+       of every layout the discrete model draws (reports/layout.md section 7.5)
+   * - S12
+     - The sizer's first pulldown step draws a finger set that is refuted up to 14 sites and unknown
+       at 15, and an unknown ends the run.
+     - open
+     - The sizer passes its area bound to ``decalsize layout`` as the widest width; refuted up to it
+       is a rejected step, unknown within it an error.
+     - ``plan:row:widest``
+   * - S13
+     - A gate in seconds, an rlimit per width while a call refutes several widths, and reduction steps
+       outside the count make the layout's limit neither a count nor a bound on the call.
+     - answered for the discrete model
+     - One count bounds the whole call, widths and reduction steps together. A check that ends unknown
+       or a spent count in the width search ends the call with a message. The time is printed and
+       never tested.
+     - ctest cases ``discrete_count_one_fails`` and ``discrete_no_width_fits``; the count and CPU time
+       of every call in reports/layout.md section 7.5. The count is not set to the plan's 10 s, and
+       ``plan:row:layout_speed`` keeps that open.
+   * - S14
+     - Splitting a cell of more than sixteen fingers and abutting the parts leaves foot, head, PC and
+       PCBAR open across the seams.
+     - open
+     - Only the placement is split at the articulation points of the diffusion graph; the whole cell
+       is routed in one model with the parts' slots fixed.
+     - ``plan:row:layout_split``. No cell of the library has more than sixteen fingers yet.

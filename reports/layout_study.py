@@ -1,26 +1,33 @@
 # ======================================================================
 # layout_study.py
-# Layout speed and width study of the z3 model
+# Layout speed, width and sign-off study of both models
 # ======================================================================
 """Run `decalsize layout` on the library, the layout cases and the
 buffer at one and two fingers in every group, one call a core, and write
 one CSV row a run.
 
     python3 reports/layout_study.py --tool build/cmake/decalsize \
-        --out build/study --csv reports/layout-study.csv --workers 6
+        --out build/study --csv reports/layout-study.csv --workers 6 \
+        --model discrete --judge
     python3 reports/layout_study.py --table AFTER.csv BEFORE.csv
+    python3 reports/layout_study.py --table-models DISCRETE.csv GEOMETRIC.csv
     python3 reports/layout_study.py --profile-table PROFILE.csv
 
 Each call runs z3 on one thread; the time given is the call's user CPU
 time from the kernel, which for one thread is its time on one core.
+--model names the layout model of every call, geometric or discrete.
 With --profile every call also prints the rlimit that each part of the
 model spends at each width (src/layout/model.cpp, profile_width).
+With --judge, signoff's drc and lvs judge every layout drawn once all
+calls are done, through the configuration OUT/study.toml. The tap
+dcs_tap_1 is judged beside them from the views of `make all`.
 """
 
 import argparse
 import concurrent.futures
 import csv
 import itertools
+import json
 import os
 import re
 import subprocess
@@ -38,9 +45,14 @@ CASES    = ["dcs_case_minimum", "dcs_case_trial", "dcs_case_poly4", "dcs_case_li
             "dcs_case_met1_inner", "dcs_case_met1_edge", "dcs_case_spread_09", "dcs_case_spread_12",
             "dcs_case_spread_13", "dcs_case_spread_14", "dcs_case_spread_16", "dcs_case_majority",
             "dcs_case_bridge", "dcs_case_unique", "dcs_case_buf_two"]
+MODELS   = ["geometric", "discrete"]
 
-FIELDS = ["cell", "fingers", "answer", "sites", "lower_bound", "refuted", "user_seconds",
-          "fit_rlimit", "shorten_rlimit", "shared", "not_shared", "profile", "message"]
+FIELDS   = ["cell", "model", "fingers", "answer", "sites", "lower_bound", "refuted", "user_seconds",
+            "fit_rlimit", "shorten_rlimit", "rlimit_spent", "rlimit_count", "shared", "not_shared",
+            "drc", "lvs", "profile", "message"]
+
+# Columns that the CSV files of the geometric model alone lack
+ADDED    = ["model", "rlimit_spent", "rlimit_count", "drc", "lvs"]
 
 
 def buffer_variant(counts):
@@ -67,14 +79,42 @@ def buffer_variant(counts):
 
 
 # ----------------------------------------------------------------------
+# Lines of the tool
+# ----------------------------------------------------------------------
+# Each pattern matches the whole of a stdout line after "CELL: ". The
+# geometric width line is also read bare, as the generator before the
+# rlimit study printed it.
+WIDTH   = {"geometric": r"(\d+) sites (fit|do not fit)"
+                        r"(?: after \d+ placements, rlimit (\d+) in placement and (\d+) in routing)?",
+           "discrete":  r"(\d+) sites (fit|do not fit), rlimit (\d+) in placement and (\d+) in the whole model"}
+RESULT  = r"(\d+) sites, lower bound (\d+), wire cost .*?(?:rlimit (\d+) in shortening)?"
+SPENT   = r"rlimit (\d+) spent of a count of (\d+) in [\d.]+ s"
+PROFILE = r"profile sites (\d+) part (\w+) answer (\w+) rlimit (\d+)"
+NODE    = r"node (\S+) row (\w) fingers \d+ (shared|not shared)"
+
+
+# ----------------------------------------------------------------------
 # One call
 # ----------------------------------------------------------------------
-def run(tool, cell, cells, out, profile):
+def views(out, cell):
+    """Layout, LEF and site LEF that one call writes under its folder."""
+    return [os.path.join(out, "layout", cell + ".mag"), os.path.join(out, "lef", cell + ".lef"),
+            os.path.join(out, "lef", "dcs_site.lef")]
+
+
+def run(tool, cell, cells, out, profile, model):
     """Exit status, output, errors and user CPU seconds of one call."""
-    command = [tool, "layout", cell, "--cells", cells, "--out", out]
+    command = [tool, "layout", cell, "--cells", cells, "--out", out, "--model", model]
     if profile:
         command.append("--profile")
     os.makedirs(out, exist_ok=True)
+
+    # Remove the views of an earlier call first, so that --judge takes
+    # only a layout that this call drew
+    for path in views(out, cell):
+        if os.path.exists(path):
+            os.remove(path)
+
     stdout_path = os.path.join(out, "stdout.txt")
     stderr_path = os.path.join(out, "stderr.txt")
     with open(stdout_path, "w") as stdout, open(stderr_path, "w") as stderr:
@@ -85,38 +125,45 @@ def run(tool, cell, cells, out, profile):
         return process.returncode, stdout.read(), stderr.read(), usage.ru_utime
 
 
-def parse(cell, status, stdout, stderr, user_seconds):
-    """One CSV row; a line that reads as none of the tool's fails the row."""
+def parse(cell, status, stdout, stderr, user_seconds, model="geometric"):
+    """One CSV row; a line that reads as none of the model's fails the row."""
     row = dict.fromkeys(FIELDS, "")
     row["cell"] = cell
+    row["model"] = model
     row["user_seconds"] = "%.1f" % user_seconds
     refuted, profile, shared, not_shared, unread = [], [], [], [], []
     fit = None
+    prefix = cell + ": "
     for line in stdout.splitlines():
-        match = re.match(r".*: (\d+) sites (fit|do not fit) after \d+ placements, rlimit (\d+) in placement "
-                         r"and (\d+) in routing", line)
+        # A line of another cell is read as empty, and so as unread
+        text = line[len(prefix):] if line.startswith(prefix) else ""
+
+        match = re.fullmatch(WIDTH[model], text)
         if match:
-            fit = (fit or 0) + int(match.group(3)) + int(match.group(4))
-            if match.group(2) == "do not fit":
-                refuted.append(match.group(1))
+            sites, answer, placement, rest = match.groups()
+            if placement is not None:
+                fit = (fit or 0) + int(placement) + int(rest)
+            if answer == "do not fit":
+                refuted.append(sites)
             continue
-        match = re.match(r".*: (\d+) sites, lower bound (\d+), wire cost .*?(?:rlimit (\d+) in shortening)?$", line)
+        match = re.fullmatch(RESULT, text)
         if match:
             row["sites"], row["lower_bound"], row["shorten_rlimit"] = match.groups()
             continue
-        match = re.match(r".*: profile sites (\d+) part (\w+) answer (\w+) rlimit (\d+)", line)
+        match = re.fullmatch(SPENT, text)
+        if match:
+            row["rlimit_spent"], row["rlimit_count"] = match.groups()
+            continue
+        match = re.fullmatch(PROFILE, text)
         if match:
             profile.append("%s:%s:%s:%s" % match.groups())
             continue
-        match = re.match(r".*: node (\S+) row (\w) fingers \d+ (shared|not shared)", line)
+        match = re.fullmatch(NODE, text)
         if match:
             (shared if match.group(3) == "shared" else not_shared).append(match.group(1) + "/" + match.group(2))
             continue
-        match = re.match(r".*: (\d+) sites do not fit$", line)
-        if match:
-            refuted.append(match.group(1))
-            continue
         unread.append(line)
+
     row["refuted"] = " ".join(refuted)
     row["fit_rlimit"] = "" if fit is None else str(fit)
     row["profile"] = " ".join(profile)
@@ -134,22 +181,173 @@ def parse(cell, status, stdout, stderr, user_seconds):
 
 
 def job(arguments):
-    tool, cell, cells, out, profile, fingers = arguments
-    status, stdout, stderr, user_seconds = run(tool, cell, cells, out, profile)
-    row = parse(cell, status, stdout, stderr, user_seconds)
+    tool, cell, cells, out, profile, fingers, model = arguments
+    status, stdout, stderr, user_seconds = run(tool, cell, cells, out, profile, model)
+    row = parse(cell, status, stdout, stderr, user_seconds, model)
     row["fingers"] = fingers
     return row
+
+
+def write_rows(path, rows, header):
+    with open(path, "w", newline="") as file:
+        file.write(header + "\n")
+        writer = csv.DictWriter(file, fieldnames=FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+# ----------------------------------------------------------------------
+# Sign-off of the drawn layouts
+# ----------------------------------------------------------------------
+TAP       = "dcs_tap_1"
+TAP_VIEWS = ["build/layout/dcs_tap_1.mag", "build/lef/dcs_tap_1.lef", "build/lef/dcs_site.lef"]
+CHECKS    = ["drc", "lvs"]
+
+# Item status in report.json against the study's verdict. An error is a
+# check that could not run, which signoff fails too.
+STATUSES  = {"pass": "pass", "fail": "fail", "error": "fail"}
+
+# The corners and the tap are those of signoff/cases.toml. {folder} is
+# the study's out folder, and {{cell}} is signoff's own pattern.
+CONFIG = """\
+# Generated by reports/layout_study.py for the layout study in {folder}
+# Judged with --only drc,lvs. Corners and tap as in signoff/cases.toml.
+kind = "cells"
+kit  = "sky130"
+name = "{name}"
+
+# ----------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------
+[[corner]]
+name    = "tt"
+process = "tt"
+vdd     = 1.80
+temp    = 25
+
+[[corner]]
+name    = "ss"
+process = "ss"
+vdd     = 1.60
+temp    = 100
+
+# ----------------------------------------------------------------------
+# Drawn cells
+# ----------------------------------------------------------------------
+[library]
+cells     = [{cells}]
+layout    = "{folder}/{{cell}}/layout/{{cell}}.mag"
+schematic = ""
+lef       = ["{folder}/{{cell}}/lef/{{cell}}.lef", "{folder}/{{cell}}/lef/dcs_site.lef"]
+verilog   = ""
+tap       = "dcs_tap_1"
+
+[[cell]]
+name      = "dcs_tap_1"
+layout    = "build/layout/dcs_tap_1.mag"
+schematic = "cells/dcs_tap_1.cdl"
+lef       = ["build/lef/dcs_tap_1.lef", "build/lef/dcs_site.lef"]
+verilog   = "cells/dcs_tap_1.v"
+"""
+
+# One [[cell]] a drawn cell, for its schematic lies in one of three folders
+SCHEMATIC = """
+[[cell]]
+name      = "{cell}"
+schematic = "{schematic}"
+"""
+
+
+def project_path(path):
+    """A path as signoff reads it, from the project's root."""
+    return os.path.relpath(os.path.abspath(path), ROOT)
+
+
+def study_config(name, out, schematics):
+    """Configuration text that lists the tap and each drawn cell with its CDL."""
+    names = [TAP] + sorted(schematics)
+    text = CONFIG.format(folder=project_path(out), name=name,
+                         cells=",\n             ".join('"%s"' % cell for cell in names))
+    for cell in sorted(schematics):
+        text += SCHEMATIC.format(cell=cell, schematic=project_path(schematics[cell]))
+    return text
+
+
+def read_verdicts(path, name, cells):
+    """drc and lvs verdict of each cell in one signoff report.json.
+
+    A cell's verdict is fail when any of its items (CELL or CELL/RULE) is
+    not a pass. A missing section, item or cell, an item of no listed
+    cell and a status not known here all raise ValueError.
+    """
+    try:
+        with open(path) as file:
+            report = json.load(file)
+    except (OSError, ValueError) as error:
+        raise ValueError("signoff report %s can't be read: %s" % (path, error))
+    if not isinstance(report, dict) or report.get("name") != name:
+        raise ValueError("%s is not the report of configuration %s" % (path, name))
+    checks = report.get("checks")
+    verdicts = {cell: {} for cell in cells}
+    for check in CHECKS:
+        section = checks.get(check) if isinstance(checks, dict) else None
+        items = section.get("items") if isinstance(section, dict) else None
+        if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+            raise ValueError("%s has no %s section with items" % (path, check))
+
+        found = {}
+        for item in items:
+            cell = str(item.get("name", "")).split("/")[0]
+            if cell not in verdicts:
+                raise ValueError("%s: %s item %s is of no listed cell (%s)"
+                                 % (path, check, item.get("name"), item.get("text", "")))
+            if item.get("status") not in STATUSES:
+                raise ValueError("%s: %s item %s has the unread status %r"
+                                 % (path, check, item.get("name"), item.get("status")))
+            found.setdefault(cell, set()).add(STATUSES[item["status"]])
+        missing = [cell for cell in cells if cell not in found]
+        if missing:
+            raise ValueError("%s: %s judged no item of %s" % (path, check, " ".join(missing)))
+        for cell in cells:
+            verdicts[cell][check] = "fail" if "fail" in found[cell] else "pass"
+    return verdicts
+
+
+def judge(rows, out, model, schematics):
+    """Fill the drc and lvs columns from one signoff run; the tap's verdicts."""
+    name = "layout_study_" + model
+    drawn = {cell: schematic for cell, schematic in schematics.items()
+             if os.path.exists(views(os.path.join(out, cell), cell)[0])}
+    config = os.path.join(out, "study.toml")
+    with open(config, "w") as file:
+        file.write(study_config(name, out, drawn))
+
+    # Exit 1 is SIGNOFF FAIL, which a failed cell gives; 2 is a
+    # configuration that can't be read
+    log = os.path.join(out, "signoff.log")
+    with open(log, "w") as file:
+        status = subprocess.run(["signoff", "run", project_path(config), "--only", ",".join(CHECKS)],
+                                cwd=ROOT, stdout=file, stderr=subprocess.STDOUT).returncode
+    if status not in (0, 1):
+        raise ValueError("signoff run %s exited %d; see %s" % (config, status, log))
+
+    report = os.path.join(ROOT, "build", "signoff", name, "report.json")
+    verdicts = read_verdicts(report, name, [TAP] + sorted(drawn))
+    for row in rows:
+        row.update(verdicts.get(row["cell"], dict.fromkeys(CHECKS, "no layout")))
+    return verdicts[TAP]
 
 
 # ----------------------------------------------------------------------
 # Tables for reports/layout.md
 # ----------------------------------------------------------------------
 def read_rows(path):
+    """Rows by cell; a column that older files lack reads as empty."""
     with open(path) as file:
         rows = list(csv.DictReader(line for line in file if not line.startswith("#")))
-    if not rows or set(FIELDS) - set(rows[0]):
+    if not rows or set(FIELDS) - set(ADDED) - set(rows[0]):
         raise ValueError("%s is not a layout study CSV" % path)
-    return {row["cell"]: row for row in rows}
+    return {row["cell"]: {field: row.get(field) or "" for field in FIELDS} for row in rows}
 
 
 def width_text(row):
@@ -158,7 +356,10 @@ def width_text(row):
     if row["answer"] == "fit":
         return "%s sites" % row["sites"]
     match = re.search(r"unknown at (\d+) sites", row["message"])
-    return "unknown at %s" % match.group(1) if match else "failed"
+    if match:
+        return "unknown at %s" % match.group(1)
+    match = re.search(r"no layout fits up to (\d+) sites", row["message"])
+    return "refuted up to %s" % match.group(1) if match else "failed"
 
 
 def table(after_path, before_path):
@@ -173,6 +374,44 @@ def table(after_path, before_path):
             name, row["fingers"] or "", row["lower_bound"] or "", width_text(old),
             old["user_seconds"] + " s" if old else "not run", width_text(row), row["user_seconds"],
             row["refuted"] or "none"))
+    return "\n".join(lines)
+
+
+def require_model(rows, path, models):
+    strangers = sorted({row["model"] for row in rows.values()} - models)
+    if strangers:
+        raise ValueError("%s holds rows of model %s" % (path, " ".join(name or "(none)" for name in strangers)))
+
+
+def table_models(discrete_path, geometric_path):
+    """Markdown rows: each cell under both models, with the discrete run's details."""
+    discrete = read_rows(discrete_path)
+    geometric = read_rows(geometric_path)
+    require_model(discrete, discrete_path, {"discrete"})
+
+    # A CSV file without a model column is of the geometric model, the
+    # only one before the discrete model
+    require_model(geometric, geometric_path, {"geometric", ""})
+
+    lines = ["| cell | fingers | bound | geometric | time geometric | discrete | time discrete "
+             "| rlimit discrete, millions | refuted discrete | shared discrete | drc discrete | lvs discrete |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name in list(discrete) + [name for name in geometric if name not in discrete]:
+        new, old = discrete.get(name), geometric.get(name)
+
+        # A run that drew nothing may have printed no bound
+        fingers, bound = [(new and new[field]) or (old and old[field]) or "" for field in ("fingers", "lower_bound")]
+        if new:
+            spent = "%.1f" % (int(new["rlimit_spent"]) / 1e6) if new["rlimit_spent"] else ""
+            shared = new["shared"] or ("none" if new["answer"] == "fit" else "")
+            details = [spent, new["refuted"] or "none", shared,
+                       new["drc"] or "not judged", new["lvs"] or "not judged"]
+        else:
+            details = [""] * 5
+        lines.append("| %s |" % " | ".join([
+            name, fingers, bound,
+            width_text(old), old["user_seconds"] + " s" if old else "not run",
+            width_text(new), new["user_seconds"] + " s" if new else "not run"] + details))
     return "\n".join(lines)
 
 
@@ -210,15 +449,23 @@ def main(argv):
     parser.add_argument("--csv")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--profile", action="store_true")
+    parser.add_argument("--model", choices=MODELS, default="geometric", help="layout model of every call")
+    parser.add_argument("--judge", action="store_true",
+                        help="judge every layout drawn with signoff's drc and lvs after the runs")
     parser.add_argument("--label", default="", help="what the header names as the generator, such as its commit")
     parser.add_argument("--only", nargs="*", default=None, help="cell names to run, all when absent")
     parser.add_argument("--table", nargs=2, metavar=("AFTER", "BEFORE"),
                         help="print the markdown table of two CSV files and run nothing")
+    parser.add_argument("--table-models", nargs=2, metavar=("DISCRETE", "GEOMETRIC"),
+                        help="print the markdown table of a discrete and a geometric run and run nothing")
     parser.add_argument("--profile-table", metavar="CSV",
                         help="print the markdown table of a --profile run's CSV and run nothing")
     options = parser.parse_args(argv)
     if options.table:
         print(table(*options.table))
+        return 0
+    if options.table_models:
+        print(table_models(*options.table_models))
         return 0
     if options.profile_table:
         print(profile_table(options.profile_table))
@@ -240,24 +487,43 @@ def main(argv):
         if unknown:
             parser.error("no cell of the study is named %s" % " ".join(sorted(unknown)))
         jobs = [entry for entry in jobs if entry[0] in options.only]
+    if options.judge:
+        missing = [path for path in TAP_VIEWS if not os.path.exists(os.path.join(ROOT, path))]
+        if missing:
+            parser.error("--judge needs the tap's views of make all; missing %s" % " ".join(missing))
     os.makedirs(study_cells, exist_ok=True)
     for name, _, _ in jobs:
         if name in variants:
             with open(os.path.join(study_cells, name + ".cdl"), "w") as file:
                 file.write(variants[name])
 
-    arguments = [(options.tool, cell, cells, os.path.join(options.out, cell), options.profile, fingers)
-                 for cell, cells, fingers in jobs]
+    arguments = [(options.tool, cell, cells, os.path.join(options.out, cell), options.profile, fingers,
+                  options.model) for cell, cells, fingers in jobs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         rows = list(pool.map(job, arguments))
 
-    with open(options.csv, "w", newline="") as file:
-        file.write("# Generated by reports/layout_study.py; tool %s %s\n" % (options.tool, options.label))
-        writer = csv.DictWriter(file, fieldnames=FIELDS)
-        writer.writeheader()
-        writer.writerows(rows)
+    # Write the rows before the judge step too, so that a failed sign-off
+    # run loses none of the calls' figures
+    header = "# Generated by reports/layout_study.py; tool %s%s; model %s" % (
+        options.tool, " " + options.label if options.label else "", options.model)
+    write_rows(options.csv, rows, header)
     failed = [row["cell"] for row in rows if row["answer"] != "fit"]
     print("layout_study: %d runs, %d without a layout: %s" % (len(rows), len(failed), " ".join(failed) or "none"))
+    if not options.judge:
+        return 0
+
+    schematics = {cell: os.path.join(cells, cell + ".cdl") for cell, cells, _ in jobs}
+    try:
+        tap = judge(rows, options.out, options.model, schematics)
+    except (OSError, ValueError) as error:
+        print("layout_study: judge step failed, %s left without drc and lvs: %s" % (options.csv, error),
+              file=sys.stderr)
+        return 1
+    write_rows(options.csv, rows, header + "; drc and lvs by signoff")
+    for check in CHECKS:
+        failed = [row["cell"] for row in rows if row[check] == "fail"]
+        print("layout_study: %s fails on %d drawn layouts: %s" % (check, len(failed), " ".join(failed) or "none"))
+    print("layout_study: tap %s drc %s, lvs %s" % (TAP, tap["drc"], tap["lvs"]))
     return 0
 
 

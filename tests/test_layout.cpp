@@ -9,6 +9,7 @@
 #include <string>
 
 #include "layout/access.hpp"
+#include "layout/clauses.hpp"
 #include "layout/model.hpp"
 #include "layout/rules.hpp"
 #include "netlist/cdl.hpp"
@@ -355,9 +356,9 @@ void print_widths(const layout::Result& result) {
   std::cout << "width " << result.sites << " sites against a bound of " << result.lower_bound_sites << "\n";
 }
 
-// Passes when the case is drawn within the default rlimit
+// Passes when the discrete model draws the case within its count
 bool solved(const std::string& name) {
-  const layout::Result result = layout::place_and_route(read_case(name), layout::Options{});
+  const layout::Result result = layout::place_and_route_discrete(read_case(name), layout::Options{});
   print_widths(result);
   return result.sites >= result.lower_bound_sites;
 }
@@ -471,6 +472,172 @@ bool profile_parts_in_order() {
 
 }  // namespace
 
+// ----------------------------------------------------------------------
+// Rule clauses of the discrete model
+// ----------------------------------------------------------------------
+// Two shapes of one kind side by side with the given gap, judged in both
+// orders by the clause generator; the conflict found, or none
+layout::Conflict pair_conflict(layout::Kind kind, int width, int gap, bool same_place) {
+  const geom::Rect left{0, 0, width, width};
+  const geom::Rect right = same_place ? left : geom::Rect{width + gap, 0, 2 * width + gap, width};
+  layout::Conflict found = layout::Conflict::none;
+  for (int order = 0; order < 2; ++order) {
+    std::vector<layout::Position> positions;
+    positions.push_back({kind, order == 0 ? left : right, {1, 2}, true, false, ""});
+    positions.push_back({kind, order == 0 ? right : left, {1, 2}, true, false, ""});
+    const auto clauses = layout::rule_clauses(positions);
+    const layout::Conflict here = clauses.empty() ? layout::Conflict::none : clauses[0].conflict;
+    if (clauses.size() > 1) return layout::Conflict::any_nets;
+    if (order == 1 && here != found) {
+      std::cout << "the two orders disagree\n";
+      return layout::Conflict::any_nets;
+    }
+    found = here;
+  }
+  return found;
+}
+
+// At the spacing the pair is free; one 5 nm grid step closer it is
+// forbidden for two nets, and for one net too where the rule is blind
+bool spacing_rule(layout::Kind kind, int width, int space, bool blind) {
+  const layout::Conflict at = pair_conflict(kind, width, space, false);
+  const layout::Conflict closer = pair_conflict(kind, width, space - 5, false);
+  const layout::Conflict expected = blind ? layout::Conflict::any_nets : layout::Conflict::different_nets;
+  std::cout << "at " << space << " nm: " << static_cast<int>(at) << ", at " << space - 5
+            << " nm: " << static_cast<int>(closer) << "\n";
+  return at == layout::Conflict::none && closer == expected;
+}
+
+bool rule_li_spacing() { return spacing_rule(layout::Kind::li, tech::li_width, tech::li_space, false); }
+
+bool rule_met1_spacing() { return spacing_rule(layout::Kind::met1, tech::met1_width, tech::met1_space, false); }
+
+bool rule_mcon_spacing() {
+  // Two cuts that coincide are one cut of one net
+  return spacing_rule(layout::Kind::mcon, tech::mcon, tech::mcon_space, true) &&
+         pair_conflict(layout::Kind::mcon, tech::mcon, 0, true) == layout::Conflict::different_nets;
+}
+
+bool rule_licon_spacing() {
+  return spacing_rule(layout::Kind::gate_licon, tech::licon, tech::licon_space, true) &&
+         spacing_rule(layout::Kind::diff_licon, tech::licon, tech::licon_space, true);
+}
+
+bool rule_licon_to_diffusion() {
+  // A gate contact beside n and p diffusion, at the rule and 5 nm closer
+  auto conflict = [](layout::Kind diffusion, int gap) {
+    std::vector<layout::Position> positions;
+    positions.push_back({layout::Kind::gate_licon, {0, 0, tech::licon, tech::licon}, {1}, true, false, ""});
+    positions.push_back({diffusion, {0, tech::licon + gap, 500, tech::licon + gap + 420}, {0}, true, false, ""});
+    const auto clauses = layout::rule_clauses(positions);
+    return clauses.empty() ? layout::Conflict::none : clauses[0].conflict;
+  };
+  return conflict(layout::Kind::ndiff, tech::licon_to_diff) == layout::Conflict::none &&
+         conflict(layout::Kind::ndiff, tech::licon_to_diff - 5) == layout::Conflict::any_nets &&
+         conflict(layout::Kind::pdiff, tech::licon_to_pdiff) == layout::Conflict::none &&
+         conflict(layout::Kind::pdiff, tech::licon_to_pdiff - 5) == layout::Conflict::any_nets;
+}
+
+// ----------------------------------------------------------------------
+// Necks of one net's merged shapes
+// ----------------------------------------------------------------------
+bool neck_found(const std::vector<geom::Rect>& shapes) {
+  const layout::WidthRule& li = layout::width_rules()[0];
+  const auto found = layout::necks(shapes, li);
+  for (const auto& neck : found)
+    std::cout << "neck " << neck.x1 << " " << neck.y1 << " " << neck.x2 << " " << neck.y2 << "\n";
+  return !found.empty();
+}
+
+bool neck_least_width() {
+  // A bar of the least width, and one 5 nm grid step narrower
+  return !neck_found({{0, 0, 170, 1000}}) && neck_found({{0, 0, 165, 1000}});
+}
+
+bool neck_corner_overlap() {
+  // Corner to corner with a 20 nm square overlap: the notch filling moves
+  // the two inner corners but leaves a neck between them; an L of full
+  // bars has none
+  const bool corner = neck_found({{0, 0, 170, 170}, {150, 150, 320, 320}});
+  const bool ell = neck_found({{0, 0, 170, 500}, {0, 330, 500, 500}});
+  return corner && !ell;
+}
+
+bool neck_joint() {
+  // A gate pad and an li1 node overlapping 20 nm by 105 nm, as a drawn
+  // case once had: a neck across the joint; a cross of full bars: none
+  const bool joint = neck_found({{6010, 1035, 6180, 1205}, {6160, 970, 6490, 1140}});
+  const bool cross = neck_found({{-85, -300, 85, 300}, {-300, -85, 300, 85}});
+  return joint && !cross;
+}
+
+bool neck_notch_fill() {
+  // Two bars 165 nm apart merge through the notch filling: legal where
+  // they run side by side the least width, a neck one grid step less
+  const bool least = neck_found({{0, 0, 170, 500}, {335, 330, 505, 830}});
+  const bool short_overlap = neck_found({{0, 0, 170, 500}, {335, 335, 505, 835}});
+  return !least && short_overlap;
+}
+
+// ----------------------------------------------------------------------
+// Discrete model
+// ----------------------------------------------------------------------
+bool discrete_inverter_at_bound() {
+  const layout::Result result = layout::place_and_route_discrete(read_cell("dcs_inv_1"), layout::Options{});
+  print_widths(result);
+  return result.sites == result.lower_bound_sites && result.sites == 3;
+}
+
+bool discrete_unique_placement() {
+  // Only one slot assignment fits at the bound; symmetry breaking keeps it
+  layout::Options options;
+  options.extra_sites = 0;
+  const layout::Result result = layout::place_and_route_discrete(read_case("dcs_case_unique"), options);
+  print_widths(result);
+  return result.sites == result.lower_bound_sites && result.sites == 4;
+}
+
+bool discrete_refuted_then_wider() {
+  const layout::Result result = layout::place_and_route_discrete(read_case("dcs_case_nand2_wide"), layout::Options{});
+  print_widths(result);
+  return result.lower_bound_sites == 5 && result.widths.size() == 2 && !result.widths[0].fits &&
+         result.widths[0].sites == 5 && result.sites == 6;
+}
+
+bool discrete_count_one_fails() {
+  layout::Options options;
+  options.count = 1;
+  return throws<layout::LayoutError>(
+      [&] { layout::place_and_route_discrete(read_cell("dcs_inv_1"), options); }, "z3 gave unknown at 3 sites");
+}
+
+bool discrete_no_width_fits() {
+  // Only the bound tried: placement alone refutes the buffer at 9 sites,
+  // and the call fails with a message of its own
+  layout::Options options;
+  options.extra_sites = 0;
+  return throws<layout::LayoutError>(
+      [&] { layout::place_and_route_discrete(read_case("dcs_case_minimum"), options); },
+      "no layout fits up to 9 sites");
+}
+
+// ----------------------------------------------------------------------
+// Bad input
+// ----------------------------------------------------------------------
+bool floating_gate_refused() {
+  const netlist::Cell cell = read_case("floating_gate");
+  layout::Options options;
+  options.count = 1;
+  return throws<layout::LayoutError>([&] { layout::place_and_route_discrete(cell, options); },
+                                     "gate net G of device MN is neither a port nor a diffusion net") &&
+         throws<layout::LayoutError>([&] { layout::lower_bound_sites(cell); }, "gate net G");
+}
+
+bool kit_name_refused() {
+  const netlist::Cell cell = read_case("sky130_fd_sc_hd__decalsize_inv");
+  return throws<netlist::NetlistError>([&] { netlist::check_cell(cell); }, "the kit's prefix sky130_");
+}
+
 int main(int argc, char** argv) {
   if (argc != 3) {
     std::cerr << "usage: test_layout CASE SOURCE_DIR\n";
@@ -512,6 +679,22 @@ int main(int argc, char** argv) {
       {"staged_rlimit_one_fails", staged_rlimit_one_fails},
       {"bridge_unequal_series", bridge_unequal_series},
       {"profile_parts_in_order", profile_parts_in_order},
+      {"rule_li_spacing", rule_li_spacing},
+      {"rule_met1_spacing", rule_met1_spacing},
+      {"rule_mcon_spacing", rule_mcon_spacing},
+      {"rule_licon_spacing", rule_licon_spacing},
+      {"rule_licon_to_diffusion", rule_licon_to_diffusion},
+      {"neck_least_width", neck_least_width},
+      {"neck_corner_overlap", neck_corner_overlap},
+      {"neck_joint", neck_joint},
+      {"neck_notch_fill", neck_notch_fill},
+      {"discrete_inverter_at_bound", discrete_inverter_at_bound},
+      {"discrete_unique_placement", discrete_unique_placement},
+      {"discrete_refuted_then_wider", discrete_refuted_then_wider},
+      {"discrete_count_one_fails", discrete_count_one_fails},
+      {"discrete_no_width_fits", discrete_no_width_fits},
+      {"floating_gate_refused", floating_gate_refused},
+      {"kit_name_refused", kit_name_refused},
   };
   auto found = cases.find(argv[1]);
   if (found == cases.end()) {

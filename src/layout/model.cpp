@@ -16,6 +16,7 @@
 #include <sstream>
 
 #include "layout/access.hpp"
+#include "layout/facts.hpp"
 #include "layout/rules.hpp"
 #include "tech/template.hpp"
 
@@ -24,239 +25,6 @@ namespace decalsize::layout {
 namespace t = decalsize::tech;
 using geom::Layer;
 using geom::Rect;
-
-namespace {
-
-// ----------------------------------------------------------------------
-// Netlist facts
-// ----------------------------------------------------------------------
-enum Row { row_n = 0, row_p = 1 };
-
-struct Finger {
-  int device = 0;
-  int index  = 0;
-  Row row    = row_n;
-  int width  = 0;
-  int drain  = 0;
-  int gate   = 0;
-  int source = 0;
-};
-
-struct NetInfo {
-  std::string name;
-  bool ground = false;   // VGND
-  bool power  = false;   // VPWR
-  bool pc     = false;
-  bool pcbar  = false;
-  bool pin    = false;   // a signal port that needs an li1 pin
-};
-
-struct Facts {
-  std::vector<NetInfo> nets;   // id 0 is no net
-  std::vector<Finger> fingers;
-  std::vector<int> finger_counts;   // by device
-  int ground = -1;
-  int power  = -1;
-  int n_width_most  = 0;
-  int n_width_least = 0;
-  int p_width_most  = 0;
-  int p_width_least = 0;
-  bool stack_allowed = false;
-  int level_lower  = 0;
-  int level_upper  = 0;
-  bool levels_cross = false;
-  std::vector<int> n_licons;   // licon bottoms
-  std::vector<int> p_licons;
-  int n_strip_top    = 0;
-  int p_strip_bottom = 0;
-};
-
-Facts gather(const netlist::Cell& cell) {
-  Facts facts;
-  facts.nets.push_back({"", false, false, false, false, false});
-  std::map<std::string, int> ids;
-  auto net_id = [&](const std::string& name) {
-    auto found = ids.find(name);
-    if (found != ids.end()) return found->second;
-    NetInfo info;
-    info.name  = name;
-    info.ground = name == "VGND";
-    info.power  = name == "VPWR";
-    info.pc     = name == "PC";
-    info.pcbar  = name == "PCBAR";
-    const bool port = std::find(cell.ports.begin(), cell.ports.end(), name) != cell.ports.end();
-    info.pin = port && !info.ground && !info.power && !info.pc && !info.pcbar && name != "VPB" && name != "VNB";
-    facts.nets.push_back(info);
-    ids[name] = static_cast<int>(facts.nets.size()) - 1;
-    return ids[name];
-  };
-  for (const auto& port : cell.ports) net_id(port);
-
-  for (std::size_t d = 0; d < cell.devices.size(); ++d) {
-    const auto& device = cell.devices[d];
-    const Row row = device.model == t::nfet_model ? row_n : row_p;
-    facts.finger_counts.push_back(device.fingers);
-    for (int i = 0; i < device.fingers; ++i) {
-      Finger finger;
-      finger.device = static_cast<int>(d);
-      finger.index  = i;
-      finger.row    = row;
-      finger.width  = device.width_nm;
-      finger.drain  = net_id(device.drain);
-      finger.gate   = net_id(device.gate);
-      finger.source = net_id(device.source);
-      facts.fingers.push_back(finger);
-    }
-  }
-  if (ids.count("VGND")) facts.ground = ids["VGND"];
-  if (ids.count("VPWR")) facts.power = ids["VPWR"];
-
-  for (const auto& finger : facts.fingers) {
-    const NetInfo& gate = facts.nets[finger.gate];
-    if (gate.ground || gate.power || gate.name == "VPB" || gate.name == "VNB")
-      throw LayoutError(cell.name + ": a gate tied to a rail is not drawn by this generator");
-    for (int net : {finger.drain, finger.source}) {
-      const NetInfo& info = facts.nets[net];
-      if ((finger.row == row_n && info.power) || (finger.row == row_p && info.ground))
-        throw LayoutError(cell.name + ": " + info.name + " on a diffusion of the opposite half row");
-      if (info.name == "VPB" || info.name == "VNB")
-        throw LayoutError(cell.name + ": a well port on a diffusion is not drawn by this generator");
-    }
-  }
-
-  // Widths of each half row
-  std::vector<int> n_widths, p_widths;
-  for (const auto& finger : facts.fingers) (finger.row == row_n ? n_widths : p_widths).push_back(finger.width);
-  facts.n_width_most  = n_widths.empty() ? 0 : greatest_of(n_widths);
-  facts.p_width_most  = p_widths.empty() ? 0 : greatest_of(p_widths);
-  facts.n_width_least = n_widths.empty() ? t::finger_min : least_of(n_widths);
-  facts.p_width_least = p_widths.empty() ? t::finger_min : least_of(p_widths);
-
-  // Gate contact levels in the middle band
-  facts.level_lower   = lowest_level_over(facts.n_width_most);
-  facts.level_upper   = highest_level_under(facts.p_width_most);
-  facts.levels_cross  = levels_cross(facts.n_width_most, facts.p_width_most);
-  facts.stack_allowed = column_may_stack(facts.n_width_most, facts.p_width_most);
-
-  // Diffusion contacts, stacked from the rail side
-  const int n_limit = t::ndiff_bottom + facts.n_width_least - 40;
-  for (int bottom = t::n_strip_bottom() + t::li_licon_end; bottom + t::licon <= n_limit; bottom += t::licon_pitch)
-    facts.n_licons.push_back(bottom);
-  const int p_limit = t::pdiff_top - facts.p_width_least + 40;
-  for (int top = t::p_strip_top() - t::li_licon_end; top - t::licon >= p_limit; top -= t::licon_pitch)
-    facts.p_licons.push_back(top - t::licon);
-  if (facts.n_licons.empty() || facts.p_licons.empty())
-    throw LayoutError(cell.name + ": a finger is too narrow for a diffusion contact");
-  facts.n_strip_top    = facts.n_licons.back() + t::licon + t::li_licon_end;
-  facts.p_strip_bottom = facts.p_licons.back() - t::li_licon_end;
-  return facts;
-}
-
-// ----------------------------------------------------------------------
-// Lower bound on sites
-// ----------------------------------------------------------------------
-// Each diffusion chain is an Euler trail of fingers of one width, as
-// only those abut; a row needs one chain per pair of odd-degree nets in
-// each connected part of each width. Chains that meet at a net join
-// through a bridge of one empty slot; chains of parts that share no net
-// need a break of two.
-struct Parts {
-  std::map<int, int> parent;
-  int root(int net) {
-    if (!parent.count(net)) parent[net] = net;
-    return parent[net] == net ? net : parent[net] = root(parent[net]);
-  }
-  void join(int a, int b) { parent[root(a)] = root(b); }
-};
-
-// Chains of one width, by the part of the whole row that holds them
-std::map<int, int> width_chains(const Facts& facts, Row row, int width, Parts& row_parts) {
-  std::map<int, int> degree;
-  Parts parts;
-  for (const auto& finger : facts.fingers) {
-    if (finger.row != row || finger.width != width) continue;
-    ++degree[finger.drain];
-    ++degree[finger.source];
-    parts.join(finger.drain, finger.source);
-  }
-  std::map<int, int> odd_per_part;
-  std::map<int, int> row_part_of;
-  for (const auto& [net, count] : degree) {
-    row_part_of[parts.root(net)] = row_parts.root(net);
-    if (count % 2) ++odd_per_part[parts.root(net)];
-  }
-  std::map<int, int> chains;
-  for (const auto& [part, row_part] : row_part_of) chains[row_part] += std::max(1, odd_per_part[part] / 2);
-  return chains;
-}
-
-int row_slots(const Facts& facts, Row row) {
-  int fingers = 0;
-  std::set<int> widths;
-  Parts row_parts;
-  for (const auto& finger : facts.fingers) {
-    if (finger.row != row) continue;
-    ++fingers;
-    widths.insert(finger.width);
-    row_parts.join(finger.drain, finger.source);
-  }
-  if (fingers == 0) return 0;
-  std::map<int, int> chains;
-  for (int width : widths)
-    for (const auto& [part, count] : width_chains(facts, row, width, row_parts)) chains[part] += count;
-  int slots = fingers + 2 * (static_cast<int>(chains.size()) - 1);
-  for (const auto& [part, count] : chains) slots += count - 1;
-  return slots;
-}
-
-// Where no column may stack, an n and a p finger share a column only
-// through a shared gate net
-int column_slots(const Facts& facts) {
-  if (facts.stack_allowed) return 0;
-  std::map<int, int> n_gates, p_gates;
-  int fingers = 0;
-  for (const auto& finger : facts.fingers) {
-    ++(finger.row == row_n ? n_gates : p_gates)[finger.gate];
-    ++fingers;
-  }
-  int shared = 0;
-  for (const auto& [net, count] : n_gates)
-    if (p_gates.count(net)) shared += std::min(count, p_gates[net]);
-  return fingers - shared;
-}
-
-// Pads of two gate nets stand 540 nm apart, 575 nm on the routing grid,
-// where the band levels sit under 480 nm apart; pad centres span 460 nm
-// to the width less 460 nm
-int pad_sites(const Facts& facts) {
-  if (facts.level_upper - facts.level_lower >= 2 * t::pad_poly_half_y + t::poly_space) return 0;
-  std::set<int> gates;
-  for (const auto& finger : facts.fingers) gates.insert(finger.gate);
-  const int least = 2 * t::pad_poly_half_x + t::poly_space;
-  const int reach = (least + t::grid_step - 1) / t::grid_step * t::grid_step;
-  const int span = reach * (static_cast<int>(gates.size()) - 1);
-  return 2 + (span + t::site_width - 1) / t::site_width;
-}
-
-}  // namespace
-
-bool column_may_stack(int n_width, int p_width) { return n_width + p_width <= t::stack_limit; }
-
-int least_of(const std::vector<int>& values) {
-  if (values.empty()) throw LayoutError("no value to pick the least of");
-  return *std::min_element(values.begin(), values.end());
-}
-
-int greatest_of(const std::vector<int>& values) {
-  if (values.empty()) throw LayoutError("no value to pick the greatest of");
-  return *std::max_element(values.begin(), values.end());
-}
-
-int lower_bound_sites(const netlist::Cell& cell) {
-  const Facts facts = gather(cell);
-  const int slots = greatest_of({row_slots(facts, row_n), row_slots(facts, row_p), column_slots(facts), 1});
-  return greatest_of({slots + 2, pad_sites(facts)});
-}
 
 namespace {
 
@@ -888,38 +656,19 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
       add(Layer::pdiff, x1, t::pdiff_top - finger.width, x2, t::pdiff_top, "");
 
     // Terminal places for reports and fault scripts
-    const bool flipped = truth(flip_[f]);
-    const int left = t::column_x(2 * g), right = t::column_x(2 * g + 2);
-    std::ostringstream line;
-    line << cell.devices[finger.device].name << " finger " << finger.index << " row "
-         << (finger.row == row_n ? "n" : "p") << " drain " << (flipped ? left : right) << " source "
-         << (flipped ? right : left) << " gate " << t::column_x(2 * g + 1);
-    out.places.push_back(line.str());
+    out.places.push_back(place_line(cell, finger, g, truth(flip_[f])));
   }
 
   // Shareable nodes: diffusion nets of two or more fingers of one row
-  for (int row = 0; row < 2; ++row) {
-    std::map<int, int> ends;
-    for (const Finger& finger : facts_.fingers)
-      if (finger.row == row) {
-        ++ends[finger.drain];
-        if (finger.source != finger.drain) ++ends[finger.source];
-      }
-    std::set<int> shared;
+  std::set<std::pair<int, int>> shared;
+  for (int row = 0; row < 2; ++row)
     for (int k = 1; k < sites_; ++k) {
       const int net = number(contact_[row][k]);
       const bool abutting = k < sites_ - 1 && truth(occupied_[row][k - 1]) && truth(occupied_[row][k]);
       if (net != 0 && (abutting || truth(bridge_[row][k - 1]) || (k + 1 < sites_ && truth(bridge_[row][k]))))
-        shared.insert(net);
+        shared.insert({row, net});
     }
-    for (const auto& [net, count] : ends) {
-      if (count < 2) continue;
-      std::ostringstream line;
-      line << "node " << facts_.nets[net].name << " row " << (row == row_n ? "n" : "p") << " fingers " << count
-           << (shared.count(net) ? " shared" : " not shared");
-      out.sharing.push_back(line.str());
-    }
-  }
+  out.sharing = sharing_lines(facts_, shared);
 
   // Bridges at the narrower finger's width
   for (int row = 0; row < 2; ++row)
@@ -1017,57 +766,11 @@ geom::CellGeometry Model::extract(const z3::model& model, const netlist::Cell& c
         "VPWR");
   }
 
-  // Implants edge to edge, split at the well edge
-  out.hints.push_back({"NSDM", Rect{0, 0, width, t::well_edge}});
-  out.hints.push_back({"PSDM", Rect{0, t::well_edge, width, t::row_height}});
-  out.hints.push_back({"HVTP", Rect{0, t::well_edge, width, t::row_height}});
-
-  // Wells
-  add(Layer::nwell, -t::nwell_overhang, t::well_edge, width + t::nwell_overhang, t::row_height + t::nwell_overhang,
-      "VPB");
-  add(Layer::pwell, 0, 0, width, t::well_edge, "VNB");
-
-  // Ports in the schematic's order
-  for (const auto& port : cell.ports) {
-    geom::Port entry;
-    entry.name = port;
-    auto direction = cell.directions.find(port);
-    const char mark = direction == cell.directions.end() ? 'B' : direction->second;
-    entry.direction = mark == 'I' ? "input" : mark == 'O' ? "output" : "inout";
-    if (port == "VGND") {
-      entry.layer = Layer::met1;
-      entry.label = {0, -t::rail_met1_half, width, t::rail_met1_half};
-      entry.use = "ground";
-    } else if (port == "VPWR") {
-      entry.layer = Layer::met1;
-      entry.label = {0, t::row_height - t::rail_met1_half, width, t::row_height + t::rail_met1_half};
-      entry.use = "power";
-    } else if (port == "VPB") {
-      entry.layer = Layer::nwell;
-      entry.label = {t::half_column - 85, t::row_height - 85, t::half_column + 85, t::row_height + 85};
-      entry.use = "power";
-    } else if (port == "VNB") {
-      entry.layer = Layer::pwell;
-      entry.label = {t::half_column - 85, 0, t::half_column + 85, 85};
-      entry.use = "ground";
-    } else if (port == "PC" || port == "PCBAR") {
-      const int y = port == "PC" ? t::clock_pc_y : t::clock_pcbar_y;
-      entry.layer = Layer::met2;
-      entry.label = {t::clock_inset, y - t::clock_half, width - t::clock_inset, y + t::clock_half};
-      entry.use = "signal";
-    } else {
-      int id = 0;
-      for (int n = 1; n < nets; ++n)
-        if (facts_.nets[n].name == port) id = n;
-      if (id == 0 || !facts_.nets[id].pin) throw LayoutError(cell.name + ": port " + port + " has no pin");
-      const int x = t::grid_step * number(pin_column_[id]);
-      const int y = number(pin_y_[id]);
-      entry.layer = Layer::li;
-      entry.label = {x - t::li_half, y - t::li_half, x + t::li_half, y + t::li_half};
-      entry.use = "signal";
-    }
-    out.ports.push_back(entry);
-  }
+  add_frame(out, cell, facts_, [&](int id) {
+    const int x = t::grid_step * number(pin_column_[id]);
+    const int y = number(pin_y_[id]);
+    return Rect{x - t::li_half, y - t::li_half, x + t::li_half, y + t::li_half};
+  });
   return out;
 }
 

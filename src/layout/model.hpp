@@ -18,6 +18,9 @@ struct LayoutError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
+// geometric: integer boxes; discrete: Booleans on the template's grid
+enum class LayoutModel { geometric, discrete };
+
 // whole: one solve of the whole model at each width
 // staged: placement first, routing refusals sent back to placement
 enum class Search { staged, whole };
@@ -33,6 +36,9 @@ struct Options {
   unsigned core_rlimit    = 2000000;    // z3 resource count, each check that narrows a refusal
   Search search           = Search::whole;
   bool profile            = false;      // print the rlimit of each part at each width
+  LayoutModel model       = LayoutModel::geometric;
+  std::uint64_t count     = 3000000000; // discrete: z3 resource count of the whole call
+  unsigned step_rlimit    = 8000000;    // discrete: z3 resource count, each reduction step
 };
 
 struct WidthTrial {
@@ -59,6 +65,11 @@ int lower_bound_sites(const netlist::Cell& cell);
 
 // Places and routes; throws LayoutError on unknown or spent rlimit
 Result place_and_route(const netlist::Cell& cell, const Options& options);
+
+// The discrete model of architecture.md section 5.2: Booleans on the
+// template's grid, one count for the whole call; throws LayoutError on
+// unknown, a spent count or no width that fits
+Result place_and_route_discrete(const netlist::Cell& cell, const Options& options);
 
 // Fixed geometry of the tap cell
 geom::CellGeometry tap_cell(const netlist::Cell& cell);

@@ -25,7 +25,8 @@ int usage() {
   std::cerr << "usage: decalsize layout CELL [--cells DIR] [--out DIR] [--rlimit N] [--shorten-rlimit N]\n"
                "                             [--extra-sites N] [--seed N] [--first-sites N]\n"
                "                             [--placements N] [--core-rlimit N] [--search staged|whole]\n"
-               "                             [--profile]\n"
+               "                             [--profile] [--model geometric|discrete] [--count N]\n"
+               "                             [--step-rlimit N]\n"
                "  reads DIR/CELL.cdl (default cells/) and writes OUT/layout/CELL.mag,\n"
                "  OUT/lef/CELL.lef and OUT/lef/dcs_site.lef (default OUT build/)\n";
   return 2;
@@ -75,6 +76,13 @@ int run_layout(const std::vector<std::string>& words) {
     else if (option == "--first-sites") options.first_sites = static_cast<int>(parse_count(option, value));
     else if (option == "--core-rlimit") options.core_rlimit = parse_count(option, value);
     else if (option == "--placements") options.placement_trials = static_cast<int>(parse_count(option, value));
+    else if (option == "--count") options.count = parse_count(option, value);
+    else if (option == "--step-rlimit") options.step_rlimit = parse_count(option, value);
+    else if (option == "--model") {
+      if (value == "geometric") options.model = layout::LayoutModel::geometric;
+      else if (value == "discrete") options.model = layout::LayoutModel::discrete;
+      else throw std::runtime_error("--model takes geometric or discrete, not '" + value + "'");
+    }
     else if (option == "--search") {
       if (value == "whole") options.search = layout::Search::whole;
       else if (value == "staged") options.search = layout::Search::staged;
@@ -92,7 +100,9 @@ int run_layout(const std::vector<std::string>& words) {
     geometry = layout::tap_cell(cell);
     std::cout << cell_name << ": fixed geometry, " << geometry.width / 460 << " sites\n";
   } else {
-    const layout::Result result = layout::place_and_route(cell, options);
+    const layout::Result result = options.model == layout::LayoutModel::discrete
+                                      ? layout::place_and_route_discrete(cell, options)
+                                      : layout::place_and_route(cell, options);
     geometry = result.geometry;
     std::cout << cell_name << ": " << result.sites << " sites, lower bound " << result.lower_bound_sites
               << ", wire cost " << result.wire_cost << " nm after " << result.improvements << " steps, "

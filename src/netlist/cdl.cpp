@@ -203,6 +203,9 @@ std::string write_cdl(const Cell& cell) {
 // Template checks
 // ----------------------------------------------------------------------
 void check_cell(const Cell& cell) {
+  // No cell of the library may be taken for one of the kit's
+  if (cell.name.rfind(kit_prefix, 0) == 0)
+    throw NetlistError(cell.name + ": a cell name may not begin with the kit's prefix " + kit_prefix);
   const std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
   if (ports.size() != cell.ports.size()) throw NetlistError(cell.name + ": a port is listed twice");
   for (const auto& [port, direction] : cell.directions)

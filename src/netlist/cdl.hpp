@@ -48,7 +48,10 @@ Cell parse_cdl(const std::string& text, const std::string& origin);
 // Writes the subcircuit back, header and groups included
 std::string write_cdl(const Cell& cell);
 
-// Checks ports, devices and sizes against the template
+// Names of the kit's own cells and devices begin with this
+constexpr const char* kit_prefix = "sky130_";
+
+// Checks the name, ports, devices and sizes against the template
 void check_cell(const Cell& cell);
 
 }  // namespace decalsize::netlist

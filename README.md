@@ -36,16 +36,25 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `all` | creates build/venv from requirements.txt, builds the tool in build/cmake, and writes build/layout/CELL.mag and build/lef/CELL.lef for each cell |
 | `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 6), which run and print their verdict without failing the target |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
-| `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
+| `cases` | `all`, then the views of the layout test cases under build/cases/, drawn by the discrete model, and `signoff run signoff/cases.toml --only drc,lvs` |
 | `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
 | `picture` | redraws doc/block.png from the merged GDS |
 | `clean` | removes build/ |
 
-The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. `signoff run` judges the
-block that `make block` leaves under build/block/, and benches/block_function.sp simulates its netlist.
-`python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N`
-runs `decalsize layout` on the library, the layout cases and the buffer at one and two fingers in every
-group, one call a core, and writes the CSV of reports/layout.md section 6. CI does not run it.
+The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, drawn by the geometric
+model. `signoff run` judges the block that `make block` leaves under build/block/, and
+benches/block_function.sp simulates its netlist.
+
+`decalsize layout CELL` has two layout models. The geometric model, the default, routes with integer
+boxes (reports/layout.md section 6). `--model discrete` places and routes with Booleans on the
+template's grid under one count for the whole call, `--count N` (reports/layout.md section 7).
+
+`python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N
+--model geometric|discrete` runs `decalsize layout` on the library, the layout cases and the buffer at
+one and two fingers in every group, one call a core, and writes the CSV of reports/layout.md sections
+6 and 7. With `--judge` it also judges every layout drawn with `signoff run --only drc,lvs`, in a
+configuration of its own that it writes under the --out folder. `--table-models DISCRETE GEOMETRIC`
+prints the table of section 7 from two CSV files. CI does not run the study.
 
 ## 2. Tools
 
@@ -81,7 +90,7 @@ committed.
 | .ci/run | the CI job |
 | src/tech | template and kit figures (layers, rules, devices) used by the generator |
 | src/netlist | CDL and SPICE subcircuit reader and writer |
-| src/layout | z3 model for folding, diffusion sharing, gate order, li1 and met1 tracks and pin access |
+| src/layout | the geometric z3 model (model.cpp), the discrete z3 model (discrete.cpp) and its rule clauses and checks of the drawn layout (clauses.cpp), the netlist facts and lower bound that both read (facts.cpp), pin access, and the tap cell |
 | src/geom | Boost.Polygon shapes, Magic .mag and LEF writers |
 | src/main | the decalsize command line |
 | cells | CDL schematics, written from the circuit and never from layout, and Verilog models |
@@ -89,7 +98,7 @@ committed.
 | benches | ngspice decks for the specification's rows and the studies |
 | block | the block's Verilog netlist, OpenROAD Tcl, cell GDS, merge, extraction and picture scripts |
 | signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp, pin access among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp, pin access and the discrete model's rule clauses among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
