@@ -11,7 +11,9 @@ CASES       := dcs_case_minimum dcs_case_trial dcs_case_poly4 dcs_case_licon_pol
                dcs_case_spread_09 dcs_case_spread_12 dcs_case_spread_13 \
                dcs_case_spread_14 dcs_case_spread_16 \
                dcs_case_bridge dcs_case_unique dcs_case_majority dcs_case_buf_two \
-               dcs_case_nand2_wide
+               dcs_case_nand2_wide \
+               dcs_case_nand3 dcs_case_nor3 dcs_case_aoi21 dcs_case_oai21 \
+               dcs_case_aoi22 dcs_case_xor2
 
 BUILD       := build
 CMAKE_DIR   := $(BUILD)/cmake
@@ -113,12 +115,10 @@ $(BUILD)/layout $(BUILD)/lef:
 
 # ---- Layout test cases -----------------------------------------------------
 
-# Remove the old views first, so that a failed run leaves none to judge.
-# The cases are drawn by the discrete model, which decides every one of
-# them (reports/layout.md section 7).
+# Remove the old views first, so that a failed run leaves none to judge
 $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 	rm -f $(CASE_DIR)/layout/$*.mag $(CASE_DIR)/lef/$*.lef
-	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR) --model discrete
+	$(TOOL) layout $* --cells tests/cases --out $(CASE_DIR)
 
 # ---- Routed block ----------------------------------------------------------
 

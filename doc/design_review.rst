@@ -201,15 +201,13 @@ parking Z the block sleep state.
      - The generator draws drc errors at sizes that the sizer can reach: licon.2 on the trial CDL,
        poly.4 and met1.4 on four drawn size sets, and poly.1a and li.1 on a spread of sizes. It also
        refused an n and a p finger whose widths sum over 1.315 um.
-     - mended for every size that it draws. Three sizes of the spread, dcs_case_poly4, and the speed
-       cases dcs_case_majority and dcs_case_buf_two are drawn at no width, z3 giving unknown
-       (reports/layout.md section 6).
+     - mended. The discrete model draws every size of the spread, dcs_case_poly4 and the speed cases,
+       each drc- and lvs-clean (reports/layout.md section 7).
      - A generated layout that fails drc is a generator defect, kept as a case in tests/cases and
        judged by ``signoff run signoff/cases.toml --only drc,lvs`` in the cases stage of .ci/run.
        Each rule of the model has a ctest case at and just past its limit.
-     - signoff/cases.toml and reports/layout.md, section 4. ``cases:drc:dcs_case_spread_09`` and the
-       eleven rows like it keep the undrawn sizes open, and ``plan:row:layout_speed`` the model's
-       speed.
+     - signoff/cases.toml in the cases stage of .ci/run, and reports/layout.md sections 4 and 7.
+       ``plan:row:layout_speed`` keeps the model's speed open.
    * - S7
      - Rows judged by spec name alone hide a step that breaks tt under a key pending for ss, and at
        1 GHz the worst delay is undefined at ss.
@@ -283,10 +281,12 @@ model of architecture.md section 5.2. Its cases are listed below.
    * - S12
      - The sizer's first pulldown step draws a finger set that is refuted up to 14 sites and unknown
        at 15, and an unknown ends the run.
-     - open
-     - The sizer passes its area bound to ``decalsize layout`` as the widest width; refuted up to it
-       is a rejected step, unknown within it an error.
-     - ``plan:row:widest``
+     - answered for the layout tool; the sizer that reads it is not built
+     - The sizer passes its area bound to ``decalsize layout --widest`` as the widest width. Refuted
+       up to it exits with status 3 and a message of its own, and unknown within it exits with
+       status 1, so the sizer can reject the one step and end the run on the other.
+     - ctest cases ``widest_refuted``, ``widest_drawn_at_widest``, ``widest_unknown_within`` and
+       ``widest_exit_status``; the sizer's use stays open under ``plan:row:sizing``
    * - S13
      - A gate in seconds, an rlimit per width while a call refutes several widths, and reduction steps
        outside the count make the layout's limit neither a count nor a bound on the call.

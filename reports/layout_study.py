@@ -1,26 +1,34 @@
 # ======================================================================
 # layout_study.py
-# Layout speed, width and sign-off study of both models
+# Layout speed, width and sign-off study
 # ======================================================================
 """Run `decalsize layout` on the library, the layout cases and the
 buffer at one and two fingers in every group, one call a core, and write
 one CSV row a run.
 
     python3 reports/layout_study.py --tool build/cmake/decalsize \
-        --out build/study --csv reports/layout-study.csv --workers 6 \
-        --model discrete --judge
+        --out build/study --csv reports/layout-study.csv --workers 6 --judge
     python3 reports/layout_study.py --table AFTER.csv BEFORE.csv
     python3 reports/layout_study.py --table-models DISCRETE.csv GEOMETRIC.csv
     python3 reports/layout_study.py --profile-table PROFILE.csv
 
-Each call runs z3 on one thread; the time given is the call's user CPU
+Each call runs z3 on one thread. The time given is the call's user CPU
 time from the kernel, which for one thread is its time on one core.
---model names the layout model of every call, geometric or discrete.
-With --profile every call also prints the rlimit that each part of the
-model spends at each width (src/layout/model.cpp, profile_width).
+
+The tool has one layout model, the discrete one, and every row of a run
+names it in the model column. A line that the discrete model does not
+print fails the row. The geometric model's width and profile lines are
+such lines.
+
 With --judge, signoff's drc and lvs judge every layout drawn once all
 calls are done, through the configuration OUT/study.toml. The tap
 dcs_tap_1 is judged beside them from the views of `make all`.
+
+--table, --table-models and --profile-table print the tables of
+reports/layout.md from CSV files and run nothing. They also read the
+committed CSV files of the geometric model, which the tool no longer
+has. Only those files hold the rlimit of each part of the model at each
+width, the profile column.
 """
 
 import argparse
@@ -44,9 +52,13 @@ LIBRARY  = ["dcs_inv_1", "dcs_cdcal_buf_1"]
 CASES    = ["dcs_case_minimum", "dcs_case_trial", "dcs_case_poly4", "dcs_case_licon_poly4",
             "dcs_case_met1_inner", "dcs_case_met1_edge", "dcs_case_spread_09", "dcs_case_spread_12",
             "dcs_case_spread_13", "dcs_case_spread_14", "dcs_case_spread_16", "dcs_case_majority",
-            "dcs_case_bridge", "dcs_case_unique", "dcs_case_buf_two"]
-MODELS   = ["geometric", "discrete"]
+            "dcs_case_bridge", "dcs_case_unique", "dcs_case_buf_two", "dcs_case_nand2_wide",
+            "dcs_case_nand3", "dcs_case_nor3", "dcs_case_aoi21", "dcs_case_oai21", "dcs_case_aoi22",
+            "dcs_case_xor2"]
+MODEL    = "discrete"
 
+# Keep the profile column, for --profile-table reads it from the
+# geometric model's files. A row of a run leaves it empty.
 FIELDS   = ["cell", "model", "fingers", "answer", "sites", "lower_bound", "refuted", "user_seconds",
             "fit_rlimit", "shorten_rlimit", "rlimit_spent", "rlimit_count", "shared", "not_shared",
             "drc", "lvs", "profile", "message"]
@@ -81,15 +93,10 @@ def buffer_variant(counts):
 # ----------------------------------------------------------------------
 # Lines of the tool
 # ----------------------------------------------------------------------
-# Each pattern matches the whole of a stdout line after "CELL: ". The
-# geometric width line is also read bare, as the generator before the
-# rlimit study printed it.
-WIDTH   = {"geometric": r"(\d+) sites (fit|do not fit)"
-                        r"(?: after \d+ placements, rlimit (\d+) in placement and (\d+) in routing)?",
-           "discrete":  r"(\d+) sites (fit|do not fit), rlimit (\d+) in placement and (\d+) in the whole model"}
+# Each pattern matches the whole of a stdout line after "CELL: "
+WIDTH   = r"(\d+) sites (fit|do not fit), rlimit (\d+) in placement and (\d+) in the whole model"
 RESULT  = r"(\d+) sites, lower bound (\d+), wire cost .*?(?:rlimit (\d+) in shortening)?"
 SPENT   = r"rlimit (\d+) spent of a count of (\d+) in [\d.]+ s"
-PROFILE = r"profile sites (\d+) part (\w+) answer (\w+) rlimit (\d+)"
 NODE    = r"node (\S+) row (\w) fingers \d+ (shared|not shared)"
 
 
@@ -102,11 +109,9 @@ def views(out, cell):
             os.path.join(out, "lef", "dcs_site.lef")]
 
 
-def run(tool, cell, cells, out, profile, model):
+def run(tool, cell, cells, out):
     """Exit status, output, errors and user CPU seconds of one call."""
-    command = [tool, "layout", cell, "--cells", cells, "--out", out, "--model", model]
-    if profile:
-        command.append("--profile")
+    command = [tool, "layout", cell, "--cells", cells, "--out", out]
     os.makedirs(out, exist_ok=True)
 
     # Remove the views of an earlier call first, so that --judge takes
@@ -125,24 +130,23 @@ def run(tool, cell, cells, out, profile, model):
         return process.returncode, stdout.read(), stderr.read(), usage.ru_utime
 
 
-def parse(cell, status, stdout, stderr, user_seconds, model="geometric"):
-    """One CSV row; a line that reads as none of the model's fails the row."""
+def parse(cell, status, stdout, stderr, user_seconds):
+    """One CSV row. A line that reads as none of the tool's fails the row."""
     row = dict.fromkeys(FIELDS, "")
     row["cell"] = cell
-    row["model"] = model
+    row["model"] = MODEL
     row["user_seconds"] = "%.1f" % user_seconds
-    refuted, profile, shared, not_shared, unread = [], [], [], [], []
+    refuted, shared, not_shared, unread = [], [], [], []
     fit = None
     prefix = cell + ": "
     for line in stdout.splitlines():
         # A line of another cell is read as empty, and so as unread
         text = line[len(prefix):] if line.startswith(prefix) else ""
 
-        match = re.fullmatch(WIDTH[model], text)
+        match = re.fullmatch(WIDTH, text)
         if match:
-            sites, answer, placement, rest = match.groups()
-            if placement is not None:
-                fit = (fit or 0) + int(placement) + int(rest)
+            sites, answer, placement, whole = match.groups()
+            fit = (fit or 0) + int(placement) + int(whole)
             if answer == "do not fit":
                 refuted.append(sites)
             continue
@@ -154,10 +158,6 @@ def parse(cell, status, stdout, stderr, user_seconds, model="geometric"):
         if match:
             row["rlimit_spent"], row["rlimit_count"] = match.groups()
             continue
-        match = re.fullmatch(PROFILE, text)
-        if match:
-            profile.append("%s:%s:%s:%s" % match.groups())
-            continue
         match = re.fullmatch(NODE, text)
         if match:
             (shared if match.group(3) == "shared" else not_shared).append(match.group(1) + "/" + match.group(2))
@@ -166,7 +166,6 @@ def parse(cell, status, stdout, stderr, user_seconds, model="geometric"):
 
     row["refuted"] = " ".join(refuted)
     row["fit_rlimit"] = "" if fit is None else str(fit)
-    row["profile"] = " ".join(profile)
     row["shared"] = " ".join(shared)
     row["not_shared"] = " ".join(not_shared)
     if unread:
@@ -181,9 +180,9 @@ def parse(cell, status, stdout, stderr, user_seconds, model="geometric"):
 
 
 def job(arguments):
-    tool, cell, cells, out, profile, fingers, model = arguments
-    status, stdout, stderr, user_seconds = run(tool, cell, cells, out, profile, model)
-    row = parse(cell, status, stdout, stderr, user_seconds, model)
+    tool, cell, cells, out, fingers = arguments
+    status, stdout, stderr, user_seconds = run(tool, cell, cells, out)
+    row = parse(cell, status, stdout, stderr, user_seconds)
     row["fingers"] = fingers
     return row
 
@@ -202,6 +201,7 @@ def write_rows(path, rows, header):
 TAP       = "dcs_tap_1"
 TAP_VIEWS = ["build/layout/dcs_tap_1.mag", "build/lef/dcs_tap_1.lef", "build/lef/dcs_site.lef"]
 CHECKS    = ["drc", "lvs"]
+NAME      = "layout_study_" + MODEL
 
 # Item status in report.json against the study's verdict. An error is a
 # check that could not run, which signoff fails too.
@@ -313,14 +313,13 @@ def read_verdicts(path, name, cells):
     return verdicts
 
 
-def judge(rows, out, model, schematics):
-    """Fill the drc and lvs columns from one signoff run; the tap's verdicts."""
-    name = "layout_study_" + model
+def judge(rows, out, schematics):
+    """Fill the drc and lvs columns from one signoff run and return the tap's verdicts."""
     drawn = {cell: schematic for cell, schematic in schematics.items()
              if os.path.exists(views(os.path.join(out, cell), cell)[0])}
     config = os.path.join(out, "study.toml")
     with open(config, "w") as file:
-        file.write(study_config(name, out, drawn))
+        file.write(study_config(NAME, out, drawn))
 
     # Exit 1 is SIGNOFF FAIL, which a failed cell gives; 2 is a
     # configuration that can't be read
@@ -331,8 +330,8 @@ def judge(rows, out, model, schematics):
     if status not in (0, 1):
         raise ValueError("signoff run %s exited %d; see %s" % (config, status, log))
 
-    report = os.path.join(ROOT, "build", "signoff", name, "report.json")
-    verdicts = read_verdicts(report, name, [TAP] + sorted(drawn))
+    report = os.path.join(ROOT, "build", "signoff", NAME, "report.json")
+    verdicts = read_verdicts(report, NAME, [TAP] + sorted(drawn))
     for row in rows:
         row.update(verdicts.get(row["cell"], dict.fromkeys(CHECKS, "no layout")))
     return verdicts[TAP]
@@ -416,7 +415,10 @@ def table_models(discrete_path, geometric_path):
 
 
 def profile_table(path):
-    """Markdown rows of the rlimit of each part, in millions, by width."""
+    """Markdown rows of the rlimit of each part, in millions, by width.
+
+    Only the CSV files of the geometric model hold a profile.
+    """
     parts = ["placement", "sharing", "gates", "routing", "access"]
     lines = ["| cell | sites | " + " | ".join(parts) + " | shortening |",
              "|---|---|" + "---|" * (len(parts) + 1)]
@@ -443,13 +445,13 @@ def profile_table(path):
 # Main
 # ----------------------------------------------------------------------
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    # Refuse abbreviated options, so that the --profile of an old call is
+    # not taken for --profile-table
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0], allow_abbrev=False)
     parser.add_argument("--tool")
     parser.add_argument("--out")
     parser.add_argument("--csv")
     parser.add_argument("--workers", type=int, default=1)
-    parser.add_argument("--profile", action="store_true")
-    parser.add_argument("--model", choices=MODELS, default="geometric", help="layout model of every call")
     parser.add_argument("--judge", action="store_true",
                         help="judge every layout drawn with signoff's drc and lvs after the runs")
     parser.add_argument("--label", default="", help="what the header names as the generator, such as its commit")
@@ -459,7 +461,7 @@ def main(argv):
     parser.add_argument("--table-models", nargs=2, metavar=("DISCRETE", "GEOMETRIC"),
                         help="print the markdown table of a discrete and a geometric run and run nothing")
     parser.add_argument("--profile-table", metavar="CSV",
-                        help="print the markdown table of a --profile run's CSV and run nothing")
+                        help="print the markdown table of a geometric run's profile CSV and run nothing")
     options = parser.parse_args(argv)
     if options.table:
         print(table(*options.table))
@@ -497,15 +499,15 @@ def main(argv):
             with open(os.path.join(study_cells, name + ".cdl"), "w") as file:
                 file.write(variants[name])
 
-    arguments = [(options.tool, cell, cells, os.path.join(options.out, cell), options.profile, fingers,
-                  options.model) for cell, cells, fingers in jobs]
+    arguments = [(options.tool, cell, cells, os.path.join(options.out, cell), fingers)
+                 for cell, cells, fingers in jobs]
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         rows = list(pool.map(job, arguments))
 
     # Write the rows before the judge step too, so that a failed sign-off
     # run loses none of the calls' figures
     header = "# Generated by reports/layout_study.py; tool %s%s; model %s" % (
-        options.tool, " " + options.label if options.label else "", options.model)
+        options.tool, " " + options.label if options.label else "", MODEL)
     write_rows(options.csv, rows, header)
     failed = [row["cell"] for row in rows if row["answer"] != "fit"]
     print("layout_study: %d runs, %d without a layout: %s" % (len(rows), len(failed), " ".join(failed) or "none"))
@@ -514,7 +516,7 @@ def main(argv):
 
     schematics = {cell: os.path.join(cells, cell + ".cdl") for cell, cells, _ in jobs}
     try:
-        tap = judge(rows, options.out, options.model, schematics)
+        tap = judge(rows, options.out, schematics)
     except (OSError, ValueError) as error:
         print("layout_study: judge step failed, %s left without drc and lvs: %s" % (options.csv, error),
               file=sys.stderr)

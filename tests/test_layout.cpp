@@ -11,7 +11,7 @@
 #include "layout/access.hpp"
 #include "layout/clauses.hpp"
 #include "layout/model.hpp"
-#include "layout/rules.hpp"
+#include "layout/facts.hpp"
 #include "netlist/cdl.hpp"
 #include "tech/template.hpp"
 
@@ -45,12 +45,6 @@ bool throws(const std::function<void()>& call, const std::string& says) {
 // ----------------------------------------------------------------------
 // Cases
 // ----------------------------------------------------------------------
-bool rlimit_one_fails() {
-  layout::Options options;
-  options.rlimit = 1;
-  const netlist::Cell cell = read_cell("dcs_cdcal_buf_1");
-  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, "unknown");
-}
 
 bool garbled_cdl_fails() {
   return throws<netlist::NetlistError>([] { read_case("garbled"); }, "garbled.cdl:");
@@ -65,21 +59,21 @@ bool undrawable_width_refused() {
   // No z3 call happens: check_cell throws before the model is built
   const netlist::Cell cell = read_case("undrawable_width");
   layout::Options options;
-  options.rlimit = 1;
+  options.count = 1;
   return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "exceeds the 615 nm");
 }
 
 bool undrawable_p_width_refused() {
   const netlist::Cell cell = read_case("undrawable_p_width");
   layout::Options options;
-  options.rlimit = 1;
+  options.count = 1;
   return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "exceeds the 775 nm");
 }
 
 bool narrow_finger_refused() {
   const netlist::Cell cell = read_case("narrow_finger");
   layout::Options options;
-  options.rlimit = 1;
+  options.count = 1;
   return throws<netlist::NetlistError>([&] { layout::place_and_route(cell, options); }, "under the 420 nm");
 }
 
@@ -143,49 +137,8 @@ bool widest_inverter_drawn() {
   return result.sites >= result.lower_bound_sites && result.geometry.width == result.sites * tech::site_width;
 }
 
-bool gate_contact_spacing() {
-  // 340 nm between centres is the 170 nm licon.2 space; 335 nm is past it
-  const int reach = tech::licon + tech::licon_space;
-  bool passed = reach == 340;
-  for (int sign : {1, -1}) {
-    passed = passed && layout::gate_contacts_apart(sign * reach, 0) && layout::gate_contacts_apart(0, sign * reach);
-    passed = passed && !layout::gate_contacts_apart(sign * (reach - 5), 0) &&
-             !layout::gate_contacts_apart(0, sign * (reach - 5));
-    passed = passed && !layout::gate_contacts_apart(sign * 5, 0) && !layout::gate_contacts_apart(0, sign * 5);
-  }
-  return passed && layout::gate_contacts_apart(0, 0);
-}
 
-bool merged_shape_width() {
-  // Overlaps of poly.1a, li.1 and met1.1 widths pass; 5 nm less is past
-  // each limit; both orders, and spans apart never hold
-  bool passed = true;
-  for (int width : {tech::poly_width, tech::li_width, tech::met1_width}) {
-    const int start = 330 - width;
-    passed = passed && layout::overlap_holds(0, 330, start, start + 330, width) &&
-             layout::overlap_holds(start, start + 330, 0, 330, width) &&
-             !layout::overlap_holds(0, 330, start + 5, start + 335, width) &&
-             !layout::overlap_holds(start + 5, start + 335, 0, 330, width) &&
-             !layout::overlap_holds(0, 330, 400, 730, width);
-  }
-  return passed;
-}
 
-bool metal_branch_enclosure() {
-  // met1.4 asks 30 nm round the mcon, met1.5 60 nm on one axis; the
-  // trunk lies on the terminal's track, one track up or one down
-  const int terminal = tech::track_y(tech::clock_pcbar_track);
-  bool passed = true;
-  for (int target : {terminal, terminal + tech::track_pitch, terminal - tech::track_pitch}) {
-    const auto [low, high] = layout::metal_branch_span(terminal, target);
-    const int below = terminal - tech::mcon / 2 - low;
-    const int above = high - (terminal + tech::mcon / 2);
-    const bool reaches = low <= target - tech::met1_wire_half && high >= target + tech::met1_wire_half;
-    std::cout << "target " << target << ": " << below << " nm below, " << above << " nm above\n";
-    passed = passed && below >= 30 && above >= 30 && reaches;
-  }
-  return passed && tech::met1_pad_half_x - tech::mcon / 2 >= 60;
-}
 
 bool inverter_layout_clean_grid() {
   // The buffer's full search runs in make all; signoff judges its views
@@ -351,14 +304,14 @@ bool pin_access_minimum() {
 // ----------------------------------------------------------------------
 void print_widths(const layout::Result& result) {
   for (const auto& width : result.widths)
-    std::cout << width.sites << " sites " << (width.fits ? "fit" : "refuted") << " after " << width.placements
-              << " placements, rlimit " << width.placement_count << " + " << width.routing_count << "\n";
+    std::cout << width.sites << " sites " << (width.fits ? "fit" : "refuted") << ", rlimit " << width.placement_count
+              << " in placement and " << width.whole_count << " in the whole model\n";
   std::cout << "width " << result.sites << " sites against a bound of " << result.lower_bound_sites << "\n";
 }
 
-// Passes when the discrete model draws the case within its count
+// Passes when the case is drawn within the count
 bool solved(const std::string& name) {
-  const layout::Result result = layout::place_and_route_discrete(read_case(name), layout::Options{});
+  const layout::Result result = layout::place_and_route(read_case(name), layout::Options{});
   print_widths(result);
   return result.sites >= result.lower_bound_sites;
 }
@@ -368,53 +321,7 @@ bool buffer_two_fingers_solved() { return solved("dcs_case_buf_two"); }
 
 bool twelve_transistors_solved() { return solved("dcs_case_majority"); }
 
-bool unique_placement_solvable() {
-  // Only one slot assignment fits at the bound; symmetry breaking keeps it
-  const netlist::Cell cell = read_case("dcs_case_unique");
-  layout::Options options;
-  options.extra_sites = 0;
-  const layout::Result result = layout::place_and_route(cell, options);
-  print_widths(result);
-  return result.sites == result.lower_bound_sites && result.sites == 4;
-}
 
-bool staged_equals_whole() {
-  // The bridge case refuses placements at 5 sites in routing, and both
-  // searches end at the same width
-  const netlist::Cell cell = read_case("dcs_case_bridge");
-  layout::Options staged;
-  staged.search = layout::Search::staged;
-  layout::Options whole;
-  whole.search = layout::Search::whole;
-  const layout::Result first = layout::place_and_route(cell, staged);
-  const layout::Result second = layout::place_and_route(cell, whole);
-  print_widths(first);
-  print_widths(second);
-  int refused = 0;
-  for (const auto& width : first.widths)
-    if (!width.fits) refused += width.placements;
-  return first.sites == second.sites && refused > 0;
-}
-
-// Passes when the staged search fails on the bridge case with a message
-bool staged_fails(layout::Options options, const std::string& says) {
-  options.search = layout::Search::staged;
-  const netlist::Cell cell = read_case("dcs_case_bridge");
-  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); }, says);
-}
-
-bool staged_count_spent_fails() {
-  // One placement allowed where the bridge case tries three at 5 sites
-  layout::Options options;
-  options.placement_trials = 1;
-  return staged_fails(options, "the count is spent");
-}
-
-bool staged_rlimit_one_fails() {
-  layout::Options options;
-  options.rlimit = 1;
-  return staged_fails(options, "unknown");
-}
 
 bool bridge_unequal_series() {
   // MN1 0.52 and MN2 0.61 um meet at node middle through a bridge
@@ -428,47 +335,6 @@ bool bridge_unequal_series() {
   return bridged;
 }
 
-bool profile_parts_in_order() {
-  // Each width lists the parts in order and stops at the first that is
-  // not satisfiable; the fitting width lists all five
-  const netlist::Cell cell = read_case("dcs_case_bridge");
-  layout::Options options;
-  options.profile = true;
-  std::ostringstream captured;
-  std::streambuf* saved = std::cout.rdbuf(captured.rdbuf());
-  layout::Result result;
-  try {
-    result = layout::place_and_route(cell, options);
-  } catch (...) {
-    std::cout.rdbuf(saved);
-    throw;
-  }
-  std::cout.rdbuf(saved);
-  std::cout << captured.str();
-  const std::vector<std::string> parts = {"placement", "sharing", "gates", "routing", "access"};
-  std::map<int, std::vector<std::string>> seen;
-  std::map<int, std::string> last_answer;
-  std::istringstream lines(captured.str());
-  std::string line;
-  while (std::getline(lines, line)) {
-    std::istringstream words(line);
-    std::string name, profile, sites_word, part_word, part, answer_word, answer, rlimit_word;
-    int sites = 0;
-    long long count = -1;
-    words >> name >> profile;
-    if (profile != "profile") continue;
-    words >> sites_word >> sites >> part_word >> part >> answer_word >> answer >> rlimit_word >> count;
-    if (count < 0 || (answer != "sat" && answer != "unsat" && answer != "unknown")) return false;
-    if (!last_answer[sites].empty() && last_answer[sites] != "sat") return false;
-    seen[sites].push_back(part);
-    last_answer[sites] = answer;
-  }
-  for (const auto& [sites, listed] : seen)
-    for (std::size_t i = 0; i < listed.size(); ++i)
-      if (listed[i] != parts[i]) return false;
-  return seen.count(result.sites) && seen[result.sites].size() == parts.size() &&
-         last_answer[result.sites] == "sat" && seen.size() == result.widths.size();
-}
 
 }  // namespace
 
@@ -583,7 +449,7 @@ bool neck_notch_fill() {
 // Discrete model
 // ----------------------------------------------------------------------
 bool discrete_inverter_at_bound() {
-  const layout::Result result = layout::place_and_route_discrete(read_cell("dcs_inv_1"), layout::Options{});
+  const layout::Result result = layout::place_and_route(read_cell("dcs_inv_1"), layout::Options{});
   print_widths(result);
   return result.sites == result.lower_bound_sites && result.sites == 3;
 }
@@ -592,13 +458,13 @@ bool discrete_unique_placement() {
   // Only one slot assignment fits at the bound; symmetry breaking keeps it
   layout::Options options;
   options.extra_sites = 0;
-  const layout::Result result = layout::place_and_route_discrete(read_case("dcs_case_unique"), options);
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_unique"), options);
   print_widths(result);
   return result.sites == result.lower_bound_sites && result.sites == 4;
 }
 
 bool discrete_refuted_then_wider() {
-  const layout::Result result = layout::place_and_route_discrete(read_case("dcs_case_nand2_wide"), layout::Options{});
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_nand2_wide"), layout::Options{});
   print_widths(result);
   return result.lower_bound_sites == 5 && result.widths.size() == 2 && !result.widths[0].fits &&
          result.widths[0].sites == 5 && result.sites == 6;
@@ -608,7 +474,7 @@ bool discrete_count_one_fails() {
   layout::Options options;
   options.count = 1;
   return throws<layout::LayoutError>(
-      [&] { layout::place_and_route_discrete(read_cell("dcs_inv_1"), options); }, "z3 gave unknown at 3 sites");
+      [&] { layout::place_and_route(read_cell("dcs_inv_1"), options); }, "z3 gave unknown at 3 sites");
 }
 
 bool discrete_no_width_fits() {
@@ -616,9 +482,49 @@ bool discrete_no_width_fits() {
   // and the call fails with a message of its own
   layout::Options options;
   options.extra_sites = 0;
-  return throws<layout::LayoutError>(
-      [&] { layout::place_and_route_discrete(read_case("dcs_case_minimum"), options); },
+  return throws<layout::RefutedError>(
+      [&] { layout::place_and_route(read_case("dcs_case_minimum"), options); },
       "no layout fits up to 9 sites");
+}
+
+// ----------------------------------------------------------------------
+// Widest width
+// ----------------------------------------------------------------------
+// Refuted up to the widest width, drawn at exactly it, and unknown
+// within it are three outcomes apart
+bool widest_refuted() {
+  layout::Options options;
+  options.widest = 5;
+  return throws<layout::RefutedError>(
+      [&] { layout::place_and_route(read_case("dcs_case_nand2_wide"), options); }, "no layout fits up to 5 sites");
+}
+
+bool widest_drawn_at_widest() {
+  layout::Options options;
+  options.widest = 6;
+  const layout::Result result = layout::place_and_route(read_case("dcs_case_nand2_wide"), options);
+  print_widths(result);
+  return result.sites == 6;
+}
+
+bool widest_unknown_within() {
+  // The whole model at 9 sites does not end within a count of
+  // 10,000,000, and that is no refutation
+  layout::Options options;
+  options.widest = 12;
+  options.count = 10000000;
+  const netlist::Cell cell = read_case("dcs_case_minimum");
+  try {
+    layout::place_and_route(cell, options);
+  } catch (const layout::RefutedError& error) {
+    std::cout << "refuted, which an unknown answer is not: " << error.what() << "\n";
+    return false;
+  } catch (const layout::LayoutError& error) {
+    std::cout << "error as expected: " << error.what() << "\n";
+    return std::string(error.what()).find("unknown at 9 sites") != std::string::npos;
+  }
+  std::cout << "drawn within a count that cannot decide it\n";
+  return false;
 }
 
 // ----------------------------------------------------------------------
@@ -628,7 +534,7 @@ bool floating_gate_refused() {
   const netlist::Cell cell = read_case("floating_gate");
   layout::Options options;
   options.count = 1;
-  return throws<layout::LayoutError>([&] { layout::place_and_route_discrete(cell, options); },
+  return throws<layout::LayoutError>([&] { layout::place_and_route(cell, options); },
                                      "gate net G of device MN is neither a port nor a diffusion net") &&
          throws<layout::LayoutError>([&] { layout::lower_bound_sites(cell); }, "gate net G");
 }
@@ -645,7 +551,6 @@ int main(int argc, char** argv) {
   }
   root = argv[2];
   const std::map<std::string, std::function<bool()>> cases = {
-      {"rlimit_one_fails", rlimit_one_fails},
       {"garbled_cdl_fails", garbled_cdl_fails},
       {"missing_port_fails", missing_port_fails},
       {"undrawable_width_refused", undrawable_width_refused},
@@ -661,9 +566,6 @@ int main(int argc, char** argv) {
       {"lower_bound_unequal_abut", lower_bound_unequal_abut},
       {"gate_contact_levels", gate_contact_levels},
       {"widest_inverter_drawn", widest_inverter_drawn},
-      {"gate_contact_spacing", gate_contact_spacing},
-      {"merged_shape_width", merged_shape_width},
-      {"metal_branch_enclosure", metal_branch_enclosure},
       {"access_point_spacing", access_point_spacing},
       {"access_point_lane", access_point_lane},
       {"access_point_own_metal", access_point_own_metal},
@@ -673,12 +575,7 @@ int main(int argc, char** argv) {
       {"pin_access_minimum", pin_access_minimum},
       {"buffer_two_fingers_solved", buffer_two_fingers_solved},
       {"twelve_transistors_solved", twelve_transistors_solved},
-      {"unique_placement_solvable", unique_placement_solvable},
-      {"staged_equals_whole", staged_equals_whole},
-      {"staged_count_spent_fails", staged_count_spent_fails},
-      {"staged_rlimit_one_fails", staged_rlimit_one_fails},
       {"bridge_unequal_series", bridge_unequal_series},
-      {"profile_parts_in_order", profile_parts_in_order},
       {"rule_li_spacing", rule_li_spacing},
       {"rule_met1_spacing", rule_met1_spacing},
       {"rule_mcon_spacing", rule_mcon_spacing},
@@ -693,6 +590,9 @@ int main(int argc, char** argv) {
       {"discrete_refuted_then_wider", discrete_refuted_then_wider},
       {"discrete_count_one_fails", discrete_count_one_fails},
       {"discrete_no_width_fits", discrete_no_width_fits},
+      {"widest_refuted", widest_refuted},
+      {"widest_drawn_at_widest", widest_drawn_at_widest},
+      {"widest_unknown_within", widest_unknown_within},
       {"floating_gate_refused", floating_gate_refused},
       {"kit_name_refused", kit_name_refused},
   };

@@ -18,15 +18,7 @@ sys.path.insert(0, os.path.join(ROOT, "reports"))
 
 import layout_study  # noqa: E402
 
-STUDY_CSV = os.path.join(ROOT, "reports", "layout-study.csv")
-
-FITTED = """\
-dcs_case_bridge: 5 sites do not fit after 0 placements, rlimit 332563 in placement and 23568561 in routing
-dcs_case_bridge: 6 sites fit after 0 placements, rlimit 364038 in placement and 7096283 in routing
-dcs_case_bridge: 6 sites, lower bound 5, wire cost 8545 nm after 8 steps, 0 sharing steps, rlimit 59894210 in shortening
-dcs_case_bridge: node middle row n fingers 2 shared
-dcs_case_bridge: node VPWR row p fingers 2 not shared
-"""
+STUDY_CSVS = [os.path.join(ROOT, "reports", name) for name in ("layout-study-discrete.csv", "layout-study-static.csv")]
 
 DISCRETE = """\
 x: 12 sites do not fit, rlimit 1234 in placement and 0 in the whole model
@@ -37,56 +29,61 @@ x: node foot row n fingers 2 shared
 x: node VPWR row p fingers 2 not shared
 """
 
-# A fake tool for main: the discrete model's lines and a layout when
-# called with --model discrete, an unread line otherwise
+# Lines of the geometric model, which the tool no longer prints
+GEOMETRIC = ["x: 13 sites fit after 0 placements, rlimit 1 in placement and 2 in routing",
+             "x: 12 sites do not fit after 0 placements, rlimit 3 in placement and 4 in routing",
+             "x: 12 sites do not fit",
+             "x: profile sites 12 part routing answer unsat rlimit 5"]
+
+# A fake tool for main that keeps its arguments in OUT/argv.json. Like
+# the tool, it prints its usage and exits 2 when called with --model or
+# --profile, and otherwise prints the discrete model's lines and a layout.
 FAKE_TOOL = """\
+import json
 import os
 import sys
 cell = sys.argv[2]
-if sys.argv[sys.argv.index("--model") + 1] != "discrete":
-    print(cell + ": model not asked for")
+out = sys.argv[sys.argv.index("--out") + 1]
+os.makedirs(out, exist_ok=True)
+with open(os.path.join(out, "argv.json"), "w") as file:
+    json.dump(sys.argv[1:], file)
+if "--model" in sys.argv or "--profile" in sys.argv:
+    print("usage: decalsize layout CELL --cells DIR --out DIR", file=sys.stderr)
+    sys.exit(2)
 print(cell + ": 3 sites fit, rlimit 10 in placement and 20 in the whole model")
 print(cell + ": 3 sites, lower bound 3, wire cost 100 nm after 0 steps, 0 sharing steps, rlimit 30 in shortening")
 print(cell + ": rlimit 60 spent of a count of 500000000 in 0.0 s")
-layout = os.path.join(sys.argv[sys.argv.index("--out") + 1], "layout")
+layout = os.path.join(out, "layout")
 os.makedirs(layout, exist_ok=True)
 open(os.path.join(layout, cell + ".mag"), "w").close()
 """
 
 
 def read_study():
-    with open(STUDY_CSV) as file:
-        return list(csv.DictReader(line for line in file if not line.startswith("#")))
+    rows = []
+    for path in STUDY_CSVS:
+        with open(path) as file:
+            rows += list(csv.DictReader(line for line in file if not line.startswith("#")))
+    return rows
 
 
 class ParseCases(unittest.TestCase):
-    def test_fitted_run(self):
-        row = layout_study.parse("dcs_case_bridge", 0, FITTED, "", 11.6)
-        self.assertEqual(row["answer"], "fit")
-        self.assertEqual(row["sites"], "6")
-        self.assertEqual(row["lower_bound"], "5")
-        self.assertEqual(row["refuted"], "5")
-        self.assertEqual(row["fit_rlimit"], str(332563 + 23568561 + 364038 + 7096283))
-        self.assertEqual(row["shared"], "middle/n")
-        self.assertEqual(row["not_shared"], "VPWR/p")
-
     def test_unknown_run_fails(self):
-        stderr = ("decalsize: dcs_case_bridge: z3 gave unknown at 16 sites in the whole model (canceled); "
-                  "the width search stops\n")
-        row = layout_study.parse("dcs_case_bridge", 1, FITTED.splitlines()[0] + "\n", stderr, 400.0)
+        stderr = "decalsize: x: z3 gave unknown at 16 sites in the whole model (canceled); the width search stops\n"
+        row = layout_study.parse("x", 1, DISCRETE.splitlines()[0] + "\n", stderr, 400.0)
         self.assertEqual(row["answer"], "failed")
         self.assertIn("unknown at 16 sites", row["message"])
         self.assertEqual(layout_study.width_text(row), "unknown at 16")
 
     def test_missing_result_line_fails(self):
         # Exit 0 with no result line is no layout
-        row = layout_study.parse("dcs_case_bridge", 0, FITTED.splitlines()[0] + "\n", "", 1.0)
+        row = layout_study.parse("x", 0, DISCRETE.splitlines()[0] + "\n", "", 1.0)
         self.assertEqual(row["answer"], "failed")
 
     def test_line_of_another_cell_fails(self):
-        row = layout_study.parse("x", 0, FITTED, "", 1.0)
+        row = layout_study.parse("y", 0, DISCRETE, "", 1.0)
         self.assertEqual(row["answer"], "failed")
-        self.assertIn("unread line: dcs_case_bridge: 5 sites", row["message"])
+        self.assertIn("unread line: x: 12 sites", row["message"])
 
     def test_garbled_output_fails(self):
         row = layout_study.parse("x", 0, "x: six sites, lower bound five\n", "", 1.0)
@@ -94,24 +91,23 @@ class ParseCases(unittest.TestCase):
 
     def test_unread_line_fails(self):
         # A full run with one line that reads as none of the tool's
-        row = layout_study.parse("dcs_case_bridge", 0, FITTED + "dcs_case_bridge: seven sites found\n", "", 1.0)
+        row = layout_study.parse("x", 0, DISCRETE + "x: seven sites found\n", "", 1.0)
         self.assertEqual(row["answer"], "failed")
-        self.assertIn("unread line: dcs_case_bridge: seven sites found", row["message"])
+        self.assertIn("unread line: x: seven sites found", row["message"])
 
     def test_rlimit_not_printed_is_empty(self):
-        # The generator before this study printed no rlimit: no figure, not a zero
-        old = "x: 5 sites do not fit\nx: 6 sites, lower bound 5, wire cost 100 nm after 0 steps\n"
-        row = layout_study.parse("x", 0, old, "", 1.0)
-        self.assertEqual(row["answer"], "fit")
+        # A call that stops before its first width line: no figure, not a zero
+        row = layout_study.parse("x", 1, "", "decalsize: x: no netlist\n", 1.0)
+        self.assertEqual(row["answer"], "failed")
         self.assertEqual(row["fit_rlimit"], "")
-        self.assertEqual(row["refuted"], "5")
+        self.assertEqual(row["rlimit_spent"], "")
+        self.assertEqual(row["refuted"], "")
 
     def test_model_column(self):
-        self.assertEqual(layout_study.parse("dcs_case_bridge", 0, FITTED, "", 1.0)["model"], "geometric")
-        self.assertEqual(layout_study.parse("x", 0, DISCRETE, "", 1.0, "discrete")["model"], "discrete")
+        self.assertEqual(layout_study.parse("x", 0, DISCRETE, "", 1.0)["model"], "discrete")
 
     def test_discrete_run(self):
-        row = layout_study.parse("x", 0, DISCRETE, "", 9.1, "discrete")
+        row = layout_study.parse("x", 0, DISCRETE, "", 9.1)
         self.assertEqual(row["answer"], "fit")
         self.assertEqual(row["sites"], "13")
         self.assertEqual(row["lower_bound"], "9")
@@ -125,43 +121,44 @@ class ParseCases(unittest.TestCase):
 
     def test_discrete_time_is_the_scripts(self):
         # The tool's own 8.3 s is not taken
-        row = layout_study.parse("x", 0, DISCRETE, "", 9.1, "discrete")
+        row = layout_study.parse("x", 0, DISCRETE, "", 9.1)
         self.assertEqual(row["user_seconds"], "9.1")
 
     def test_discrete_refuted_width_alone(self):
-        row = layout_study.parse("x", 0, DISCRETE.splitlines()[0] + "\n", "", 1.0, "discrete")
+        row = layout_study.parse("x", 0, DISCRETE.splitlines()[0] + "\n", "", 1.0)
         self.assertEqual(row["refuted"], "12")
         self.assertEqual(row["fit_rlimit"], "1234")
 
     def test_discrete_unread_line_fails(self):
-        row = layout_study.parse("x", 0, DISCRETE + "x: 14 sites fit\n", "", 1.0, "discrete")
+        row = layout_study.parse("x", 0, DISCRETE + "x: 14 sites fit\n", "", 1.0)
         self.assertEqual(row["answer"], "failed")
         self.assertEqual(row["message"], "unread line: x: 14 sites fit")
 
-    def test_width_line_of_the_other_model_fails(self):
-        geometric = "x: 13 sites fit after 0 placements, rlimit 1 in placement and 2 in routing\n"
-        row = layout_study.parse("x", 0, DISCRETE + geometric, "", 1.0, "discrete")
-        self.assertEqual(row["answer"], "failed")
-        discrete = DISCRETE.splitlines()[1] + "\n"
-        row = layout_study.parse("x", 0, discrete + FITTED.replace("dcs_case_bridge", "x"), "", 1.0)
-        self.assertEqual(row["answer"], "failed")
-        self.assertIn("in the whole model", row["message"])
+    def test_geometric_line_fails(self):
+        for line in GEOMETRIC:
+            with self.subTest(line=line):
+                row = layout_study.parse("x", 0, DISCRETE + line + "\n", "", 1.0)
+                self.assertEqual(row["answer"], "failed")
+                self.assertEqual(row["message"], "unread line: " + line)
+                self.assertEqual(row["profile"], "")
 
     def test_garbled_spent_line_fails(self):
         garbled = "x: rlimit many spent of a count of 5 in 1 s\n"
-        row = layout_study.parse("x", 0, DISCRETE + garbled, "", 1.0, "discrete")
+        row = layout_study.parse("x", 0, DISCRETE + garbled, "", 1.0)
         self.assertEqual(row["answer"], "failed")
 
     def test_refuted_up_to(self):
         stderr = "decalsize: x: no layout fits up to 20 sites\n"
-        row = layout_study.parse("x", 1, DISCRETE.splitlines()[0] + "\n", stderr, 30.0, "discrete")
+        row = layout_study.parse("x", 1, DISCRETE.splitlines()[0] + "\n", stderr, 30.0)
         self.assertEqual(row["answer"], "failed")
         self.assertEqual(row["message"], "decalsize: x: no layout fits up to 20 sites")
         self.assertEqual(layout_study.width_text(row), "refuted up to 20")
 
-    def test_unknown_model_refused(self):
-        with self.assertRaises(SystemExit), mock.patch("sys.stderr"):
-            layout_study.main(["--tool", "t", "--out", "unused", "--csv", "unused.csv", "--model", "exact"])
+    def test_model_and_profile_options_refused(self):
+        # An abbreviation would read --profile as --profile-table
+        for option in (["--model", "discrete"], ["--model", "geometric"], ["--profile"], ["--profile", "unused.csv"]):
+            with self.subTest(option=option), self.assertRaises(SystemExit), mock.patch("sys.stderr"):
+                layout_study.main(["--tool", "t", "--out", "unused", "--csv", "unused.csv"] + option)
 
     def test_unknown_cell_refused(self):
         with self.assertRaises(SystemExit), mock.patch("sys.stderr"):
@@ -190,10 +187,10 @@ class RunCases(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def test_model_passed_and_recorded(self):
+    def test_model_recorded(self):
         with mock.patch("sys.stdout"):
             status = layout_study.main(["--tool", self.tool, "--out", self.out, "--csv", self.csv,
-                                        "--model", "discrete", "--only", "dcs_inv_1"])
+                                        "--only", "dcs_inv_1"])
         self.assertEqual(status, 0)
         with open(self.csv) as file:
             header = file.readline()
@@ -204,6 +201,15 @@ class RunCases(unittest.TestCase):
         self.assertEqual(row["fit_rlimit"], "30")
         self.assertEqual(row["rlimit_spent"], "60")
         self.assertEqual(row["drc"], "")
+
+    def test_command_holds_no_model(self):
+        with mock.patch("sys.stdout"):
+            layout_study.main(["--tool", self.tool, "--out", self.out, "--csv", self.csv, "--only", "dcs_inv_1"])
+        with open(os.path.join(self.out, "dcs_inv_1", "argv.json")) as file:
+            arguments = json.load(file)
+        self.assertNotIn("--model", arguments)
+        self.assertEqual(arguments, ["layout", "dcs_inv_1", "--cells", os.path.join(ROOT, "cells"),
+                                     "--out", os.path.join(self.out, "dcs_inv_1")])
 
     def test_failed_judge_step_fails_the_script(self):
         # The tap's views stand in a stand-in root, and signoff is replaced
@@ -219,7 +225,7 @@ class RunCases(unittest.TestCase):
         with mock.patch.object(layout_study, "ROOT", root), mock.patch("subprocess.run", signoff), \
                 mock.patch("sys.stdout"), mock.patch("sys.stderr"):
             status = layout_study.main(["--tool", self.tool, "--out", self.out, "--csv", self.csv,
-                                        "--model", "discrete", "--only", "dcs_inv_1", "--judge"])
+                                        "--only", "dcs_inv_1", "--judge"])
         self.assertEqual(status, 1)
         with open(self.csv) as file:
             self.assertNotIn("drc and lvs by signoff", file.readline())
@@ -446,8 +452,7 @@ class JudgeCases(FileCase):
 
         rows = [{"cell": "a"}, {"cell": "b"}]
         with mock.patch.object(layout_study, "ROOT", root), mock.patch("subprocess.run", signoff):
-            tap = layout_study.judge(rows, out, "discrete", {"a": os.path.join(root, "a.cdl"),
-                                                             "b": os.path.join(root, "b.cdl")})
+            tap = layout_study.judge(rows, out, {"a": os.path.join(root, "a.cdl"), "b": os.path.join(root, "b.cdl")})
         self.assertEqual(tap, {"drc": "pass", "lvs": "pass"})
         self.assertEqual(rows, [{"cell": "a", "drc": "pass", "lvs": "fail"},
                                 {"cell": "b", "drc": "no layout", "lvs": "no layout"}])

@@ -9,7 +9,6 @@
 #include <boost/polygon/polygon.hpp>
 
 #include "layout/model.hpp"
-#include "layout/rules.hpp"
 #include "tech/template.hpp"
 
 namespace decalsize::layout {
@@ -32,7 +31,9 @@ bool apart(const Rect& a, const Rect& b, int space) {
 
 // Two shapes of one net that come close merge; the neck holds the width
 bool merge_well(const Rect& a, const Rect& b, int width) {
-  return overlap_holds(a.x1, a.x2, b.x1, b.x2, width) || overlap_holds(a.y1, a.y2, b.y1, b.y2, width);
+  const int overlap_x = std::min(a.x2, b.x2) - std::max(a.x1, b.x1);
+  const int overlap_y = std::min(a.y2, b.y2) - std::max(a.y1, b.y1);
+  return overlap_x >= width || overlap_y >= width;
 }
 
 bool same(const Rect& a, const Rect& b) { return a.x1 == b.x1 && a.y1 == b.y1 && a.x2 == b.x2 && a.y2 == b.y2; }

@@ -10,12 +10,17 @@
 #include <sstream>
 
 #include "layout/model.hpp"
-#include "layout/rules.hpp"
 #include "tech/template.hpp"
 
 namespace decalsize::layout {
 
 namespace t = decalsize::tech;
+
+int lowest_level_over(int n_width) { return t::ndiff_bottom + n_width + t::pad_to_diff; }
+
+int highest_level_under(int p_width) { return t::pdiff_top - p_width - t::pad_to_pdiff; }
+
+bool levels_cross(int n_width, int p_width) { return highest_level_under(p_width) < lowest_level_over(n_width); }
 
 Facts gather(const netlist::Cell& cell) {
   Facts facts;

@@ -59,6 +59,22 @@ struct Facts {
   int p_strip_bottom = 0;
 };
 
+// ----------------------------------------------------------------------
+// Template rules read from the netlist
+// ----------------------------------------------------------------------
+// poly.4: only fingers of one width abut. Where their widths differ, the
+// wider diffusion would run 10 nm beside the narrower finger's gate
+// against the 75 nm of poly.4, and a step in it would cut the 250 nm
+// that poly.7 asks past the wider gate.
+inline bool fingers_may_abut(int width_a, int width_b) { return width_a == width_b; }
+
+// licon.14, licon.9 with psdm.5a: gate contact centres stand 275 nm over
+// n diffusion and 320 nm under p diffusion. The levels of the widest n
+// and p fingers cross where Wn + Wp exceeds 1315 nm.
+int lowest_level_over(int n_width);
+int highest_level_under(int p_width);
+bool levels_cross(int n_width, int p_width);
+
 // Nets, fingers, widths and contact stacks of one cell; throws
 // LayoutError on a netlist the template cannot draw
 Facts gather(const netlist::Cell& cell);

@@ -18,44 +18,36 @@ struct LayoutError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-// geometric: integer boxes; discrete: Booleans on the template's grid
-enum class LayoutModel { geometric, discrete };
-
-// whole: one solve of the whole model at each width
-// staged: placement first, routing refusals sent back to placement
-enum class Search { staged, whole };
+// Refuted at every width tried: no layout fits up to the widest width.
+// The sizer reads it as a rejected step, apart from an unknown answer.
+struct RefutedError : LayoutError {
+  using LayoutError::LayoutError;
+};
 
 struct Options {
-  unsigned rlimit         = 1000000000; // z3 resource count, each width
-  unsigned shorten_rlimit = 20000000;   // z3 resource count, each sharing or shortening step
-  int shorten_steps       = 8;          // sharing steps and shortening steps, each at most
-  unsigned seed           = 1;
-  int extra_sites         = 12;         // widths tried past the lower bound
-  int first_sites         = 0;          // start of the search; 0 is the lower bound
-  int placement_trials    = 400;        // placements tried at one width at most
-  unsigned core_rlimit    = 2000000;    // z3 resource count, each check that narrows a refusal
-  Search search           = Search::whole;
-  bool profile            = false;      // print the rlimit of each part at each width
-  LayoutModel model       = LayoutModel::geometric;
-  std::uint64_t count     = 3000000000; // discrete: z3 resource count of the whole call
-  unsigned step_rlimit    = 8000000;    // discrete: z3 resource count, each reduction step
+  std::uint64_t count  = 3000000000;   // z3 resource count of the whole call
+  unsigned step_rlimit = 8000000;      // z3 resource count, each reduction step
+  int shorten_steps    = 8;            // sharing steps and shortening steps, each at most
+  unsigned seed        = 1;
+  int extra_sites      = 12;           // widths tried past the lower bound
+  int first_sites      = 0;            // start of the search; 0 is the lower bound
+  int widest           = 0;            // widest width tried; 0 is the bound and extra_sites
 };
 
 struct WidthTrial {
   int sites                     = 0;
   bool fits                     = false;
-  int placements                = 0;
-  std::uint64_t placement_count = 0;   // rlimit spent in placement
-  std::uint64_t routing_count   = 0;   // rlimit spent in routing
+  std::uint64_t placement_count = 0;   // rlimit of placement alone
+  std::uint64_t whole_count     = 0;   // rlimit of the whole model
 };
 
 struct Result {
   geom::CellGeometry geometry;
-  int sites             = 0;
-  int lower_bound_sites = 0;
-  long wire_cost        = 0;
-  int improvements      = 0;
-  int sharing_steps     = 0;
+  int sites                   = 0;
+  int lower_bound_sites       = 0;
+  long wire_cost              = 0;
+  int improvements            = 0;
+  int sharing_steps           = 0;
   std::uint64_t shorten_count = 0;   // rlimit of the sharing and shortening steps
   std::vector<WidthTrial> widths;
 };
@@ -63,13 +55,11 @@ struct Result {
 // Least sites that the rows can fit, computed without z3
 int lower_bound_sites(const netlist::Cell& cell);
 
-// Places and routes; throws LayoutError on unknown or spent rlimit
-Result place_and_route(const netlist::Cell& cell, const Options& options);
-
 // The discrete model of architecture.md section 5.2: Booleans on the
-// template's grid, one count for the whole call; throws LayoutError on
-// unknown, a spent count or no width that fits
-Result place_and_route_discrete(const netlist::Cell& cell, const Options& options);
+// template's grid under one count for the whole call. Throws
+// RefutedError where no width up to the widest fits, and LayoutError on
+// an unknown answer or a spent count.
+Result place_and_route(const netlist::Cell& cell, const Options& options);
 
 // Fixed geometry of the tap cell
 geom::CellGeometry tap_cell(const netlist::Cell& cell);

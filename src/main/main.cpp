@@ -2,6 +2,7 @@
 // main.cpp
 // decalsize command line
 // ======================================================================
+#include <cstdint>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -19,17 +20,23 @@ using namespace decalsize;
 namespace {
 
 // ----------------------------------------------------------------------
+// Exit status
+// ----------------------------------------------------------------------
+constexpr int error_status   = 1;   // an error, an unknown answer or a spent count
+constexpr int usage_status   = 2;
+constexpr int refuted_status = 3;   // no layout fits up to the widest width
+constexpr int sites_most     = 1000;
+
+// ----------------------------------------------------------------------
 // Usage
 // ----------------------------------------------------------------------
 int usage() {
-  std::cerr << "usage: decalsize layout CELL [--cells DIR] [--out DIR] [--rlimit N] [--shorten-rlimit N]\n"
-               "                             [--extra-sites N] [--seed N] [--first-sites N]\n"
-               "                             [--placements N] [--core-rlimit N] [--search staged|whole]\n"
-               "                             [--profile] [--model geometric|discrete] [--count N]\n"
-               "                             [--step-rlimit N]\n"
+  std::cerr << "usage: decalsize layout CELL [--cells DIR] [--out DIR] [--count N] [--step-rlimit N]\n"
+               "                             [--extra-sites N] [--first-sites N] [--widest N] [--seed N]\n"
                "  reads DIR/CELL.cdl (default cells/) and writes OUT/layout/CELL.mag,\n"
-               "  OUT/lef/CELL.lef and OUT/lef/dcs_site.lef (default OUT build/)\n";
-  return 2;
+               "  OUT/lef/CELL.lef and OUT/lef/dcs_site.lef (default OUT build/)\n"
+               "  exit 0 drawn, 1 error or unknown, 2 usage, 3 refuted at every width up to the widest\n";
+  return usage_status;
 }
 
 void write_file(const fs::path& path, const std::string& text) {
@@ -40,14 +47,16 @@ void write_file(const fs::path& path, const std::string& text) {
   if (!file) throw std::runtime_error("cannot write " + path.string());
 }
 
-unsigned parse_count(const std::string& option, const std::string& text) {
+// A whole number from 0 to most; anything else is refused, never cut
+std::uint64_t parse_count(const std::string& option, const std::string& text, std::uint64_t most) {
   try {
     std::size_t used = 0;
-    const long value = std::stol(text, &used);
-    if (used == text.size() && value >= 0) return static_cast<unsigned>(value);
+    const unsigned long long value = std::stoull(text, &used);
+    if (used == text.size() && !text.empty() && text[0] != '-' && value <= most) return value;
   } catch (const std::exception&) {
   }
-  throw std::runtime_error(option + " needs a whole number, not '" + text + "'");
+  throw std::runtime_error(option + " needs a whole number from 0 to " + std::to_string(most) + ", not '" + text +
+                           "'");
 }
 
 // ----------------------------------------------------------------------
@@ -61,33 +70,16 @@ int run_layout(const std::vector<std::string>& words) {
   layout::Options options;
   for (std::size_t i = 1; i < words.size(); ++i) {
     const std::string& option = words[i];
-    if (option == "--profile") {
-      options.profile = true;
-      continue;
-    }
     if (i + 1 >= words.size()) return usage();
     const std::string& value = words[++i];
     if (option == "--cells") cells = value;
     else if (option == "--out") out = value;
-    else if (option == "--rlimit") options.rlimit = parse_count(option, value);
-    else if (option == "--shorten-rlimit") options.shorten_rlimit = parse_count(option, value);
-    else if (option == "--extra-sites") options.extra_sites = static_cast<int>(parse_count(option, value));
-    else if (option == "--seed") options.seed = parse_count(option, value);
-    else if (option == "--first-sites") options.first_sites = static_cast<int>(parse_count(option, value));
-    else if (option == "--core-rlimit") options.core_rlimit = parse_count(option, value);
-    else if (option == "--placements") options.placement_trials = static_cast<int>(parse_count(option, value));
-    else if (option == "--count") options.count = parse_count(option, value);
-    else if (option == "--step-rlimit") options.step_rlimit = parse_count(option, value);
-    else if (option == "--model") {
-      if (value == "geometric") options.model = layout::LayoutModel::geometric;
-      else if (value == "discrete") options.model = layout::LayoutModel::discrete;
-      else throw std::runtime_error("--model takes geometric or discrete, not '" + value + "'");
-    }
-    else if (option == "--search") {
-      if (value == "whole") options.search = layout::Search::whole;
-      else if (value == "staged") options.search = layout::Search::staged;
-      else throw std::runtime_error("--search takes staged or whole, not '" + value + "'");
-    }
+    else if (option == "--count") options.count = parse_count(option, value, UINT64_MAX);
+    else if (option == "--step-rlimit") options.step_rlimit = static_cast<unsigned>(parse_count(option, value, UINT32_MAX));
+    else if (option == "--extra-sites") options.extra_sites = static_cast<int>(parse_count(option, value, sites_most));
+    else if (option == "--first-sites") options.first_sites = static_cast<int>(parse_count(option, value, sites_most));
+    else if (option == "--widest") options.widest = static_cast<int>(parse_count(option, value, sites_most));
+    else if (option == "--seed") options.seed = static_cast<unsigned>(parse_count(option, value, UINT32_MAX));
     else return usage();
   }
 
@@ -100,9 +92,7 @@ int run_layout(const std::vector<std::string>& words) {
     geometry = layout::tap_cell(cell);
     std::cout << cell_name << ": fixed geometry, " << geometry.width / 460 << " sites\n";
   } else {
-    const layout::Result result = options.model == layout::LayoutModel::discrete
-                                      ? layout::place_and_route_discrete(cell, options)
-                                      : layout::place_and_route(cell, options);
+    const layout::Result result = layout::place_and_route(cell, options);
     geometry = result.geometry;
     std::cout << cell_name << ": " << result.sites << " sites, lower bound " << result.lower_bound_sites
               << ", wire cost " << result.wire_cost << " nm after " << result.improvements << " steps, "
@@ -125,8 +115,11 @@ int main(int argc, char** argv) {
   try {
     if (command == "layout") return run_layout(words);
     return usage();
+  } catch (const layout::RefutedError& error) {
+    std::cerr << "decalsize: " << error.what() << "\n";
+    return refuted_status;
   } catch (const std::exception& error) {
     std::cerr << "decalsize: " << error.what() << "\n";
-    return 1;
+    return error_status;
   }
 }

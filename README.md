@@ -34,27 +34,43 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | target | does |
 |---|---|
 | `all` | creates build/venv from requirements.txt, builds the tool in build/cmake, and writes build/layout/CELL.mag and build/lef/CELL.lef for each cell |
-| `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 6), which run and print their verdict without failing the target |
+| `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 7), which run and print their verdict without failing the target |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
-| `cases` | `all`, then the views of the layout test cases under build/cases/, drawn by the discrete model, and `signoff run signoff/cases.toml --only drc,lvs` |
+| `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
 | `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
 | `picture` | redraws doc/block.png from the merged GDS |
 | `clean` | removes build/ |
 
-The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, drawn by the geometric
-model. `signoff run` judges the block that `make block` leaves under build/block/, and
-benches/block_function.sp simulates its netlist.
+The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. `signoff run` judges the
+block that `make block` leaves under build/block/, and benches/block_function.sp simulates its netlist.
 
-`decalsize layout CELL` has two layout models. The geometric model, the default, routes with integer
-boxes (reports/layout.md section 6). `--model discrete` places and routes with Booleans on the
-template's grid under one count for the whole call, `--count N` (reports/layout.md section 7).
+`decalsize layout CELL` places and routes a cell with the discrete z3 model of reports/layout.md
+section 7, under one count for the whole call. Its options and exit status are listed below.
 
-`python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N
---model geometric|discrete` runs `decalsize layout` on the library, the layout cases and the buffer at
-one and two fingers in every group, one call a core, and writes the CSV of reports/layout.md sections
-6 and 7. With `--judge` it also judges every layout drawn with `signoff run --only drc,lvs`, in a
-configuration of its own that it writes under the --out folder. `--table-models DISCRETE GEOMETRIC`
-prints the table of section 7 from two CSV files. CI does not run the study.
+| option | meaning | default |
+|---|---|---|
+| `--cells DIR` | folder of CELL.cdl | cells |
+| `--out DIR` | folder of layout/CELL.mag, lef/CELL.lef and lef/dcs_site.lef | build |
+| `--count N` | z3 resource count of the whole call | 3,000,000,000 |
+| `--step-rlimit N` | z3 resource count of each reduction step, within the count | 8,000,000 |
+| `--first-sites N` | first width tried, when over the lower bound | the lower bound |
+| `--extra-sites N` | widths tried past the lower bound | 12 |
+| `--widest N` | widest width tried, in place of `--extra-sites` | none |
+| `--seed N` | z3's random seed | 1 |
+
+| exit status | meaning |
+|---|---|
+| 0 | drawn; the views are written |
+| 1 | an error, an unknown answer or a spent count |
+| 2 | a call the usage does not allow |
+| 3 | refuted at every width up to the widest |
+
+`python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N`
+runs `decalsize layout` on the library, the layout cases and the buffer at one and two fingers in every
+group, one call a core, and writes the CSV of reports/layout.md section 7. With `--judge` it also judges
+every layout drawn with `signoff run --only drc,lvs`, in a configuration of its own that it writes under
+the --out folder. `--table-models DISCRETE GEOMETRIC` prints the table of section 7 from a CSV file of
+this model and one of the geometric model that it replaced. CI does not run the study.
 
 ## 2. Tools
 
@@ -90,7 +106,7 @@ committed.
 | .ci/run | the CI job |
 | src/tech | template and kit figures (layers, rules, devices) used by the generator |
 | src/netlist | CDL and SPICE subcircuit reader and writer |
-| src/layout | the geometric z3 model (model.cpp), the discrete z3 model (discrete.cpp) and its rule clauses and checks of the drawn layout (clauses.cpp), the netlist facts and lower bound that both read (facts.cpp), pin access, and the tap cell |
+| src/layout | the discrete z3 model of one cell by part: literals, positions and grid (discrete.cpp), placement and gate contacts (placement.cpp), wires, branches and trunks (routing.cpp), pin access (pins.cpp), rule clauses and faults of the drawn layout (rules.cpp, with the rule table and geometry checks in clauses.cpp), geometry (draw.cpp) and the width search (search.cpp); netlist facts, lower bound and cell frame (facts.cpp), the access finder (access.cpp) and the tap cell |
 | src/geom | Boost.Polygon shapes, Magic .mag and LEF writers |
 | src/main | the decalsize command line |
 | cells | CDL schematics, written from the circuit and never from layout, and Verilog models |

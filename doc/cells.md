@@ -109,12 +109,14 @@ of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, 
 must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
 ss. The 1 GHz rows that it misses stand in signoff/pending.
 
-The layout that the model of commit 7246aa4 draws (reports/layout.md section 6) still meets every
-400 MHz row of the single stage. It holds Y at 1.131 V after an input swap in hold at ss, under the
-stated 1.15 V, and 0.94 V at 1 GHz at tt. Both stand in signoff/pending for the sizer. In the routed
-block four stages in a row misread two of sixteen cycles at tt (reports/block.md).
+The layout that the discrete model draws (reports/layout.md section 8) still meets every 400 MHz row
+of the single stage. It holds Y at 1.095 V after an input swap in hold at ss, under the stated 1.15 V,
+and under signoff's step clocks it holds Y_N low at 0.730 V at tt, over the stated 0.65 V. Both stand in
+signoff/pending for the sizer. It holds 1.107 V at 1 GHz at tt, which meets that row. In the routed
+block four stages in a row read every checked cycle right at tt and misread 7 of 16 at ss
+(reports/block.md).
 
-The held low at tt has the least margin, 0.334 V against 0.35 V on the present layout. At the end
+The held low at tt has the least margin, 0.345 V against 0.35 V on the present layout. At the end
 of an evaluate the low output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in
 hold pulls it down
 through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
@@ -192,11 +194,11 @@ dcs_cdcal_buf_1 at commit 1664de3, its layout before pin access. The sizer's obj
 row, printed as sleep_leakage.buffer_leakage_z_w.
 
 On the layout of commit a77539b the bench gave no figure at tt, as a held low of parking H moved 1.247
-mV over the last decade of step 1 against the bench's 1 mV. On the layout of the model of commit
-7246aa4, step 1 moves 0.91 mV and the bench gives its figures. The first four rows and the inverter at
-the rails read as in the table. The E stage driven by an H stage draws 1.02 and 1.03 uW in the two
-states that give a figure, where it drew 14.6 to 14.8 uW, and three chain figures find no gmin pair
-within 1 %, so the row sleep_rule_errors stays in signoff/pending.
+mV over the last decade of step 1 against the bench's 1 mV. On the layout that the discrete model
+draws, step 1 moves 0.72 mV and the bench gives its figures. The objective in parking Z is 6.69e-15 W
+(6.57e-15 W on the layout of the model of commit 7246aa4). The E stage driven by an H stage draws 1.02
+and 1.03 uW in the two states that give a figure, and three chain figures find no gmin pair within 1 %,
+so the row sleep_rule_errors stays in signoff/pending.
 
 At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
 `signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV
@@ -211,6 +213,5 @@ stage reads the block's inputs, which are driven, and holds valid data after its
 Stage k holds valid data from its k-th evaluate on, so a pipeline flushes one stage a cycle and a
 pipeline of n stages gives valid outputs after n evaluates. The routed block's bench,
 benches/block_function.sp, parks both clocks at 0 V for four cycles and starts them again. At tt, with
-the cell views of commit 3f0705c, its q followed d from s1's first evaluate after waking, two cycles
-on. With the present views it misreads cycles 8 and 17 after waking as in the running block
-(doc/block.md, reports/block.md).
+the cell views of commit 3f0705c, and again with the views that the discrete model draws, its q
+followed d from s1's first evaluate after waking, two cycles on (doc/block.md, reports/block.md).

@@ -70,3 +70,37 @@ The phase_swap fault swaps PC and PCBAR on s2 in the block's netlist, rebuilds t
 block_function_400mhz_tt. With the views of commit 3f0705c it passed in the faults check. With the
 present views that row fails without the fault, so signoff cannot judge it, and
 decalsize:faults:phase_swap stands in signoff/pending.
+
+## 5. Views of the discrete model
+
+The figures below come from `make block` and `signoff run signoff/decalsize.toml` on the same 8-core
+machine, with the cell views that the discrete model of reports/layout.md section 8 drew in `make all`.
+dcs_cdcal_buf_1 keeps 12 sites and dcs_inv_1 3 sites, so the floorplan and placement are as before.
+
+| figure | value |
+|---|---|
+| signal wire length | 177.23 um on 12 nets |
+| pc wire | 17.97 um, met2 6.08 um and met3 11.89 um |
+| pcbar wire | 18.48 um, met2 2.00 um and met3 16.48 um |
+| x1 and x1_n wire | 9.59 um and 19.82 um |
+| detailed router violations | 0 after its last iteration |
+| utilisation | 58.3 % |
+
+signoff's routed check passed all six items. benches/block_function.sp gave the figures below on the
+extracted block.
+
+| figure | tt | ss |
+|---|---|---|
+| function_ok_400mhz | 1 | 0 |
+| function_errors_400mhz, of 16 cycles | 0 | 7 |
+| function_margin_v_400mhz | 0.36 V | -1.28 V |
+| wake_follows_400mhz | 1 | 0 |
+| wake_cycles_400mhz | 2 | not printed |
+
+At tt the block reads every checked cycle right and follows d two cycles after waking from parking Z,
+so block_function_400mhz_tt and block_wake_400mhz_tt pass. The margin of 0.36 V is q's, from a static
+inverter, as with the views of commit 3f0705c. The phase_swap fault fails block_function_400mhz_tt, so
+signoff judges it again and it passes in the faults check. At ss the block misreads 7 of 16 cycles, where
+it misread 9 with the views of commit 7246aa4, and block_function_400mhz_ss and block_wake_400mhz_ss
+stay in signoff/pending for the sizer.
+

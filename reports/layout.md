@@ -1,5 +1,8 @@
 # Layout runs
 
+Sections 1 to 6 record the geometric layout model, which the discrete model of sections 7 and 8
+replaced. Their figures are of that model.
+
 ## 1. Run
 
 The figures of sections 2, 3, 4.4 and 6 come from `reports/layout_study.py` with the generator of
@@ -376,3 +379,323 @@ The items below miss the issue's aims. Each stands in signoff/pending or in the 
 
 The gates that the issue asks of the model stay as they were. An unknown result still fails the call,
 and the rlimit of each width is 1,000,000,000 as before.
+
+## 7. The discrete model
+
+### 7.1 Model
+
+`decalsize layout CELL` places and routes a cell with Booleans only, on z3's finite-domain path (a
+`QF_FD` solver), one thread and seed 1. It replaced the geometric model of sections 1 to 6, first beside
+it as `--model discrete` at commit bf2deb8 and then alone (section 8). The source is listed in section
+8.1.
+
+Every shape of the style is a grid position: one rectangle on one layer, held by at most one net,
+chosen one-hot among the nets that can reach it. The positions are listed below.
+
+| position | where | nets |
+|---|---|---|
+| li1 node | each usable column (x = 0.115 c um, c from 2 to 4 sites less 2) at each of the five met1 tracks and the two gate contact levels | every signal net |
+| li1 segment | each usable column, between two neighbouring nodes, the two nodes' boxes included | every signal net |
+| mcon and its met1 pad | each usable column on each track | every signal net |
+| met1 trunk piece | each usable column on each track, 0.29 um wide, so that pieces of one net overlap into one trunk | every signal net; PC only on track 5, PCBAR only on track 1 |
+| met1 branch | each diffusion contact column, between two neighbouring tracks | the contact nets of both rows |
+| via1 pad | each usable column on the clock net's track | PC or PCBAR |
+| diffusion contact | each contact of each row: licons and its li1 strip, and the strip to the rail for VGND and VPWR | the row's diffusion nets |
+| gate contact | each slot, row, level, shift from two columns left to two right, lying or upright: poly pad, licon and li1 pad; the gate line of each slot, row and level | the slot's gate nets |
+| diffusion | each slot, row and finger width, and each bridge | none |
+| router landing, router mcon and lane | each pin column and track, and each lane piece of 0.115 um; kept free, not drawn | the pins |
+
+Placement gives each finger a one-hot slot and a flip. A contact holds the net of the finger ends
+that meet at it, one at most, so two fingers abut only on a shared node. Fingers of unequal width never
+abut, and an empty slot between two contacts is a bridge. The fingers of one device are ordered, devices
+alike in every net are ordered, and the first finger keeps to the left half of the cell.
+
+Routing follows the trunk and branch style. Each net has a one-hot trunk track, track 0 meaning no
+trunk, and a run of columns marked by two monotone chains, at least three columns long for met1.6. A
+diffusion contact reaches the trunk by an li1 run up or down its column to an mcon on the trunk, or by an
+mcon on its strip and a met1 branch. A gate contact reaches it by an li1 run. A net without a trunk keeps
+all its terminals in one column, joined by li1. Each mcon stands on its net's trunk or on a met1
+branch. Connectivity follows from these rules, with no flow.
+
+Each signal pin has a one-hot pin column on the site grid, an anchor within two columns of it, a
+track and a side. An li1 bar joins the anchor and the pin column. The anchor must lie on an li1 run of
+a terminal of the pin's net that crosses the track. The router's mcon and met1 landing at the pin are
+free of other nets, unless the net's own trunk lies under the point. A met1 lane of the least width
+runs from the point to the left or right cell edge, free of other nets. This is the access point of
+section 5.
+
+### 7.2 Search and count
+
+Widths are tried upward from the lower bound of section 3. At each width the placement part alone
+(placement, gate contacts, and the clauses among poly, licons and diffusion) is checked first, and a
+width it refutes is refuted. Otherwise one check of the whole model decides placement and routing
+together. The first width that fits is kept. Diffusion contacts and then wire length are then reduced,
+at most 8 steps each, each step under at most 8,000,000 of rlimit, keeping the best layout found.
+
+One count bounds the whole call, widths and reduction steps together: 3,000,000,000 of z3's rlimit by
+default (`--count`). A check that ends unknown, or a count spent, in the width search ends the call with
+a non-zero exit and a message. A reduction step that ends unknown ends the reductions. The call prints
+the rlimit spent against the count and its CPU time. The time is never tested.
+
+The count is not set so that the slowest case takes about 10 s, as the plan asks. At the rates measured
+in section 7.5, 4 to 5 million of rlimit a second, 10 s would be about 45,000,000, and that refutes no
+width of the buffer near its fit. The count is set so that every listed case is decided, with the
+slowest at half of it, and the time of each is reported against the 10 s budget.
+
+### 7.3 Kit rules
+
+Every kit rule that a generated cell must meet is kept in one of four ways, listed below. A template
+shape is drawn the same way each time and keeps the rule by its figures. A grid rule follows from where
+positions may stand. A pair clause forbids two positions for two nets, or for any nets where the rule is
+blind to nets, before z3 sees the model. A drawn-layout check runs on the layout that z3 offers, after
+the notch filling, and sends each fault back to z3 as a clause. That clause names every position of the
+layer within the least width and spacing of the fault, held ones negated and free ones not, so that the
+same nets may not hold the same positions there again, and the check is repeated.
+
+| rule | figure, um | kept by |
+|---|---|---|
+| difftap.1 | diffusion width 0.15 | template: a finger is 0.42 um wide at least |
+| difftap.3 | diffusion spacing 0.27 | placement: fingers of one node abut or bridge, others stand two empty slots apart |
+| poly.1a | poly width 0.15 | template for each shape; drawn-layout check on merged poly of one net |
+| poly.2 | poly spacing 0.21 | pair clause between gate lines and pads of two nets |
+| poly.4 | poly to diffusion 0.075 | pair clause between a gate contact's poly pad and any diffusion; gate lines by template |
+| poly.7, poly.8 | diffusion past gate 0.25, poly end cap 0.13 | template |
+| licon.1, licon.8 | licon 0.17 square, poly enclosure | template |
+| licon.2 | licon spacing 0.17 | pair clause, blind to nets, between any two licons that do not coincide |
+| licon.11 | licon to gate 0.055 | template: diffusion contacts stand 0.07 um from the gate lines |
+| licon.14 | poly licon to n diffusion 0.19 | pair clause, blind to nets |
+| licon.9 with psdm.5a | poly licon to p diffusion 0.235 | pair clause, blind to nets |
+| li.1 | li1 width 0.17 | grid: every li1 position is 0.17 um wide; drawn-layout check on merged li1 of one net |
+| li.3 | li1 spacing 0.17 | pair clause between li1 positions of two nets; drawn-layout check after the notch filling |
+| li.5 | li1 enclosure of licon 0.08 | template |
+| li.6 | li1 area 0.0561 um2 | drawn-layout check |
+| ct.1, ct.4 | mcon 0.17, covered by li1 | template and grid: an mcon holds the li1 node under it |
+| ct.2 | mcon spacing 0.19 | pair clause, blind to nets, router mcons included |
+| met1.1 | met1 width 0.14 | template widths; drawn-layout check on merged met1 of one net |
+| met1.2 | met1 spacing 0.14 | pair clause between met1 positions of two nets, landings and lanes included; drawn-layout check |
+| met1.4, met1.5 | mcon enclosure 0.03, 0.06 on two adjacent sides | template: the 0.29 by 0.23 um pad |
+| met1.6 | met1 area 0.083 um2 | a trunk of three columns, and an mcon only on a trunk or branch; drawn-layout check |
+| via.1a, via.4a, via.5a, m2.4, m2.5 | via1 and its enclosures | template: Magic's via1 tile on its pads |
+| nwell, nsdm, psdm, hvtp, areaid | wells, implants, marker | template, edge to edge |
+
+The core rules are encoded nowhere in the model: KLayout's li.7, li.8 and poly.3 and Magic's li.c1 and
+li.c2 (li1 spacing and width 0.14 um, poly spacing 0.16 um). The 0.17, 0.17 and 0.21 um kept above are
+stricter. npc is generated by Magic from
+the poly contacts, and its rules npc.1 and npc.2 are left to Magic's merging. A search of the kit's KLayout deck
+(sky130A_mr.drc) and Magic tech file for end-of-line rules found none. src/layout/clauses.cpp lists
+every rule that the model states.
+
+Two gaps of the plan's wording are closed otherwise. The plan asks that the least width of one net's
+shapes, where they merge with a neck, forbid the pair of positions. A pair alone cannot tell a neck from
+a joint that a third shape fills: on dcs_inv_1 a pin bar overlaps a lying gate pad by 0.02 um, and the
+li1 run between them makes the joint whole, yet the pair rule refused every layout at 3 and 4 sites. A
+pair rule that let such pairs pass drew a real poly neck of 0.01 um on dcs_cdcal_buf_1. The least width
+is therefore judged on the merged shapes of the drawn layout, as are least area and spacing after the
+notch filling, and each fault goes back to z3 as a clause.
+
+### 7.4 Run
+
+The figures of sections 7.5 and 7.7 come from a run of reports/layout_study.py with `--model discrete
+--judge`, five calls side by side, writing reports/layout-study-discrete.csv, with the tool a copy of
+build/cmake/decalsize of commit bf2deb8. The machine had 8 cores and ran a study of the geometric model
+on two more of them at the same time. Each call runs z3 on one thread with seed 1 and the default count
+of 3,000,000,000. The time is the call's user CPU time. `--judge` ran `signoff run --only drc,lvs` on
+every layout drawn, with dcs_tap_1 beside them.
+
+The geometric figures beside them are those of reports/layout-study.csv, the run of section 1, with
+the generator of commit 7246aa4.
+
+### 7.5 Results
+
+The table lists each cell of the study under both models, with the discrete model's rlimit, the
+widths it refuted, the nodes it shared and signoff's verdicts on its layout.
+
+| cell | fingers | bound | geometric | time geometric | discrete | time discrete | rlimit discrete, millions | refuted discrete | shared discrete | drc discrete | lvs discrete |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| dcs_study_buf_1111 | 1-1-1-1 | 9 | 11 sites | 55.2 s | 11 sites | 27.0 s | 106.5 | 9 10 | none | pass | pass |
+| dcs_study_buf_1112 | 1-1-1-2 | 9 | 12 sites | 45.8 s | 12 sites | 36.9 s | 161.2 | 9 10 11 | head/p | pass | pass |
+| dcs_study_buf_1121 | 1-1-2-1 | 10 | 14 sites | 142.2 s | 13 sites | 53.6 s | 219.4 | 10 11 12 | head/p | pass | pass |
+| dcs_study_buf_1122 | 1-1-2-2 | 11 | 16 sites | 213.3 s | 14 sites | 58.4 s | 255.9 | 11 12 13 | PC/p head/p | pass | pass |
+| dcs_study_buf_1211 | 1-2-1-1 | 9 | 13 sites | 49.0 s | 12 sites | 45.1 s | 160.5 | 9 10 11 | PCBAR/n foot/n | pass | pass |
+| dcs_study_buf_1212 | 1-2-1-2 | 10 | 14 sites | 92.7 s | 13 sites | 63.7 s | 257.1 | 10 11 12 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_study_buf_1221 | 1-2-2-1 | 11 | 16 sites | 221.6 s | 14 sites | 77.1 s | 318.4 | 11 12 13 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_study_buf_1222 | 1-2-2-2 | 12 | 17 sites | 274.5 s | 15 sites | 131.0 s | 503.8 | 12 13 14 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_study_buf_2111 | 2-1-1-1 | 10 | 14 sites | 181.4 s | 13 sites | 63.4 s | 231.0 | 10 11 12 | foot/n | pass | pass |
+| dcs_study_buf_2112 | 2-1-1-2 | 11 | unknown at 15 | 256.5 s | 14 sites | 106.1 s | 395.9 | 11 12 13 | Y/n foot/n head/p | pass | pass |
+| dcs_study_buf_2121 | 2-1-2-1 | 12 | unknown at 16 | 348.1 s | 14 sites | 83.4 s | 316.4 | 12 13 | foot/n head/p | pass | pass |
+| dcs_study_buf_2122 | 2-1-2-2 | 13 | unknown at 17 | 393.3 s | 15 sites | 106.5 s | 425.0 | 13 14 | foot/n head/p | pass | pass |
+| dcs_study_buf_2211 | 2-2-1-1 | 11 | unknown at 16 | 317.8 s | 14 sites | 97.7 s | 386.0 | 11 12 13 | PCBAR/n Y/n foot/n | pass | pass |
+| dcs_study_buf_2212 | 2-2-1-2 | 12 | unknown at 17 | 395.1 s | 15 sites | 106.0 s | 490.0 | 12 13 14 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_study_buf_2221 | 2-2-2-1 | 13 | unknown at 17 | 369.2 s | 16 sites | 157.7 s | 702.8 | 13 14 15 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_study_buf_2222 | 2-2-2-2 | 14 | unknown at 18 | 443.3 s | 17 sites | 277.3 s | 1367.9 | 14 15 16 | PCBAR/n Y_N/n foot/n head/p | pass | pass |
+| dcs_inv_1 |  | 3 | 3 sites | 0.7 s | 3 sites | 0.3 s | 0.7 | none | none | pass | pass |
+| dcs_cdcal_buf_1 |  | 9 | 12 sites | 45.6 s | 12 sites | 39.4 s | 161.2 | 9 10 11 | head/p | pass | pass |
+| dcs_case_minimum |  | 9 | 11 sites | 38.5 s | 11 sites | 29.7 s | 128.9 | 9 10 | none | pass | pass |
+| dcs_case_trial |  | 10 | 14 sites | 110.5 s | 13 sites | 50.9 s | 222.5 | 10 11 12 | PCBAR/n head/p | pass | pass |
+| dcs_case_poly4 |  | 12 | unknown at 16 | 358.9 s | 15 sites | 126.3 s | 639.5 | 12 13 14 | PCBAR/n foot/n head/p | pass | pass |
+| dcs_case_licon_poly4 |  | 9 | 12 sites | 45.2 s | 11 sites | 20.4 s | 100.7 | 9 10 | foot/n head/p | pass | pass |
+| dcs_case_met1_inner |  | 9 | 12 sites | 56.2 s | 12 sites | 30.2 s | 141.2 | 9 10 11 | foot/n head/p | pass | pass |
+| dcs_case_met1_edge |  | 10 | 13 sites | 148.5 s | 12 sites | 28.8 s | 119.6 | 10 11 | foot/n head/p | pass | pass |
+| dcs_case_spread_09 |  | 13 | unknown at 15 | 266.2 s | 15 sites | 89.3 s | 531.1 | 13 14 | foot/n head/p | pass | pass |
+| dcs_case_spread_12 |  | 12 | 18 sites | 386.9 s | 16 sites | 86.3 s | 387.0 | 12 13 14 15 | Y/n foot/n head/p | pass | pass |
+| dcs_case_spread_13 |  | 13 | unknown at 20 | 454.1 s | 17 sites | 80.8 s | 383.7 | 13 14 15 16 | foot/n head/p | pass | pass |
+| dcs_case_spread_14 |  | 12 | unknown at 17 | 309.8 s | 15 sites | 86.8 s | 380.2 | 12 13 14 | foot/n head/p | pass | pass |
+| dcs_case_spread_16 |  | 12 | 16 sites | 243.2 s | 14 sites | 102.0 s | 467.2 | 12 13 | PCBAR/n Y_N/n foot/n head/p | pass | pass |
+| dcs_case_majority |  | 8 | unknown at 12 | 82.8 s | 14 sites | 284.6 s | 1499.0 | 8 9 10 11 12 13 | VGND/n n2/n p1/p p2/p | pass | pass |
+| dcs_case_bridge |  | 5 | 6 sites | 2.1 s | 5 sites | 1.3 s | 5.1 | none | middle/n Y/p | pass | pass |
+| dcs_case_unique |  | 4 | 4 sites | 3.4 s | 4 sites | 0.3 s | 1.6 | none | Y/n Y/p | pass | pass |
+| dcs_case_buf_two |  | 14 | unknown at 18 | 401.2 s | 17 sites | 280.2 s | 1367.9 | 14 15 16 | PCBAR/n Y_N/n foot/n head/p | pass | pass |
+| dcs_case_nand2_wide |  | 5 | not run | not run | 6 sites | 3.0 s | 12.0 | 5 | VPWR/p Y/p | pass | pass |
+
+The discrete model decides every cell of the study within its count: the 16 finger sets of the buffer,
+the library's two logic cells, every layout case and dcs_case_majority, twelve transistors. Every layout
+it draws passes drc and lvs. It draws each cell that both models draw at the same width or narrower, by
+up to 2 sites, and it draws the eleven cells that the geometric model left unknown. It is faster on
+every cell that both models decide.
+
+Its widths stand 0 to 6 sites over the lower bound. The slowest cells are dcs_case_majority,
+dcs_case_buf_two and dcs_study_buf_2222, at 277 to 285 s of one core, and most of their count goes to
+refuting the widths below the one that fits: 1,390 of 1,499 million on dcs_case_majority. The rate is
+4 to 5 million of rlimit a second.
+
+### 7.6 Tests
+
+The ctest cases of the discrete model are listed below. Each runs in `make test` and in CI.
+
+| case | shows |
+|---|---|
+| rule_li_spacing, rule_met1_spacing | two li1 or met1 positions at the spacing are free, and 5 nm closer they are forbidden for two nets, in both orders |
+| rule_mcon_spacing, rule_licon_spacing | two mcons or licons at the spacing are free, and 5 nm closer forbidden for any nets, one net included; two coinciding mcons are one cut |
+| rule_licon_to_diffusion | a poly licon at 0.19 um from n diffusion and 0.235 um from p diffusion is free, and 5 nm closer forbidden |
+| neck_least_width | a wire of the least width has no neck, one 5 nm narrower has |
+| neck_notch_fill | two bars 0.165 um apart merge legally where they run side by side the least width, and with a neck 5 nm less |
+| neck_corner_overlap | shapes meeting corner to corner are made whole by the notch filling, and an L of full bars has no neck |
+| discrete_inverter_at_bound | dcs_inv_1 at its bound of 3 sites |
+| discrete_unique_placement | dcs_case_unique, one slot assignment, at its bound of 4 sites |
+| discrete_refuted_then_wider | dcs_case_nand2_wide refuted at its bound of 5 sites and drawn at 6 |
+| discrete_count_one_fails | a count of one ends the call as unknown, with a message |
+| discrete_no_width_fits | the all-minimum buffer with no width past its bound fails with a message of its own |
+| twelve_transistors_solved | dcs_case_majority drawn within the count |
+| buffer_two_fingers_solved | dcs_case_buf_two, twelve fingers, drawn within the count |
+| floating_gate_refused | a gate net that is neither a port nor a diffusion net is refused, named |
+| kit_name_refused | a cell named with the kit's prefix sky130_ is refused, wherever --cells points |
+
+`make cases` draws the layout test cases with the discrete model, dcs_case_nand2_wide among them,
+and judges them with signoff/cases.toml. tests/test_layout_study.py checks the study script's reading of
+both models' output lines and of signoff's report.
+
+### 7.7 Listed misses
+
+The items below miss the plan or the issue's aims. Each stands in signoff/pending or in this table.
+
+| item | figure | pending row |
+|---|---|---|
+| every cell of up to sixteen fingers within about 10 s of one core | the 16 finger sets take 27 to 277 s, dcs_case_majority 285 s and dcs_case_buf_two 280 s | plan:row:layout_speed |
+| the count set from the measured rate for a 10 s budget | 3,000,000,000, set so that every listed case is decided | plan:row:layout_speed |
+| wire shortened after the first width that fits | on 23 of the 34 cells the first wire step ends at its 8,000,000 of rlimit, so their wire is as z3 first drew it | none; section 7.2 |
+| the lower bound against the width | 0 to 6 sites under the width found | none |
+| rules of merged shapes as clauses before z3 sees the model | least width, least area and spacing after the notch filling are judged on each drawn layout and sent back as clauses (section 7.3) | none |
+| a width check as the kit's decks make it | the check stands on the square measure, stricter than KLayout's Euclidean one at inner corners, so it may refuse a joint that the decks pass | none |
+
+## 8. The discrete model alone
+
+### 8.1 Change
+
+The geometric model of sections 1 to 6, its staged search and their options are removed, and
+`decalsize layout` draws every cell with the discrete model. src/layout holds the model by part, as
+listed below.
+
+| file | part |
+|---|---|
+| discrete.hpp, discrete.cpp | the model's class, literals, positions, grid, objectives |
+| placement.cpp | slots, flips, contacts, bridges and gate contacts |
+| routing.cpp | positions of every shape, branches and trunks |
+| pins.cpp | pin access |
+| clauses.cpp, rules.cpp | the rule table and geometry checks, and the clauses they give the model |
+| draw.cpp | cell geometry from a model |
+| search.cpp | width search, reduction steps and the count |
+| facts.cpp | netlist facts, lower bound and cell frame |
+
+`--widest N` bounds the width search at N sites, for the sizer's area bound (architecture.md section
+5.1, design review S12). Its three outcomes differ, as listed below.
+
+| outcome | exit status | message |
+|---|---|---|
+| drawn at a width up to N | 0 | the width line and views |
+| refuted at every width up to N | 3 | no layout fits up to N sites |
+| unknown, or the count spent, within N | 1 | z3 gave unknown at W sites |
+
+### 8.2 Static set
+
+Six static cells of the project's own stand in tests/cases beside the buffer's cases, each 0.42/0.15 um
+devices of one finger. `make cases` draws them and judges them with signoff/cases.toml. The figures
+below come from `python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study
+--csv reports/layout-study-static.csv --workers 2 --judge --only` and the six names, with the tool of
+the commit that adds this section.
+
+| case | function | transistors | lower bound | sites | time | rlimit, millions | drc | lvs |
+|---|---|---|---|---|---|---|---|---|
+| dcs_case_nand3 | NAND3 | 6 | 5 | 7 | 7.0 s | 27.2 | pass | pass |
+| dcs_case_nor3 | NOR3 | 6 | 5 | 7 | 12.4 s | 33.6 | pass | pass |
+| dcs_case_aoi21 | AOI21 | 6 | 5 | 7 | 8.4 s | 34.5 | pass | pass |
+| dcs_case_oai21 | OAI21 | 6 | 5 | 7 | 9.8 s | 34.1 | pass | pass |
+| dcs_case_aoi22 | AOI22 | 8 | 6 | 8 | 10.0 s | 32.2 | pass | pass |
+| dcs_case_xor2 | XOR2 | 12 | 8 | 12 | 47.4 s | 181.1 | pass | pass |
+
+Each is drawn 2 sites over its lower bound, 4 on XOR2, within 13 s of one core, and 48 s on XOR2.
+The two edge sites that the template keeps free account for 2 sites of every width.
+
+### 8.3 Diffusion sharing
+
+A node is shareable where two or more fingers of one row meet at it, and shared where two of them meet
+at one diffusion contact or through a bridge. The library's cells share their nodes as listed below.
+
+| cell | sites | shareable | shared | not shared |
+|---|---|---|---|---|
+| dcs_inv_1 | 3 | none | none | none |
+| dcs_cdcal_buf_1 | 12 | foot (n), PC (p), head (p) | head | foot, PC |
+
+dcs_cdcal_buf_1 shares what its width allows. With a step rlimit of 400,000,000
+(`decalsize layout dcs_cdcal_buf_1 --step-rlimit 400000000 --first-sites 12`), the first sharing step
+at 12 sites, a layout with fewer diffusion contacts, ended unsat within 34 million of rlimit, so no
+layout of the buffer at 12 sites shares foot or PC beside head. The shared nodes of every other cell
+stand in the tables of sections 7.5 and 8.2.
+
+### 8.4 Circuit figures
+
+The library's views were drawn again by the discrete model. dcs_inv_1 keeps 3 sites, and
+dcs_cdcal_buf_1 keeps 12 sites with other wiring. `signoff run signoff/decalsize.toml` on the new views
+passes drc, lvs, pex, lef, abutment, original, rebuilt and routed. The circuit rows that moved are
+listed below, with the figures on the layout of the model of commit 7246aa4 beside them.
+
+| row | 7246aa4 | discrete model | verdict |
+|---|---|---|---|
+| held_high_1ghz_tt | 0.940 V | 1.107 V | now passes |
+| held_high_1ghz_ss | 0.304 V | 0.452 V | still fails |
+| second_stage_1ghz_tt, least swing | -1.28 V | -0.436 V | still fails |
+| block_function_400mhz_tt | 2 of 16 cycles wrong | every cycle right, margin 0.36 V | now passes |
+| block_function_400mhz_ss | 9 of 16 cycles wrong | 7 of 16 wrong | still fails |
+| phase_swap fault | not judged | caught | now judged |
+| logic, Y_N at tt | passed | 0.730 V against the stated 0.65 V | now fails |
+| logic, Y at ss | 1.131 V | 1.095 V against the stated 1.15 V | still fails |
+| late data, latest swap before PC falls | 724 ps | 695 ps | reported |
+| sleep objective, parking Z | 6.57e-15 W | 6.69e-15 W | reported |
+
+Each row that fails stands in signoff/pending with both figures. reports/held-levels.md section 5 gives
+the hold bench at both corners and frequencies and the hand calculation and rerun checks of this run.
+
+### 8.5 Tests
+
+The ctest cases of section 7.6 stay, on the one model. The cases below come with `--widest`.
+
+| case | shows |
+|---|---|
+| widest_refuted | dcs_case_nand2_wide with the widest width 5 is refuted, with a message of its own |
+| widest_drawn_at_widest | the same case with the widest width 6 is drawn at exactly 6 sites |
+| widest_unknown_within | the all-minimum buffer with a count of 10,000,000 ends unknown at 9 sites, which is no refutation |
+| widest_exit_status | `decalsize layout` exits with status 3 on a cell refuted up to `--widest` |
+
+The geometric model's cases went with it: its rlimit of one, its staged search, its profile, and the
+checks of its integer spacing terms. The rlimit_one fault patch now sets the count to one, and the
+layout test that it must fail reads the one model.
+
