@@ -276,7 +276,8 @@ model of architecture.md section 5.2. Its cases are listed below.
        fault goes back to z3 as a clause (reports/layout.md section 7.3).
      - ctest cases ``rule_mcon_spacing``, ``rule_licon_spacing`` and ``rule_licon_to_diffusion``
        (one net too, at the rule and 5 nm closer), ``rule_li_spacing``, ``rule_met1_spacing``,
-       ``neck_least_width``, ``neck_notch_fill`` and ``neck_corner_overlap``; the layout study's drc
+       ``neck_least_width``, ``neck_notch_fill``, ``neck_corner_overlap``, ``neck_joint``,
+       ``area_least`` and ``spacing_drawn``; the layout study's drc
        of every layout the discrete model draws (reports/layout.md section 7.5)
    * - S12
      - The sizer's first pulldown step draws a finger set that is refuted up to 14 sites and unknown

@@ -445,6 +445,33 @@ bool neck_notch_fill() {
   return !least && short_overlap;
 }
 
+bool area_least() {
+  // li1 of 0.17 by 0.33 um holds li.6's 0.0561 um2, 5 nm shorter does
+  // not; met1 of 0.29 by 0.29 um and 0.29 by 0.285 um against met1.6
+  const layout::WidthRule& li = layout::width_rules()[0];
+  const layout::WidthRule& met1 = layout::width_rules()[1];
+  const bool li_at = layout::small_parts({{0, 0, 170, 330}}, li).empty();
+  const bool li_under = layout::small_parts({{0, 0, 170, 325}}, li).size() == 1;
+  const bool met1_at = layout::small_parts({{0, 0, 290, 290}}, met1).empty();
+  const bool met1_under = layout::small_parts({{0, 0, 290, 285}}, met1).size() == 1;
+  // Two parts of one net, the small one found whichever comes first
+  const bool order = layout::small_parts({{0, 0, 170, 170}, {1000, 0, 1170, 1000}}, li).size() == 1 &&
+                     layout::small_parts({{1000, 0, 1170, 1000}, {0, 0, 170, 170}}, li).size() == 1;
+  std::cout << li_at << li_under << met1_at << met1_under << order << "\n";
+  return li_at && li_under && met1_at && met1_under && order;
+}
+
+bool spacing_drawn() {
+  // Shapes of two nets at the spacing, and 5 nm closer, in both orders
+  const geom::Rect a{0, 0, 170, 500};
+  const geom::Rect at{340, 0, 510, 500};
+  const geom::Rect near{335, 0, 505, 500};
+  return layout::too_close({a}, {at}, tech::li_space).empty() &&
+         layout::too_close({at}, {a}, tech::li_space).empty() &&
+         layout::too_close({a}, {near}, tech::li_space).size() == 1 &&
+         layout::too_close({near}, {a}, tech::li_space).size() == 1;
+}
+
 // ----------------------------------------------------------------------
 // Discrete model
 // ----------------------------------------------------------------------
@@ -585,6 +612,8 @@ int main(int argc, char** argv) {
       {"neck_corner_overlap", neck_corner_overlap},
       {"neck_joint", neck_joint},
       {"neck_notch_fill", neck_notch_fill},
+      {"area_least", area_least},
+      {"spacing_drawn", spacing_drawn},
       {"discrete_inverter_at_bound", discrete_inverter_at_bound},
       {"discrete_unique_placement", discrete_unique_placement},
       {"discrete_refuted_then_wider", discrete_refuted_then_wider},

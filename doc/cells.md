@@ -38,10 +38,11 @@ a diffusion of the narrower width across one empty slot, with one diffusion cont
 Each finger's own diffusion then reaches 0.3 um past its gate at full width, and the step stands
 0.47 um from the other gate. Two gate contacts coincide or keep the licon spacing of
 0.17 um (licon.2), whatever their nets. A met1 branch keeps the full pad round its mcon where its trunk
-lies on the mcon's own track (met1.4). Two shapes of one net that come closer than the spacing overlap
-by the least width across the gap, as the notch filling merges them (poly.1a, li.1, met1.1). Where
-Wn + Wp exceeds 1.315 um the levels of the widest fingers cross, and each gate contact then keeps its
-distance from the n fingers within one slot and the p fingers within two slots of its column.
+lies on the mcon's own track (met1.4). Shapes of one net that merge, directly or through the notch
+filling, keep the least width everywhere, judged on each drawn layout (poly.1a, li.1, met1.1). Where
+Wn + Wp exceeds 1.315 um the levels of the widest fingers cross, and each gate contact then keeps
+licon.14 and licon.9 with psdm.5a from every diffusion near it, as pair clauses of the layout model
+(reports/layout.md section 7.3).
 
 The tap cell's implants stop 0.125 um past its taps instead of running to the well edge. Where a tap's
 psdm met a logic cell's psdm corner to corner at y = 1.19 um, the abutment check found psdm.1 and psdm.2

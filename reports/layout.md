@@ -438,8 +438,8 @@ a non-zero exit and a message. A reduction step that ends unknown ends the reduc
 the rlimit spent against the count and its CPU time. The time is never tested.
 
 The count is not set so that the slowest case takes about 10 s, as the plan asks. At the rates measured
-in section 7.5, 4 to 5 million of rlimit a second, 10 s would be about 45,000,000, and that refutes no
-width of the buffer near its fit. The count is set so that every listed case is decided, with the
+in section 7.5, 4 to 5 million of rlimit a second, 10 s would be about 45,000,000, and refuting 11 sites
+of the buffer alone takes 55 million. The count is set so that every listed case is decided, with the
 slowest at half of it, and the time of each is reported against the 10 s budget.
 
 ### 7.3 Kit rules
@@ -450,7 +450,10 @@ positions may stand. A pair clause forbids two positions for two nets, or for an
 blind to nets, before z3 sees the model. A drawn-layout check runs on the layout that z3 offers, after
 the notch filling, and sends each fault back to z3 as a clause. That clause names every position of the
 layer within the least width and spacing of the fault, held ones negated and free ones not, so that the
-same nets may not hold the same positions there again, and the check is repeated.
+same nets may not hold the same positions there again, and the check is repeated. Positions of li1, of
+met1 or of poly that all come within half the spacing of one probe point conflict pairwise, so one net
+variable of that group stands for all their pair clauses, which cuts the clauses by about 40 % on the
+buffer.
 
 | rule | figure, um | kept by |
 |---|---|---|
@@ -569,7 +572,10 @@ The ctest cases of the discrete model are listed below. Each runs in `make test`
 | rule_licon_to_diffusion | a poly licon at 0.19 um from n diffusion and 0.235 um from p diffusion is free, and 5 nm closer forbidden |
 | neck_least_width | a wire of the least width has no neck, one 5 nm narrower has |
 | neck_notch_fill | two bars 0.165 um apart merge legally where they run side by side the least width, and with a neck 5 nm less |
-| neck_corner_overlap | shapes meeting corner to corner are made whole by the notch filling, and an L of full bars has no neck |
+| neck_corner_overlap | shapes meeting corner to corner keep a neck after the notch filling, and an L of full bars has none |
+| neck_joint | a gate pad and an li1 node overlapping 0.02 by 0.105 um, as a drawn case once had, make a neck across their joint, and a cross of full bars has none |
+| area_least | li1 of 0.0561 um2 and met1 of 0.0841 um2 pass li.6 and met1.6, and one 5 nm step less fails, the small part found in either order |
+| spacing_drawn | shapes of two nets at the spacing after the notch filling pass, and 5 nm closer fail, in both orders |
 | discrete_inverter_at_bound | dcs_inv_1 at its bound of 3 sites |
 | discrete_unique_placement | dcs_case_unique, one slot assignment, at its bound of 4 sites |
 | discrete_refuted_then_wider | dcs_case_nand2_wide refuted at its bound of 5 sites and drawn at 6 |
