@@ -506,7 +506,10 @@ of 3,000,000,000. The time is the call's user CPU time. `--judge` ran `signoff r
 every layout drawn, with dcs_tap_1 beside them.
 
 The geometric figures beside them are those of reports/layout-study.csv, the run of section 1, with
-the generator of commit 7246aa4.
+the generator of commit 7246aa4. A second run of the geometric model, with a copy of the tool built from
+the sources of commit bf2deb8 and two calls side by side during the discrete run, gave the same answer
+and width for every one of its 33 cells (reports/layout-study-geometric.csv). Its times are longer, 158
+CPU-minutes in all against 113, as it shared the machine.
 
 ### 7.5 Results
 
