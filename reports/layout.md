@@ -708,3 +708,14 @@ The geometric model's cases went with it: its rlimit of one, its staged search, 
 checks of its integer spacing terms. The rlimit_one fault patch now sets the count to one, and the
 layout test that it must fail reads the one model.
 
+### 8.6 Listed misses
+
+The items below miss the aims of the model's move to stand alone. Each stands in signoff/pending or in
+this table.
+
+| item | figure | pending row |
+|---|---|---|
+| the test and cases stages of .ci/run within 5 minutes on 8 cores | 386 s and 329 s in a run of commit 7ee8dde on a fresh clone; dcs_case_majority and dcs_case_buf_two, near 285 s each, are drawn in both stages | none |
+| the held low of Y_N at tt under signoff's step clocks | 0.730 V against the stated 0.65 V, where the earlier layout passed | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y_N |
+| the routed block at ss | 7 of 16 cycles misread | decalsize:spec:block_function_400mhz_ss |
+
