@@ -703,6 +703,7 @@ The ctest cases of section 7.6 stay, on the one model. The cases below come with
 | widest_drawn_at_widest | the same case with the widest width 6 is drawn at exactly 6 sites |
 | widest_unknown_within | the all-minimum buffer with a count of 10,000,000 ends unknown at 9 sites, which is no refutation |
 | widest_exit_status | `decalsize layout` exits with status 3 on a cell refuted up to `--widest` |
+| count_garbled_refused, widest_past_limit_refused | a count of `12x` and a widest width of 1001 sites, one past its limit, are refused with status 1 and a message |
 
 The geometric model's cases went with it: its rlimit of one, its staged search, its profile, and the
 checks of its integer spacing terms. The rlimit_one fault patch now sets the count to one, and the
