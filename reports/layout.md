@@ -636,23 +636,22 @@ listed below.
 
 ### 8.2 Static set
 
-Six static cells of the project's own stand in tests/cases beside the buffer's cases, each 0.42/0.15 um
-devices of one finger. `make cases` draws them and judges them with signoff/cases.toml. The figures
+Six static cells of the project's own stand in tests/cases beside the buffer's cases, each of
+0.42/0.15 um devices of one finger. `make cases` draws them and judges them with signoff/cases.toml. The figures
 below come from `python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study
 --csv reports/layout-study-static.csv --workers 2 --judge --only` and the six names, with the tool of
-the commit that adds this section.
+commit 19b4a0c.
 
 | case | function | transistors | lower bound | sites | time | rlimit, millions | drc | lvs |
 |---|---|---|---|---|---|---|---|---|
-| dcs_case_nand3 | NAND3 | 6 | 5 | 7 | 7.0 s | 27.2 | pass | pass |
-| dcs_case_nor3 | NOR3 | 6 | 5 | 7 | 12.4 s | 33.6 | pass | pass |
-| dcs_case_aoi21 | AOI21 | 6 | 5 | 7 | 8.4 s | 34.5 | pass | pass |
-| dcs_case_oai21 | OAI21 | 6 | 5 | 7 | 9.8 s | 34.1 | pass | pass |
-| dcs_case_aoi22 | AOI22 | 8 | 6 | 8 | 10.0 s | 32.2 | pass | pass |
-| dcs_case_xor2 | XOR2 | 12 | 8 | 12 | 47.4 s | 181.1 | pass | pass |
+| dcs_case_nand3 | NAND3 | 6 | 5 | 7 | 9.1 s | 27.2 | pass | pass |
+| dcs_case_nor3 | NOR3 | 6 | 5 | 7 | 10.8 s | 33.6 | pass | pass |
+| dcs_case_aoi21 | AOI21 | 6 | 5 | 7 | 11.5 s | 34.5 | pass | pass |
+| dcs_case_oai21 | OAI21 | 6 | 5 | 7 | 10.0 s | 34.1 | pass | pass |
+| dcs_case_aoi22 | AOI22 | 8 | 6 | 8 | 9.7 s | 32.2 | pass | pass |
+| dcs_case_xor2 | XOR2 | 12 | 8 | 12 | 43.5 s | 181.1 | pass | pass |
 
-Each is drawn 2 sites over its lower bound, 4 on XOR2, within 13 s of one core, and 48 s on XOR2.
-The two edge sites that the template keeps free account for 2 sites of every width.
+Each is drawn 2 sites over its lower bound, 4 on XOR2, within 12 s of one core, and 44 s on XOR2.
 
 ### 8.3 Diffusion sharing
 
@@ -673,8 +672,9 @@ stand in the tables of sections 7.5 and 8.2.
 ### 8.4 Circuit figures
 
 The library's views were drawn again by the discrete model. dcs_inv_1 keeps 3 sites, and
-dcs_cdcal_buf_1 keeps 12 sites with other wiring. `signoff run signoff/decalsize.toml` on the new views
-passes drc, lvs, pex, lef, abutment, original, rebuilt and routed. The circuit rows that moved are
+dcs_cdcal_buf_1 keeps 12 sites with other wiring. `signoff run signoff/decalsize.toml` on the views of
+commit 4e6a285 passes drc, lvs, pex, lef, abutment, original, rebuilt and routed, and .ci/run of commit
+7ee8dde on a fresh clone gave the same verdicts and figures. The circuit rows that moved are
 listed below, with the figures on the layout of the model of commit 7246aa4 beside them.
 
 | row | 7246aa4 | discrete model | verdict |
