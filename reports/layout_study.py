@@ -7,7 +7,7 @@ buffer at one and two fingers in every group, one call a core, and write
 one CSV row a run.
 
     python3 reports/layout_study.py --tool build/cmake/decalsize \
-        --out build/study --csv reports/layout-study.csv --workers 6 --judge
+        --out build/study --csv reports/layout-study-discrete.csv --workers 6 --judge
     python3 reports/layout_study.py --table AFTER.csv BEFORE.csv
     python3 reports/layout_study.py --table-models DISCRETE.csv GEOMETRIC.csv
     python3 reports/layout_study.py --profile-table PROFILE.csv

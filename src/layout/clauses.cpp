@@ -158,11 +158,13 @@ std::vector<geom::Rect> small_parts(const std::vector<geom::Rect>& shapes, const
 std::vector<geom::Rect> too_close(const std::vector<geom::Rect>& first, const std::vector<geom::Rect>& second,
                                   int space) {
   std::vector<geom::Rect> out;
-  const Rule rule{"", Kind::li, Kind::li, space, false};
   for (const auto& a : first)
-    for (const auto& b : second)
-      if (judge(rule, a, b) != Conflict::none)
+    for (const auto& b : second) {
+      const int gap_x = std::max(b.x1 - a.x2, a.x1 - b.x2);
+      const int gap_y = std::max(b.y1 - a.y2, a.y1 - b.y2);
+      if (gap_x < space && gap_y < space)
         out.push_back({std::min(a.x1, b.x1), std::min(a.y1, b.y1), std::max(a.x2, b.x2), std::max(a.y2, b.y2)});
+    }
   return out;
 }
 
