@@ -44,7 +44,12 @@ TECH_LEF    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc
 MAGIC_RC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PY  ?= $(PYTHON_EXE)
 
-.PHONY: all test signoff cases clean venv block picture FORCE
+SIZE_CELL   := dcs_cdcal_buf_1
+SIZE_DIR    := $(BUILD)/size
+SIZE_CI_DIR := $(BUILD)/size-ci
+EVALUATIONS ?= 40
+
+.PHONY: all test signoff cases clean venv block picture size size-ci FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
@@ -70,6 +75,14 @@ picture: $(BLOCK_GDS) block/picture.py
 
 signoff: all
 	signoff run $(CONFIG)
+
+# The sizing run of reports/size-dcs_cdcal_buf_1.md, and the short one of CI.
+# Both write under build/ only.
+size: all
+	$(TOOL) size $(SIZE_CELL) --out $(SIZE_DIR) --evaluations $(EVALUATIONS)
+
+size-ci: all
+	$(TOOL) size $(SIZE_CELL) --out $(SIZE_CI_DIR) --evaluations 2
 
 # A case whose views fail to generate is left without them, and signoff
 # judges it missing, so that every other case is still judged

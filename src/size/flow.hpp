@@ -1,0 +1,98 @@
+// ======================================================================
+// flow.hpp
+// One sizing evaluation through layout, signoff and ngspice
+// ======================================================================
+#pragma once
+
+#include <cstdint>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "netlist/cdl.hpp"
+#include "size/config.hpp"
+#include "size/search.hpp"
+
+namespace decalsize::size {
+
+struct FlowOptions {
+  std::filesystem::path root;       // the project's root, where signoff runs
+  std::filesystem::path tool;       // the decalsize executable
+  std::filesystem::path cells;      // CDL and Verilog of every library cell
+  std::filesystem::path views;      // generated views of the other library cells
+  std::filesystem::path out;        // one run folder an evaluation below it
+  std::filesystem::path kit_root;   // $PDK_ROOT/sky130A
+  unsigned seed             = 1;
+  std::uint64_t count       = 3000000000;
+  unsigned step_rlimit      = 8000000;
+};
+
+// Benches that each evaluation runs, at the corners of their rows
+struct BenchRun {
+  Bench bench;
+  std::vector<std::string> corners;
+};
+
+// ----------------------------------------------------------------------
+// Plan
+// ----------------------------------------------------------------------
+// Benches, rows, delay pairs and objective for the benches named, from
+// the configuration's [[bench]] and [[spec]] entries
+struct SizingPlan {
+  Plan plan;
+  std::vector<BenchRun> benches;
+};
+
+SizingPlan sizing_plan(const Config& config, const std::vector<std::string>& bench_names,
+                       const std::string& objective_key);
+
+// Width groups of the CDL and the start point; devices of a group must
+// be of one kind and one size
+std::vector<GroupRange> group_ranges(const netlist::Cell& cell, int fingers_most);
+Point start_point(const netlist::Cell& cell);
+
+// The cell at a point
+netlist::Cell resized(const netlist::Cell& cell, const Point& point);
+
+// Logic failures of signoff's report.json for the cells given; throws
+// SizeError for a report that cannot be read or a check that did not run
+struct Judged {
+  bool drc   = false;
+  bool lvs   = false;
+  bool logic = false;
+  std::vector<LogicFailure> logic_failures;
+};
+Judged read_report(const std::filesystem::path& report);
+
+// The distance past the stated level in a failing logic item's text; none
+// where the text states no level
+std::optional<double> logic_item_deficit(const std::string& text);
+
+// Cell area and width from a LEF's SIZE
+struct Size {
+  double width_um  = 0;
+  double height_um = 0;
+};
+Size read_lef_size(const std::filesystem::path& lef, const std::string& cell);
+
+// ----------------------------------------------------------------------
+// Evaluator
+// ----------------------------------------------------------------------
+class FlowEvaluator : public Evaluator {
+ public:
+  FlowEvaluator(netlist::Cell cell, Config config, SizingPlan plan, FlowOptions options);
+  Evaluation evaluate(int index, Phase phase, const Point& point, int widest_sites) override;
+
+  // The run folder of an evaluation
+  std::filesystem::path folder(int index) const;
+
+ private:
+  std::string candidate_config() const;
+
+  netlist::Cell cell_;
+  Config config_;
+  SizingPlan plan_;
+  FlowOptions options_;
+};
+
+}  // namespace decalsize::size
