@@ -384,6 +384,47 @@ bool repair_deficit_rising_rejected() {
   return a.accepted && !b.accepted && !c.accepted && c.reason.find("row") != std::string::npos;
 }
 
+bool repair_takes_no_delay_bound() {
+  Evaluation incumbent = made_up(0, Phase::repair, point(520, 700));
+  incumbent.logic = false;
+  incumbent.logic_failures = {{"y", 0.05}};
+  Evaluation slower = made_up(1, Phase::repair, point(440, 700));
+  slower.logic = false;
+  slower.logic_failures = {{"y", 0.04}};
+  slower.figures[delay_key] = 800;
+  slower.figures[resolved_key] = 0;
+  const Verdict repair = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, objective_key, incumbent, slower);
+  slower.logic = true;
+  slower.logic_failures.clear();
+  slower.figures[resolved_key] = 1;
+  const Verdict leakage = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, objective_key, incumbent, slower);
+  std::cout << repair.reason << " | " << leakage.reason << "\n";
+  return repair.accepted && !leakage.accepted && leakage.reason.find("worst delay") != std::string::npos;
+}
+
+bool repaired_cell_sets_bounds() {
+  // Logic passes only at a pull-down of 440 nm or less, which is slower
+  // than the start; the leakage search then takes the repaired delay
+  FakeEvaluator evaluator;
+  evaluator.make = [](int index, Phase phase, const Point& at) {
+    Evaluation evaluation = made_up(index, phase, at);
+    if (at.width_nm[0] > 440) {
+      evaluation.logic = false;
+      evaluation.logic_failures = {{"cell/tt/verilog/Y_N", 0.001 * (at.width_nm[0] - 440)}};
+    }
+    return evaluation;
+  };
+  SearchOptions options;
+  options.evaluations = 40;
+  const SearchResult result = pattern_search(evaluator, two_groups(), point(520, 700), made_up_plan(), options, {});
+  const double repaired_delay = result.repaired > 0 ? figure(result.steps[result.repaired].evaluation, delay_key) : -1;
+  std::cout << "repaired at " << result.repaired << ", delay bound " << result.bounds.delay_ps << " ps, repaired "
+            << repaired_delay << " ps, result " << describe(two_groups(), result.steps[result.result].evaluation.point)
+            << "\n";
+  return result.repaired > 0 && result.bounds.delay_ps == repaired_delay && repaired_delay > 590 &&
+         result.steps[result.result].evaluation.point.width_nm[0] == 440;
+}
+
 bool neighbours_in_order() {
   const auto found = neighbours(two_groups(), Point{{1, 2}, {610, 700}}, 80);
   // pulldown: fingers up, width down; latch: fingers down, width down and up
@@ -431,6 +472,8 @@ int main(int argc, char** argv) {
       {"search_lowers_objective", search_lowers_objective},
       {"repair_then_leakage", repair_then_leakage},
       {"repair_deficit_rising_rejected", repair_deficit_rising_rejected},
+      {"repair_takes_no_delay_bound", repair_takes_no_delay_bound},
+      {"repaired_cell_sets_bounds", repaired_cell_sets_bounds},
       {"neighbours_in_order", neighbours_in_order},
   };
   auto found = cases.find(argv[1]);

@@ -140,13 +140,17 @@ Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, c
   }
   if (!candidate.simulated) throw SizeError("evaluation " + std::to_string(candidate.index) + " was not simulated");
 
-  const DelayReading delays = read_delays(bounds.delay_pairs, candidate);
-  if (!delays.unresolved.empty()) return {false, "does not resolve: " + delays.unresolved};
-  const auto worst = worst_delay(delays.delays);
-  if (worst && worst->delay_ps > bounds.delay_ps) {
-    std::snprintf(buffer, sizeof buffer, "worst delay %.1f ps over the bound %.1f ps", worst->delay_ps,
-                  bounds.delay_ps);
-    return {false, buffer};
+  // The repair phase keeps rows and area only; the delay bound belongs to
+  // the leakage search, whose start is the repaired cell
+  if (phase == Phase::leakage) {
+    const DelayReading delays = read_delays(bounds.delay_pairs, candidate);
+    if (!delays.unresolved.empty()) return {false, "does not resolve: " + delays.unresolved};
+    const auto worst = worst_delay(delays.delays);
+    if (worst && worst->delay_ps > bounds.delay_ps) {
+      std::snprintf(buffer, sizeof buffer, "worst delay %.1f ps over the bound %.1f ps", worst->delay_ps,
+                    bounds.delay_ps);
+      return {false, buffer};
+    }
   }
 
   for (const Row& row : kept)
@@ -339,10 +343,12 @@ SearchResult pattern_search(Evaluator& evaluator, const std::vector<GroupRange>&
     if (phase == Phase::repair) {
       kept = passed_rows(plan.rows, result.steps[incumbent].evaluation);
       if (result.steps[incumbent].evaluation.logic) {
-        // The repaired cell starts the leakage search at the first width step
+        // The repaired cell starts the leakage search at the first width
+        // step, and its worst delay and area are the bounds from here on
         result.repaired = incumbent;
         phase = Phase::leakage;
         width_step = options.width_step_first;
+        result.bounds = start_bounds(result.steps[incumbent].evaluation, plan.delay_pairs);
       }
     }
   }

@@ -136,6 +136,7 @@ double score(Phase phase, const Evaluation& evaluation, const std::string& objec
 
 // The rules of architecture.md section 5.1. KEPT are the rows that must
 // still pass: the start's in the leakage search, the incumbent's in repair.
+// The repair phase judges rows, area and the deficit, and no delay.
 Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, const std::string& objective_key,
               const Evaluation& incumbent, const Evaluation& candidate);
 
@@ -174,6 +175,7 @@ struct SearchResult {
   std::vector<Step> steps;   // in index order
   int start          = 0;
   int repaired       = -1;   // index where the repair phase ended, -1 where none ran or it did not end
+                             // the bounds are the repaired cell's from there on
   int result         = 0;
   bool repair_needed = false;
   Bounds bounds;
