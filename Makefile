@@ -49,7 +49,7 @@ SIZE_DIR    := $(BUILD)/size
 SIZE_CI_DIR := $(BUILD)/size-ci
 EVALUATIONS ?= 40
 
-.PHONY: all test signoff cases clean venv block picture size size-ci FORCE
+.PHONY: all test signoff cases clean venv block picture datasheet-picture size size-ci FORCE
 .DELETE_ON_ERROR:
 
 # ---- Targets ---------------------------------------------------------------
@@ -72,6 +72,13 @@ block: all $(BLOCK_GDS) $(BLOCK_SPICE)
 # The picture in doc/block.md, made again when the block changes
 picture: $(BLOCK_GDS) block/picture.py
 	$(KLAYOUT_PY) block/picture.py $(BLOCK_GDS) doc/block.png
+
+# The layout picture of doc/datasheets, from the GDS that signoff extract
+# writes of the generated view
+datasheet-picture: all block/picture.py
+	signoff extract $(CONFIG) $(SIZE_CELL)
+	mkdir -p doc/datasheets
+	$(KLAYOUT_PY) block/picture.py $(BUILD)/extracted/$(SIZE_CELL).gds doc/datasheets/$(SIZE_CELL).png $(SIZE_CELL)
 
 signoff: all
 	signoff run $(CONFIG)

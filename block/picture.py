@@ -1,12 +1,15 @@
 # ======================================================================
 # picture.py
-# KLayout batch: PNG of the routed block's GDS
+# KLayout batch: PNG of a block's or cell's GDS
 # ======================================================================
-"""Render the merged GDS of dcs_block to a PNG.
+"""Render the top cell of a GDS to a PNG: the merged GDS of dcs_block, or a cell's GDS.
 
 Run with a Python that has the klayout module ($PYTHON_EXE):
 
     python block/picture.py build/block/dcs_block.gds doc/block.png
+    python block/picture.py build/extracted/dcs_cdcal_buf_1.gds doc/datasheets/dcs_cdcal_buf_1.png dcs_cdcal_buf_1
+
+TOP, the third argument, names the cell drawn; dcs_block by default.
 """
 
 import os
@@ -25,7 +28,9 @@ LAYERS = [
     (64, 20, "nwell", 0x9f9f9f, 1),
     (65, 20, "diff",  0x2ca02c, 2),
     (66, 20, "poly",  0xd62728, 2),
+    (66, 44, "licon", 0x000000, 0),
     (67, 20, "li1",   0x8c564b, 3),
+    (67, 44, "mcon",  0x000000, 0),
     (68, 20, "met1",  0x1f77b4, 4),
     (69, 20, "met2",  0xe377c2, 5),
     (70, 20, "met3",  0x17becf, 6),
@@ -36,7 +41,7 @@ LAYERS = [
 ]
 
 
-def render(gds_path, png_path):
+def render(gds_path, png_path, top_name=TOP):
     """Write png_path; returns the list of problems found (empty when clean)."""
     if not os.path.isfile(gds_path):
         return ["missing input %s" % gds_path]
@@ -46,9 +51,9 @@ def render(gds_path, png_path):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     index = view.load_layout(gds_path, True)
-    top = view.cellview(index).layout().cell(TOP)
+    top = view.cellview(index).layout().cell(top_name)
     if top is None:
-        return ["%s holds no cell %s" % (gds_path, TOP)]
+        return ["%s holds no cell %s" % (gds_path, top_name)]
     view.active_cellview().cell = top
     view.clear_layers()
     for layer, datatype, name, colour, stipple in LAYERS:
@@ -74,10 +79,10 @@ def render(gds_path, png_path):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: picture.py GDS PNG", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: picture.py GDS PNG [TOP]", file=sys.stderr)
         return 2
-    problems = render(argv[1], argv[2])
+    problems = render(*argv[1:])
     for problem in problems:
         print("picture: %s" % problem, file=sys.stderr)
     if problems:

@@ -37,8 +37,11 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 7), which run and print their verdict without failing the target |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
 | `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
+| `size` | `all`, then `decalsize size dcs_cdcal_buf_1` with 40 evaluations under build/size |
+| `size-ci` | `all`, then the same with 2 evaluations under build/size-ci |
 | `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
 | `picture` | redraws doc/block.png from the merged GDS |
+| `datasheet-picture` | redraws doc/datasheets/dcs_cdcal_buf_1.png from the GDS that `signoff extract` writes of the generated view |
 | `clean` | removes build/ |
 
 The cells that `all` generates are dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1. `signoff run` judges the
@@ -64,6 +67,32 @@ section 7, under one count for the whole call. Its options and exit status are l
 | 1 | an error, an unknown answer or a spent count |
 | 2 | a call the usage does not allow |
 | 3 | refuted at every width up to the widest |
+
+`decalsize size CELL` tunes the widths of the CDL's .GROUP lines against the cell's sleep leakage in
+parking Z, by the coordinate pattern search of architecture.md section 5.1 (reports/size-dcs_cdcal_buf_1.md).
+Each evaluation runs in a folder of its own under OUT/CELL/, where it writes the resized CDL, runs
+`decalsize layout` with the start's width as the widest, `signoff extract` and
+`signoff run --only drc,lvs,logic`, and then ngspice on benches/cdcal_hold.sp at tt and ss and on
+benches/sleep_leakage.sp at tt. Its options are listed below.
+
+| option | meaning | default |
+|---|---|---|
+| `--cells DIR` | folder of CELL.cdl and CELL.v and of the other library cells | cells |
+| `--views DIR` | folder of the other library cells' generated views | build |
+| `--out DIR` | folder of the run folders, the CSV and result/CELL.cdl | build/size |
+| `--csv FILE` | the CSV, a row an evaluation | OUT/size-CELL.csv |
+| `--config FILE` | the signoff configuration whose corners, benches, rows and cells the run takes | signoff/decalsize.toml |
+| `--evaluations N` | count of evaluations, the start included | 40 |
+| `--workers N` | evaluations side by side | the cores less one |
+| `--seed N` | z3's random seed for every layout | 1 |
+| `--count N`, `--step-rlimit N` | z3 counts of every layout, as for `decalsize layout` | as there |
+| `--most-fingers N` | most fingers of a device | 2 |
+| `--bench NAME` | a bench to run, repeated | cdcal_hold and sleep_leakage |
+| `--objective KEY` | the figure to lower, BENCH.FIGURE@CORNER | sleep_leakage.buffer_leakage_z_w@tt |
+
+`decalsize size` exits 0 when the search ends, with the count spent or no step left, 1 when an error
+ends it, and 2 for a call the usage does not allow. `make size` runs the 40 evaluations of the report
+and `make size-ci` the two of CI, under build/size and build/size-ci.
 
 `python3 reports/layout_study.py --tool build/cmake/decalsize --out build/study --csv FILE --workers N`
 runs `decalsize layout` on the library, the layout cases and the buffer at one and two fingers in every
@@ -108,13 +137,15 @@ committed.
 | src/netlist | CDL and SPICE subcircuit reader and writer |
 | src/layout | the discrete z3 model of one cell by part: literals, positions and grid (discrete.cpp), placement and gate contacts (placement.cpp), wires, branches and trunks (routing.cpp), pin access (pins.cpp), rule clauses and faults of the drawn layout (rules.cpp, with the rule table and geometry checks in clauses.cpp), geometry (draw.cpp) and the width search (search.cpp); netlist facts, lower bound and cell frame (facts.cpp), the access finder (access.cpp) and the tap cell |
 | src/geom | Boost.Polygon shapes, Magic .mag and LEF writers |
+| src/sim | ngspice decks with the kit's models by corner, batch runs and the reading of their figures |
+| src/size | the sizer: the pattern search and its rules (search.cpp), one evaluation through layout, signoff and ngspice (flow.cpp), the configuration reader (config.cpp) and the CSV rows and tuned CDL (report.cpp) |
 | src/main | the decalsize command line |
 | cells | CDL schematics, written from the circuit and never from layout, and Verilog models |
 | layout, lef | generated .mag and LEF, committed with the generator named in each header |
 | benches | ngspice decks for the specification's rows and the studies |
 | block | the block's Verilog netlist, OpenROAD Tcl, cell GDS, merge, extraction and picture scripts |
 | signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp, pin access and the discrete model's rule clauses among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp and test_size.cpp, pin access and the discrete model's rule clauses among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
