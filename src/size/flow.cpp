@@ -28,6 +28,16 @@ constexpr double printed_level_step = 0.001;  // V, signoff prints levels to the
 
 bool is_nfet(const std::string& model) { return model.find("nfet") != std::string::npos; }
 
+// Paths in messages and in the CSV are given from the project's root, so
+// that a report names no folder of the machine that ran it
+std::string from_root(const std::string& text, const fs::path& root) {
+  const std::string prefix = root.string() + "/";
+  std::string shown = text;
+  for (std::size_t at = shown.find(prefix); at != std::string::npos; at = shown.find(prefix, at))
+    shown.erase(at, prefix.size());
+  return shown;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -227,7 +237,7 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
   evaluation.phase = phase;
   evaluation.point = point;
   const fs::path run = folder(index);
-  const std::string where = "evaluation " + std::to_string(index) + " (" + run.string() + ")";
+  const std::string where = "evaluation " + std::to_string(index) + " (" + from_root(run.string(), options_.root) + ")";
   fs::remove_all(run);
   fs::create_directories(run / "cells");
   fs::create_directories(run / "build" / "layout");
@@ -293,7 +303,7 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
     try {
       netlists += sim::read_text(run / "build" / "extracted" / (name + ".spice"));
     } catch (const sim::SimError& error) {
-      throw SizeError(where + ": " + error.what());
+      throw SizeError(where + ": " + from_root(error.what(), options_.root));
     }
   }
   for (const BenchRun& bench : plan_.benches) {
@@ -321,11 +331,11 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
           const int status = sim::run_command(post);
           if (status != 0)
             throw SizeError(where + ": " + bench.bench.post + " ended with status " + std::to_string(status) +
-                            ", see " + (place / "post.err").string());
+                            ", see " + from_root((place / "post.err").string(), options_.root));
           figures.merge(sim::Figures(sim::read_text(place / "post.log"), (place / "post.log").string()));
         }
       } catch (const sim::SimError& error) {
-        throw SizeError(where + ": " + error.what());
+        throw SizeError(where + ": " + from_root(error.what(), options_.root));
       }
       for (const auto& [name, value] : figures.values())
         if (figures.has(name)) evaluation.figures[figure_key(bench.bench.name, name, corner.name)] = value;
