@@ -52,7 +52,9 @@ The findings of the first review, and the design's answer to each, are listed be
        resolving) in signoff's spec check, and tests/hand_calc_run.sh in .ci/run (the tt 400 MHz point
        of that run against a hand calculation of the charge shared, with the extracted capacitances).
        The start meets every 400 MHz row at tt and ss. The 1 GHz rows that it misses stand in
-       signoff/pending, and the sizer's constraint stays open under ``plan:row:sizing``.
+       signoff/pending. The sizer keeps every row that its start passes (ctest case
+       ``size_row_broken_refused``), and in the run of reports/size-dcs_cdcal_buf_1.md it rejected
+       15 steps for a held level.
    * - R4
      - One Liberty file per corner cannot hold two delay definitions. A resolve-level delay shifts a
        CDCAL arc by about 75 ps against signoff's 50 % reading.
@@ -69,7 +71,8 @@ The findings of the first review, and the design's answer to each, are listed be
        currents. The objective is taken at tt 1.80 V 25 °C.
      - benches/sleep_leakage.sp with benches/sleep_leakage.py, and tests/sleep_currents.py, which
        rebuilds parking E from each device's terminal currents, in the sleep_currents stage of
-       .ci/run. The sizer that rejects an evaluation is open under ``plan:row:sizing``.
+       .ci/run. A figure that the sleep bench withholds ends a sizing run with an error (ctest case
+       ``size_missing_figure_fails``, and evaluation 22 of the run of reports/size-dcs_cdcal_buf_1.md).
    * - R6
      - Model loading of 5.3 s for each ngspice process puts delay, setup and hold tables at about 64
        minutes on 8 cores and 257 on 2.
@@ -102,16 +105,17 @@ The findings of the first review, and the design's answer to each, are listed be
        middle band unless Wn + Wp <= 0.835 um. The sizer's coordinates are finger count and finger
        width, so every candidate can be drawn.
      - The template in src/tech, and the layout tool's refusal of undrawable widths before z3 is called
-       (ctest cases undrawable_width_refused and vertical_stack_limit). The sizer's coordinates stay
-       open under ``plan:row:sizing``.
+       (ctest cases undrawable_width_refused and vertical_stack_limit). The sizer's coordinates are
+       finger count and finger width on the 0.01 um grid up to the template's finger (ctest case
+       ``size_neighbours_in_order``).
    * - R9
      - Power clocks fixed at 0.9 + 0.9 sin. At ss PC peaks 0.2 V above VPWR, so slow-corner swing and
        delay come out optimistic.
      - degrades a figure
      - PC = vdd/2 (1 + sin 2 pi f t) and PCBAR its inverse, with the corner's vdd, at every corner.
-     - Open. benches/cdcal_hold.sp drives this waveform. The function and swing bench, the
-       characterisation and the sizer are not built yet. Pending rows ``decalsize:liberty`` and
-       ``plan:row:sizing``.
+     - Open. benches/cdcal_hold.sp drives this waveform, in signoff's runs and in every evaluation of
+       ``decalsize size``. The function and swing bench and the characterisation are not built yet.
+       Pending row ``decalsize:liberty``.
    * - R10
      - A fixed patch of a generated .mag for the MN3-contact fault stops applying whenever the layout
        moves.
@@ -157,8 +161,8 @@ parking Z the block sleep state.
        states that give a figure.
      - The figures of a block parked in E or H are printed beside the objective, which is parking Z
        (S4), where a stage leaks 6.57 fW. doc/cells.md section 6 tells a block to sleep in Z.
-     - ``decalsize:spec:sleep_rule_errors`` for the driven state whose gmin pair never agrees, and
-       ``plan:row:sizing`` for the objective.
+     - ``decalsize:spec:sleep_rule_errors`` for the driven state whose gmin pair never agrees.
+       ``decalsize size`` takes the objective (S4).
    * - S2
      - Liberty holds delay tables only. A domino input or CDCAL data arriving late against CLK or PC is
        not checked by timing analysis, so a zero-detect that discharges early stays wrong for a cycle
@@ -183,20 +187,29 @@ parking Z the block sleep state.
    * - S4
      - An objective of the mean per-state leakage in parkings E and H, inputs at the rails, is drawn
        by no sleeping block, and a step could raise the block's sleep leakage unseen.
-     - the figure is built; the sizer that takes it is not
+     - answered
      - The objective is the leakage in parking Z with the inputs at the levels of an identical parked
        stage, the mean over held values. The figures of E and H per state and of E driven by an H
        stage are printed beside it.
-     - ``plan:row:sizing``. The objective prints as sleep_leakage.buffer_leakage_z_w (stretch row
-       sleep_objective_z).
+     - ``decalsize size`` takes sleep_leakage.buffer_leakage_z_w at tt as its objective and writes
+       the E and H figures beside it in every row of its CSV (reports/size-dcs_cdcal_buf_1.md). The
+       size_rerun stage of .ci/run compares the start row of ``make size-ci`` with signoff's own
+       run of the same cell (tests/size_rerun_check.py), objective, E and H included. The driven
+       state whose gmin pair never agrees stays open under ``decalsize:spec:sleep_rule_errors``.
    * - S5
      - A sized cell fails signoff's logic check, its held level beyond the level it states.
-     - answered for the start
+     - answered for every step; the committed cell still fails
      - The start's levels were bisected in signoff's logic check on its own layout and rounded outward
        (reports/held-levels.md, section 3). Every sizing step runs ``signoff run --only
-       drc,lvs,logic`` with the start's levels.
-     - The logic check of ``signoff run signoff/decalsize.toml`` in .ci/run, on the start with its
-       stated levels. The sizer's step check stays open under ``plan:row:sizing``.
+       drc,lvs,logic`` with the start's levels, and a step of the leakage search that fails it is
+       rejected. A start that fails logic, as the discrete model's layout of the start does, is
+       first repaired: the repair phase lowers the sum of the failing items' distances past their
+       levels while every row that passes still passes.
+     - ctest cases ``size_logic_failure_rejected``, ``size_report_logic_read``,
+       ``size_logic_deficit_levels`` and ``size_repair_then_leakage``, and the full run of
+       reports/size-dcs_cdcal_buf_1.md, in which every step ran signoff's logic check. The committed
+       cell's failing items stay open under ``decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y_N`` and
+       ``decalsize:logic:dcs_cdcal_buf_1/ss/verilog/Y``.
    * - S6
      - The generator draws drc errors at sizes that the sizer can reach: licon.2 on the trial CDL,
        poly.4 and met1.4 on four drawn size sets, and poly.1a and li.1 on a spread of sizes. It also
@@ -215,8 +228,11 @@ parking Z the block sleep state.
      - Each hold-bench row holds one corner, so each pending key names one case with its figure. The
        bench prints whether every checked evaluate resolves, and a resolve delay only where all do.
      - The rows of signoff/decalsize.limits.toml and the ``decalsize:spec:*_tt`` and ``*_ss`` rows
-       of signoff/pending. The sizer's worst delay over resolving pairs stays open under
-       ``plan:row:sizing``.
+       of signoff/pending. The sizer takes the worst delay over the pairs at which the start
+       resolves, and a step that does not resolve at one of them is rejected: ctest cases
+       ``size_worst_delay_both_orders``, ``size_unresolved_refused``,
+       ``size_delay_past_bound_refused`` and ``size_delay_within_bound_accepted``, and the fault
+       ``worst_delay_swap``.
    * - S8
      - In parking Z a stage leaks femtowatts, and gmin across the reverse-biased junctions moves the
        figure by about 6 % between 1e-17 and 1e-18, so a fixed gmin pair fails the 1 % rule.
@@ -282,12 +298,14 @@ model of architecture.md section 5.2. Its cases are listed below.
    * - S12
      - The sizer's first pulldown step draws a finger set that is refuted up to 14 sites and unknown
        at 15, and an unknown ends the run.
-     - answered for the layout tool; the sizer that reads it is not built
+     - answered
      - The sizer passes its area bound to ``decalsize layout --widest`` as the widest width. Refuted
        up to it exits with status 3 and a message of its own, and unknown within it exits with
-       status 1, so the sizer can reject the one step and end the run on the other.
-     - ctest cases ``widest_refuted``, ``widest_drawn_at_widest``, ``widest_unknown_within`` and
-       ``widest_exit_status``; the sizer's use stays open under ``plan:row:sizing``
+       status 1. The sizer rejects the one step and ends the run on the other.
+     - ctest cases ``widest_refuted``, ``widest_drawn_at_widest``, ``widest_unknown_within``,
+       ``widest_exit_status``, ``size_refuted_is_rejected_step`` and
+       ``size_unknown_layout_ends_run``. In the full run of reports/size-dcs_cdcal_buf_1.md the
+       steps to two fingers are refuted up to the start's 12 sites and rejected.
    * - S13
      - A gate in seconds, an rlimit per width while a call refutes several widths, and reduction steps
        outside the count make the layout's limit neither a count nor a bound on the call.

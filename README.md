@@ -7,13 +7,15 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 `signoff run signoff/decalsize.toml`, and only a run whose last line is SIGNOFF PASS is signed off.
 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
-the sizer is to begin (reports/start.md). Benches give the held levels, resolve delay and energy per
+the sizer begins (reports/start.md). Benches give the held levels, resolve delay and energy per
 cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where three
 chain figures of parking E are withheld as signoff/pending says. A routed block of every row cell,
 placed and routed by OpenROAD, passes signoff's routed check and is simulated after extraction
-(doc/block.md). The sizer and Liberty characterisation
-are not built yet, and stand in signoff/pending with every other part of the plan that is missing.
-doc/cells.md describes the template and the cells.
+(doc/block.md). `decalsize size` tunes a cell's widths against its sleep leakage. Its run on
+dcs_cdcal_buf_1 ended with an error before it wrote a tuned cell (reports/size-dcs_cdcal_buf_1.md), and
+Liberty characterisation is not built yet. Both stand in signoff/pending with every other part of the
+plan that is missing. doc/cells.md describes the template and the cells, and
+doc/datasheets/dcs_cdcal_buf_1.md is the buffer's datasheet.
 
 ## 1. Set-up and use
 
@@ -22,7 +24,7 @@ below.
 
 | command | does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, places, routes and extracts the block with `make block`, runs `signoff run signoff/decalsize.toml` on the default library, and then compares the hold and sleep figures of that run with a hand calculation and second simulations |
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, places, routes and extracts the block with `make block`, runs `signoff run signoff/decalsize.toml` on the default library, runs `make size-ci`, and then compares the sizer's start row, the hold figures and the sleep figures of that run with second simulations and a hand calculation |
 | `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
 
 `bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each
@@ -149,8 +151,8 @@ committed.
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
-| doc | cells.md, block.md with its picture, and design_review.rst |
-| reports | short figures, each naming the run that made it, and layout_study.py, which writes the layout study's CSV files |
+| doc | cells.md, block.md with its picture, datasheets with their layout pictures, and design_review.rst |
+| reports | short figures, each naming the run that made it, layout_study.py, which writes the layout study's CSV files, and size_tables.py, which prints the sizing report's tables from run folders |
 | build | generated tool, views, venv and signoff reports |
 
 ## 4. Open items

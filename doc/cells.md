@@ -97,7 +97,9 @@ The sizes above are the start of architecture.md section 5.1, from which the siz
 from a first analysis of the circuit, with its reason and figure in the header of
 cells/dcs_cdcal_buf_1.cdl. reports/start.md compares the start with the all-minimum cell and moves
 each group one step at a time on the extracted layout. The all-minimum cell is kept as
-tests/cases/dcs_case_minimum.cdl.
+tests/cases/dcs_case_minimum.cdl. The sizing run of reports/size-dcs_cdcal_buf_1.md accepted one
+repair step and ended with an error before it wrote a tuned cell, so the committed cell is still the
+start.
 
 ### 3.4 Held levels
 
@@ -113,7 +115,8 @@ ss. The 1 GHz rows that it misses stand in signoff/pending.
 The layout that the discrete model draws (reports/layout.md section 8) still meets every 400 MHz row
 of the single stage. It holds Y at 1.095 V after an input swap in hold at ss, under the stated 1.15 V,
 and under signoff's step clocks it holds Y_N low at 0.730 V at tt, over the stated 0.65 V. Both stand in
-signoff/pending for the sizer. It holds 1.107 V at 1 GHz at tt, which meets that row. In the routed
+signoff/pending, where the sizer's repair phase did not reach a logic-clean cell. It holds 1.107 V at
+1 GHz at tt, which meets that row. In the routed
 block four stages in a row read every checked cycle right at tt and misread 7 of 16 at ss
 (reports/block.md).
 

@@ -1,0 +1,83 @@
+# dcs_cdcal_buf_1
+
+## 1. Description
+
+dcs_cdcal_buf_1 is a clocked differential cascode adiabatic logic (CDCAL) buffer with dual-rail inputs
+and outputs, powered from the power clocks PC and PCBAR alone. MN1 and MN2 pull Y_N and Y down to the
+foot node, which MN3 joins to PCBAR. MP1 and MP2 cross-couple Y_N and Y up from the head node, which
+MP3 joins to PC. The cell evaluates while PC is in its upper half and holds its outputs, floating, in
+the other half.
+
+## 2. Ports
+
+The cell's ports are listed below.
+
+| port | direction | function |
+|---|---|---|
+| A, A_N | input | dual-rail data; A_N is the complement of A and may swap in hold |
+| PC, PCBAR | input | power clocks, vdd/2 (1 + sin 2 pi f t) and vdd/2 (1 - sin 2 pi f t) |
+| Y, Y_N | output | dual-rail outputs, driven from PC and PCBAR only |
+| VPWR, VGND | supply | rails of the template; no device of the cell uses them |
+| VPB, VNB | bias | n-well and substrate, tied to VPWR and VGND |
+
+## 3. Function
+
+The outputs follow the table below. A and A_N must be complementary, and PC and PCBAR must switch
+against each other (signoff's `legal`).
+
+| PC | A | Y | Y_N |
+|---|---|---|---|
+| upper half, evaluate | 1 | 1 | 0 |
+| upper half, evaluate | 0 | 0 | 1 |
+| lower half, hold | any | held | held |
+
+The stated levels of a held output are 0.65 V at most for a 0 and 1.15 V at least for a 1, under
+signoff's step clocks (reports/held-levels.md).
+
+## 4. Sizes and layout
+
+The cell is drawn at the start of architecture.md section 5.1, with the sizes below. The sizing run of
+reports/size-dcs_cdcal_buf_1.md ended with an error before it wrote a tuned cell, so no tuned sizes
+exist yet.
+
+| group | devices | fingers | finger width, um | length, um |
+|---|---|---|---|---|
+| pulldown | MN1, MN2 | 1 | 0.52 | 0.15 |
+| foot | MN3 | 1 | 0.61 | 0.15 |
+| latch | MP1, MP2 | 1 | 0.70 | 0.15 |
+| head | MP3 | 2 | 0.70 | 0.15 |
+
+The layout below is 12 sites wide, 5.52 um by 2.38 um, 13.138 um2. It was rendered by
+`make datasheet-picture` from the GDS that `signoff extract` writes of build/layout/dcs_cdcal_buf_1.mag.
+The pink bars are the met2 power clocks, PC above and PCBAR below.
+
+![dcs_cdcal_buf_1 layout](dcs_cdcal_buf_1.png)
+
+## 5. Figures
+
+The figures below come from the start evaluation of the sizing run of reports/size-dcs_cdcal_buf_1.md,
+on the extracted cell, with 2 fF on each output and an identical stage as load. The resolve delay runs
+from PC rising through vdd/2 to the right output crossing 1.15 V. Leakage is taken at tt, where the
+sizer takes its objective. A dash is a figure that the bench does not print, where an evaluate does not
+resolve.
+
+| figure | tt 400 MHz | tt 1 GHz | ss 400 MHz | ss 1 GHz |
+|---|---|---|---|---|
+| resolve delay, ps | 548.7 | 355.8 | 711.5 | - |
+| energy per cycle, unchanged data, fJ | 1.277 | 1.570 | 1.133 | 1.486 |
+| energy per cycle, changed data, fJ | 14.680 | 16.885 | 14.553 | 10.416 |
+| lowest held high after a swap, V | 1.293 | 1.107 | 1.171 | 0.452 |
+| highest held low after a swap, V | 0.345 | 0.273 | 0.253 | 0.218 |
+| a second stage reads every cycle | yes | no | yes | no |
+
+The sleep leakage at tt is listed below.
+
+| state | leakage |
+|---|---|
+| parking Z, inputs from a parked stage, mean over held values | 6.695 fW |
+| parking E, inputs at the rails, mean | 2.720 pW |
+| parking H, inputs at the rails, mean | 5.189 pW |
+
+Before and after tuning cannot be compared yet: the sizing run wrote no tuned cell. The cell is
+specified at 400 MHz. At 1 GHz a second stage misreads at both corners, and the open rows stand in
+signoff/pending.
