@@ -38,6 +38,7 @@ BLOCK_TOP   := dcs_block
 BLOCK_PORTS := d pc pcbar q VPWR VGND
 BLOCK_GDS   := $(BLOCK_DIR)/$(BLOCK_TOP).gds
 BLOCK_SPICE := $(BLOCK_DIR)/$(BLOCK_TOP).spice
+BLOCK_LOAD  := $(BLOCK_DIR)/load.spice
 GDS_DIR     := $(BUILD)/gds
 CELL_GDS    := $(CELLS:%=$(GDS_DIR)/%.gds)
 TECH_LEF    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -67,7 +68,7 @@ test: all
 	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
 	fi
 
-block: all $(BLOCK_GDS) $(BLOCK_SPICE)
+block: all $(BLOCK_GDS) $(BLOCK_SPICE) $(BLOCK_LOAD)
 
 # The picture in doc/block.md, made again when the block changes
 picture: $(BLOCK_GDS) block/picture.py
@@ -143,11 +144,13 @@ $(CASE_DIR)/layout/%.mag $(CASE_DIR)/lef/%.lef: tests/cases/%.cdl $(TOOL)
 # ---- Routed block ----------------------------------------------------------
 
 $(GDS_DIR)/%.gds: $(BUILD)/layout/%.mag block/cell_gds.tcl
-	DCS_CELLS="$*" magic -dnull -noconsole -rcfile $(MAGIC_RC) block/cell_gds.tcl
+	DCS_CELLS="$*" DCS_LAYOUT_DIR=$(BUILD)/layout DCS_GDS_DIR=$(GDS_DIR) \
+	    magic -dnull -noconsole -rcfile $(MAGIC_RC) block/cell_gds.tcl
 
 $(BLOCK_DIR)/$(BLOCK_TOP).def $(BLOCK_DIR)/$(BLOCK_TOP).odb &: block/flow.tcl block/$(BLOCK_TOP).v $(LEFS)
 	mkdir -p $(BLOCK_DIR)
-	openroad -exit -no_init -log $(BLOCK_DIR)/flow.log block/flow.tcl
+	DCS_LEF_DIR=$(BUILD)/lef DCS_OUT_DIR=$(BLOCK_DIR) \
+	    openroad -exit -no_init -log $(BLOCK_DIR)/flow.log block/flow.tcl
 
 $(BLOCK_GDS): $(BLOCK_DIR)/$(BLOCK_TOP).def $(CELL_GDS) block/merge_gds.py
 	$(KLAYOUT_PY) block/merge_gds.py --def $(BLOCK_DIR)/$(BLOCK_TOP).def \
@@ -164,3 +167,7 @@ $(BLOCK_SPICE): $(BLOCK_GDS) block/extract.tcl
 	    EXTRACT_PORTS="$(BLOCK_PORTS)" EXTRACT_SPICE=$(abspath $(BLOCK_SPICE)) \
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath block/extract.tcl) \
 	    > extract.log 2>&1 || { tail -n 5 extract.log >&2; exit 1; }
+
+# Greatest CDCAL output load of the block, for benches/cdcal_load.sp
+$(BLOCK_LOAD): $(BLOCK_SPICE) block/$(BLOCK_TOP).v block/load.py
+	$(PYTHON) block/load.py --netlist $(BLOCK_SPICE) --verilog block/$(BLOCK_TOP).v --out $@

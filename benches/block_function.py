@@ -6,10 +6,15 @@
 """Function figures of benches/block_function.sp.
 
 The deck writes block_function.txt in its run folder. It holds the lines vdd_v, frequency_hz,
-function_rows, wake_rows and wake_evaluate as "name = value", then the header
+function_rows, wake_rows, wake_evaluate and stage_rows as "name = value", then the header
 "run cycle time_s d q_v" and one row a sample of q. A row of run function is a checked cycle k
 of the running block, sampled at (k + 2) T. A row of run wake is a cycle k of the run that
 wakes from parking Z, from s1's first evaluate after waking, k = W = wake_evaluate, on.
+
+A second table follows under the header "cycle stage time_s d level_v", one row a stage
+sample of the function run. For each checked cycle k, in order, it holds stages i = 1 to 4,
+each sampled at the end of the evaluate in which stage si takes D[k], (k + i/2) T. level_v is
+the output that should be high there, xi where d = 1 and xi_n where d = 0.
 
 A sample reads right when q is at or above HIGH_SHARE vdd where d = 1, and at or below
 LOW_SHARE vdd where d = 0. Its margin is q minus the high level where d = 1, and the low level
@@ -26,12 +31,25 @@ Prints, with F the frequency tag (400mhz):
                             printed only when wake_follows_F is 1. A block that passes on the
                             data of its first evaluate gives 2, the delay of the line.
     wake_margin_v_F         least margin over those samples; printed with wake_cycles_F
+    stage_level_min_v_F     least level of the stage table, the least high level
+    stage_level_stage_F     stage 1 to 4 of that sample
+    stage_level_cycle_F     cycle k of that sample
+    stage_level_ok_F        1 when the least level is at least STAGE_LEVEL_SHARE vdd, else 0
+    stage_level_margin_v_F  least level less STAGE_LEVEL_SHARE vdd, negative when it misses;
+                            the deficit that the sizer's repair phase raises
+
+Where two stage samples tie for the least level, the first in order of cycle and then stage
+sets stage_level_stage_F and stage_level_cycle_F.
 
 Blank lines and lines that start with "#" carry no data. The file fails to read, and the script
-prints nothing and exits 2, when it is missing, when a line is neither a value, the header nor a
-full row, when a value or column is missing or repeated, when a number is not finite, when d is
-not 0 or 1, when a run's cycles do not follow one another or their count differs from the one
-stated, when the wake run starts at another cycle than W, and when a sample lies off (k + 2) T.
+prints nothing and exits 2, when it is missing, when a line is neither a value, a header nor a
+full row, when a value, column or header is missing or repeated, when a number is not finite,
+when d is not 0 or 1, when a run's cycles do not follow one another or their count differs from
+the one stated, when the wake run starts at another cycle than W, and when a sample lies off
+(k + 2) T. The stage table fails it as well when its count differs from the one stated or from
+four rows a function row, when its rows do not run through stages 1 to 4 of each function cycle
+in order, when a row's d differs from that of the function row of its cycle, and when a sample
+lies off (k + i/2) T.
 
 usage:
     block_function.py [SAMPLES]
@@ -46,15 +64,23 @@ import sys
 
 # ---- Settings ---------------------------------------------------------------
 
-HIGH_SHARE     = 0.8     # of vdd, least q that reads 1
-LOW_SHARE      = 0.2     # of vdd, greatest q that reads 0
-TIME_TOLERANCE = 1e-3    # of T, distance of a sample from (k + 2) T
-LATENCY        = 2       # cycles from s1's evaluate to q
+HIGH_SHARE        = 0.8     # of vdd, least q that reads 1
+LOW_SHARE         = 0.2     # of vdd, greatest q that reads 0
+STAGE_LEVEL_SHARE = 0.75    # of vdd, least high level of a stage output
+TIME_TOLERANCE    = 1e-3    # of T, distance of a sample from its instant
+LATENCY           = 2       # cycles from s1's evaluate to q
+STAGES            = 4       # stages s1 to s4
 
-SAMPLES_FILE = "block_function.txt"
-COLUMNS      = ("run", "cycle", "time_s", "d", "q_v")
-RUNS         = ("function", "wake")
-VALUES       = ("vdd_v", "frequency_hz", "function_rows", "wake_rows", "wake_evaluate")
+# Round the stage level limit to 1 nV, so that a level written at the limit meets it. In
+# binary 0.75 x 1.6 comes to 1.2000000000000002.
+LIMIT_DIGITS = 9
+
+SAMPLES_FILE  = "block_function.txt"
+COLUMNS       = ("run", "cycle", "time_s", "d", "q_v")
+STAGE_COLUMNS = ("cycle", "stage", "time_s", "d", "level_v")
+RUNS          = ("function", "wake")
+VALUES        = ("vdd_v", "frequency_hz", "function_rows", "wake_rows", "wake_evaluate",
+                 "stage_rows")
 
 VALUE_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
@@ -82,11 +108,32 @@ def whole(text, what):
     return int(value)
 
 
+def is_header(fields, columns):
+    return sorted(fields) == sorted(columns) and len(set(fields)) == len(fields)
+
+
+def data_bit(text, where):
+    value = whole(text, f"{where} d")
+    if value not in (0, 1):
+        raise SamplesError(f"{where}: d = {value} is not 0 or 1")
+    return value
+
+
+def sample_row(header, fields, where, line):
+    """The row of fields under header, checked for its field count."""
+    if len(fields) != len(header):
+        raise SamplesError(f"{where}: {len(fields)} fields where the header has "
+                           f"{len(header)}: {line!r}")
+    return dict(zip(header, fields))
+
+
 def parse(lines):
-    """The values and rows of a samples file, each row a dict of its columns."""
+    """The values, q rows and stage rows of a samples file, each row a dict of its columns."""
     values = {}
     header = None
+    stage_header = None
     rows = []
+    levels = []
 
     for index, line in enumerate(lines, start=1):
         where = f"line {index}"
@@ -105,7 +152,7 @@ def parse(lines):
 
         fields = line.split()
         if header is None:
-            if sorted(fields) != sorted(COLUMNS) or len(set(fields)) != len(fields):
+            if not is_header(fields, COLUMNS):
                 missing = [c for c in COLUMNS if c not in fields]
                 if missing:
                     raise SamplesError(f"{where}: no column {', '.join(missing)} in {line!r}")
@@ -113,26 +160,40 @@ def parse(lines):
             header = fields
             continue
 
-        if len(fields) != len(header):
-            raise SamplesError(f"{where}: {len(fields)} fields where the header has "
-                               f"{len(header)}: {line!r}")
-        row = dict(zip(header, fields))
-        if row["run"] not in RUNS:
-            raise SamplesError(f"{where}: unknown run {row['run']!r}")
-        row["cycle"] = whole(row["cycle"], f"{where} cycle")
-        row["time_s"] = number(row["time_s"], f"{where} time_s")
-        row["d"] = whole(row["d"], f"{where} d")
-        if row["d"] not in (0, 1):
-            raise SamplesError(f"{where}: d = {row['d']} is not 0 or 1")
-        row["q_v"] = number(row["q_v"], f"{where} q_v")
-        rows.append(row)
+        # the stage header ends the q table
+        if is_header(fields, STAGE_COLUMNS):
+            if stage_header is not None:
+                raise SamplesError(f"{where}: header {' '.join(STAGE_COLUMNS)} is given twice")
+            stage_header = fields
+            continue
+
+        if stage_header is None:
+            row = sample_row(header, fields, where, line)
+            if row["run"] not in RUNS:
+                raise SamplesError(f"{where}: unknown run {row['run']!r}")
+            row["cycle"] = whole(row["cycle"], f"{where} cycle")
+            row["time_s"] = number(row["time_s"], f"{where} time_s")
+            row["d"] = data_bit(row["d"], where)
+            row["q_v"] = number(row["q_v"], f"{where} q_v")
+            rows.append(row)
+            continue
+
+        level = sample_row(stage_header, fields, where, line)
+        level["cycle"] = whole(level["cycle"], f"{where} cycle")
+        level["stage"] = whole(level["stage"], f"{where} stage")
+        level["time_s"] = number(level["time_s"], f"{where} time_s")
+        level["d"] = data_bit(level["d"], where)
+        level["level_v"] = number(level["level_v"], f"{where} level_v")
+        levels.append(level)
 
     for name in VALUES:
         if name not in values:
             raise SamplesError(f"no value for {name}")
     if header is None:
         raise SamplesError(f"no header {' '.join(COLUMNS)}")
-    return values, rows
+    if stage_header is None:
+        raise SamplesError(f"no header {' '.join(STAGE_COLUMNS)}")
+    return values, rows, levels
 
 
 def runs_of(values, rows):
@@ -161,15 +222,42 @@ def runs_of(values, rows):
     return runs
 
 
+def stage_levels_of(values, levels, function_rows):
+    """Stage rows, checked for count, order, data and sample instant against the function run."""
+    period = 1.0 / values["frequency_hz"]
+    stated = int(values["stage_rows"])
+    if len(levels) != stated:
+        raise SamplesError(f"stage table has {len(levels)} rows where {stated} are stated")
+    if stated != STAGES * len(function_rows):
+        raise SamplesError(f"stage_rows = {stated} where {len(function_rows)} function rows "
+                           f"of {STAGES} stages give {STAGES * len(function_rows)}")
+
+    due = [(row, stage) for row in function_rows for stage in range(1, STAGES + 1)]
+    for level, (row, stage) in zip(levels, due):
+        if (level["cycle"], level["stage"]) != (row["cycle"], stage):
+            raise SamplesError(f"stage table: cycle {level['cycle']} stage {level['stage']} "
+                               f"stands where cycle {row['cycle']} stage {stage} is due")
+        if level["d"] != row["d"]:
+            raise SamplesError(f"stage table: cycle {level['cycle']} has d = {level['d']} "
+                               f"where run function has d = {row['d']}")
+        instant = (level["cycle"] + level["stage"] / 2) * period
+        if abs(level["time_s"] - instant) > TIME_TOLERANCE * period:
+            raise SamplesError(f"stage table: cycle {level['cycle']} stage {level['stage']} "
+                               f"sampled at {level['time_s']:.6g} s, not at {instant:.6g} s")
+    return levels
+
+
 def read_samples(path):
+    """The values, rows of each run and stage rows of a samples file."""
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise SamplesError(f"{path}: {error.strerror}") from error
     try:
-        values, rows = parse(lines)
-        return values, runs_of(values, rows)
+        values, rows, levels = parse(lines)
+        runs = runs_of(values, rows)
+        return values, runs, stage_levels_of(values, levels, runs["function"])
     except SamplesError as error:
         raise SamplesError(f"{path}: {error}") from None
 
@@ -212,18 +300,34 @@ def wake_figures(rows, vdd, wake_evaluate):
             ("wake_margin_v", min(margins[first:]))]
 
 
+def stage_level_figures(levels, vdd):
+    """Least high level of the stage outputs, its stage and cycle, and whether it holds."""
+    if not levels:
+        raise SamplesError("stage table has no rows")
+
+    # ties go to the first sample in order of cycle and then stage
+    least = min(levels, key=lambda level: (level["level_v"], level["cycle"], level["stage"]))
+    limit = round(STAGE_LEVEL_SHARE * vdd, LIMIT_DIGITS)
+    return [("stage_level_min_v", least["level_v"]),
+            ("stage_level_stage", least["stage"]),
+            ("stage_level_cycle", least["cycle"]),
+            ("stage_level_ok", 1 if least["level_v"] >= limit else 0),
+            ("stage_level_margin_v", round(least["level_v"] - limit, LIMIT_DIGITS))]
+
+
 def tag(frequency):
     if frequency >= 1e9 and frequency % 1e9 == 0:
         return f"{int(frequency // 1e9)}ghz"
     return f"{int(round(frequency / 1e6))}mhz"
 
 
-def evaluate(values, runs):
+def evaluate(values, runs, levels):
     """All printed lines, as (name, value) pairs."""
     vdd = values["vdd_v"]
     suffix = tag(values["frequency_hz"])
     output = function_figures(runs["function"], vdd)
     output += wake_figures(runs["wake"], vdd, int(values["wake_evaluate"]))
+    output += stage_level_figures(levels, vdd)
     return [(f"{name}_{suffix}", value) for name, value in output]
 
 
@@ -242,8 +346,8 @@ def main(argv):
         return 2
 
     try:
-        values, runs = read_samples(path)
-        output = evaluate(values, runs)
+        values, runs, levels = read_samples(path)
+        output = evaluate(values, runs, levels)
     except SamplesError as error:
         print(f"block_function: {error}", file=sys.stderr)
         return 2

@@ -21,6 +21,11 @@
 * t = (k + 2) T, which is the instant PCBAR falls through vdd/2. The run samples q there for
 * every checked k.
 *
+* Run 1 also samples the stage outputs. Stage si takes D[k] in the evaluate that ends at
+* (k + i/2) T, the instant its PC falls through vdd/2. So s1 ends it at (k + 1/2) T, s2 at
+* (k + 1) T, s3 at (k + 3/2) T and s4 at (k + 2) T. For every checked k and every stage the run
+* samples there the output that should be high, xi where D[k] = 1 and xi_n where D[k] = 0.
+*
 * Run 2, wake from Z. Both clocks stay at 0 V (parking Z) for the first park_cycles = 4 cycles.
 * Each then takes up its sine at its own trough, PCBAR at (park_cycles + 1/4) T and PC at
 * (park_cycles + 3/4) T, so that neither steps. The first evaluate of s1 after waking is
@@ -32,8 +37,12 @@
 *   function_rows            rows of run 1, 16
 *   wake_rows                rows of run 2, 15
 *   wake_evaluate            W, the first evaluate of s1 after waking
-* and a table under the header "run cycle time_s d q_v", one row a sample: the run (function or
-* wake), k, the instant (k + 2) T, D[k] and q at that instant.
+*   stage_rows               rows of the stage table, 64
+* then a table under the header "run cycle time_s d q_v", one row a sample: the run (function or
+* wake), k, the instant (k + 2) T, D[k] and q at that instant. A second table follows under the
+* header "cycle stage time_s d level_v". Each of its rows is a stage sample of run 1 and holds
+* k, i, the instant (k + i/2) T, D[k] and the level of the output that should be high at that
+* instant. The rows run in order of cycle and then stage.
 
 * One thread a run
 .options num_threads=1
@@ -94,6 +103,23 @@ Xblock d pc pcbar q vpwr vgnd dcs_block
 Xload q vgnd vgnd vpwr vpwr q_load dcs_inv_1
 CQ    q 0 {cload}
 
+* ----------------------------------------------------------------------
+* Stage outputs
+* ----------------------------------------------------------------------
+* The extracted block names each inner net after a pin of one of Magic's cell instances. The
+* names below come from build/block/dcs_block.spice, read by the gates of each instance's
+* pull-down pair and the clock on its head and foot devices.
+*
+*   stage  instance           PC     xi                   xi_n
+*   s1     dcs_cdcal_buf_1_2  pc     dcs_cdcal_buf_1_3/A  dcs_cdcal_buf_1_3/A_N
+*   s2     dcs_cdcal_buf_1_3  pcbar  dcs_cdcal_buf_1_3/Y  dcs_cdcal_buf_1_3/Y_N
+*   s3     dcs_cdcal_buf_1_1  pc     dcs_cdcal_buf_1_1/Y  dcs_cdcal_buf_1_1/Y_N
+*   s4     dcs_cdcal_buf_1_0  pcbar  dcs_cdcal_buf_1_0/Y  dcs_inv_1_0/A
+*
+* Read the names again from the netlist whenever the block is built anew, since Magic numbers
+* its instances from the GDS and a new placement may number them otherwise. A name that is
+* gone gives an ngspice error and short rows in the stage table, which the post refuses.
+
 .control
 * D[k], the data that VD carries; change both together
 compose dat values 0 1 0 1 0 0 1 1 0 1 0 0 0 1 1 1 1 0 1 0
@@ -108,6 +134,7 @@ echo "frequency_hz = $&fr" >> $figures
 echo "function_rows = 16" >> $figures
 echo "wake_rows = 15" >> $figures
 echo "wake_evaluate = 5" >> $figures
+echo "stage_rows = 64" >> $figures
 echo "run cycle time_s d q_v" >> $figures
 
 * Run 1 is the function run, run 2 the wake run
@@ -124,7 +151,21 @@ foreach run 1 2
   let dt = per/1000
   let tstop = 21.25*per
   tran $&dt $&tstop 0 $&dt
-  linearize v(q)
+  if $run = 1
+    * stage outputs, named as in the table above
+    let x1   = v("xblock.dcs_cdcal_buf_1_3/a")
+    let x1_n = v("xblock.dcs_cdcal_buf_1_3/a_n")
+    let x2   = v("xblock.dcs_cdcal_buf_1_3/y")
+    let x2_n = v("xblock.dcs_cdcal_buf_1_3/y_n")
+    let x3   = v("xblock.dcs_cdcal_buf_1_1/y")
+    let x3_n = v("xblock.dcs_cdcal_buf_1_1/y_n")
+    let x4   = v("xblock.dcs_cdcal_buf_1_0/y")
+    let x4_n = v("xblock.dcs_inv_1_0/a")
+    linearize v(q) x1 x1_n x2 x2_n x3 x3_n x4 x4_n
+    set function_plot = $curplot
+  else
+    linearize v(q)
+  end
   let dt = time[1] - time[0]
   let d = const.dat
 
@@ -141,6 +182,30 @@ foreach run 1 2
     echo "$name $&k $&t $&dk $&qk" >> $figures
     let k = k + 1
   end
+end
+
+* Stage table, from run 1's plot after both runs so that it follows the first table. Take
+* the step again, since run 2 set dt in this plot before its own analysis.
+setplot $function_plot
+let dt = time[1] - time[0]
+echo "cycle stage time_s d level_v" >> $figures
+
+* checked cycles, each stage at the end of its evaluate
+let k = 4
+let level = 0
+while k < 20
+  let dk = d[k]
+  foreach stage 1 2 3 4
+    let i = floor((k + $stage/2)*per/dt + 0.5)
+    let t = time[i]
+
+    * Drop the last level before each sample, so that a failed let leaves an empty field
+    * and not the level of the stage before.
+    unlet level
+    let level = dk*x{$stage}[i] + (1 - dk)*x{$stage}_n[i]
+    echo "$&k $stage $&t $&dk $&level" >> $figures
+  end
+  let k = k + 1
 end
 .endc
 .end

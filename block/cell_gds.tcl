@@ -5,10 +5,11 @@
 #
 # Run:  DCS_CELLS="dcs_tap_1 ..." magic -dnull -noconsole \
 #           -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc block/cell_gds.tcl
-# Reads build/layout/CELL.mag and writes build/gds/CELL.gds.
+# Reads build/layout/CELL.mag and writes build/gds/CELL.gds, or the folders
+# that DCS_LAYOUT_DIR and DCS_GDS_DIR name.
 
-set layout_dir build/layout
-set gds_dir    build/gds
+set layout_dir [expr {[info exists env(DCS_LAYOUT_DIR)] ? $env(DCS_LAYOUT_DIR) : "build/layout"}]
+set gds_dir    [expr {[info exists env(DCS_GDS_DIR)] ? $env(DCS_GDS_DIR) : "build/gds"}]
 
 if {![info exists env(DCS_CELLS)] || [llength $env(DCS_CELLS)] == 0} {
     puts stderr "cell_gds: DCS_CELLS names no cell"

@@ -24,8 +24,12 @@ set site_width    0.46
 set row_height    2.38
 set core_x        2.76
 set core_y        2.38
-set core_sites    48
 set core_rows     2
+
+# The core's width follows the cells: the widest row of the row plan, with
+# its gaps, and spare_sites for the taps that tapcell adds and their gaps.
+# 13 spare sites give the 48 sites that 12-site buffers have always had.
+set spare_sites   13
 set margin_x      2.76
 set margin_y      2.38
 
@@ -65,6 +69,24 @@ read_verilog $netlist
 link_design $design
 
 # ---- Floorplan -------------------------------------------------------
+
+# Sites of the widest row, from the masters' LEF widths
+set tech_dbu [[[ord::get_db] getTech] getDbUnitsPerMicron]
+set row_sites 0
+foreach {row_index names} $row_plan {
+    set sites $first_site
+    foreach name $names {
+        set inst [[ord::get_db_block] findInst $name]
+        if {$inst eq "NULL"} {
+            error "flow: instance $name not in the netlist"
+        }
+        set width_um [expr {double([[$inst getMaster] getWidth]) / $tech_dbu}]
+        incr sites [expr {int(round($width_um / $site_width)) + $gap_sites}]
+    }
+    set row_sites [expr {max($row_sites, $sites)}]
+}
+set core_sites [expr {$row_sites + $spare_sites}]
+puts "flow: core of $core_sites sites, widest row $row_sites sites"
 
 set core_width  [expr {$core_sites * $site_width}]
 set core_height [expr {$core_rows * $row_height}]

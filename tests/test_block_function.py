@@ -6,8 +6,10 @@
 """Cases for benches/block_function.py.
 
 The whole-file cases read tests/cases/block_function_right.txt, synthetic samples in which
-every cycle reads right, and change single lines of it. At vdd 1.8 V the high level is
-1.44 V and the low level 0.36 V.
+every cycle reads right, with tests/cases/block_function_levels.txt, a stage table in which
+every level is 1.6 V, appended, and change single lines of them. At vdd 1.8 V the high level
+is 1.44 V, the low level 0.36 V and the stage level limit 1.35 V. At vdd 1.6 V the stage
+level limit is 1.20 V.
 """
 
 import contextlib
@@ -22,12 +24,18 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import block_function as measure  # noqa: E402
 
-CASE = os.path.join(HERE, "cases", "block_function_right.txt")
+CASE   = os.path.join(HERE, "cases", "block_function_right.txt")
+LEVELS = os.path.join(HERE, "cases", "block_function_levels.txt")
 
-VDD  = 1.8
-HIGH = 0.8 * VDD
-LOW  = 0.2 * VDD
-STEP = 0.001   # V, just past a level
+VDD   = 1.8
+HIGH  = 0.8 * VDD
+LOW   = 0.2 * VDD
+STEP  = 0.001   # V, just past a level
+LEVEL = 1.6     # V, every level of the stage table
+
+# Stage level limits, 0.75 vdd, as written in a samples file
+LIMITS = {"1.8": "1.35", "1.6": "1.2"}
+UNDER  = {"1.8": "1.349", "1.6": "1.199"}
 
 
 def read_text(path):
@@ -43,8 +51,22 @@ def set_q(text, run, cycle, q):
     return new
 
 
+def set_level(text, cycle, stage, level):
+    """text with the level of one stage row replaced; the row must be there."""
+    new, count = re.subn(rf"^({cycle} {stage} \S+ \S+) \S+$", rf"\g<1> {level}", text,
+                         flags=re.M)
+    if count != 1:
+        raise KeyError(f"{cycle} {stage}")
+    return new
+
+
 def row(cycle, d, q, run="function"):
     return {"run": run, "cycle": cycle, "time_s": (cycle + 2) / 4e8, "d": d, "q_v": q}
+
+
+def stage_row(cycle, stage, value, d=1):
+    return {"cycle": cycle, "stage": stage, "time_s": (cycle + stage / 2) / 4e8, "d": d,
+            "level_v": value}
 
 
 def figures(output):
@@ -57,7 +79,7 @@ class FileCase(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.addCleanup(self.folder.cleanup)
-        self.text = read_text(CASE)
+        self.text = read_text(CASE) + read_text(LEVELS)
 
     def run_main(self, text):
         """Exit status and printed figures of main() on text."""
@@ -178,6 +200,90 @@ class Wake(unittest.TestCase):
         self.assertEqual(result, {"wake_follows": 0})
 
 
+class StageLevel(FileCase):
+    """The least high level of the stage outputs against 0.75 vdd."""
+
+    def assert_level(self, text, value, stage, cycle, ok, margin=None):
+        status, printed, _ = self.run_main(text)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(printed["stage_level_min_v_400mhz"], value, places=9)
+        self.assertEqual(printed["stage_level_stage_400mhz"], stage)
+        self.assertEqual(printed["stage_level_cycle_400mhz"], cycle)
+        self.assertEqual(printed["stage_level_ok_400mhz"], ok)
+        if margin is not None:
+            self.assertAlmostEqual(printed["stage_level_margin_v_400mhz"], margin, places=9)
+
+    def test_equal_levels_give_first_sample(self):
+        self.assert_level(self.text, LEVEL, 1, 4, 1)
+
+    def test_level_at_limit_passes(self):
+        for vdd, limit in LIMITS.items():
+            with self.subTest(vdd=vdd):
+                text = self.text.replace("vdd_v = 1.8", f"vdd_v = {vdd}")
+                self.assert_level(set_level(text, 9, 3, limit), float(limit), 3, 9, 1, margin=0.0)
+
+    def test_level_just_under_limit_fails(self):
+        for vdd, under in UNDER.items():
+            with self.subTest(vdd=vdd):
+                text = self.text.replace("vdd_v = 1.8", f"vdd_v = {vdd}")
+                self.assert_level(set_level(text, 9, 3, under), float(under), 3, 9, 0, margin=-0.001)
+
+    def test_lower_level_in_later_cycle_and_higher_stage(self):
+        text = set_level(set_level(self.text, 6, 2, 1.50), 17, 3, 1.45)
+        self.assert_level(text, 1.45, 3, 17, 1)
+
+    def test_lower_level_in_earlier_cycle_and_lower_stage(self):
+        text = set_level(set_level(self.text, 6, 2, 1.45), 17, 3, 1.50)
+        self.assert_level(text, 1.45, 2, 6, 1)
+
+    def test_function_figures_unchanged(self):
+        status, printed, _ = self.run_main(set_level(self.text, 9, 3, 0.2))
+        self.assertEqual(status, 0)
+        self.assertEqual(printed["function_ok_400mhz"], 1)
+        self.assertEqual(printed["stage_level_ok_400mhz"], 0)
+
+
+class LeastLevel(unittest.TestCase):
+    """The least level, its stage and cycle, whichever order unequal levels come in."""
+
+    def least(self, levels, vdd=VDD):
+        result = figures(measure.stage_level_figures(levels, vdd))
+        return (round(result["stage_level_min_v"], 9), result["stage_level_stage"],
+                result["stage_level_cycle"], result["stage_level_ok"])
+
+    def test_lower_level_in_earlier_cycle(self):
+        levels = [stage_row(4, 2, 1.40), stage_row(5, 2, 1.50)]
+        self.assertEqual(self.least(levels), (1.40, 2, 4, 1))
+
+    def test_lower_level_in_later_cycle(self):
+        levels = [stage_row(4, 2, 1.50), stage_row(5, 2, 1.40)]
+        self.assertEqual(self.least(levels), (1.40, 2, 5, 1))
+
+    def test_lower_level_in_lower_stage(self):
+        levels = [stage_row(4, 1, 1.40), stage_row(4, 3, 1.50)]
+        self.assertEqual(self.least(levels), (1.40, 1, 4, 1))
+
+    def test_lower_level_in_higher_stage(self):
+        levels = [stage_row(4, 1, 1.50), stage_row(4, 3, 1.40)]
+        self.assertEqual(self.least(levels), (1.40, 3, 4, 1))
+
+    def test_tie_goes_to_earlier_cycle(self):
+        for levels in ([stage_row(4, 3, 1.40), stage_row(5, 1, 1.40)],
+                       [stage_row(5, 1, 1.40), stage_row(4, 3, 1.40)]):
+            self.assertEqual(self.least(levels), (1.40, 3, 4, 1))
+
+    def test_tie_in_one_cycle_goes_to_lower_stage(self):
+        for levels in ([stage_row(4, 2, 1.40), stage_row(4, 4, 1.40)],
+                       [stage_row(4, 4, 1.40), stage_row(4, 2, 1.40)]):
+            self.assertEqual(self.least(levels), (1.40, 2, 4, 1))
+
+    def test_limit_at_both_supplies(self):
+        for vdd, limit, under in ((1.8, 1.35, 1.349), (1.6, 1.2, 1.199)):
+            with self.subTest(vdd=vdd):
+                self.assertEqual(self.least([stage_row(4, 1, limit)], vdd)[3], 1)
+                self.assertEqual(self.least([stage_row(4, 1, under)], vdd)[3], 0)
+
+
 # ---- Unreadable input -------------------------------------------------------
 
 class Unreadable(FileCase):
@@ -257,6 +363,79 @@ class Unreadable(FileCase):
 
     def test_empty_file_fails(self):
         self.assert_error("", "no value for vdd_v")
+
+
+class UnreadableStages(FileCase):
+    """Stage tables that fail the read."""
+
+    def test_samples_without_stage_table_fail(self):
+        self.assert_error(read_text(CASE), "no value for stage_rows")
+
+    def test_missing_stage_rows_value_fails(self):
+        text = self.text.replace("stage_rows = 64\n", "")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "no value for stage_rows")
+
+    def test_missing_stage_header_fails(self):
+        text = self.text.replace("cycle stage time_s d level_v\n", "")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "unknown run '4'")
+
+    def test_repeated_stage_header_fails(self):
+        text = self.text.replace("cycle stage time_s d level_v\n",
+                                 "cycle stage time_s d level_v\ncycle stage time_s d level_v\n")
+        self.assert_error(text, "is given twice")
+
+    def test_missing_stage_line_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6\n", "")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "63 rows where 64 are stated")
+
+    def test_repeated_stage_line_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6\n",
+                                 "9 3 2.625e-08 1 1.6\n9 3 2.625e-08 1 1.6\n")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "65 rows where 64 are stated")
+
+    def test_garbled_stage_level_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6", "9 3 2.625e-08 1 1.6.0")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "not a number")
+
+    def test_garbled_stage_line_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6", "Error: no such vector x3")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "not a number")
+
+    def test_short_stage_line_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6", "9 3 2.625e-08 1 ")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "fields where the header has")
+
+    def test_not_finite_stage_level_fails(self):
+        self.assert_error(set_level(self.text, 9, 3, "nan"), "not finite")
+
+    def test_stage_lines_out_of_order_fail(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6\n9 4 2.75e-08 1 1.6\n",
+                                 "9 4 2.75e-08 1 1.6\n9 3 2.625e-08 1 1.6\n")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "stands where cycle 9 stage 3 is due")
+
+    def test_stage_d_against_function_run_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6", "9 3 2.625e-08 0 1.6")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "where run function has d = 1")
+
+    def test_stage_sample_off_its_instant_fails(self):
+        text = self.text.replace("9 3 2.625e-08 1 1.6", "9 3 2.75e-08 1 1.6")
+        self.assertNotEqual(text, self.text)
+        self.assert_error(text, "not at")
+
+    def test_stage_count_against_function_run_fails(self):
+        text = self.text.replace("stage_rows = 64", "stage_rows = 60")
+        for stage in range(1, 5):
+            text = re.sub(rf"^19 {stage} .*\n", "", text, flags=re.M)
+        self.assert_error(text, "16 function rows of 4 stages give 64")
 
 
 if __name__ == "__main__":

@@ -94,7 +94,7 @@ Verdict judge_made_up(const std::function<void(Evaluation&)>& change) {
   Evaluation candidate = made_up(1, Phase::leakage, point(510, 700));
   candidate.figures[delay_key] = 450;
   change(candidate);
-  const Verdict verdict = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, objective_key, incumbent, candidate);
+  const Verdict verdict = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, made_up_plan(), incumbent, candidate);
   std::cout << (verdict.accepted ? "accepted" : "rejected") << ": " << verdict.reason << "\n";
   return verdict;
 }
@@ -377,9 +377,9 @@ bool repair_deficit_rising_rejected() {
   Evaluation broken = falling;
   broken.figures[level_key] = 0.36;
   const auto rows = made_up_plan().rows;
-  const Verdict a = judge(Phase::repair, made_up_bounds(), rows, objective_key, incumbent, falling);
-  const Verdict b = judge(Phase::repair, made_up_bounds(), rows, objective_key, incumbent, rising);
-  const Verdict c = judge(Phase::repair, made_up_bounds(), rows, objective_key, incumbent, broken);
+  const Verdict a = judge(Phase::repair, made_up_bounds(), rows, made_up_plan(), incumbent, falling);
+  const Verdict b = judge(Phase::repair, made_up_bounds(), rows, made_up_plan(), incumbent, rising);
+  const Verdict c = judge(Phase::repair, made_up_bounds(), rows, made_up_plan(), incumbent, broken);
   std::cout << a.reason << " | " << b.reason << " | " << c.reason << "\n";
   return a.accepted && !b.accepted && !c.accepted && c.reason.find("row") != std::string::npos;
 }
@@ -393,11 +393,11 @@ bool repair_takes_no_delay_bound() {
   slower.logic_failures = {{"y", 0.04}};
   slower.figures[delay_key] = 800;
   slower.figures[resolved_key] = 0;
-  const Verdict repair = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, objective_key, incumbent, slower);
+  const Verdict repair = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, made_up_plan(), incumbent, slower);
   slower.logic = true;
   slower.logic_failures.clear();
   slower.figures[resolved_key] = 1;
-  const Verdict leakage = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, objective_key, incumbent, slower);
+  const Verdict leakage = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, made_up_plan(), incumbent, slower);
   std::cout << repair.reason << " | " << leakage.reason << "\n";
   return repair.accepted && !leakage.accepted && leakage.reason.find("worst delay") != std::string::npos;
 }
@@ -423,6 +423,81 @@ bool repaired_cell_sets_bounds() {
             << "\n";
   return result.repaired > 0 && result.bounds.delay_ps == repaired_delay && repaired_delay > 590 &&
          result.steps[result.result].evaluation.point.width_nm[0] == 440;
+}
+
+// ----------------------------------------------------------------------
+// Block deficit of the repair phase
+// ----------------------------------------------------------------------
+const std::string margin_tt = "block.stage_level_margin_v_400mhz@tt";
+const std::string margin_ss = "block.stage_level_margin_v_400mhz@ss";
+
+Plan block_plan() {
+  Plan plan = made_up_plan();
+  plan.margin_keys = {margin_tt, margin_ss};
+  return plan;
+}
+
+Evaluation with_margins(Evaluation evaluation, double tt, double ss) {
+  evaluation.figures[margin_tt] = tt;
+  evaluation.figures[margin_ss] = ss;
+  return evaluation;
+}
+
+bool block_deficit_falls_accepted() {
+  const Evaluation incumbent = with_margins(made_up(0, Phase::repair, point(520, 700)), 0.10, -0.50);
+  Evaluation falling = with_margins(made_up(1, Phase::repair, point(510, 700)), 0.05, -0.40);
+  Evaluation rising = with_margins(made_up(2, Phase::repair, point(530, 700)), 0.20, -0.60);
+  const Verdict a = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, block_plan(), incumbent, falling);
+  const Verdict b = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, block_plan(), incumbent, rising);
+  std::cout << a.reason << " | " << b.reason << " | deficit " << repair_deficit(falling, block_plan().margin_keys)
+            << "\n";
+  return a.accepted && !b.accepted && b.reason.find("repair deficit") != std::string::npos &&
+         std::fabs(repair_deficit(falling, block_plan().margin_keys) - 0.40) < 1e-12;
+}
+
+bool block_deficit_breaking_row_rejected() {
+  const Evaluation incumbent = with_margins(made_up(0, Phase::repair, point(520, 700)), 0.10, -0.50);
+  Evaluation falling = with_margins(made_up(1, Phase::repair, point(510, 700)), 0.10, -0.10);
+  falling.figures[level_key] = 0.36;
+  const Verdict verdict = judge(Phase::repair, made_up_bounds(), made_up_plan().rows, block_plan(), incumbent, falling);
+  std::cout << verdict.reason << "\n";
+  return !verdict.accepted && verdict.reason.find("row held_low_400mhz_tt") != std::string::npos;
+}
+
+bool block_figure_missing_fails() {
+  const Evaluation incumbent = with_margins(made_up(0, Phase::repair, point(520, 700)), 0.10, -0.50);
+  Evaluation missing = made_up(1, Phase::repair, point(510, 700));
+  missing.figures[margin_tt] = 0.1;
+  return throws<SizeError>(
+      [&] { judge(Phase::repair, made_up_bounds(), made_up_plan().rows, block_plan(), incumbent, missing); },
+      "missing");
+}
+
+bool block_repair_ends_at_zero() {
+  // The ss margin rises with the latch width and reaches 0 at 740 nm;
+  // the repair ends there, and the leakage search keeps the level's row
+  FakeEvaluator evaluator;
+  evaluator.make = [](int index, Phase phase, const Point& at) {
+    return with_margins(made_up(index, phase, at), 0.1, std::min(0.0, 0.001 * (at.width_nm[1] - 740)));
+  };
+  SearchOptions options;
+  options.evaluations = 40;
+  Plan plan = block_plan();
+  plan.rows.push_back({"stage_level_400mhz_ss", margin_ss, 0.0, std::nullopt});
+  const SearchResult result = pattern_search(evaluator, two_groups(), point(520, 620), plan, options, {});
+  std::cout << "repaired at " << result.repaired << ", result "
+            << describe(two_groups(), result.steps[result.result].evaluation.point) << "\n";
+  return result.repair_needed && result.repaired > 0 &&
+         result.steps[result.repaired].evaluation.point.width_nm[1] >= 740 &&
+         result.steps[result.result].evaluation.point.width_nm[1] >= 740;
+}
+
+bool deck_root_set() {
+  const std::string deck = ".include $ROOT/build/block/dcs_block.spice\n.include $ROOT/build/block/load.spice\n";
+  const std::string set = with_root(deck, "/runs/e03");
+  std::cout << set;
+  return reads_block(deck) && !reads_block(".include cells.spice\n") &&
+         set == ".include /runs/e03/build/block/dcs_block.spice\n.include /runs/e03/build/block/load.spice\n";
 }
 
 bool neighbours_in_order() {
@@ -474,6 +549,11 @@ int main(int argc, char** argv) {
       {"repair_deficit_rising_rejected", repair_deficit_rising_rejected},
       {"repair_takes_no_delay_bound", repair_takes_no_delay_bound},
       {"repaired_cell_sets_bounds", repaired_cell_sets_bounds},
+      {"block_deficit_falls_accepted", block_deficit_falls_accepted},
+      {"block_deficit_breaking_row_rejected", block_deficit_breaking_row_rejected},
+      {"block_figure_missing_fails", block_figure_missing_fails},
+      {"block_repair_ends_at_zero", block_repair_ends_at_zero},
+      {"deck_root_set", deck_root_set},
       {"neighbours_in_order", neighbours_in_order},
   };
   auto found = cases.find(argv[1]);

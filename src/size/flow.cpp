@@ -43,10 +43,21 @@ std::string from_root(const std::string& text, const fs::path& root) {
 // ----------------------------------------------------------------------
 // Plan
 // ----------------------------------------------------------------------
+bool reads_block(const std::string& deck) { return deck.find("$ROOT/build/block/") != std::string::npos; }
+
+std::string with_root(const std::string& deck, const std::string& folder) {
+  const std::string name = "$ROOT";
+  std::string text = deck;
+  for (std::size_t at = text.find(name); at != std::string::npos; at = text.find(name, at + folder.size()))
+    text.replace(at, name.size(), folder);
+  return text;
+}
+
 SizingPlan sizing_plan(const Config& config, const std::vector<std::string>& bench_names,
-                       const std::string& objective_key) {
+                       const std::string& objective_key, const std::vector<std::string>& margin_keys) {
   SizingPlan sizing;
   sizing.plan.objective_key = objective_key;
+  sizing.plan.margin_keys = margin_keys;
   std::vector<std::string> all_corners;
   for (const auto& corner : config.corners) all_corners.push_back(corner.name);
 
@@ -297,6 +308,19 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
   const bool wanted = evaluation.drc && evaluation.lvs && (evaluation.logic || phase == Phase::repair || index == 0);
   if (!wanted) return evaluation;
 
+  // ---- Block -----------------------------------------------------------
+  // The Makefile's block rules on this folder's views. TOOL names no tool,
+  // so that no view is drawn again here, and a view that make would draw
+  // again fails the evaluation.
+  if (options_.block) {
+    const std::string block = "cd " + shell_quote(options_.root.string()) +
+                              " && make --no-print-directory BUILD=" + shell_quote((run / "build").string()) +
+                              " TOOL=false -o false " + shell_quote((run / "build/block/dcs_block.spice").string()) +
+                              " " + shell_quote((run / "build/block/load.spice").string()) + " > " +
+                              shell_quote((run / "block.log").string()) + " 2>&1";
+    if (sim::run_command(block) != 0) throw SizeError(where + ": the block was not built, see block.log");
+  }
+
   // ---- Benches ---------------------------------------------------------
   std::string netlists;
   for (const auto& name : with_devices) {
@@ -318,7 +342,7 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
       const fs::path place = run / "bench" / bench.bench.name / corner.name;
       sim::write_text(place / ".spiceinit", sim::spice_init());
       sim::write_text(place / "cells.spice", netlists);
-      sim::write_text(place / "run.sp", sim::compose_deck(corner, options_.kit_root, deck,
+      sim::write_text(place / "run.sp", sim::compose_deck(corner, options_.kit_root, with_root(deck, run.string()),
                                                           bench.bench.name + " at " + corner.name + ", " + where));
       sim::Figures figures;
       try {
@@ -345,6 +369,7 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
 
   // Every figure that the search reads must be there
   std::vector<std::string> needed = {plan_.plan.objective_key};
+  for (const std::string& key : plan_.plan.margin_keys) needed.push_back(key);
   for (const Row& row : plan_.plan.rows) needed.push_back(row.key);
   for (const DelayPair& pair : plan_.plan.delay_pairs) needed.push_back(pair.resolved_key);
   for (const std::string& key : needed)

@@ -22,6 +22,7 @@ struct FlowOptions {
   std::filesystem::path views;      // generated views of the other library cells
   std::filesystem::path out;        // one run folder an evaluation below it
   std::filesystem::path kit_root;   // $PDK_ROOT/sky130A
+  bool block                = false;   // the benches read the block: place, route and extract it
   unsigned seed             = 1;
   std::uint64_t count       = 3000000000;
   unsigned step_rlimit      = 8000000;
@@ -44,7 +45,14 @@ struct SizingPlan {
 };
 
 SizingPlan sizing_plan(const Config& config, const std::vector<std::string>& bench_names,
-                       const std::string& objective_key);
+                       const std::string& objective_key, const std::vector<std::string>& margin_keys = {});
+
+// A deck that includes the routed block's files, under $ROOT/build/block
+bool reads_block(const std::string& deck);
+
+// The deck with $ROOT, signoff's name for the project's root, set to a
+// folder, so that a bench reads the candidate's own block
+std::string with_root(const std::string& deck, const std::string& folder);
 
 // Width groups of the CDL and the start point; devices of a group must
 // be of one kind and one size

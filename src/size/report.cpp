@@ -65,7 +65,8 @@ std::string logic_items(const Evaluation& evaluation) {
 std::string csv_header(const std::vector<GroupRange>& groups, const Reported& reported) {
   std::string header = "index,phase";
   for (const auto& group : groups) header += "," + group.name + "_fingers," + group.name + "_width_um";
-  header += ",verdict,reason,sites,area_um2,drc,lvs,logic,logic_deficit_v,logic_failed,worst_delay_ps,objective_w";
+  header += ",verdict,reason,sites,area_um2,drc,lvs,logic,logic_deficit_v,logic_failed,repair_deficit_v,worst_delay_ps,"
+            "objective_w";
   for (const auto& [column, key] : reported) header += "," + column;
   return header + ",rows_failed\n";
 }
@@ -89,6 +90,14 @@ std::string csv_row(const std::vector<GroupRange>& groups, const Reported& repor
   const double deficit = logic_deficit(evaluation);
   row << "," << (judged ? (std::isinf(deficit) ? std::string("inf") : format("%.4f", deficit)) : "");
   row << "," << field(logic_items(evaluation));
+  std::string repair;
+  if (judged && evaluation.simulated) {
+    bool present = true;
+    for (const auto& key : plan.margin_keys) present = present && evaluation.figures.count(key);
+    const double value = present ? repair_deficit(evaluation, plan.margin_keys) : 0;
+    repair = present ? (std::isinf(value) ? std::string("inf") : format("%.4f", value)) : "";
+  }
+  row << "," << repair;
   row << "," << (step.worst_delay_ps >= 0 ? format("%.1f", step.worst_delay_ps) : "");
   row << "," << value_or_blank(evaluation, plan.objective_key, "%.4g");
   for (const auto& [column, key] : reported) row << "," << value_or_blank(evaluation, key, "%.4g");
@@ -108,8 +117,11 @@ std::string progress_line(const std::vector<GroupRange>& groups, const Plan& pla
     line << ", " << (step.error.empty() ? step.verdict.reason : step.error);
   if (evaluation.simulated && evaluation.figures.count(plan.objective_key))
     line << "; objective " << format("%.4g", evaluation.figures.at(plan.objective_key)) << " W";
-  if (evaluation.phase == Phase::repair && (evaluation.drc || !evaluation.logic_failures.empty()))
-    line << "; logic deficit " << format("%.4f", logic_deficit(evaluation)) << " V";
+  if (evaluation.phase == Phase::repair && evaluation.simulated) {
+    bool present = true;
+    for (const auto& key : plan.margin_keys) present = present && evaluation.figures.count(key);
+    if (present) line << "; repair deficit " << format("%.4f", repair_deficit(evaluation, plan.margin_keys)) << " V";
+  }
   if (step.worst_delay_ps >= 0) line << "; worst delay " << format("%.1f", step.worst_delay_ps) << " ps";
   if (evaluation.sites > 0) line << "; area " << format("%.3f", evaluation.area_um2) << " um2";
   return line.str();

@@ -50,6 +50,12 @@ double logic_deficit(const Evaluation& evaluation) {
   return deficit;
 }
 
+double repair_deficit(const Evaluation& evaluation, const std::vector<std::string>& margin_keys) {
+  double deficit = logic_deficit(evaluation);
+  for (const std::string& key : margin_keys) deficit += std::max(0.0, -figure(evaluation, key));
+  return deficit;
+}
+
 std::string figure_key(const std::string& bench, const std::string& figure, const std::string& corner) {
   return bench + "." + figure + "@" + corner;
 }
@@ -118,12 +124,12 @@ Bounds start_bounds(const Evaluation& start, const std::vector<DelayPair>& pairs
 // ----------------------------------------------------------------------
 // Judging a step
 // ----------------------------------------------------------------------
-double score(Phase phase, const Evaluation& evaluation, const std::string& objective_key) {
-  if (phase == Phase::repair) return logic_deficit(evaluation);
-  return figure(evaluation, objective_key);
+double score(Phase phase, const Evaluation& evaluation, const Plan& plan) {
+  if (phase == Phase::repair) return repair_deficit(evaluation, plan.margin_keys);
+  return figure(evaluation, plan.objective_key);
 }
 
-Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, const std::string& objective_key,
+Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, const Plan& plan,
               const Evaluation& incumbent, const Evaluation& candidate) {
   char buffer[160];
   if (candidate.refuted) return {false, "refuted up to " + std::to_string(bounds.widest_sites) + " sites"};
@@ -156,11 +162,11 @@ Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, c
   for (const Row& row : kept)
     if (!row_passes(row, candidate)) return {false, "row " + row.name + " fails"};
 
-  const double before = score(phase, incumbent, objective_key);
-  const double after = score(phase, candidate, objective_key);
+  const double before = score(phase, incumbent, plan);
+  const double after = score(phase, candidate, plan);
   if (!(after < before)) {
     std::snprintf(buffer, sizeof buffer, "%s does not fall (%.4g against %.4g)",
-                  phase == Phase::repair ? "logic deficit" : "objective", after, before);
+                  phase == Phase::repair ? "repair deficit" : "objective", after, before);
     return {false, buffer};
   }
   return {true, "accepted"};
@@ -248,10 +254,11 @@ SearchResult pattern_search(Evaluator& evaluator, const std::vector<GroupRange>&
   if (!first.simulated) fail_at(result, first, "the start was not simulated", progress);
   try {
     result.bounds = start_bounds(first, plan.delay_pairs);
+    result.repair_needed = repair_deficit(first, plan.margin_keys) > 0;
+    passed_rows(plan.rows, first);
   } catch (const SizeError& error) {
     fail_at(result, first, error.what(), progress);
   }
-  result.repair_needed = !first.logic;
   Phase phase = result.repair_needed ? Phase::repair : Phase::leakage;
   first.phase = phase;
   result.steps.push_back({first, {true, "start"}, result.bounds.delay_ps, ""});
@@ -296,8 +303,7 @@ SearchResult pattern_search(Evaluator& evaluator, const std::vector<GroupRange>&
       Step step{evaluation, {}, -1, batch.errors[i]};
       try {
         if (step.error.empty()) {
-          step.verdict = judge(phase, result.bounds, kept, plan.objective_key, result.steps[incumbent].evaluation,
-                               evaluation);
+          step.verdict = judge(phase, result.bounds, kept, plan, result.steps[incumbent].evaluation, evaluation);
           if (evaluation.simulated) {
             const auto worst = worst_delay(read_delays(result.bounds.delay_pairs, evaluation).delays);
             if (worst) step.worst_delay_ps = worst->delay_ps;
@@ -315,7 +321,7 @@ SearchResult pattern_search(Evaluator& evaluator, const std::vector<GroupRange>&
       }
       result.steps.push_back(step);
       if (step.verdict.accepted) {
-        const double value = score(phase, evaluation, plan.objective_key);
+        const double value = score(phase, evaluation, plan);
         if (best < 0 || value < best_score) {
           best = static_cast<int>(result.steps.size()) - 1;
           best_score = value;
@@ -342,7 +348,7 @@ SearchResult pattern_search(Evaluator& evaluator, const std::vector<GroupRange>&
     incumbent = best;
     if (phase == Phase::repair) {
       kept = passed_rows(plan.rows, result.steps[incumbent].evaluation);
-      if (result.steps[incumbent].evaluation.logic) {
+      if (repair_deficit(result.steps[incumbent].evaluation, plan.margin_keys) == 0) {
         // The repaired cell starts the leakage search at the first width
         // step, and its worst delay and area are the bounds from here on
         result.repaired = incumbent;

@@ -70,6 +70,10 @@ struct Evaluation {
 // Sum of the logic deficits; infinite where a failing item states no level
 double logic_deficit(const Evaluation& evaluation);
 
+// The repair phase's deficit: the logic deficit and, for each margin
+// figure named, the distance by which it falls under 0
+double repair_deficit(const Evaluation& evaluation, const std::vector<std::string>& margin_keys);
+
 // Key of a figure at a corner
 std::string figure_key(const std::string& bench, const std::string& figure, const std::string& corner);
 
@@ -130,14 +134,16 @@ struct Verdict {
   std::string reason;
 };
 
-// Score that a step must lower: the logic deficit in repair, the
+struct Plan;
+
+// Score that a step must lower: the repair deficit in repair, the
 // objective in the leakage search
-double score(Phase phase, const Evaluation& evaluation, const std::string& objective_key);
+double score(Phase phase, const Evaluation& evaluation, const Plan& plan);
 
 // The rules of architecture.md section 5.1. KEPT are the rows that must
 // still pass: the start's in the leakage search, the incumbent's in repair.
 // The repair phase judges rows, area and the deficit, and no delay.
-Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, const std::string& objective_key,
+Verdict judge(Phase phase, const Bounds& bounds, const std::vector<Row>& kept, const Plan& plan,
               const Evaluation& incumbent, const Evaluation& candidate);
 
 // ----------------------------------------------------------------------
@@ -162,6 +168,7 @@ struct Plan {
   std::string objective_key;
   std::vector<DelayPair> delay_pairs;
   std::vector<Row> rows;
+  std::vector<std::string> margin_keys;   // figures that the repair phase raises to 0
 };
 
 struct Step {

@@ -41,7 +41,7 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
 | `size` | `all`, then `decalsize size dcs_cdcal_buf_1` with 40 evaluations under build/size |
 | `size-ci` | `all`, then the same with 2 evaluations under build/size-ci |
-| `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/ |
+| `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/, and the greatest load of a CDCAL output in the block by block/load.py |
 | `picture` | redraws doc/block.png from the merged GDS |
 | `datasheet-picture` | redraws doc/datasheets/dcs_cdcal_buf_1.png from the GDS that `signoff extract` writes of the generated view |
 | `clean` | removes build/ |
@@ -74,8 +74,10 @@ section 7, under one count for the whole call. Its options and exit status are l
 parking Z, by the coordinate pattern search of architecture.md section 5.1 (reports/size-dcs_cdcal_buf_1.md).
 Each evaluation runs in a folder of its own under OUT/CELL/, where it writes the resized CDL, runs
 `decalsize layout` with the start's width as the widest, `signoff extract` and
-`signoff run --only drc,lvs,logic`, and then ngspice on benches/cdcal_hold.sp at tt and ss and on
-benches/sleep_leakage.sp at tt. Its options are listed below.
+`signoff run --only drc,lvs,logic`. It then places, routes and extracts the block with the candidate by
+the Makefile's block rules, and runs ngspice on benches/cdcal_hold.sp, benches/block_function.sp and
+benches/cdcal_load.sp at tt and ss and on benches/sleep_leakage.sp at tt. Its options are listed
+below.
 
 | option | meaning | default |
 |---|---|---|
@@ -89,8 +91,9 @@ benches/sleep_leakage.sp at tt. Its options are listed below.
 | `--seed N` | z3's random seed for every layout | 1 |
 | `--count N`, `--step-rlimit N` | z3 counts of every layout, as for `decalsize layout` | as there |
 | `--most-fingers N` | most fingers of a device | 2 |
-| `--bench NAME` | a bench to run, repeated | cdcal_hold and sleep_leakage |
+| `--bench NAME` | a bench to run, repeated | cdcal_hold, sleep_leakage, block_function and cdcal_load |
 | `--objective KEY` | the figure to lower, BENCH.FIGURE@CORNER | sleep_leakage.buffer_leakage_z_w@tt |
+| `--margin KEY` | a figure that the repair phase raises to 0, repeated, or none | block_function.stage_level_margin_v_400mhz at tt and at ss, when block_function runs |
 
 `decalsize size` exits 0 when the search ends, with the count spent or no step left, 1 when an error
 ends it, and 2 for a call the usage does not allow. `make size` runs the 40 evaluations of the report

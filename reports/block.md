@@ -104,3 +104,53 @@ signoff judges it again and it passes in the faults check. At ss the block misre
 it misread 9 with the views of commit 7246aa4, and block_function_400mhz_ss and block_wake_400mhz_ss
 stay in signoff/pending for the sizer.
 
+
+## 6. Stage levels and load
+
+The figures below come from `signoff sim signoff/decalsize.toml block_function` and from the same
+command on benches/cdcal_load.sp, at each corner, on the block of section 5 and the views of commit
+ab268a2. benches/block_function.sp now samples, at the end of each stage's evaluate in every checked
+cycle, the output of that stage that should be high. The least of those samples is the least stage
+level. Its row asks for 0.75 vdd, 1.35 V at tt and 1.20 V at ss.
+
+| figure | tt | ss |
+|---|---|---|
+| least stage level, V | 1.506 | 0.064 |
+| stage and cycle that set it | s4, cycle 9 | s4, cycle 14 |
+| stage_level_ok_400mhz | 1 | 0 |
+
+At ss, s1 stays at 1.37 V or more and s2 at 1.21 V or more on every checked cycle. The first level
+under the row is s3's, 0.100 V on cycle 6, and the wrong data then runs on to s4. s1 resolves at ss in
+the present views, where section 4 found it did not with the views of commit 3f0705c.
+
+block/load.py finds the greatest extracted load of a CDCAL output in the block on x3_n, 6.25 fF,
+counting every capacitor on the net, the cells' own included. benches/cdcal_load.sp drives that load
+from one dcs_cdcal_buf_1 with data that flips every cycle.
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| lowest held high after a swap, V | 1.399 | 1.066 | at least 1.10 |
+| highest held low after a swap, V | 0.358 | 0.263 | at most 0.35 |
+| outputs match the model | 1 | 1 | 1 |
+| second stage reads every cycle | 1 | 0 | 1 |
+| resolve delay, ps | 652.5 | 966.5 | none |
+
+The held low at tt misses with 2 fF as well, 0.363 V, so the flips set it rather than the load. At ss
+the load takes the held high under its row and the second stage misreads, where 2 fF meets every row.
+The three missed rows stand in signoff/pending.
+
+## 7. Study over frequency
+
+The table gives the least stage level and the misread count of the block at each frequency, from
+`signoff sim signoff/decalsize.toml block_function --corner C --at freq=F` on the same block. The
+400 MHz figures are those of the rows, and the others are stretch rows of the limits file.
+
+| frequency | tt least level, V | tt cycles wrong, of 16 | ss least level, V | ss cycles wrong, of 16 |
+|---|---|---|---|---|
+| 400 MHz | 1.506 | 0 | 0.064 | 7 |
+| 600 MHz | 0.209 | 4 | 0.013 | 9 |
+| 800 MHz | 0.136 | 8 | -0.008 | 8 |
+| 1 GHz | -0.036 | 9 | 0.002 | 8 |
+
+The block reads every cycle only at tt 400 MHz. The repair phase of architecture.md section 5.1, which
+would raise the least stage level at ss, is not built yet (signoff/pending).
