@@ -31,7 +31,7 @@ WORKERS  = 2
 # Anchors in block/flow.tcl, each found exactly once
 ROW_CHECK     = "# The rows must start on the li1 track grid"
 ROW_PLAN      = "set row_plan {\n    0 {u_in s1 s2}\n    1 {u_out s4 s3}\n}\n"
-CORE_SITES    = "set core_sites    48\n"
+SPARE_SITES   = "set spare_sites   13\n"
 PC_PIN        = ("place_pin -pin_name pc    -layer met3 -location "
                  "[list [expr {$die_width - 0.30}] [met3_track $row_0_mid]]")
 ROUTER        = "detailed_route \\\n"
@@ -109,12 +109,14 @@ CASES = {
     "unknown_instance": [row_plan(
         "u_none s1 s2", "u_out s4 s3",
         "u_none, which the netlist lacks, in place of u_in")],
-    "row_one_site_short": [(CORE_SITES,
-        "# Test change: rows of 44 sites, one short of the 45 that ROW_0 needs\n"
-        "set core_sites    44\n")],
-    "row_just_long_enough": [(CORE_SITES,
-        "# Test change: rows of 45 sites, just what ROW_0 needs\n"
-        "set core_sites    45\n")],
+    "row_one_site_short": [(SPARE_SITES,
+        "# Test change: 35 sites of cells and 9 spare make rows of 44 sites, one\n"
+        "# short of the 45 that ROW_0 needs\n"
+        "set spare_sites   9\n")],
+    "row_just_long_enough": [(SPARE_SITES,
+        "# Test change: 35 sites of cells and 10 spare make rows of 45 sites, just\n"
+        "# what ROW_0 needs\n"
+        "set spare_sites   10\n")],
 
     # Detailed router
     "router_violations": [
