@@ -8,6 +8,7 @@
 #include <sstream>
 #include <string>
 
+#include "cases.hpp"
 #include "layout/access.hpp"
 #include "layout/clauses.hpp"
 #include "layout/model.hpp"
@@ -16,6 +17,7 @@
 #include "tech/template.hpp"
 
 using namespace decalsize;
+using decalsize::cases::throws;
 
 namespace {
 
@@ -24,23 +26,6 @@ std::string root;
 netlist::Cell read_cell(const std::string& name) { return netlist::read_cdl(root + "/cells/" + name + ".cdl"); }
 
 netlist::Cell read_case(const std::string& name) { return netlist::read_cdl(root + "/tests/cases/" + name + ".cdl"); }
-
-// Passes when the call throws one of the given error types
-template <typename Error>
-bool throws(const std::function<void()>& call, const std::string& says) {
-  try {
-    call();
-  } catch (const Error& error) {
-    std::cout << "error as expected: " << error.what() << "\n";
-    if (std::string(error.what()).find(says) == std::string::npos) {
-      std::cout << "but it does not say '" << says << "'\n";
-      return false;
-    }
-    return true;
-  }
-  std::cout << "no error\n";
-  return false;
-}
 
 // ----------------------------------------------------------------------
 // Cases
@@ -572,12 +557,7 @@ bool kit_name_refused() {
 }
 
 int main(int argc, char** argv) {
-  if (argc != 3) {
-    std::cerr << "usage: test_layout CASE SOURCE_DIR\n";
-    return 2;
-  }
-  root = argv[2];
-  const std::map<std::string, std::function<bool()>> cases = {
+  const cases::Table table = {
       {"garbled_cdl_fails", garbled_cdl_fails},
       {"missing_port_fails", missing_port_fails},
       {"undrawable_width_refused", undrawable_width_refused},
@@ -625,17 +605,5 @@ int main(int argc, char** argv) {
       {"floating_gate_refused", floating_gate_refused},
       {"kit_name_refused", kit_name_refused},
   };
-  auto found = cases.find(argv[1]);
-  if (found == cases.end()) {
-    std::cerr << "no case " << argv[1] << "\n";
-    return 2;
-  }
-  bool passed = false;
-  try {
-    passed = found->second();
-  } catch (const std::exception& error) {
-    std::cout << "unexpected error: " << error.what() << "\n";
-  }
-  std::cout << (passed ? "PASS " : "FAIL ") << argv[1] << "\n";
-  return passed ? 0 : 1;
+  return cases::run(argc, argv, "test_layout", root, table);
 }

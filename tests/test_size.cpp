@@ -11,6 +11,7 @@
 #include <sstream>
 #include <string>
 
+#include "cases.hpp"
 #include "sim/ngspice.hpp"
 #include "size/config.hpp"
 #include "size/flow.hpp"
@@ -18,6 +19,7 @@
 #include "size/search.hpp"
 
 using namespace decalsize;
+using decalsize::cases::throws;
 using namespace decalsize::size;
 
 namespace {
@@ -97,22 +99,6 @@ Verdict judge_made_up(const std::function<void(Evaluation&)>& change) {
   const Verdict verdict = judge(Phase::leakage, made_up_bounds(), made_up_plan().rows, made_up_plan(), incumbent, candidate);
   std::cout << (verdict.accepted ? "accepted" : "rejected") << ": " << verdict.reason << "\n";
   return verdict;
-}
-
-template <typename Error>
-bool throws(const std::function<void()>& call, const std::string& says) {
-  try {
-    call();
-  } catch (const Error& error) {
-    std::cout << "error as expected: " << error.what() << "\n";
-    if (std::string(error.what()).find(says) == std::string::npos) {
-      std::cout << "but it does not say '" << says << "'\n";
-      return false;
-    }
-    return true;
-  }
-  std::cout << "no error\n";
-  return false;
 }
 
 std::string run_to_csv(int workers, int evaluations) {
@@ -512,12 +498,7 @@ bool neighbours_in_order() {
 }  // namespace
 
 int main(int argc, char** argv) {
-  if (argc != 3) {
-    std::cerr << "usage: test_size CASE SOURCE_DIR\n";
-    return 2;
-  }
-  root = argv[2];
-  const std::map<std::string, std::function<bool()>> cases = {
+  const cases::Table table = {
       {"worst_delay_both_orders", worst_delay_both_orders},
       {"worst_delay_empty", worst_delay_empty},
       {"delay_past_bound_refused", delay_past_bound_refused},
@@ -556,17 +537,5 @@ int main(int argc, char** argv) {
       {"deck_root_set", deck_root_set},
       {"neighbours_in_order", neighbours_in_order},
   };
-  auto found = cases.find(argv[1]);
-  if (found == cases.end()) {
-    std::cerr << "no case " << argv[1] << "\n";
-    return 2;
-  }
-  bool passed = false;
-  try {
-    passed = found->second();
-  } catch (const std::exception& error) {
-    std::cout << "unexpected error: " << error.what() << "\n";
-  }
-  std::cout << (passed ? "PASS " : "FAIL ") << argv[1] << "\n";
-  return passed ? 0 : 1;
+  return cases::run(argc, argv, "test_size", root, table);
 }

@@ -309,7 +309,7 @@ class CsvInputTest(FolderCase):
 
     def test_without_generated_line_fails(self):
         self.assertStatus(2, first="")
-        self.assertStatus(2, first="# Written by hand\n")
+        self.assertStatus(2, first="# A first line that names no generator\n")
 
     def test_without_start_row_fails(self):
         self.assertStatus(2, verdict="accepted")
