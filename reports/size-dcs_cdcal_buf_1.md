@@ -14,7 +14,8 @@ reports/size_tables.py from the run folders.
 
 The run ended with an error at evaluation 22, as section 5.1 of the plan requires of a figure that a
 bench withholds, after 24 evaluations. One step was accepted. The run produced no tuned cell, and
-cells/dcs_cdcal_buf_1.cdl stays at the start. Section 6 lists what the run did not reach.
+cells/dcs_cdcal_buf_1.cdl stays at the start. Section 6 gives a second run that also repairs the
+routed block, and section 7 lists what the runs did not reach.
 
 ## 2. Search
 
@@ -39,9 +40,12 @@ least score, or halves the width step when none is accepted. It stops when the c
 is spent, the start included, or when no step is accepted at the least width step. The result of a
 run does not depend on the worker count, because every poll is evaluated whole before one is chosen.
 
-The search has two phases. A start that fails signoff's logic check is first repaired. The repair
-phase lowers the logic deficit, the sum over the failing logic items of the distance of the printed
-level past the stated level, 0.5 mV at least for an item printed at its level. A repair step is
+The search has two phases. A start that fails signoff's logic check, or a row that a margin figure
+stands for, is first repaired. The repair phase lowers the repair deficit. Its first part is the logic
+deficit, the sum over the failing logic items of the distance of the printed level past the stated
+level, 0.5 mV at least for an item printed at its level. Its second part is the distance under 0 of
+each margin figure that `--margin` names, the block's least stage level less 0.75 vdd at tt and at ss
+by default (section 6). The run of section 1 had no margin figure. A repair step is
 accepted when drc and lvs pass, the area meets its bound, every row that the incumbent passes still
 passes, and the deficit falls. The repaired cell starts the leakage search, and its worst delay and
 area become the bounds. A leakage step is accepted only under the rules of architecture.md section
@@ -124,7 +128,35 @@ two fingers of 0.68 um, ended the run: step 1 of benches/sleep_leakage.sp moved 
 its last decade, against the 1 mV that benches/sleep_leakage.py allows, and the post script withheld
 every figure.
 
-## 6. Listed misses
+## 6. Repair run on the routed block
+
+A second run of `make size`, on a fresh clone of commit 2ef3b3d, ran
+`decalsize size dcs_cdcal_buf_1 --out build/size --evaluations 40` with 7 workers on 8 cores. At that
+commit the sizer's default benches add benches/block_function.sp and benches/cdcal_load.sp, and each
+evaluation places, routes and extracts the block with the candidate before it simulates. The repair
+deficit then adds, at tt and at ss, the distance of the block's least stage level under 0.75 vdd to the
+logic deficit. reports/size-dcs_cdcal_buf_1-repair.csv is that run's CSV as it wrote it. The run took
+41 minutes.
+
+The table gives the figures of the block that the run adds, for the start and the one accepted step.
+
+| figure | start | evaluation 17 |
+|---|---|---|
+| repair deficit, V | 1.271 | 1.197 |
+| logic deficit, V | 0.135 | 0.122 |
+| least stage level at tt, V | 1.506 | 1.505 |
+| least stage level at ss, V | 0.064 | 0.125 |
+| block cycles wrong of 16, tt | 0 | 0 |
+| block cycles wrong of 16, ss | 7 | 7 |
+
+The run took the course of section 5, step for step. The same evaluations were refuted, broke
+held_high_1ghz_tt or held_low_400mhz_tt, and were rejected, the pulldown at 0.50 um was accepted, and
+evaluation 22 ended the run on the same sleep-bench error. The block's rows at ss gave no step a
+direction that the start's rows allowed. The least stage level at ss rose with the pulldown at 0.44 um,
+to 0.173 V, and with the latch at 0.72 um, to 0.115 V, and each of those steps broke the held low at
+tt 400 MHz. Every row of the block at ss stays in signoff/pending, and no leakage search ran.
+
+## 7. Listed misses
 
 The run misses the outcomes below, each a row of signoff/pending.
 
@@ -135,3 +167,4 @@ The run misses the outcomes below, each a row of signoff/pending.
 | Step 1 of the sleep bench does not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV. | plan:row:sleep_settle |
 | Simulated evaluations took 171 s to 690 s against the 3 minutes of architecture.md section 8. | plan:row:sizing |
 | The start's logic items, tt/verilog/Y_N and ss/verilog/Y, still fail. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y_N and /ss/verilog/Y |
+| The repair run of section 6 left the block misreading 7 of 16 cycles at ss. | decalsize:spec:block_function_400mhz_ss, stage_level_400mhz_ss and the rows beside them |
