@@ -11,6 +11,7 @@
 #include <vector>
 
 #include <algorithm>
+#include <sched.h>
 #include <thread>
 
 #include "geom/writers.hpp"
@@ -126,6 +127,14 @@ int run_layout(const std::vector<std::string>& words) {
 // ----------------------------------------------------------------------
 // size
 // ----------------------------------------------------------------------
+// Cores that this process may run on, as nproc counts them; the machine's
+// count where the affinity can't be read
+unsigned usable_cores() {
+  cpu_set_t set;
+  if (sched_getaffinity(0, sizeof set, &set) == 0) return static_cast<unsigned>(CPU_COUNT(&set));
+  return std::thread::hardware_concurrency();
+}
+
 int run_size(const std::vector<std::string>& words, const std::string& command_line) {
   if (words.empty()) return usage();
   const std::string cell_name = words[0];
@@ -140,7 +149,7 @@ int run_size(const std::vector<std::string>& words, const std::string& command_l
   std::string objective = "sleep_leakage.buffer_leakage_z_w@tt";
   int fingers_most = 2;
   size::SearchOptions search;
-  const unsigned cores = std::thread::hardware_concurrency();
+  const unsigned cores = usable_cores();
   search.workers = cores > 1 ? static_cast<int>(cores) - 1 : 1;
   size::FlowOptions flow;
   for (std::size_t i = 1; i < words.size(); ++i) {

@@ -87,7 +87,7 @@ below.
 | `--csv FILE` | the CSV, a row an evaluation | OUT/size-CELL.csv |
 | `--config FILE` | the signoff configuration whose corners, benches, rows and cells the run takes | signoff/decalsize.toml |
 | `--evaluations N` | count of evaluations, the start included | 40 |
-| `--workers N` | evaluations side by side | the cores less one |
+| `--workers N` | evaluations side by side | the cores that the process may use, less one, as nproc counts them |
 | `--seed N` | z3's random seed for every layout | 1 |
 | `--count N`, `--step-rlimit N` | z3 counts of every layout, as for `decalsize layout` | as there |
 | `--most-fingers N` | most fingers of a device | 2 |
