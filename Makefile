@@ -39,6 +39,7 @@ BLOCK_PORTS := d pc pcbar q VPWR VGND
 BLOCK_GDS   := $(BLOCK_DIR)/$(BLOCK_TOP).gds
 BLOCK_SPICE := $(BLOCK_DIR)/$(BLOCK_TOP).spice
 BLOCK_LOAD  := $(BLOCK_DIR)/load.spice
+BLOCK_NETS  := $(BLOCK_DIR)/stage_nets.spice
 GDS_DIR     := $(BUILD)/gds
 CELL_GDS    := $(CELLS:%=$(GDS_DIR)/%.gds)
 TECH_LEF    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -68,7 +69,7 @@ test: all
 	    $(PYTHON) -m unittest discover -s tests -p 'test_*.py'; \
 	fi
 
-block: all $(BLOCK_GDS) $(BLOCK_SPICE) $(BLOCK_LOAD)
+block: all $(BLOCK_GDS) $(BLOCK_SPICE) $(BLOCK_LOAD) $(BLOCK_NETS)
 
 # The picture in doc/block.md, made again when the block changes
 picture: $(BLOCK_GDS) block/picture.py
@@ -168,6 +169,8 @@ $(BLOCK_SPICE): $(BLOCK_GDS) block/extract.tcl
 	    magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath block/extract.tcl) \
 	    > extract.log 2>&1 || { tail -n 5 extract.log >&2; exit 1; }
 
-# Greatest CDCAL output load of the block, for benches/cdcal_load.sp
-$(BLOCK_LOAD): $(BLOCK_SPICE) block/$(BLOCK_TOP).v block/load.py
-	$(PYTHON) block/load.py --netlist $(BLOCK_SPICE) --verilog block/$(BLOCK_TOP).v --out $@
+# Greatest CDCAL output load of the block, for benches/cdcal_load.sp, and
+# the extracted names of the stage outputs, for benches/block_function.sp
+$(BLOCK_LOAD) $(BLOCK_NETS) &: $(BLOCK_SPICE) block/$(BLOCK_TOP).v block/load.py
+	$(PYTHON) block/load.py --netlist $(BLOCK_SPICE) --verilog block/$(BLOCK_TOP).v \
+	    --out $(BLOCK_LOAD) --nets $(BLOCK_NETS)

@@ -106,19 +106,12 @@ CQ    q 0 {cload}
 * ----------------------------------------------------------------------
 * Stage outputs
 * ----------------------------------------------------------------------
-* The extracted block names each inner net after a pin of one of Magic's cell instances. The
-* names below come from build/block/dcs_block.spice, read by the gates of each instance's
-* pull-down pair and the clock on its head and foot devices.
-*
-*   stage  instance           PC     xi                   xi_n
-*   s1     dcs_cdcal_buf_1_2  pc     dcs_cdcal_buf_1_3/A  dcs_cdcal_buf_1_3/A_N
-*   s2     dcs_cdcal_buf_1_3  pcbar  dcs_cdcal_buf_1_3/Y  dcs_cdcal_buf_1_3/Y_N
-*   s3     dcs_cdcal_buf_1_1  pc     dcs_cdcal_buf_1_1/Y  dcs_cdcal_buf_1_1/Y_N
-*   s4     dcs_cdcal_buf_1_0  pcbar  dcs_cdcal_buf_1_0/Y  dcs_inv_1_0/A
-*
-* Read the names again from the netlist whenever the block is built anew, since Magic numbers
-* its instances from the GDS and a new placement may number them otherwise. A name that is
-* gone gives an ngspice error and short rows in the stage table, which the post refuses.
+* The extracted block names each inner net after a pin of one of Magic's cell instances, and a
+* new placement may number the instances otherwise. block/load.py finds each stage output by
+* its structure and sets stage_x1 to stage_x4_n to the extracted names in the control section
+* of build/block/stage_nets.spice. A name that is not set, or not in the netlist, gives an
+* ngspice error and short rows in the stage table, which the post refuses.
+.include $ROOT/build/block/stage_nets.spice
 
 .control
 * D[k], the data that VD carries; change both together
@@ -152,15 +145,15 @@ foreach run 1 2
   let tstop = 21.25*per
   tran $&dt $&tstop 0 $&dt
   if $run = 1
-    * stage outputs, named as in the table above
-    let x1   = v("xblock.dcs_cdcal_buf_1_3/a")
-    let x1_n = v("xblock.dcs_cdcal_buf_1_3/a_n")
-    let x2   = v("xblock.dcs_cdcal_buf_1_3/y")
-    let x2_n = v("xblock.dcs_cdcal_buf_1_3/y_n")
-    let x3   = v("xblock.dcs_cdcal_buf_1_1/y")
-    let x3_n = v("xblock.dcs_cdcal_buf_1_1/y_n")
-    let x4   = v("xblock.dcs_cdcal_buf_1_0/y")
-    let x4_n = v("xblock.dcs_inv_1_0/a")
+    * stage outputs, by the names that stage_nets.spice sets
+    let x1   = v("xblock.$stage_x1")
+    let x1_n = v("xblock.$stage_x1_n")
+    let x2   = v("xblock.$stage_x2")
+    let x2_n = v("xblock.$stage_x2_n")
+    let x3   = v("xblock.$stage_x3")
+    let x3_n = v("xblock.$stage_x3_n")
+    let x4   = v("xblock.$stage_x4")
+    let x4_n = v("xblock.$stage_x4_n")
     linearize v(q) x1 x1_n x2 x2_n x3 x3_n x4 x4_n
     set function_plot = $curplot
   else

@@ -10,7 +10,11 @@ Verilog. Writes a SPICE file holding
 
     .param block_load = VALUE
 
-in farads, with comments that name the net, for benches/cdcal_load.sp.
+in farads, with comments that name the net, for benches/cdcal_load.sp. Writes a second SPICE file
+whose control section sets, for each stage output NET of the Verilog, the variable stage_NET to
+its extracted name in lower case, as ngspice names it, for benches/block_function.sp:
+
+    set stage_x1 = "dcs_cdcal_buf_1_3/a"
 
 The extracted netlist is one flat subckt (ext2spice hierarchy off). Its devices are the kit's
 sky130_fd_pr fets as X lines and its parasitics are C lines, every coupling kept (cthresh 0) and
@@ -18,8 +22,8 @@ no wire resistance. Magic names a routed net after a label that it carries, so t
 the stages bear names such as dcs_cdcal_buf_1_3/A_N, not the Verilog names x1 to x4_n. The script
 finds each stage by its structure and matches it to the Verilog.
     Stage      a pair of cross-coupled pfets, each gated by the other's channel net, gives the
-               outputs. The one nfet with an output in its channel pulls that output down. Its
-               gate is A for Y_N and A_N for Y.
+               outputs. The nfets with an output in their channel pull that output down. They
+               are the fingers of one device and share one gate, A for Y_N and A_N for Y.
     Matching   the Verilog instance whose A is the block port d matches the stage pulled down
                by net d. Its Y and Y_N then give the A of the next instance, and so on.
 
@@ -36,7 +40,7 @@ output of a Verilog instance is not found in the extraction, and when an output 
 capacitor.
 
 usage:
-    load.py [--netlist SPICE] [--verilog V] [--cell CELL] [--out SPICE]
+    load.py [--netlist SPICE] [--verilog V] [--cell CELL] [--out SPICE] [--nets SPICE]
 
 Paths default to the files of make block, from the project's root.
 """
@@ -54,6 +58,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join("build", "block", "dcs_block.spice")
 VERILOG = os.path.join("block", "dcs_block.v")
 OUTPUT  = os.path.join("build", "block", "load.spice")
+NETS    = os.path.join("build", "block", "stage_nets.spice")
 CELL    = "dcs_cdcal_buf_1"
 
 PARAMETER = "block_load"
@@ -187,10 +192,10 @@ def find_stages(fets):
     for pair in sorted(pairs, key=sorted):
         pull = {}
         for output in pair:
-            gates = [gate for _, drain, gate, source in nfets if output in (drain, source)]
+            gates = {gate for _, drain, gate, source in nfets if output in (drain, source)}
             if len(gates) != 1:
                 break
-            pull[output] = gates[0]
+            pull[output] = gates.pop()
         if len(pull) != 2:
             continue
 
@@ -309,12 +314,38 @@ def load_text(name, net, value, count, netlist):
     ])
 
 
+def nets_text(outputs, netlist):
+    lines = [
+        "* " + "=" * 70,
+        "* stage_nets.spice",
+        "* Extracted names of the block's stage outputs",
+        "* " + "=" * 70,
+        f"* Written by block/load.py from {netlist}",
+        ".control",
+    ]
+    lines += [f'set stage_{name} = "{net.lower()}"' for name, net in outputs.items()]
+    lines += [".endc", ""]
+    return "\n".join(lines)
+
+
+def write_text(target, text):
+    """Writes text through a part file; an error is a LoadError."""
+    try:
+        os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+        with open(target + ".part", "w", encoding="utf-8") as handle:
+            handle.write(text)
+        os.replace(target + ".part", target)
+    except OSError as error:
+        raise LoadError(f"can't write {target}: {error.strerror}") from None
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Greatest extracted load of a CDCAL output")
     parser.add_argument("--netlist", default=NETLIST, help="extracted block netlist")
     parser.add_argument("--verilog", default=VERILOG, help="Verilog of the block")
     parser.add_argument("--cell", default=CELL, help="CDCAL stage cell")
-    parser.add_argument("--out", default=OUTPUT, help="SPICE file to write")
+    parser.add_argument("--out", default=OUTPUT, help="SPICE file of the load to write")
+    parser.add_argument("--nets", default=NETS, help="SPICE file of the stage nets to write")
     options = parser.parse_args(arguments)
 
     def path(name):
@@ -342,17 +373,13 @@ def main(arguments=None):
         print(f"{key:<6}  {net:<{width}}  {loads[key][1]:>10}  {loads[key][0] * 1e15:>8.4f}")
     print(f"greatest: {name}, {value * 1e15:.4f} fF")
 
-    text = load_text(name, outputs[name], value, count, options.netlist)
-    target = path(options.out)
     try:
-        os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
-        with open(target + ".part", "w", encoding="utf-8") as handle:
-            handle.write(text)
-        os.replace(target + ".part", target)
-    except OSError as error:
-        print(f"load.py: can't write {target}: {error.strerror}", file=sys.stderr)
+        write_text(path(options.out), load_text(name, outputs[name], value, count, options.netlist))
+        write_text(path(options.nets), nets_text(outputs, options.netlist))
+    except LoadError as error:
+        print(f"load.py: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {options.out}")
+    print(f"wrote {options.out} and {options.nets}")
     return 0
 
 

@@ -71,6 +71,7 @@ class LoadCase(unittest.TestCase):
         self.netlist = os.path.join(self.folder.name, "block.spice")
         self.verilog = os.path.join(self.folder.name, "block.v")
         self.output = os.path.join(self.folder.name, "load.spice")
+        self.nets = os.path.join(self.folder.name, "stage_nets.spice")
         with open(self.verilog, "w", encoding="utf-8") as handle:
             handle.write(VERILOG)
 
@@ -82,7 +83,7 @@ class LoadCase(unittest.TestCase):
         out, err = io.StringIO(), io.StringIO()
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
             status = load.main(["--netlist", netlist or self.netlist, "--verilog", self.verilog,
-                                "--out", self.output])
+                                "--out", self.output, "--nets", self.nets])
         loads = {}
         greatest = None
         for line in out.getvalue().splitlines():
@@ -102,12 +103,20 @@ class LoadCase(unittest.TestCase):
         self.assertIsNotNone(net)
         return net.group(1), float(value.group(1))
 
+    def stage_nets(self):
+        """Variable and extracted name of each set line in the written nets file."""
+        text = read_text(self.nets)
+        self.assertIn("\n.control\n", text)
+        self.assertTrue(text.endswith(".endc\n"))
+        return dict(re.findall(r'^set (\S+) = "(\S+)"$', text, flags=re.M))
+
     def assert_error(self, text, says, netlist=None):
         status, loads, greatest, err = self.run_main(text, netlist)
         self.assertEqual(status, 1)
         self.assertIsNone(greatest)
         self.assertIn(says, err)
         self.assertFalse(os.path.exists(self.output))
+        self.assertFalse(os.path.exists(self.nets))
 
 
 # ---- Greatest load ----------------------------------------------------------
@@ -125,6 +134,9 @@ class Greatest(LoadCase):
         net, value = self.written()
         self.assertEqual(net, "x1_n")
         self.assertAlmostEqual(value, 2.5 * FEMTO, delta=1e-6 * FEMTO)
+        self.assertEqual(self.stage_nets(), {
+            "stage_x1": "dcs_cdcal_buf_1_0/a", "stage_x1_n": "dcs_cdcal_buf_1_0/a_n",
+            "stage_x2": "dcs_cdcal_buf_1_0/y", "stage_x2_n": "dcs_cdcal_buf_1_0/y_n"})
 
     def test_first_output_greatest(self):
         text = add_before_ends(self.text, "C20 dcs_cdcal_buf_1_0/A VGND 5f")
@@ -153,6 +165,9 @@ class Greatest(LoadCase):
         self.assertAlmostEqual(loads["x1"], 1.6 * FEMTO, delta=1e-4 * FEMTO)
         self.assertAlmostEqual(loads["x1_n"], 2.5 * FEMTO, delta=1e-4 * FEMTO)
         self.assertEqual(greatest, "x1_n")
+        nets = self.stage_nets()
+        self.assertEqual(nets["stage_x1"], "s1_out")
+        self.assertEqual(nets["stage_x1_n"], "s1_bar")
 
     def test_capacitor_lines_reversed(self):
         lines = self.text.splitlines()
@@ -170,6 +185,15 @@ class Greatest(LoadCase):
         self.assertEqual(status, 0)
         self.assertAlmostEqual(loads["x1_n"], 5.5 * FEMTO, delta=1e-4 * FEMTO)
         self.assertAlmostEqual(loads["x2"], 4.6 * FEMTO, delta=1e-4 * FEMTO)
+        self.assertEqual(greatest, "x1_n")
+
+    def test_pulldown_of_two_fingers(self):
+        # a second finger of s2's MN1, as a two-finger pull-down draws it
+        text = add_before_ends(self.text, "X14 dcs_cdcal_buf_1_0/Y_N dcs_cdcal_buf_1_0/A "
+                               "dcs_cdcal_buf_1_0/a_153_47# VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15")
+        status, loads, greatest, _ = self.run_main(text)
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(loads["x2_n"], 1.25 * FEMTO, delta=1e-4 * FEMTO)
         self.assertEqual(greatest, "x1_n")
 
     def test_exponent_and_continuation(self):
@@ -191,6 +215,12 @@ class Refused(LoadCase):
     def test_missing_output_net(self):
         # s2's pull-down of Y gone: its stage is no longer found
         text = replace_line(self.text, "X9 ", None)
+        self.assert_error(text, "output nets not found in the extraction: x2 and x2_n of s2")
+
+    def test_pulldown_of_two_gates(self):
+        # a second nfet on s2's Y_N with another gate: the stage is not a buffer's
+        text = add_before_ends(self.text, "X14 dcs_cdcal_buf_1_0/Y_N dcs_cdcal_buf_1_0/A_N "
+                               "dcs_cdcal_buf_1_0/a_153_47# VGND sky130_fd_pr__nfet_01v8 w=0.52 l=0.15")
         self.assert_error(text, "output nets not found in the extraction: x2 and x2_n of s2")
 
     def test_output_net_without_capacitor(self):

@@ -316,7 +316,8 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
     const std::string block = "cd " + shell_quote(options_.root.string()) +
                               " && make --no-print-directory BUILD=" + shell_quote((run / "build").string()) +
                               " TOOL=false -o false " + shell_quote((run / "build/block/dcs_block.spice").string()) +
-                              " " + shell_quote((run / "build/block/load.spice").string()) + " > " +
+                              " " + shell_quote((run / "build/block/load.spice").string()) + " " +
+                              shell_quote((run / "build/block/stage_nets.spice").string()) + " > " +
                               shell_quote((run / "block.log").string()) + " 2>&1";
     if (sim::run_command(block) != 0) throw SizeError(where + ": the block was not built, see block.log");
   }
