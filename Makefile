@@ -50,6 +50,8 @@ SIZE_CELL   := dcs_cdcal_buf_1
 SIZE_DIR    := $(BUILD)/size
 SIZE_CI_DIR := $(BUILD)/size-ci
 EVALUATIONS ?= 40
+# The start's head has three fingers
+SIZE_FLAGS  := --most-fingers 3
 
 .PHONY: all test signoff cases clean venv block picture datasheet-picture size size-ci FORCE
 .DELETE_ON_ERROR:
@@ -88,10 +90,10 @@ signoff: all
 # The sizing run of reports/size-dcs_cdcal_buf_1.md, and the short one of CI.
 # Both write under build/ only.
 size: all
-	$(TOOL) size $(SIZE_CELL) --out $(SIZE_DIR) --evaluations $(EVALUATIONS)
+	$(TOOL) size $(SIZE_CELL) $(SIZE_FLAGS) --out $(SIZE_DIR) --evaluations $(EVALUATIONS)
 
 size-ci: all
-	$(TOOL) size $(SIZE_CELL) --out $(SIZE_CI_DIR) --evaluations 2
+	$(TOOL) size $(SIZE_CELL) $(SIZE_FLAGS) --out $(SIZE_CI_DIR) --evaluations 2
 
 # A case whose views fail to generate is left without them, and signoff
 # judges it missing, so that every other case is still judged

@@ -3,54 +3,69 @@ tech sky130A
 magscale 1 2
 timestamp 0
 << nwell >>
-rect -38 238 1142 514
+rect -38 238 1602 514
 << pwell >>
-rect 0 0 1104 238
+rect 0 0 1564 238
 << nmos >>
-rect 399 47 429 151
-rect 951 47 981 151
-rect 123 47 153 169
+rect 123 47 153 151
+rect 215 47 245 151
+rect 767 47 797 151
+rect 859 47 889 151
+rect 1319 47 1349 169
+rect 1411 47 1441 169
 << pmoshvt >>
-rect 215 289 245 429
-rect 307 289 337 429
-rect 583 289 613 429
-rect 859 289 889 429
+rect 307 275 337 429
+rect 583 275 613 429
+rect 951 275 981 429
+rect 1043 275 1073 429
+rect 1135 275 1165 429
 << ndiff >>
 rect 63 47 123 67
-rect 153 47 213 67
-rect 339 47 399 67
-rect 429 47 489 67
-rect 891 47 951 67
-rect 981 47 1041 67
+rect 153 47 215 67
+rect 245 47 305 67
+rect 707 47 767 67
+rect 797 47 859 67
+rect 889 47 949 67
+rect 1259 47 1319 67
+rect 1349 47 1411 67
+rect 1441 47 1501 67
 rect 63 67 75 101
 rect 109 67 123 101
 rect 153 67 167 101
-rect 201 67 213 101
-rect 339 67 351 101
-rect 385 67 399 101
-rect 429 67 443 101
-rect 477 67 489 101
-rect 891 67 903 101
-rect 937 67 951 101
-rect 981 67 995 101
-rect 1029 67 1041 101
-rect 339 101 399 151
-rect 429 101 489 151
-rect 891 101 951 151
-rect 981 101 1041 151
-rect 63 101 123 169
-rect 153 101 213 169
+rect 201 67 215 101
+rect 245 67 259 101
+rect 293 67 305 101
+rect 707 67 719 101
+rect 753 67 767 101
+rect 797 67 811 101
+rect 845 67 859 101
+rect 889 67 903 101
+rect 937 67 949 101
+rect 1259 67 1271 101
+rect 1305 67 1319 101
+rect 1349 67 1363 101
+rect 1397 67 1411 101
+rect 1441 67 1455 101
+rect 1489 67 1501 101
+rect 63 101 123 151
+rect 153 101 215 151
+rect 245 101 305 151
+rect 707 101 767 151
+rect 797 101 859 151
+rect 889 101 949 151
+rect 1259 101 1319 169
+rect 1349 101 1411 169
+rect 1441 101 1501 169
 << pdiff >>
-rect 155 289 215 307
-rect 245 289 307 307
-rect 337 289 397 307
-rect 523 289 583 307
-rect 613 289 673 307
-rect 799 289 859 307
-rect 889 289 949 307
-rect 155 307 167 341
-rect 201 307 215 341
-rect 245 307 259 341
+rect 247 275 307 307
+rect 337 275 397 307
+rect 523 275 583 307
+rect 613 275 673 307
+rect 891 275 951 307
+rect 981 275 1043 307
+rect 1073 275 1135 307
+rect 1165 275 1225 307
+rect 247 307 259 341
 rect 293 307 307 341
 rect 337 307 351 341
 rect 385 307 397 341
@@ -58,20 +73,23 @@ rect 523 307 535 341
 rect 569 307 583 341
 rect 613 307 627 341
 rect 661 307 673 341
-rect 799 307 811 341
-rect 845 307 859 341
-rect 889 307 903 341
-rect 937 307 949 341
-rect 155 341 215 375
-rect 245 341 307 375
+rect 891 307 903 341
+rect 937 307 951 341
+rect 981 307 995 341
+rect 1029 307 1043 341
+rect 1073 307 1087 341
+rect 1121 307 1135 341
+rect 1165 307 1179 341
+rect 1213 307 1225 341
+rect 247 341 307 375
 rect 337 341 397 375
 rect 523 341 583 375
 rect 613 341 673 375
-rect 799 341 859 375
-rect 889 341 949 375
-rect 155 375 167 409
-rect 201 375 215 409
-rect 245 375 259 409
+rect 891 341 951 375
+rect 981 341 1043 375
+rect 1073 341 1135 375
+rect 1165 341 1225 375
+rect 247 375 259 409
 rect 293 375 307 409
 rect 337 375 351 409
 rect 385 375 397 409
@@ -79,85 +97,113 @@ rect 523 375 535 409
 rect 569 375 583 409
 rect 613 375 627 409
 rect 661 375 673 409
-rect 799 375 811 409
-rect 845 375 859 409
-rect 889 375 903 409
-rect 937 375 949 409
-rect 155 409 215 429
-rect 245 409 307 429
+rect 891 375 903 409
+rect 937 375 951 409
+rect 981 375 995 409
+rect 1029 375 1043 409
+rect 1073 375 1087 409
+rect 1121 375 1135 409
+rect 1165 375 1179 409
+rect 1213 375 1225 409
+rect 247 409 307 429
 rect 337 409 397 429
 rect 523 409 583 429
 rect 613 409 673 429
-rect 799 409 859 429
-rect 889 409 949 429
+rect 891 409 951 429
+rect 981 409 1043 429
+rect 1073 409 1135 429
+rect 1165 409 1225 429
 << ndiffc >>
 rect 75 67 109 101
 rect 167 67 201 101
-rect 351 67 385 101
-rect 443 67 477 101
+rect 259 67 293 101
+rect 719 67 753 101
+rect 811 67 845 101
 rect 903 67 937 101
-rect 995 67 1029 101
+rect 1271 67 1305 101
+rect 1363 67 1397 101
+rect 1455 67 1489 101
 << pdiffc >>
-rect 167 307 201 341
 rect 259 307 293 341
 rect 351 307 385 341
 rect 535 307 569 341
 rect 627 307 661 341
-rect 811 307 845 341
 rect 903 307 937 341
-rect 167 375 201 409
+rect 995 307 1029 341
+rect 1087 307 1121 341
+rect 1179 307 1213 341
 rect 259 375 293 409
 rect 351 375 385 409
 rect 535 375 569 409
 rect 627 375 661 409
-rect 811 375 845 409
 rect 903 375 937 409
+rect 995 375 1029 409
+rect 1087 375 1121 409
+rect 1179 375 1213 409
 << poly >>
 rect 123 21 153 47
-rect 399 21 429 47
-rect 951 21 981 47
-rect 123 169 153 197
-rect 951 151 981 197
-rect 399 151 429 198
-rect 59 197 153 207
-rect 519 197 613 207
-rect 951 197 1045 207
-rect 215 198 337 208
-rect 399 198 470 208
-rect 795 198 889 208
-rect 59 207 75 241
-rect 109 207 153 241
-rect 519 207 535 241
-rect 569 207 613 241
-rect 951 207 995 241
-rect 1029 207 1045 241
-rect 215 208 259 242
-rect 293 208 337 242
-rect 399 208 420 242
-rect 454 208 470 242
-rect 795 208 811 242
-rect 845 208 889 242
-rect 59 241 153 251
-rect 519 241 613 251
-rect 951 241 1045 251
-rect 215 242 337 252
-rect 399 242 470 252
-rect 795 242 889 252
-rect 215 252 245 289
-rect 307 252 337 289
-rect 583 251 613 289
-rect 859 252 889 289
-rect 215 429 245 455
+rect 215 21 245 47
+rect 767 21 797 47
+rect 859 21 889 47
+rect 1319 21 1349 47
+rect 1411 21 1441 47
+rect 123 151 153 184
+rect 215 151 245 184
+rect 767 151 797 184
+rect 859 151 889 184
+rect 123 184 245 194
+rect 307 184 401 194
+rect 583 184 654 194
+rect 767 184 889 194
+rect 951 184 1073 194
+rect 1135 184 1229 194
+rect 1319 169 1349 197
+rect 1411 169 1441 197
+rect 1278 197 1349 207
+rect 1411 197 1505 207
+rect 123 194 167 228
+rect 201 194 245 228
+rect 307 194 351 228
+rect 385 194 401 228
+rect 583 194 604 228
+rect 638 194 654 228
+rect 767 194 811 228
+rect 845 194 889 228
+rect 951 194 995 228
+rect 1029 194 1073 228
+rect 1135 194 1179 228
+rect 1213 194 1229 228
+rect 123 228 245 238
+rect 307 228 401 238
+rect 583 228 654 238
+rect 767 228 889 238
+rect 951 228 1073 238
+rect 1135 228 1229 238
+rect 1278 207 1294 241
+rect 1328 207 1349 241
+rect 1411 207 1455 241
+rect 1489 207 1505 241
+rect 1278 241 1349 251
+rect 1411 241 1505 251
+rect 307 238 337 275
+rect 583 238 613 275
+rect 951 238 981 275
+rect 1043 238 1073 275
+rect 1135 238 1165 275
 rect 307 429 337 455
 rect 583 429 613 455
-rect 859 429 889 455
+rect 951 429 981 455
+rect 1043 429 1073 455
+rect 1135 429 1165 455
 << polycont >>
-rect 75 207 109 241
-rect 535 207 569 241
-rect 995 207 1029 241
-rect 259 208 293 242
-rect 420 208 454 242
-rect 811 208 845 242
+rect 167 194 201 228
+rect 351 194 385 228
+rect 604 194 638 228
+rect 811 194 845 228
+rect 995 194 1029 228
+rect 1179 194 1213 228
+rect 1294 207 1328 241
+rect 1455 207 1489 241
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -171,74 +217,102 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1104 17
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
 rect 75 51 109 67
 rect 167 51 201 67
-rect 351 51 385 67
-rect 443 51 477 67
+rect 259 51 293 67
+rect 719 51 753 67
+rect 811 51 845 67
 rect 903 51 937 67
-rect 995 51 1029 67
-rect 385 85 408 119
-rect 788 85 811 119
-rect 167 101 201 153
-rect 259 119 293 153
-rect 259 153 339 187
-rect 420 192 454 207
-rect 535 191 569 207
-rect 259 187 316 208
-rect 397 207 454 208
-rect 811 119 845 208
-rect 979 207 995 208
-rect 109 207 125 221
-rect 903 101 937 221
-rect 59 207 75 241
-rect 109 221 155 241
-rect 293 208 316 241
-rect 972 208 995 241
-rect 1029 207 1045 241
-rect 236 208 259 242
-rect 293 241 309 242
-rect 397 208 420 242
-rect 795 208 811 242
-rect 845 208 861 242
-rect 397 242 454 255
-rect 489 221 535 255
-rect 811 242 845 255
-rect 535 255 569 257
-rect 420 255 454 258
-rect 75 241 155 289
-rect 627 119 661 289
-rect 972 241 1029 289
-rect 75 289 224 307
-rect 351 291 385 307
-rect 535 291 569 307
-rect 627 289 684 307
-rect 903 255 937 307
-rect 75 307 167 323
-rect 972 289 1075 323
-rect 201 307 224 341
-rect 661 307 684 341
-rect 75 323 109 357
-rect 167 341 224 357
+rect 1271 51 1305 67
+rect 1363 51 1397 67
+rect 1455 51 1489 67
+rect 109 85 132 101
+rect 293 85 316 101
+rect 75 101 132 119
+rect 201 85 224 119
+rect 259 101 316 119
+rect 489 85 535 119
+rect 880 85 903 119
+rect 972 85 995 119
+rect 1156 85 1179 119
+rect 1305 85 1328 119
+rect 719 101 753 153
+rect 1179 119 1213 153
+rect 1363 101 1397 153
+rect 1179 153 1236 187
+rect 351 119 385 194
+rect 604 178 638 194
+rect 788 153 845 194
+rect 995 119 1029 194
+rect 1179 187 1213 194
+rect 151 194 167 207
+rect 535 119 569 207
+rect 1294 191 1328 207
+rect 1455 191 1489 207
+rect 75 119 109 221
+rect 201 194 217 221
+rect 259 119 293 221
+rect 788 194 811 221
+rect 144 207 167 228
+rect 201 221 224 228
+rect 972 221 995 228
+rect 1179 228 1213 244
+rect 29 221 75 255
+rect 351 228 385 255
+rect 638 194 661 255
+rect 765 221 811 255
+rect 972 228 1029 255
+rect 144 228 224 289
+rect 512 207 569 289
+rect 1455 241 1489 289
+rect 259 255 293 307
+rect 512 289 592 307
+rect 627 289 661 307
+rect 995 291 1029 307
+rect 1179 289 1213 307
+rect 29 289 167 323
+rect 201 289 224 323
+rect 937 289 960 323
+rect 385 289 408 341
+rect 512 307 535 341
+rect 569 307 592 341
+rect 1121 289 1144 341
 rect 259 341 293 357
-rect 351 341 385 357
-rect 535 341 569 357
-rect 627 341 684 357
+rect 512 341 592 357
+rect 627 341 661 357
+rect 903 341 937 357
+rect 995 341 1029 357
+rect 1179 341 1213 357
+rect 1294 241 1328 357
+rect 1455 289 1535 357
 rect 259 357 316 375
-rect 627 357 707 375
-rect 811 341 845 375
-rect 903 341 937 375
-rect 201 357 224 391
+rect 351 341 408 375
+rect 489 357 592 375
+rect 880 357 937 375
+rect 1087 341 1144 375
+rect 75 323 155 391
 rect 293 375 316 391
-rect 661 375 707 391
-rect 972 323 1029 391
-rect 167 409 201 425
+rect 385 375 408 391
+rect 489 375 535 391
+rect 569 375 592 391
+rect 880 375 903 391
+rect 1121 375 1144 391
+rect 1432 357 1455 391
+rect 1489 357 1535 391
 rect 259 409 293 425
 rect 351 409 385 425
 rect 535 409 569 425
 rect 627 409 661 425
-rect 811 409 845 425
 rect 903 409 937 425
+rect 995 409 1029 425
+rect 1087 409 1121 425
+rect 1179 409 1213 425
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -251,7 +325,12 @@ rect 707 459 765 493
 rect 799 459 857 493
 rect 891 459 949 493
 rect 983 459 1041 493
-rect 1075 459 1104 493
+rect 1075 459 1133 493
+rect 1167 459 1225 493
+rect 1259 459 1317 493
+rect 1351 459 1409 493
+rect 1443 459 1501 493
+rect 1535 459 1564 493
 << viali >>
 rect 29 -17 63 17
 rect 121 -17 155 17
@@ -265,22 +344,35 @@ rect 765 -17 799 17
 rect 857 -17 891 17
 rect 949 -17 983 17
 rect 1041 -17 1075 17
-rect 75 85 109 119
-rect 259 85 293 119
+rect 1133 -17 1167 17
+rect 1225 -17 1259 17
+rect 1317 -17 1351 17
+rect 1409 -17 1443 17
+rect 1501 -17 1535 17
+rect 167 85 201 119
 rect 351 85 385 119
-rect 443 85 477 119
-rect 627 85 661 119
+rect 535 85 569 119
 rect 811 85 845 119
+rect 903 85 937 119
 rect 995 85 1029 119
-rect 167 153 201 187
-rect 535 221 569 255
-rect 903 221 937 255
-rect 259 289 293 323
-rect 811 289 845 323
-rect 75 357 109 391
-rect 167 357 201 391
-rect 351 357 385 391
-rect 535 357 569 391
+rect 1179 85 1213 119
+rect 1271 85 1305 119
+rect 1455 85 1489 119
+rect 719 153 753 187
+rect 1363 153 1397 187
+rect 75 221 109 255
+rect 259 221 293 255
+rect 604 221 638 255
+rect 811 221 845 255
+rect 167 289 201 323
+rect 351 289 385 323
+rect 903 289 937 323
+rect 1087 289 1121 323
+rect 627 357 661 391
+rect 995 357 1029 391
+rect 1179 357 1213 391
+rect 1294 357 1328 391
+rect 1455 357 1489 391
 rect 29 459 63 493
 rect 121 459 155 493
 rect 213 459 247 493
@@ -293,8 +385,13 @@ rect 765 459 799 493
 rect 857 459 891 493
 rect 949 459 983 493
 rect 1041 459 1075 493
+rect 1133 459 1167 493
+rect 1225 459 1259 493
+rect 1317 459 1351 493
+rect 1409 459 1443 493
+rect 1501 459 1535 493
 << metal1 >>
-rect 0 -48 1104 -17
+rect 0 -48 1564 -17
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -307,73 +404,105 @@ rect 707 -17 765 17
 rect 799 -17 857 17
 rect 891 -17 949 17
 rect 983 -17 1041 17
-rect 1075 -17 1104 17
-rect 0 17 1104 48
-rect 72 76 78 79
-rect 72 79 121 85
-rect 247 79 305 85
+rect 1075 -17 1133 17
+rect 1167 -17 1225 17
+rect 1259 -17 1317 17
+rect 1351 -17 1409 17
+rect 1443 -17 1501 17
+rect 1535 -17 1564 17
+rect 0 17 1564 48
+rect 1486 76 1492 79
+rect 155 79 213 85
 rect 339 79 397 85
-rect 431 79 489 85
-rect 615 79 673 85
+rect 523 79 581 85
 rect 799 79 857 85
+rect 891 79 949 85
 rect 983 79 1041 85
-rect 72 85 75 119
-rect 109 85 259 119
-rect 293 85 305 119
-rect 339 85 351 119
-rect 385 85 397 119
-rect 431 85 443 119
-rect 477 85 627 119
-rect 661 85 811 119
+rect 1167 79 1225 85
+rect 1259 79 1317 85
+rect 1443 79 1492 85
+rect 155 85 167 119
+rect 201 85 213 119
+rect 247 85 351 119
+rect 385 85 535 119
+rect 569 85 811 119
 rect 845 85 857 119
+rect 891 85 903 119
+rect 937 85 949 119
 rect 983 85 995 119
-rect 1029 85 1041 119
-rect 72 119 121 125
-rect 247 119 305 125
-rect 431 119 489 125
-rect 615 119 673 125
+rect 1029 85 1179 119
+rect 1213 85 1271 119
+rect 1305 85 1455 119
+rect 1489 85 1492 119
+rect 339 119 397 125
+rect 523 119 581 125
 rect 799 119 857 125
-rect 14 76 20 128
-rect 72 125 78 128
-rect 155 147 213 153
-rect 339 119 397 153
-rect 983 119 1041 153
-rect 132 153 167 187
-rect 201 153 1041 187
-rect 155 187 213 193
-rect 523 215 581 221
-rect 891 215 949 221
-rect 477 221 535 255
-rect 569 221 903 255
-rect 937 221 949 255
-rect 523 255 581 261
-rect 891 255 949 261
-rect 247 283 305 289
-rect 799 283 857 289
-rect 224 289 259 323
-rect 293 289 811 323
-rect 845 289 857 323
-rect 247 323 305 329
-rect 799 323 857 329
-rect 129 348 135 351
-rect 187 348 193 351
-rect 63 351 135 357
-rect 187 351 213 357
-rect 339 351 397 357
-rect 523 323 581 357
-rect 40 357 75 391
-rect 109 357 135 391
-rect 201 357 351 391
-rect 385 357 420 391
-rect 523 357 535 391
-rect 569 357 581 391
-rect 63 391 135 397
-rect 187 391 213 397
-rect 339 391 397 397
-rect 523 391 581 397
-rect 129 397 135 400
-rect 187 397 193 400
-rect 0 428 1104 459
+rect 983 119 1041 125
+rect 1167 119 1225 125
+rect 1259 119 1317 125
+rect 1443 119 1492 125
+rect 1486 125 1492 128
+rect 1544 76 1550 128
+rect 155 119 213 153
+rect 707 147 765 153
+rect 891 119 949 153
+rect 1351 147 1409 153
+rect 155 153 719 187
+rect 753 153 1363 187
+rect 1397 153 1409 187
+rect 707 187 765 193
+rect 1351 187 1409 193
+rect 63 215 121 221
+rect 247 215 305 221
+rect 592 215 650 221
+rect 799 215 857 221
+rect 17 221 75 255
+rect 109 221 259 255
+rect 293 221 604 255
+rect 638 221 650 255
+rect 730 221 811 255
+rect 845 221 1501 255
+rect 63 255 121 261
+rect 247 255 305 261
+rect 592 255 650 261
+rect 799 255 857 261
+rect 155 283 213 289
+rect 339 283 397 289
+rect 891 283 949 289
+rect 1075 283 1133 289
+rect 17 289 167 323
+rect 201 289 213 323
+rect 259 261 293 323
+rect 339 289 351 323
+rect 385 289 903 323
+rect 937 289 1087 323
+rect 1121 289 1271 323
+rect 155 323 213 329
+rect 339 323 397 329
+rect 891 323 949 329
+rect 1075 323 1133 329
+rect 1302 348 1308 351
+rect 615 323 673 357
+rect 983 351 1041 357
+rect 1167 351 1225 357
+rect 1282 351 1308 357
+rect 1360 348 1366 357
+rect 1443 351 1501 357
+rect 615 357 627 391
+rect 661 357 673 391
+rect 983 357 995 391
+rect 1029 357 1179 391
+rect 1213 357 1294 391
+rect 1360 357 1455 391
+rect 1489 357 1501 391
+rect 615 391 673 397
+rect 983 391 1041 397
+rect 1167 391 1225 397
+rect 1282 391 1308 397
+rect 1443 391 1501 397
+rect 1302 397 1308 400
+rect 1360 391 1366 400
+rect 0 428 1564 459
 rect 0 459 29 493
 rect 63 459 121 493
 rect 155 459 213 493
@@ -386,63 +515,75 @@ rect 707 459 765 493
 rect 799 459 857 493
 rect 891 459 949 493
 rect 983 459 1041 493
-rect 1075 459 1104 493
-rect 0 493 1104 524
+rect 1075 459 1133 493
+rect 1167 459 1225 493
+rect 1259 459 1317 493
+rect 1351 459 1409 493
+rect 1443 459 1501 493
+rect 1535 459 1564 493
+rect 0 493 1564 524
 << via1 >>
-rect 20 76 72 128
-rect 135 348 187 400
+rect 1492 76 1544 128
+rect 1308 348 1360 400
 << metal2 >>
-rect 14 74 1090 76
-rect 14 76 20 128
-rect 72 76 1090 128
-rect 14 128 1090 130
-rect 14 346 1090 348
-rect 14 348 135 400
-rect 187 348 1090 400
-rect 14 400 1090 402
+rect 14 74 1550 76
+rect 14 76 1492 128
+rect 1544 76 1550 128
+rect 14 128 1550 130
+rect 14 346 1550 348
+rect 14 348 1308 400
+rect 1360 348 1550 400
+rect 14 400 1550 402
 << labels >>
-flabel locali s 397 221 431 255 0 FreeSans 200 0 0 0 A
+flabel locali s 765 221 799 255 0 FreeSans 200 0 0 0 A
 port 1 nsew signal input
-flabel locali s 1041 289 1075 323 0 FreeSans 200 0 0 0 A_N
+flabel locali s 121 289 155 323 0 FreeSans 200 0 0 0 A_N
 port 2 nsew signal input
-flabel metal2 s 14 346 1090 402 0 FreeSans 200 0 0 0 PC
+flabel metal2 s 14 346 1550 402 0 FreeSans 200 0 0 0 PC
 port 3 nsew signal input
-flabel metal2 s 14 74 1090 130 0 FreeSans 200 0 0 0 PCBAR
+flabel metal2 s 14 74 1550 130 0 FreeSans 200 0 0 0 PCBAR
 port 4 nsew signal input
-flabel metal1 s 0 -48 1104 48 0 FreeSans 200 0 0 0 VGND
+flabel metal1 s 0 -48 1564 48 0 FreeSans 200 0 0 0 VGND
 port 5 nsew ground bidirectional abutment
 flabel pwell s 29 0 63 17 0 FreeSans 200 0 0 0 VNB
 port 6 nsew ground bidirectional
 flabel nwell s 29 459 63 493 0 FreeSans 200 0 0 0 VPB
 port 7 nsew power bidirectional
-flabel metal1 s 0 428 1104 524 0 FreeSans 200 0 0 0 VPWR
+flabel metal1 s 0 428 1564 524 0 FreeSans 200 0 0 0 VPWR
 port 8 nsew power bidirectional abutment
-flabel locali s 489 221 523 255 0 FreeSans 200 0 0 0 Y
+flabel locali s 29 221 63 255 0 FreeSans 200 0 0 0 Y
 port 9 nsew signal output
-flabel locali s 673 357 707 391 0 FreeSans 200 0 0 0 Y_N
+flabel locali s 489 357 523 391 0 FreeSans 200 0 0 0 Y_N
 port 10 nsew signal output
 << properties >>
-string FIXED_BBOX 0 0 1104 476
-string MASKHINTS_STDCELL 0 0 1104 476
-string MASKHINTS_HVTP 0 238 1104 476
-string MASKHINTS_NSDM 0 0 1104 238
-string MASKHINTS_PSDM 0 238 1104 476
+string FIXED_BBOX 0 0 1564 476
+string MASKHINTS_STDCELL 0 0 1564 476
+string MASKHINTS_HVTP 0 238 1564 476
+string MASKHINTS_NSDM 0 0 1564 238
+string MASKHINTS_PSDM 0 238 1564 476
 string LEFclass CORE
 string LEFsite dcs_site
 string LEFsymmetry X Y
 string GENERATOR generated by decalsize layout; edit cells/dcs_cdcal_buf_1.cdl, not this file
-string NOTE1 width 12 sites against a lower bound of 9 sites
-string NOTE2 wire cost 33565 nm after 8 shortening steps
-string NOTE3 diffusion contacts 13 after 0 sharing steps
-string NOTE4 rlimit 161218491 of a count of 3000000000, 1 checks sent back for faults of the drawn layout
-string PLACE1 MN1 finger 0 row n drain 2300 source 1840 gate 2070
-string PLACE2 MN2 finger 0 row n drain 4600 source 5060 gate 4830
-string PLACE3 MN3 finger 0 row n drain 920 source 460 gate 690
-string PLACE4 MP1 finger 0 row p drain 3220 source 2760 gate 2990
-string PLACE5 MP2 finger 0 row p drain 4600 source 4140 gate 4370
-string PLACE6 MP3 finger 0 row p drain 1380 source 920 gate 1150
-string PLACE7 MP3 finger 1 row p drain 1380 source 1840 gate 1610
-string SHARE1 node foot row n fingers 3 not shared
-string SHARE2 node PC row p fingers 2 not shared
-string SHARE3 node head row p fingers 4 shared
+string NOTE1 width 17 sites against a lower bound of 13 sites
+string NOTE2 wire cost 59305 nm after 0 shortening steps
+string NOTE3 diffusion contacts 17 after 0 sharing steps
+string NOTE4 rlimit 438103471 of a count of 3000000000, 1 checks sent back for faults of the drawn layout
+string PLACE1 MN1 finger 0 row n drain 4140 source 3680 gate 3910
+string PLACE2 MN1 finger 1 row n drain 4140 source 4600 gate 4370
+string PLACE3 MN2 finger 0 row n drain 460 source 920 gate 690
+string PLACE4 MN2 finger 1 row n drain 1380 source 920 gate 1150
+string PLACE5 MN3 finger 0 row n drain 6900 source 6440 gate 6670
+string PLACE6 MN3 finger 1 row n drain 6900 source 7360 gate 7130
+string PLACE7 MP1 finger 0 row p drain 2760 source 3220 gate 2990
+string PLACE8 MP2 finger 0 row p drain 1380 source 1840 gate 1610
+string PLACE9 MP3 finger 0 row p drain 4600 source 5060 gate 4830
+string PLACE10 MP3 finger 1 row p drain 5520 source 5060 gate 5290
+string PLACE11 MP3 finger 2 row p drain 5520 source 5980 gate 5750
+string SHARE1 node PCBAR row n fingers 2 not shared
+string SHARE2 node Y row n fingers 2 not shared
+string SHARE3 node Y_N row n fingers 2 shared
+string SHARE4 node foot row n fingers 6 shared
+string SHARE5 node PC row p fingers 3 shared
+string SHARE6 node head row p fingers 5 shared
 << end >>
