@@ -276,19 +276,24 @@ model of architecture.md section 5.2. Its cases are listed below.
    * - S10
      - The start misreads the routed block at tt and ss, and the block's q margin gives the sizer no
        direction.
-     - answered in the sizer; the block still misreads at ss
+     - answered; the block reads every cycle at tt and ss at 400 MHz
      - A repair phase raises a deficit until every required row passes, within the area bound, and
        its result starts the leakage search. The deficit is the logic deficit of S5 and the distance
        of the least high level of the CDCAL stage outputs under 0.75 vdd at tt and ss, which
        benches/block_function.sp prints with the stage and cycle that set it. Each evaluation
        places, routes and extracts the block with the candidate, and the floorplan takes its width
-       from the cells.
+       from the cells. Within the first start's 12 sites the repair phase raised the level at ss
+       from 0.064 V to 0.125 V only, so the start is chosen for the block, in 17 sites, from
+       evaluations of candidate sizes. block/load.py names the stage outputs for the bench by
+       their structure, so that a new placement reads the right nets.
      - ctest cases ``size_block_deficit_falls_accepted``, ``size_block_deficit_breaking_row_rejected``,
        ``size_block_figure_missing_fails``, ``size_block_repair_ends_at_zero`` and
        ``size_deck_root_set``; the stage-level cases of tests/test_block_function.py (a level at
-       0.75 vdd passes and one 1 mV under fails, at 1.8 V and 1.6 V); the repair run of
-       reports/size-dcs_cdcal_buf_1.md section 6. ``decalsize:spec:stage_level_400mhz_ss``,
-       ``decalsize:spec:block_function_400mhz_ss`` and the rows beside them keep it open.
+       0.75 vdd passes and one 1 mV under fails, at 1.8 V and 1.6 V); the cases
+       ``test_pulldown_of_two_fingers`` and ``test_pulldown_of_two_gates`` of
+       tests/test_block_load.py; the repair run of reports/size-dcs_cdcal_buf_1.md section 6; the
+       evaluations of reports/start.md section 4 and the signoff run of reports/block.md
+       section 8, where block_function, block_wake and the stage-level rows pass at tt and ss.
    * - S11
      - Rule clauses only between different nets bring back errors already mended: two mcons of one
        net 0.115 um apart, licon.2 between gate contacts of one net, a 75 nm poly neck, licon.14 to a

@@ -57,7 +57,7 @@ width found against the lower bound.
 |---|---|---|---|---|
 | dcs_tap_1 | ties the n-well to VPWR and the substrate to VGND | VGND VPWR | 1 site, 0.46 um | fixed |
 | dcs_inv_1 | Y = !A | A VGND VNB VPB VPWR Y | 3 sites, 1.38 um | 3 sites |
-| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 12 sites, 5.52 um | 9 sites |
+| dcs_cdcal_buf_1 | Y = A, Y_N = !A while PC evaluates, held otherwise | A A_N PC PCBAR VGND VNB VPB VPWR Y Y_N | 17 sites, 7.82 um | 13 sites |
 
 Logic cells carry no taps. A row needs a dcs_tap_1 within 15 um of every cell.
 
@@ -70,12 +70,12 @@ differential cascode adiabatic logic (CDCAL)", section 2.1. Its devices are list
 
 | device | drain | gate | source | bulk | W/L, um |
 |---|---|---|---|---|---|
-| MN1 | Y_N | A | foot | VNB | 0.52/0.15 |
-| MN2 | Y | A_N | foot | VNB | 0.52/0.15 |
-| MN3 | foot | PC | PCBAR | VNB | 0.61/0.15 |
-| MP1 | Y_N | Y | head | VPB | 0.70/0.15 |
-| MP2 | Y | Y_N | head | VPB | 0.70/0.15 |
-| MP3 | head | PCBAR | PC | VPB | 0.70/0.15, two fingers |
+| MN1 | Y_N | A | foot | VNB | 0.52/0.15, two fingers |
+| MN2 | Y | A_N | foot | VNB | 0.52/0.15, two fingers |
+| MN3 | foot | PC | PCBAR | VNB | 0.61/0.15, two fingers |
+| MP1 | Y_N | Y | head | VPB | 0.77/0.15 |
+| MP2 | Y | Y_N | head | VPB | 0.77/0.15 |
+| MP3 | head | PCBAR | PC | VPB | 0.77/0.15, three fingers |
 
 The project reads the paper's Fig. 1 connection of the control transistors as follows. PC drives the
 gate of MN3, whose source is PCBAR. PCBAR drives the gate of MP3, whose source is PC. Both conduct
@@ -93,10 +93,11 @@ input that switches against PC. The Verilog model cells/dcs_cdcal_buf_1.v holds 
 
 ### 3.3 Sizes
 
-The sizes above are the start of architecture.md section 5.1, from which the sizer begins. Each comes
-from a first analysis of the circuit, with its reason and figure in the header of
-cells/dcs_cdcal_buf_1.cdl. reports/start.md compares the start with the all-minimum cell and moves
-each group one step at a time on the extracted layout. The all-minimum cell is kept as
+The sizes above are the start of architecture.md section 5.1, from which the sizer begins. They were
+chosen so that the extracted routed block reads every cycle at tt and ss at 400 MHz, with the reason
+and figure of each in the header of cells/dcs_cdcal_buf_1.cdl. reports/start.md section 4 gives the
+candidates evaluated. Its sections 2 and 3 compare the first start, 12 sites wide, with the
+all-minimum cell and move each of its groups one step at a time on the extracted layout. The all-minimum cell is kept as
 tests/cases/dcs_case_minimum.cdl. The sizing run of reports/size-dcs_cdcal_buf_1.md accepted one
 repair step and ended with an error before it wrote a tuned cell, so the committed cell is still the
 start.

@@ -154,3 +154,53 @@ The table gives the least stage level and the misread count of the block at each
 
 The block reads every cycle only at tt 400 MHz. The repair phase of architecture.md section 5.1, which
 would raise the least stage level at ss, is not built yet (signoff/pending).
+
+## 8. Start for the routed block
+
+The figures below come from `make block` and `signoff run signoff/decalsize.toml` on an 8-core
+machine, with the views of commit 1f7fe4b. There dcs_cdcal_buf_1 is the start of reports/start.md
+section 4, 17 sites wide. The sizing run of reports/size-dcs_cdcal_buf_1.md shared the machine, so
+no run time is given. The floorplan takes its core from the cells.
+
+| figure | value |
+|---|---|
+| core area | 127.00 um2 |
+| cells of the netlist and rule taps | 83.21 um2 |
+| utilisation | 65.5 % |
+| signal wire length | 157.12 um on 12 nets |
+| detailed router violations | 0 after its last iteration |
+
+signoff's routed check passed all six items. The table gives the function figures of
+benches/block_function.sp at 400 MHz.
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| function_errors_400mhz, of 16 cycles | 0 | 0 | 0 |
+| function_margin_v_400mhz | 0.360 V | 0.320 V | none |
+| wake_follows_400mhz | 1 | 1 | 1 |
+| wake_cycles_400mhz | 2 | 2 | none |
+| least stage level, V | 1.503 | 1.324 | 1.35 at tt, 1.20 at ss |
+| stage and cycle that set it | s4, cycle 9 | s1, cycle 17 | |
+
+block_function, block_wake and the stage-level rows pass at tt and ss at 400 MHz. The study over
+frequency gives the figures below, from the same run.
+
+| frequency | tt least level, V | tt cycles wrong, of 16 | ss least level, V | ss cycles wrong, of 16 |
+|---|---|---|---|---|
+| 400 MHz | 1.503 | 0 | 1.324 | 0 |
+| 600 MHz | 1.530 | 0 | -0.029 | 8 |
+| 800 MHz | 1.230 | 0 | -0.025 | 11 |
+| 1 GHz | 0.122 | 9 | 0.074 | 9 |
+
+block/load.py finds the greatest load on x1, 8.62 fF. benches/cdcal_load.sp gives the figures below.
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| lowest held high after a swap, V | 1.351 | 1.021 | at least 1.10 |
+| highest held low after a swap, V | 0.366 | 0.292 | at most 0.35 |
+| outputs match the model | 1 | 1 | 1 |
+| second stage reads every cycle | 1 | 1 | 1 |
+| resolve delay, ps | 652.5 | 946.6 | none |
+
+The held low at tt and the held high at ss miss their rows, as with the first start, and stand in
+signoff/pending.

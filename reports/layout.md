@@ -30,6 +30,11 @@ sharing and wire-shortening steps found nothing within their rlimit. A node is s
 more fingers of one row meet at it, and shared where two of them meet at one diffusion contact or
 through a bridge (section 6.4). The .mag header lists each shareable node under SHARE.
 
+The buffer's present start (reports/start.md section 4), drawn by `make all` at commit 1f7fe4b on the
+same 8-core machine, has 11 fingers. Its lower bound is 13 sites, 13 to 16 sites were refuted and
+17 fit. The call spent 438 million of its count of 3,000 million in 91.8 s of one core. Its sharing and
+wire-shortening steps found nothing within their rlimit, and the wire cost is 59305 nm.
+
 ## 3. Bounds
 
 The lower bound is the greatest of three counts. Each diffusion row needs one slot per finger, one more

@@ -9,16 +9,19 @@ where the cell was drawn with every device at 0.42/0.15 um, one finger. That net
 tests/cases/dcs_case_minimum.cdl. Power clocks are sinusoidal, PC = vdd/2 (1 + sin 2 pi f t), each
 output carries 2 fF, and A and A_N swap in hold.
 
-The start's sizes are listed below, with their reasons in the header of cells/dcs_cdcal_buf_1.cdl.
+The table lists the start's sizes, with their reasons in the header of cells/dcs_cdcal_buf_1.cdl.
+The first start was chosen on the hold bench alone, and sections 2 and 3 describe it. It misread the
+routed block at ss, and section 4 gives the runs that set the present start.
 
-| group | devices | width, um | fingers |
+| group | devices | first start, fingers x um | present start, fingers x um |
 |---|---|---|---|
-| pulldown | MN1, MN2 | 0.52 | 1 |
-| foot | MN3 | 0.61 | 1 |
-| latch | MP1, MP2 | 0.70 | 1 |
-| head | MP3 | 0.70 | 2 |
+| pulldown | MN1, MN2 | 1 x 0.52 | 2 x 0.52 |
+| foot | MN3 | 1 x 0.61 | 2 x 0.61 |
+| latch | MP1, MP2 | 1 x 0.70 | 1 x 0.77 |
+| head | MP3 | 2 x 0.70 | 3 x 0.77 |
+| width, sites | | 12 | 17 |
 
-## 2. Start against the all-minimum cell
+## 2. First start against the all-minimum cell
 
 The table gives the bench's figures for both cells at both corners and both frequencies. A dash is a
 figure that the bench does not print there.
@@ -46,7 +49,7 @@ signoff/pending under keys that name the corner. At ss 1 GHz only 8 of the 14 ch
 resolve, so the bench prints no resolve delay there. signoff's logic check passes with the levels that
 reports/held-levels.md states.
 
-## 3. One group at a time
+## 3. First start, one group at a time
 
 Each row below is the start's CDL with one group moved one step, drawn by `decalsize layout` with the
 generator of commit 549a65f and run through benches/cdcal_hold.sp by
@@ -72,3 +75,57 @@ cuts the second stage's margin at ss.
 A first choice of the latch at 0.55 um met every 400 MHz row on the generator of commit 81a866c. The
 generator mended for the drc cases of issue 6 drew it with other wiring, and its held low at tt rose
 to 0.374 V, so the start moved to the latch of 0.70 um.
+
+## 4. Start for the routed block
+
+On the discrete model's layout the first start reads every checked cycle of the routed block at tt
+but misreads 7 of 16 at ss, and its least stage level at ss is 0.064 V against the 1.20 V row
+(reports/block.md section 6). The stage that fails is one whose inputs are another stage's held
+levels, near 1.2 V and 0.3 V at ss. At the start of its evaluate its latch still holds the last
+value, and its pull-down cannot flip the latch within the evaluate. Within the first start's 12 sites
+no step of the repair phase raised that level beyond 0.125 V (reports/size-dcs_cdcal_buf_1.md
+section 6). Two fingers of pulldown, foot or latch are refuted at 12 sites.
+
+Each row below is one evaluation of `decalsize size dcs_cdcal_buf_1 --cells DIR --evaluations 1
+--workers 1 --most-fingers 4` on a copy of cells/ whose buffer has the sizes of the row, with the tool
+of commit 4888011. Every candidate was drawn by `decalsize layout`, extracted by `signoff extract`,
+judged by `signoff run --only drc,lvs,logic`, placed and routed in the block and simulated at tt and
+ss at 400 MHz. All passed drc and lvs. Sizes are fingers x um. The stage levels are the least high
+stage levels of the block, whose rows are 1.35 V at tt and 1.20 V at ss. The held low at tt and the
+held high at ss are the hold bench's rows, at most 0.35 V and at least 1.10 V. The logic deficit is
+the sizer's, the sum of the distances of the failing logic items past their stated levels.
+
+| candidate | pulldown | foot | latch | head | sites | misread tt | misread ss | level tt, V | level ss, V | held low tt, V | held high ss, V | logic deficit, V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first start | 1x0.52 | 1x0.61 | 1x0.70 | 2x0.70 | 12 | 0 | 7 | 1.506 | 0.064 | 0.346 | 1.171 | 0.135 |
+| c10 | 1x0.61 | 2x0.61 | 1x0.70 | 3x0.70 | 14 | 0 | 3 | 1.484 | 0.166 | 0.363 | 1.148 | 0.564 |
+| c9 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.70 | 16 | 0 | 0 | 1.506 | 1.160 | 0.326 | 1.112 | 0.424 |
+| c5 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.508 | 1.351 | 0.357 | 1.110 | 0.368 |
+| c8 | 2x0.52 | 2x0.61 | 1x0.70 | 4x0.70 | 17 | 0 | 2 | 1.491 | 0.159 | 0.308 | 1.129 | 0.389 |
+| c6 | 2x0.61 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.307 | 0.313 | 1.089 | 0.308 |
+| c7, present start | 2x0.52 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.503 | 1.324 | 0.305 | 1.162 | 0.322 |
+| c12 | 2x0.42 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.280 | 0.327 | 1.177 | 0.514 |
+| c13 | 2x0.52 | 1x0.61 | 1x0.77 | 3x0.77 | 15 | 0 | 9 | 1.500 | 0.131 | 0.252 | 1.157 | 0.118 |
+| c17 | 2x0.52 | 2x0.52 | 1x0.77 | 3x0.77 | 16 | 0 | 3 | 1.503 | 0.106 | 0.296 | 1.157 | 0.545 |
+| c18 | 2x0.60 | 2x0.61 | 1x0.77 | 3x0.77 | 18 | 0 | 0 | 1.505 | 1.266 | 0.281 | 1.096 | 0.347 |
+| c16 | 2x0.52 | 2x0.61 | 1x0.77 | 4x0.77 | 18 | 0 | 0 | 1.496 | 1.199 | 0.336 | 1.188 | 0.309 |
+| c15 | 1x0.61 | 1x0.61 | 2x0.77 | 3x0.77 | 17 | 4 | 8 | 0.124 | 0.001 | 0.297 | 1.238 | 1.337 |
+
+Two fingers of pulldown and foot and three of the head are needed for the block at ss. With one of
+them a step weaker (c8, c10, c13, c17) the block misreads again. A latch of two fingers (c15) holds
+the old value against the pull-down and misreads at both corners. Five candidates read the block with
+the least stage level at ss over its row. Of those, c5 misses the held low at tt, and c6 and c18 miss
+the held high at ss. c7 and c12 meet both hold rows, and c7 has the smaller logic deficit.
+
+Every candidate fails signoff's logic check. The failing vector swaps the inputs twice in one hold
+with 1 fF on each output. The first swap joins the high output to the foot, which the evaluate left
+low, and the second joins the foot, now high, to the low output. In the extracted netlists the foot
+carries 2.29 fF of capacitors and 0.66 um2 of drain and source area in c7, against 1.54 fF and
+0.50 um2 in the first start, so the shared charge moves both outputs further. The first start failed
+the same vector, by less. c7 is the start of the sizer's repair phase, whose
+deficit holds the logic deficit with the stage-level margins.
+
+c7 misses other rows as the first start did. At 1 GHz at ss it misses the held high, the match of its
+outputs with the model and the second stage. Under the block's greatest load with data flipping every cycle
+(benches/cdcal_load.sp) it misses the held low at tt and the held high at ss, as the first start did.
+Those rows stand in signoff/pending.
