@@ -28,7 +28,8 @@ set core_rows     2
 
 # The core's width follows the cells: the widest row of the row plan, with
 # its gaps, and spare_sites for the taps that tapcell adds and their gaps.
-# 13 spare sites give the 48 sites that 12-site buffers have always had.
+# 13 spare sites hold the row plan below; a row of more cells may need more,
+# as the taps fall where tapcell puts them.
 set spare_sites   13
 set margin_x      2.76
 set margin_y      2.38

@@ -101,22 +101,36 @@ CASES = {
     "inverter_without_r0": [row_plan(
         "s1 s2", "u_in u_out s4 s3",
         "both inverters in ROW_1, so dcs_inv_1 stands in MX alone")],
+    "inverter_without_r0_room": [row_plan(
+        "s1 s2", "u_in u_out s4 s3",
+        "both inverters in ROW_1, so dcs_inv_1 stands in MX alone"),
+        (SPARE_SITES,
+         "# Test change: 31 spare sites, with which ROW_1 holds the four cells\n"
+         "# between the taps that tapcell adds\n"
+         "set spare_sites   31\n")],
     "inverter_without_mx": [row_plan(
         "u_in u_out s1 s2", "s4 s3",
         "both inverters in ROW_0, so dcs_inv_1 stands in R0 alone")],
+    "inverter_without_mx_room": [row_plan(
+        "u_in u_out s1 s2", "s4 s3",
+        "both inverters in ROW_0, so dcs_inv_1 stands in R0 alone"),
+        (SPARE_SITES,
+         "# Test change: 31 spare sites, the fewest with which ROW_0 holds the four\n"
+         "# cells between the taps that tapcell adds\n"
+         "set spare_sites   31\n")],
 
     # Row plan
     "unknown_instance": [row_plan(
         "u_none s1 s2", "u_out s4 s3",
         "u_none, which the netlist lacks, in place of u_in")],
     "row_one_site_short": [(SPARE_SITES,
-        "# Test change: 35 sites of cells and 9 spare make rows of 44 sites, one\n"
-        "# short of the 45 that ROW_0 needs\n"
-        "set spare_sites   9\n")],
+        "# Test change: 45 sites of row plan and 4 spare make rows of 49 sites, one\n"
+        "# short of the 50 that ROW_0 needs with its taps\n"
+        "set spare_sites   4\n")],
     "row_just_long_enough": [(SPARE_SITES,
-        "# Test change: 35 sites of cells and 10 spare make rows of 45 sites, just\n"
-        "# what ROW_0 needs\n"
-        "set spare_sites   10\n")],
+        "# Test change: 45 sites of row plan and 5 spare make rows of 50 sites, just\n"
+        "# what ROW_0 needs with its taps\n"
+        "set spare_sites   5\n")],
 
     # Detailed router
     "router_violations": [
@@ -284,12 +298,25 @@ class RowGridTest(FlowCase):
 
 class RowOrientationTest(FlowCase):
 
+    # Listed misses: with 17-site buffers a row of four cells finds no room
+    # between the taps at 13 spare sites, and the flow stops before it
+    # judges the orientations (reports/block.md section 8)
+    @unittest.expectedFailure
     def test_cell_without_r0_stops(self):
         self.assertStops(self.run_of("inverter_without_r0"),
                          r"flow: no dcs_inv_1 stands in orientation R0")
 
+    def test_cell_without_r0_with_room_stops(self):
+        self.assertStops(self.run_of("inverter_without_r0_room"),
+                         r"flow: no dcs_inv_1 stands in orientation R0")
+
+    @unittest.expectedFailure
     def test_cell_without_mx_stops(self):
         self.assertStops(self.run_of("inverter_without_mx"),
+                         r"flow: no dcs_inv_1 stands in orientation MX")
+
+    def test_cell_without_mx_with_room_stops(self):
+        self.assertStops(self.run_of("inverter_without_mx_room"),
                          r"flow: no dcs_inv_1 stands in orientation MX")
 
 
