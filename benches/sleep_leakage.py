@@ -7,8 +7,12 @@
 
 The deck writes sleep_leakage.txt in its run folder. It holds, for every measured cell
 NAME, its leakage NAME_leakage_w_gminG and the voltages of its nodes NAME_NODE_v_gminG at
-gmin 1e-G for G = 17 to 21, and the settled levels NAME_NODE_v_settled of step 1. For each
-figure this script then:
+gmin 1e-G for G = 17 to 21, and the settled levels NAME_NODE_v_settled of step 1 with the
+change NAME_NODE_v_change of each over the last decade of step 1. For each figure this script
+then:
+
+    fails when any node that the figure depends on moved by more than SETTLE_TOLERANCE over the
+    last decade of step 1, whose level is then no parked state yet
 
     steps the pair (1e-17, 1e-18) down a decade at a time until the two points agree within
     AGREEMENT (|high - low| / |low|), to (1e-20, 1e-21) at most; no agreeing pair is an error
@@ -21,10 +25,14 @@ figure this script then:
 
 A figure that fails is withheld, with its error on standard error, and counted in
 rule_errors; a mean that takes it is withheld too. The whole run fails when the transient of
-step 1 stopped before TRANSIENT_END or had not settled (settled_change_v above
-SETTLE_TOLERANCE), and on a missing, garbled, repeated or non-finite value of any name that
-it reads. The nodes of a figure are the held nodes of its own
+step 1 stopped before TRANSIENT_END, on a missing, garbled, repeated or non-finite value of any
+name that it reads, and when settled_change_v, the greatest change that the deck prints, is
+less than the change of one node. The nodes of a figure are the held nodes of its own
 dcs_cdcal_buf_1 and, in a chain, those of stage 1, whose levels are its inputs.
+
+The held lows of parking H drift by about 1 mV a decade, and a run-wide settle rule ended the
+sizing runs of reports/size-dcs_cdcal_buf_1.md whichever figure the node belonged to. Judged per
+figure, the same tolerance withholds the figures of the node that moved, and the others stand.
 
 Prints, for each figure NAME:
     NAME_leakage_w           the figure, W
@@ -43,7 +51,7 @@ usage:
     sleep_leakage.py [FIGURES]
 
 FIGURES defaults to $SIGNOFF_DIR/sleep_leakage.txt. Exit status: 0 when the figures are
-printed, rule_errors among them, 1 when step 1 fails its rule, 2 for a file that can't be
+printed, rule_errors among them, 1 when step 1 ended early, 2 for a file that can't be
 read. signoff/decalsize.limits.toml binds rule_errors to 0.
 """
 
@@ -218,6 +226,18 @@ def choose(name, leakage, levels, settled):
                     f"1e-{GMIN_EXPONENTS[-1]} agrees within {AGREEMENT:.0%}")
 
 
+def check_settled(name, changes):
+    """Fails unless every node of the figure moved by SETTLE_TOLERANCE at most over the last
+    decade of step 1; changes maps each node to its change."""
+    worst_node, worst = None, 0.0
+    for node, change in changes.items():
+        if worst_node is None or change > worst:
+            worst_node, worst = node, change
+    if worst_node is not None and worst > SETTLE_TOLERANCE:
+        raise RuleError(f"{name}: {worst_node} moved {worst:.4g} V over the last decade of "
+                        f"step 1, against {SETTLE_TOLERANCE} V: not settled")
+
+
 def check_abstol(name, value, abstol, vdd):
     if value <= 0:
         raise RuleError(f"{name}: leakage {value:.4g} W is not positive")
@@ -236,9 +256,6 @@ def evaluate(figures):
     if abs(transient_end - TRANSIENT_END) > 1e-6 * TRANSIENT_END:
         raise RuleError(f"step 1 ended at {transient_end:.6g} s, not at {TRANSIENT_END:g} s")
     settled_change = figures.number("settled_change_v")
-    if settled_change > SETTLE_TOLERANCE:
-        raise RuleError(f"step 1 has not settled: a node moved {settled_change:.4g} V over its "
-                        f"last decade, against {SETTLE_TOLERANCE} V")
 
     output = []
     errors = []
@@ -248,10 +265,16 @@ def evaluate(figures):
         levels = {g: {node: figures.number(f"{node}_v_gmin{g}") for node in nodes}
                   for g in GMIN_EXPONENTS}
         settled = {node: figures.number(f"{node}_v_settled") for node in nodes}
+        changes = {node: figures.number(f"{node}_v_change") for node in nodes}
+        for node, change in changes.items():
+            if change > settled_change * (1 + 1e-6):
+                raise LogError(f"{figures.path}: {node}_v_change = {change:.6g} exceeds "
+                               f"settled_change_v = {settled_change:.6g}, the greatest change")
 
         # A figure that breaks the rule is withheld and counted, so that one state whose
         # operating point will not settle leaves the others standing
         try:
+            check_settled(name, changes)
             choice = choose(name, leakage, levels, settled)
             check_abstol(name, choice.value, abstol, vdd)
         except RuleError as error:

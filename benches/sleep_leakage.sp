@@ -40,6 +40,7 @@
 *   transient_end_s                     last time point of step 1
 *   NAME_NODE_v_settled                 Y, Y_N, head and foot (NODE y, y_n, head, foot) of
 *                                       every dcs_cdcal_buf_1 at tend
+*   NAME_NODE_v_change                  the change of each of them from tsettle to tend
 *   settled_change_v                    greatest change of any of them from tsettle to tend
 *   NAME_leakage_w_gminG                leakage of each cell at gmin 1e-G
 *   NAME_NODE_v_gminG                   its nodes at the same point; y alone for dcs_inv_1
@@ -495,14 +496,18 @@ end
 foreach name $buffers $stages
   foreach node y y_n
     let level = v({$name}_{$node})[last]
-    let change = max(change, abs(level - v({$name}_{$node})[early]))
+    let node_change = abs(level - v({$name}_{$node})[early])
+    let change = max(change, node_change)
     echo "{$name}_{$node}_v_settled = $&level" >> $figures
+    echo "{$name}_{$node}_v_change = $&node_change" >> $figures
     alterparam n_{$name}_{$node} = $&level
   end
   foreach node head foot
     let level = v(x{$name}.xcell.{$node})[last]
-    let change = max(change, abs(level - v(x{$name}.xcell.{$node})[early]))
+    let node_change = abs(level - v(x{$name}.xcell.{$node})[early])
+    let change = max(change, node_change)
     echo "{$name}_{$node}_v_settled = $&level" >> $figures
+    echo "{$name}_{$node}_v_change = $&node_change" >> $figures
     alterparam n_{$name}_{$node} = $&level
   end
 end

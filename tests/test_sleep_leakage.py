@@ -223,9 +223,45 @@ class RunTest(FileCase):
         self.assertIn("chain_z_held0_input0_stage2: no gmin pair", self.errors)
         self.assertNotIn("buffer_leakage_z_w =", self.output)
 
-    def test_unsettled_transient_fails(self):
-        self.assertEqual(self.run_text(set_value(self.text, "settled_change_v", 0.0011)), 1)
-        self.assertEqual(self.run_text(set_value(self.text, "settled_change_v", 0.0009)), 0)
+    def unsettled(self, node, change):
+        """The case file with one node's change over the last decade of step 1 set."""
+        text = set_value(self.text, f"{node}_v_change", change)
+        return set_value(text, "settled_change_v", max(change, value_of(self.text, "settled_change_v")))
+
+    def test_unsettled_node_withholds_its_figure(self):
+        self.assertEqual(self.run_text(self.unsettled("buffer_h_held0_a1_y_n", 0.0011)), 0)
+        self.assertIn("buffer_h_held0_a1: buffer_h_held0_a1_y_n moved 0.0011 V", self.errors)
+        self.assertEqual(self.printed("rule_errors"), 1)
+        self.assertNotIn("buffer_h_held0_a1_leakage_w =", self.output)
+        self.assertNotIn("buffer_leakage_h_w =", self.output)
+        self.assertIn("buffer_h_held1_a0_leakage_w =", self.output)
+        self.assertIn("buffer_leakage_z_w =", self.output)
+
+    def test_node_change_at_and_past_the_limit(self):
+        self.assertEqual(self.run_text(self.unsettled("buffer_h_held0_a1_y_n", 0.001)), 0)
+        self.assertEqual(self.printed("rule_errors"), 0)
+        self.assertEqual(self.run_text(self.unsettled("buffer_h_held0_a1_y_n", 0.00101)), 0)
+        self.assertEqual(self.printed("rule_errors"), 1)
+
+    def test_unsettled_stage_one_withholds_its_chain(self):
+        self.assertEqual(self.run_text(self.unsettled("chain_z_held0_input0_stage1_foot", 0.0011)), 0)
+        self.assertEqual(self.printed("rule_errors"), 2)
+        self.assertIn("chain_z_held0_input0_stage2: chain_z_held0_input0_stage1_foot moved", self.errors)
+        self.assertIn("chain_z_held0_input0_inverter: chain_z_held0_input0_stage1_foot moved", self.errors)
+        self.assertNotIn("buffer_leakage_z_w =", self.output)
+
+    def test_worst_node_in_both_orders(self):
+        for changes in ({"cell_y": 0.0005, "cell_y_n": 0.0012}, {"cell_y_n": 0.0012, "cell_y": 0.0005}):
+            with self.subTest(changes=changes):
+                with self.assertRaisesRegex(rule.RuleError, "cell_y_n moved 0.0012 V"):
+                    rule.check_settled("cell", changes)
+        rule.check_settled("cell", {"cell_y": 0.0005, "cell_y_n": 0.0009})
+        rule.check_settled("inverter", {})
+
+    def test_node_change_over_the_greatest_fails(self):
+        text = set_value(self.text, "buffer_e_a1_y_v_change", 0.0005)
+        self.assertEqual(self.run_text(text), 2)
+        self.assertIn("exceeds settled_change_v", self.errors)
 
     def test_transient_stopped_early_fails(self):
         self.assertEqual(self.run_text(set_value(self.text, "transient_end_s", 2.048e-9)), 1)
@@ -266,6 +302,11 @@ class InputTest(FileCase):
         text = set_value(self.text, "buffer_z_held1_a1_leakage_w_gmin19", "4.9e-15x")
         self.assertEqual(self.run_text(text), 2)
         self.assertIn("is not a number", self.errors)
+
+    def test_missing_node_change_fails(self):
+        text = re.sub(r"^buffer_z_held1_a1_foot_v_change = .*\n", "", self.text, flags=re.M)
+        self.assertEqual(self.run_text(text), 2)
+        self.assertIn("no value for buffer_z_held1_a1_foot_v_change", self.errors)
 
     def test_split_line_fails(self):
         text = self.text.replace("chain_z_held0_input0_stage2_foot_v_settled =",
