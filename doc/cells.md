@@ -97,10 +97,9 @@ The sizes above are the start of architecture.md section 5.1, from which the siz
 chosen so that the extracted routed block reads every cycle at tt and ss at 400 MHz, with the reason
 and figure of each in the header of cells/dcs_cdcal_buf_1.cdl. reports/start.md section 4 gives the
 candidates evaluated. Its sections 2 and 3 compare the first start, 12 sites wide, with the
-all-minimum cell and move each of its groups one step at a time on the extracted layout. The all-minimum cell is kept as
-tests/cases/dcs_case_minimum.cdl. The sizing run of reports/size-dcs_cdcal_buf_1.md accepted one
-repair step and ended with an error before it wrote a tuned cell, so the committed cell is still the
-start.
+all-minimum cell and move each of its groups one step at a time on the extracted layout. The
+all-minimum cell is kept as tests/cases/dcs_case_minimum.cdl. No sizing run of
+reports/size-dcs_cdcal_buf_1.md has written a tuned cell, so the committed cell is the start.
 
 ### 3.4 Held levels
 

@@ -2,9 +2,15 @@
 
 ## 1. Run
 
-The figures below come from one run of `make size` on a fresh clone of commit ab268a2, which ran
-`decalsize size dcs_cdcal_buf_1 --out build/size --evaluations 40` with 7 workers on 8 cores.
-reports/size-dcs_cdcal_buf_1.csv is that run's CSV as it wrote it, one row an evaluation. A run of the
+The report holds three sizing runs. Sections 1 to 5 give the first, from the first start of
+reports/start.md, section 6 a second from the same start that also repairs the routed block, and
+section 7 a third from the present start, chosen for the block. reports/size-dcs_cdcal_buf_1.csv is
+the third run's CSV.
+
+The figures of sections 1 to 5 come from one run of `make size` on a fresh clone of commit ab268a2,
+which ran `decalsize size dcs_cdcal_buf_1 --out build/size --evaluations 40` with 7 workers on 8
+cores. reports/size-dcs_cdcal_buf_1-first.csv is that run's CSV as it wrote it, one row an
+evaluation. A run of the
 tool of commit a319b84 gave the same CSV, apart from the folder named in the error of evaluation 22.
 The all-minimum column of section 4 comes from the same clone's `decalsize size dcs_cdcal_buf_1
 --cells build/minimum/cells --out build/minimum --evaluations 1 --workers 1`, a run of its start
@@ -14,8 +20,7 @@ reports/size_tables.py from the run folders.
 
 The run ended with an error at evaluation 22, as section 5.1 of the plan requires of a figure that a
 bench withholds, after 24 evaluations. One step was accepted. The run produced no tuned cell, and
-cells/dcs_cdcal_buf_1.cdl stays at the start. Section 6 gives a second run that also repairs the
-routed block, and section 7 lists what the runs did not reach.
+cells/dcs_cdcal_buf_1.cdl stayed at the start. Section 8 lists what the runs did not reach.
 
 ## 2. Search
 
@@ -156,15 +161,56 @@ direction that the start's rows allowed. The least stage level at ss rose with t
 to 0.173 V, and with the latch at 0.72 um, to 0.115 V, and each of those steps broke the held low at
 tt 400 MHz. Every row of the block at ss stays in signoff/pending, and no leakage search ran.
 
-## 7. Listed misses
+## 7. Run from the start for the routed block
 
-The run misses the outcomes below, each a row of signoff/pending.
+The start of reports/start.md section 4 reads the routed block at tt and ss, so its repair deficit is
+its logic deficit alone. A third run of `make size`, on a fresh clone of commit 1f7fe4b, ran
+`decalsize size dcs_cdcal_buf_1 --most-fingers 3 --out build/size --evaluations 40` with 7 workers on
+8 cores, while other runs shared the machine. The head's three fingers need `--most-fingers 3`. The
+run made 12 evaluations in 68 minutes and ended with an error at evaluation 3, after its first poll.
+A simulated evaluation took 8 to 23 minutes from the first to the last file of its folder, and a
+refuted layout 1 to 2 minutes, while a CI run and signoff runs shared the machine.
+reports/size-dcs_cdcal_buf_1.csv is its CSV as it wrote it.
+
+The table gives each evaluation. Sizes are fingers x um of pulldown, foot, latch and head. The stage
+level is the block's least at ss, against 1.20 V. The held high at ss and the held low at tt are the
+hold bench's 400 MHz rows, at least 1.10 V and at most 0.35 V.
+
+| evaluation | sizes | sites | logic deficit, V | repair deficit, V | stage level ss, V | held high ss, V | held low tt, V | objective, fW | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2x0.52, 2x0.61, 1x0.77, 3x0.77 | 17 | 0.322 | 0.322 | 1.324 | 1.162 | 0.305 | 7.638 | start |
+| 1 | 1x0.52, 2x0.61, 1x0.77, 3x0.77 | 15 | 0.131 | 1.136 | 0.195 | 1.215 | 0.337 | 7.569 | block_function_400mhz_ss fails |
+| 2 | 3x0.52, 2x0.61, 1x0.77, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 3 | 2x0.44, 2x0.61, 1x0.77, 3x0.77 | | | | | | | | error, sleep bench |
+| 4 | 2x0.60, 2x0.61, 1x0.77, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 5 | 2x0.52, 1x0.61, 1x0.77, 3x0.77 | 15 | 0.118 | 1.187 | 0.131 | 1.157 | 0.252 | 7.494 | held_high_1ghz_tt fails |
+| 6 | 2x0.52, 3x0.61, 1x0.77, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 7 | 2x0.52, 2x0.53, 1x0.77, 3x0.77 | 16 | 0.229 | 0.229 | 1.301 | 1.067 | 0.322 | 9.268 | held_high_400mhz_ss fails |
+| 8 | 2x0.52, 2x0.61, 2x0.77, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 9 | 2x0.52, 2x0.61, 1x0.69, 3x0.77 | 17 | 0.375 | 0.375 | 1.349 | 1.108 | 0.357 | 7.313 | held_low_400mhz_tt fails |
+| 10 | 2x0.52, 2x0.61, 1x0.77, 2x0.77 | 16 | 0.334 | 1.375 | 0.159 | 1.172 | 0.340 | 7.082 | held_high_1ghz_tt fails |
+| 11 | 2x0.52, 2x0.61, 1x0.77, 3x0.69 | 16 | 0.372 | 1.456 | 0.116 | 1.106 | 0.322 | 7.288 | held_high_1ghz_tt fails |
+
+Only the narrower foot, evaluation 7, lowered the repair deficit while the block kept its level, from
+0.322 V to 0.229 V, and it broke the held high at ss. One finger of pulldown or foot lowered the logic
+deficit further, to 0.131 V and 0.118 V, and lost the block at ss. Each step to a third finger of
+the pulldown, a third of the foot or a second of the latch was refuted up to 17 sites and rejected.
+
+Evaluation 3, the pulldown at two fingers of 0.44 um, ended the run: step 1 of
+benches/sleep_leakage.sp moved a node by 1.436 mV over its last decade, against the 1 mV that
+benches/sleep_leakage.py then allowed for the whole run, and the post withheld every figure. The post
+now judges the same tolerance per figure. A figure whose nodes moved more than 1 mV is withheld and
+counted in rule_errors, and the others stand, so the objective is given whenever its own nodes have
+settled. The run has not been made again with that post, and no tuned cell exists.
+
+## 8. Listed misses
+
+The runs miss the outcomes below, each a row of signoff/pending.
 
 | miss | row of signoff/pending |
 |---|---|
-| The run ended with an error at evaluation 22 of 40, and wrote no tuned cell. | plan:row:sizing |
-| The repair phase did not end, so no leakage search ran and no step was logic-clean. | plan:row:sizing |
-| Step 1 of the sleep bench does not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV. | plan:row:sleep_settle |
-| Simulated evaluations took 171 s to 690 s against the 3 minutes of architecture.md section 8. | plan:row:sizing |
-| The start's logic items, tt/verilog/Y_N and ss/verilog/Y, still fail. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y_N and /ss/verilog/Y |
-| The repair run of section 6 left the block misreading 7 of 16 cycles at ss. | decalsize:spec:block_function_400mhz_ss, stage_level_400mhz_ss and the rows beside them |
+| No run wrote a tuned cell. The first two ended with an error at evaluation 22 of 40, the third at evaluation 3 after its first poll. | plan:row:sizing |
+| The repair phase did not end in any run, so no leakage search ran and no step was logic-clean. | plan:row:sizing |
+| Step 1 of the sleep bench did not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV, and at pulldown 2x0.44 um, 1.436 mV. The per-figure rule that now stands has not run in a sizing run. | plan:row:sleep_settle |
+| Simulated evaluations took 171 s to 690 s in the first run, and 8 to 23 minutes from the first to the last file of their folders in the third, against the 3 minutes of architecture.md section 8. | plan:row:sizing |
+| The present start fails four logic items, tt and ss, Y and Y_N, after two input swaps in one hold. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y and the three beside it |
