@@ -317,8 +317,9 @@ model of architecture.md section 5.2. Its cases are listed below.
        status 1. The sizer rejects the one step and ends the run on the other.
      - ctest cases ``widest_refuted``, ``widest_drawn_at_widest``, ``widest_unknown_within``,
        ``widest_exit_status``, ``size_refuted_is_rejected_step`` and
-       ``size_unknown_layout_ends_run``. In the full run of reports/size-dcs_cdcal_buf_1.md the
-       steps to two fingers are refuted up to the start's 12 sites and rejected.
+       ``size_unknown_layout_ends_run``. In the first full run of reports/size-dcs_cdcal_buf_1.md
+       the steps to two fingers are refuted up to the first start's 12 sites and rejected, and in
+       the run of its section 7 the steps to a third finger up to the present start's 17 sites.
    * - S13
      - A gate in seconds, an rlimit per width while a call refutes several widths, and reduction steps
        outside the count make the layout's limit neither a count nor a bound on the call.

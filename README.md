@@ -9,11 +9,11 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer begins (reports/start.md). Benches give the held levels, resolve delay and energy per
 cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where three
-chain figures of parking E are withheld as signoff/pending says. A routed block of every row cell,
-placed and routed by OpenROAD, passes signoff's routed check and is simulated after extraction
-(doc/block.md). `decalsize size` tunes a cell's widths against its sleep leakage. Its run on
-dcs_cdcal_buf_1 ended with an error before it wrote a tuned cell (reports/size-dcs_cdcal_buf_1.md), and
-Liberty characterisation is not built yet. Both stand in signoff/pending with every other part of the
+figures are withheld as signoff/pending says. A routed block of every row cell, placed and routed by
+OpenROAD, passes signoff's routed check and is simulated after extraction (doc/block.md). It reads
+every checked cycle at tt and ss at 400 MHz with the buffer's present start. `decalsize size` tunes
+a cell's widths against its sleep leakage. No run on dcs_cdcal_buf_1 has written a tuned cell
+(reports/size-dcs_cdcal_buf_1.md), and Liberty characterisation is not built yet. Both stand in signoff/pending with every other part of the
 plan that is missing. doc/cells.md describes the template and the cells, and
 doc/datasheets/dcs_cdcal_buf_1.md is the buffer's datasheet.
 
@@ -39,7 +39,7 @@ The Makefile has the targets below. Each may be run with `make -j`.
 | `test` | `all`, then the ctest cases, then the Python unit tests in tests/test_*.py. ctest cases labelled miss are listed misses (reports/layout.md section 7), which run and print their verdict without failing the target |
 | `signoff` | `all`, then `signoff run signoff/decalsize.toml` |
 | `cases` | `all`, then the views of the layout test cases under build/cases/ and `signoff run signoff/cases.toml --only drc,lvs` |
-| `size` | `all`, then `decalsize size dcs_cdcal_buf_1` with 40 evaluations under build/size |
+| `size` | `all`, then `decalsize size dcs_cdcal_buf_1 --most-fingers 3` with 40 evaluations under build/size |
 | `size-ci` | `all`, then the same with 2 evaluations under build/size-ci |
 | `block` | `all`, then block/flow.tcl in OpenROAD, the merged GDS by block/merge_gds.py in KLayout and the block's netlist by block/extract.tcl in Magic, all under build/block/, and the greatest load of a CDCAL output in the block by block/load.py |
 | `picture` | redraws doc/block.png from the merged GDS |

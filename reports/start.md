@@ -86,11 +86,14 @@ value, and its pull-down cannot flip the latch within the evaluate. Within the f
 no step of the repair phase raised that level beyond 0.125 V (reports/size-dcs_cdcal_buf_1.md
 section 6). Two fingers of pulldown, foot or latch are refuted at 12 sites.
 
-Each row below is one evaluation of `decalsize size dcs_cdcal_buf_1 --cells DIR --evaluations 1
---workers 1 --most-fingers 4` on a copy of cells/ whose buffer has the sizes of the row, with the tool
-of commit 4888011. Every candidate was drawn by `decalsize layout`, extracted by `signoff extract`,
-judged by `signoff run --only drc,lvs,logic`, placed and routed in the block and simulated at tt and
-ss at 400 MHz. All passed drc and lvs. Sizes are fingers x um. The stage levels are the least high
+Each candidate row below is one evaluation of `decalsize size dcs_cdcal_buf_1 --cells DIR
+--evaluations 1 --workers 1 --most-fingers 4` on a copy of cells/ whose buffer has the sizes of the
+row, with the tool of commit 4888011. Every candidate was drawn by `decalsize layout`, extracted by
+`signoff extract`, judged by `signoff run --only drc,lvs,logic`, placed and routed in the block and
+simulated at tt and ss at 400 MHz. All passed drc and lvs. c17 and c18 ran every default bench with
+`--most-fingers 3`. The others ran with `--bench cdcal_hold --bench block_function --bench
+cdcal_load --objective cdcal_hold.held_high_min_v_400mhz@tt`, which leaves the sleep bench out. The
+first start's row is the start row of the repair run of reports/size-dcs_cdcal_buf_1.md section 6. Sizes are fingers x um. The stage levels are the least high
 stage levels of the block, whose rows are 1.35 V at tt and 1.20 V at ss. The held low at tt and the
 held high at ss are the hold bench's rows, at most 0.35 V and at least 1.10 V. The logic deficit is
 the sizer's, the sum of the distances of the failing logic items past their stated levels.
@@ -122,10 +125,15 @@ with 1 fF on each output. The first swap joins the high output to the foot, whic
 low, and the second joins the foot, now high, to the low output. In the extracted netlists the foot
 carries 2.29 fF of capacitors and 0.66 um2 of drain and source area in c7, against 1.54 fF and
 0.50 um2 in the first start, so the shared charge moves both outputs further. The first start failed
-the same vector, by less. c7 is the start of the sizer's repair phase, whose
-deficit holds the logic deficit with the stage-level margins.
+the same vector, by less. c7 is the start of the sizer's repair phase, whose deficit holds the logic
+deficit with the stage-level margins.
 
-c7 misses other rows as the first start did. At 1 GHz at ss it misses the held high, the match of its
-outputs with the model and the second stage. Under the block's greatest load with data flipping every cycle
-(benches/cdcal_load.sp) it misses the held low at tt and the held high at ss, as the first start did.
-Those rows stand in signoff/pending.
+c7 misses other rows as the first start did. At 1 GHz at ss it misses the held high, the match of
+its outputs with the model and the second stage. Under the block's greatest load with data flipping
+every cycle (benches/cdcal_load.sp) it misses the held low at tt and the held high at ss. Those rows
+stand in signoff/pending.
+
+The layout of c7 leaves the foot in four diffusion regions. MN1's two fingers share their Y_N
+contact and not the foot, and MN3's two fingers, of another width, cannot abut the pull-down. The
+discrete model lowers the count of diffusion contacts and then the wire, and weighs no node's
+capacitance, so it does not seek the smaller foot that the logic vector asks for.
