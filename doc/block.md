@@ -45,8 +45,8 @@ block/flow.tcl runs the flow in OpenROAD. The floorplan figures are listed below
 
 | item | value |
 |---|---|
-| die | 27.60 x 9.52 um |
-| core | the widest row of the row plan with its gaps, and 13 spare sites for the taps: 48 sites of dcs_site with 12-site buffers, by 2 rows, origin (2.76, 2.38) um |
+| die | 32.20 x 9.52 um |
+| core | the widest row of the row plan with its gaps, and 13 spare sites for the taps: 58 sites of dcs_site with 17-site buffers, by 2 rows, origin (2.76, 2.38) um |
 | rows | row 0 N, row 1 FS, sharing the VPWR rail |
 | tracks | the kit's sky130hd tracks, li1 and met2 at x = 0.23 + 0.46 i, met1 at y = 0.17 + 0.34 j |
 | taps | dcs_tap_1 by tapcell at a distance of 14 um, one a row at x = 13.8 um in the core |
