@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 # ======================================================================
 # load.py
-# Greatest extracted load of a CDCAL output
+# Greatest load and names of the block's CDCAL outputs
 # ======================================================================
-"""Greatest extracted load of a CDCAL stage output in the routed block.
+"""Greatest extracted load of a CDCAL stage output in the routed block, and the stage outputs' names.
 
 Reads the block's extracted netlist, which block/extract.tcl writes with Magic, and the block's
 Verilog. Writes a SPICE file holding

@@ -115,8 +115,8 @@ CASES = {
         "u_in u_out s1 s2", "s4 s3",
         "both inverters in ROW_0, so dcs_inv_1 stands in R0 alone"),
         (SPARE_SITES,
-         "# Test change: 31 spare sites, the fewest with which ROW_0 holds the four\n"
-         "# cells between the taps that tapcell adds\n"
+         "# Test change: 31 spare sites, with which ROW_0 holds the four cells\n"
+         "# between the taps that tapcell adds\n"
          "set spare_sites   31\n")],
 
     # Row plan

@@ -207,7 +207,8 @@ signoff/pending.
 
 The row plan's spare sites are a constant of block/flow.tcl, 13 sites for the taps that tapcell adds
 at 14 um and their gaps. With 17-site buffers the block's own plan needs 5 of them, but a row of four
-cells, both inverters and two buffers, finds no room between the taps at 13 and needs 31. The flow
+cells, both inverters and two buffers, finds no room between the taps at 13, nor at 28, and fits
+at 31. The flow
 cases of tests/test_block_flow.py that put both inverters in one row at 13 spare sites
 (test_cell_without_r0_stops and test_cell_without_mx_stops) therefore stop on the room before the
 orientation check, and stay in as listed misses, marked as expected failures. Cases of the same plans
