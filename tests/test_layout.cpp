@@ -9,6 +9,7 @@
 #include <string>
 
 #include "cases.hpp"
+#include "geom/writers.hpp"
 #include "layout/access.hpp"
 #include "layout/clauses.hpp"
 #include "layout/model.hpp"
@@ -152,6 +153,29 @@ geom::CellGeometry access_cell(const std::vector<geom::Shape>& others) {
 
 std::size_t points_with(const std::vector<geom::Shape>& others) {
   return layout::access_points(access_cell(others), "A").size();
+}
+
+// Every cut stands in the LEF's obstructions on its cut layer, a pin's own
+// mcon among them, so that a router keeps the cut spacing from it; a cell
+// without cuts writes no cut layer
+bool lef_cut_obstructions() {
+  using geom::Layer;
+  geom::CellGeometry cell = access_cell({{Layer::mcon, {605, 765, 775, 935}, "A"},
+                                         {Layer::met1, {545, 735, 835, 965}, "A"},
+                                         {Layer::mcon, {1525, 765, 1695, 935}, "B"},
+                                         {Layer::via1, {1540, 1500, 1690, 1650}, "B"}});
+  const std::string lef = geom::write_lef(cell);
+  std::cout << lef;
+  const auto obstructions = lef.find("  OBS\n");
+  const auto mcon = lef.find("    LAYER mcon ;\n"
+                             "      RECT 0.605 0.765 0.775 0.935 ;\n"
+                             "      RECT 1.525 0.765 1.695 0.935 ;\n");
+  const auto via = lef.find("    LAYER via ;\n"
+                            "      RECT 1.540 1.500 1.690 1.650 ;\n");
+  const std::string bare = geom::write_lef(access_cell({}));
+  return obstructions != std::string::npos && mcon != std::string::npos && via != std::string::npos &&
+         obstructions < mcon && mcon < via && bare.find("LAYER mcon") == std::string::npos &&
+         bare.find("LAYER via") == std::string::npos;
 }
 
 bool access_point_spacing() {
@@ -573,6 +597,7 @@ int main(int argc, char** argv) {
       {"lower_bound_unequal_abut", lower_bound_unequal_abut},
       {"gate_contact_levels", gate_contact_levels},
       {"widest_inverter_drawn", widest_inverter_drawn},
+      {"lef_cut_obstructions", lef_cut_obstructions},
       {"access_point_spacing", access_point_spacing},
       {"access_point_lane", access_point_lane},
       {"access_point_own_metal", access_point_own_metal},

@@ -9,6 +9,7 @@
 #include <ostream>
 #include <set>
 #include <sstream>
+#include <utility>
 
 #include "tech/template.hpp"
 
@@ -173,10 +174,26 @@ std::string write_lef(const CellGeometry& cell) {
   for (Layer layer : routing)
     for (const auto& net : inner)
       for (const auto& r : merged(cell, layer, net)) obstructions[layer].push_back(r);
-  if (!obstructions.empty()) {
+  // Every cut of the cell, whatever its net, is an obstruction on its cut
+  // layer. A router that drops an mcon on a pin's li1 then keeps the cut
+  // spacing from the cell's own mcons, which the pin shapes do not show.
+  const std::pair<Layer, const char*> cut_layers[] = {{Layer::mcon, "mcon"}, {Layer::via1, "via"}};
+  std::map<Layer, std::vector<Rect>> cuts;
+  for (const auto& [layer, name] : cut_layers)
+    for (const auto& shape : cell.shapes)
+      if (shape.layer == layer) cuts[layer].push_back(shape.rect);
+
+  if (!obstructions.empty() || !cuts.empty()) {
     out << "  OBS\n";
     for (Layer layer : routing)
       if (obstructions.count(layer)) write_layer(out, "    ", layer, obstructions[layer]);
+    for (const auto& [layer, name] : cut_layers) {
+      if (!cuts.count(layer)) continue;
+      out << "    LAYER " << name << " ;\n";
+      for (const auto& r : cuts[layer])
+        out << "      RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
+            << micrometres(r.y2) << " ;\n";
+    }
     out << "  END\n";
   }
   out << "END " << cell.name << "\n";
