@@ -167,7 +167,7 @@ class ParseCases(unittest.TestCase):
     def test_variant_counts(self):
         name, text = layout_study.buffer_variant((2, 1, 1, 2))
         self.assertEqual(name, "dcs_study_buf_2112")
-        self.assertIn("XMN1 Y_N A foot VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m=2", text)
+        self.assertIn("XMN1 Y_N A foot VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 m=2", text)
         self.assertIn("XMN3 foot PC PCBAR VNB sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 m=1", text)
         self.assertIn("XMP3 head PCBAR PC VPB sky130_fd_pr__pfet_01v8_hvt w=0.77 l=0.15 m=2", text)
 
