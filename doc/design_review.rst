@@ -181,7 +181,9 @@ parking Z the block sleep state.
        evaluate and parks. Both operating points start from those levels as .nodeset, and a node that
        moves more than 50 mV between them is an error. Each state is solved on its own with the others
        pinned, because a whole-circuit operating point at gmin 1e-18 switched one H state to the other
-       held value.
+       held value. On the start c7 a held 0 with A high settled at a level that has no operating
+       point at gmin 1e-17, so the figure was withheld, and the present start c6 gives every figure
+       (reports/start.md section 4).
      - benches/sleep_leakage.sp with benches/sleep_leakage.py in signoff's spec check, and
        tests/test_sleep_leakage.py (a change of solution fails)
    * - S4
@@ -319,7 +321,7 @@ model of architecture.md section 5.2. Its cases are listed below.
        ``widest_exit_status``, ``size_refuted_is_rejected_step`` and
        ``size_unknown_layout_ends_run``. In the first full run of reports/size-dcs_cdcal_buf_1.md
        the steps to two fingers are refuted up to the first start's 12 sites and rejected, and in
-       the run of its section 7 the steps to a third finger up to the present start's 17 sites.
+       the run of its section 7 the steps to a third finger up to the 17 sites of c7.
    * - S13
      - A gate in seconds, an rlimit per width while a call refutes several widths, and reduction steps
        outside the count make the layout's limit neither a count nor a bound on the call.

@@ -24,7 +24,7 @@ below.
 
 | command | does |
 |---|---|
-| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, places, routes and extracts the block with `make block`, runs `signoff run signoff/decalsize.toml` on the default library, runs `make size-ci`, and then compares the sizer's start row, the hold figures and the sleep figures of that run with second simulations and a hand calculation |
+| `bash .ci/run` | installs the packages, builds the tool, generates every cell's views under build/, runs the tests, judges the layout test cases with `make cases`, places, routes and extracts the block with `make block`, runs `signoff run signoff/decalsize.toml` on the default library and `make size-ci` side by side, and then compares the sizer's start row, the hold figures and the sleep figures of that run with second simulations and a hand calculation |
 | `make test` | builds the tool, generates every cell's views under build/, and runs the unit tests |
 
 `bash .ci/run` installs Debian packages with apt-get and so runs as root. It prints the time of each

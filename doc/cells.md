@@ -70,11 +70,11 @@ differential cascode adiabatic logic (CDCAL)", section 2.1. Its devices are list
 
 | device | drain | gate | source | bulk | W/L, um |
 |---|---|---|---|---|---|
-| MN1 | Y_N | A | foot | VNB | 0.52/0.15, two fingers |
-| MN2 | Y | A_N | foot | VNB | 0.52/0.15, two fingers |
+| MN1 | Y_N | A | foot | VNB | 0.61/0.15, two fingers |
+| MN2 | Y | A_N | foot | VNB | 0.61/0.15, two fingers |
 | MN3 | foot | PC | PCBAR | VNB | 0.61/0.15, two fingers |
-| MP1 | Y_N | Y | head | VPB | 0.77/0.15 |
-| MP2 | Y | Y_N | head | VPB | 0.77/0.15 |
+| MP1 | Y_N | Y | head | VPB | 0.70/0.15 |
+| MP2 | Y | Y_N | head | VPB | 0.70/0.15 |
 | MP3 | head | PCBAR | PC | VPB | 0.77/0.15, three fingers |
 
 The project reads the paper's Fig. 1 connection of the control transistors as follows. PC drives the

@@ -158,16 +158,18 @@ would raise the least stage level at ss, is not built yet (signoff/pending).
 ## 8. Start for the routed block
 
 The figures below come from `make block` and `signoff run signoff/decalsize.toml` on an 8-core
-machine, with the views of commit 1f7fe4b. There dcs_cdcal_buf_1 is the start of reports/start.md
-section 4, 17 sites wide. The sizing run of reports/size-dcs_cdcal_buf_1.md shared the machine, so
-no run time is given. The floorplan takes its core from the cells.
+machine, with the views of commit 6e1c646. There dcs_cdcal_buf_1 is the start of reports/start.md
+section 4, c6, 17 sites wide, and every LEF carries its cell's mcon and via1 cuts as obstructions
+(commit 6ae25e1). Without those obstructions the router dropped an mcon on Y's li1 of s2, 0.06 um
+from the cell's own mcon, and the routed check failed on mcon.2. No run time is given, because
+other runs shared the machine. The floorplan takes its core from the cells.
 
 | figure | value |
 |---|---|
 | core area | 127.00 um2 |
 | cells of the netlist and rule taps | 83.21 um2 |
 | utilisation | 65.5 % |
-| signal wire length | 157.12 um on 12 nets |
+| signal wire length | 175.41 um on 12 nets |
 | detailed router violations | 0 after its last iteration |
 
 signoff's routed check passed all six items. The table gives the function figures of
@@ -179,7 +181,7 @@ benches/block_function.sp at 400 MHz.
 | function_margin_v_400mhz | 0.360 V | 0.320 V | none |
 | wake_follows_400mhz | 1 | 1 | 1 |
 | wake_cycles_400mhz | 2 | 2 | none |
-| least stage level, V | 1.503 | 1.324 | 1.35 at tt, 1.20 at ss |
+| least stage level, V | 1.501 | 1.258 | 1.35 at tt, 1.20 at ss |
 | stage and cycle that set it | s4, cycle 9 | s1, cycle 17 | |
 
 block_function, block_wake and the stage-level rows pass at tt and ss at 400 MHz. The study over
@@ -187,23 +189,26 @@ frequency gives the figures below, from the same run.
 
 | frequency | tt least level, V | tt cycles wrong, of 16 | ss least level, V | ss cycles wrong, of 16 |
 |---|---|---|---|---|
-| 400 MHz | 1.503 | 0 | 1.324 | 0 |
-| 600 MHz | 1.530 | 0 | -0.029 | 8 |
-| 800 MHz | 1.230 | 0 | -0.025 | 11 |
-| 1 GHz | 0.122 | 9 | 0.074 | 9 |
+| 400 MHz | 1.501 | 0 | 1.258 | 0 |
+| 600 MHz | 1.486 | 0 | 0.107 | 8 |
+| 800 MHz | 0.214 | 4 | 0.064 | 11 |
+| 1 GHz | 0.111 | 8 | -0.046 | 9 |
 
-block/load.py finds the greatest load on x1, 8.62 fF. benches/cdcal_load.sp gives the figures below.
+c7, the start before c6, read the block at tt at 800 MHz with no cycle wrong (views of commit
+1f7fe4b); c6 misreads 4 there.
+
+block/load.py finds the greatest load on x1, 8.07 fF. benches/cdcal_load.sp gives the figures below.
 
 | figure | tt | ss | row |
 |---|---|---|---|
-| lowest held high after a swap, V | 1.351 | 1.021 | at least 1.10 |
-| highest held low after a swap, V | 0.366 | 0.292 | at most 0.35 |
+| lowest held high after a swap, V | 1.360 | 1.063 | at least 1.10 |
+| highest held low after a swap, V | 0.365 | 0.289 | at most 0.35 |
 | outputs match the model | 1 | 1 | 1 |
 | second stage reads every cycle | 1 | 1 | 1 |
-| resolve delay, ps | 652.5 | 946.6 | none |
+| resolve delay, ps | 647.6 | 911.1 | none |
 
-The held low at tt and the held high at ss miss their rows, as with the first start, and stand in
-signoff/pending.
+The held low at tt and the held high at ss miss their rows, as with c7 and the first start, and
+stand in signoff/pending.
 
 The row plan's spare sites are a constant of block/flow.tcl, 13 sites for the taps that tapcell adds
 at 14 um and their gaps. With 17-site buffers the block's own plan needs 5 of them, but a row of four

@@ -30,10 +30,16 @@ sharing and wire-shortening steps found nothing within their rlimit. A node is s
 more fingers of one row meet at it, and shared where two of them meet at one diffusion contact or
 through a bridge (section 6.4). The .mag header lists each shareable node under SHARE.
 
-The buffer's present start (reports/start.md section 4), drawn by `make all` at commit 1f7fe4b on the
+The buffer's start c7 (reports/start.md section 4), drawn by `make all` at commit 1f7fe4b on the
 same 8-core machine, has 11 fingers. Its lower bound is 13 sites, 13 to 16 sites were refuted and
 17 fit. The call spent 438 million of its count of 3,000 million in 91.8 s of one core. Its sharing and
 wire-shortening steps found nothing within their rlimit, and the wire cost is 59305 nm.
+
+The present start c6, with the pulldown at 0.61 um and the latch at 0.70 um, drawn by `decalsize
+layout dcs_cdcal_buf_1` with the tool of commit 6ae25e1 while other runs shared the machine, also has
+11 fingers. Its lower bound is 13 sites, 13 to 16 sites were refuted and 17 fit. The call spent 737
+million of its count in 146.2 s of one core. One sharing step lowered the diffusion contacts to 16,
+and the wire cost is 51190 nm after no shortening step.
 
 ## 3. Bounds
 

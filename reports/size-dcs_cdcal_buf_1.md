@@ -4,7 +4,8 @@
 
 The report holds three sizing runs. Sections 1 to 5 give the first, from the first start of
 reports/start.md, section 6 a second from the same start that also repairs the routed block, and
-section 7 a third from the present start, chosen for the block. reports/size-dcs_cdcal_buf_1.csv is
+section 7 a third from c7, the first start chosen for the block. The present start, c6, replaced c7
+afterwards (reports/start.md section 4), and no run has started from it. reports/size-dcs_cdcal_buf_1.csv is
 the third run's CSV.
 
 The figures of sections 1 to 5 come from one run of `make size` on a fresh clone of commit ab268a2,
@@ -213,4 +214,4 @@ The runs miss the outcomes below, each a row of signoff/pending.
 | The repair phase did not end in any run, so no leakage search ran and no step was logic-clean. | plan:row:sizing |
 | Step 1 of the sleep bench did not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV, and at pulldown 2x0.44 um, 1.436 mV. The per-figure rule that now stands has not run in a sizing run. | plan:row:sleep_settle |
 | Simulated evaluations took 171 s to 690 s in the first run, and 8 to 23 minutes from the first to the last file of their folders in the third, against the 3 minutes of architecture.md section 8. | plan:row:sizing |
-| The present start fails four logic items, tt and ss, Y and Y_N, after two input swaps in one hold. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y and the three beside it |
+| The present start, c6, fails four logic items, tt and ss, Y and Y_N, after one or two input swaps in one hold. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y and the three beside it |

@@ -15,9 +15,9 @@ routed block at ss, and section 4 gives the runs that set the present start.
 
 | group | devices | first start, fingers x um | present start, fingers x um |
 |---|---|---|---|
-| pulldown | MN1, MN2 | 1 x 0.52 | 2 x 0.52 |
+| pulldown | MN1, MN2 | 1 x 0.52 | 2 x 0.61 |
 | foot | MN3 | 1 x 0.61 | 2 x 0.61 |
-| latch | MP1, MP2 | 1 x 0.70 | 1 x 0.77 |
+| latch | MP1, MP2 | 1 x 0.70 | 1 x 0.70 |
 | head | MP3 | 2 x 0.70 | 3 x 0.77 |
 | width, sites | | 12 | 17 |
 
@@ -92,48 +92,67 @@ row, with the tool of commit 4888011. Every candidate was drawn by `decalsize la
 `signoff extract`, judged by `signoff run --only drc,lvs,logic`, placed and routed in the block and
 simulated at tt and ss at 400 MHz. All passed drc and lvs. c17 and c18 ran every default bench with
 `--most-fingers 3`. The others ran with `--bench cdcal_hold --bench block_function --bench
-cdcal_load --objective cdcal_hold.held_high_min_v_400mhz@tt`, which leaves the sleep bench out. The
+cdcal_load --objective cdcal_hold.held_high_min_v_400mhz@tt`, which leaves the sleep bench out.
+c5, c6 and c12 then ran `--bench sleep_leakage --bench cdcal_hold --most-fingers 3` with the tool of
+commit dbc23bd, and c7's sleep figures are those of the `--most-fingers 3` run of every bench. The
+column of withheld sleep figures counts the figures that benches/sleep_leakage.py withholds under the
+gmin pair, solution and settle rules of architecture.md section 6, at tt; the first start's count is
+that of its sizing runs. The
 first start's row is the start row of the repair run of reports/size-dcs_cdcal_buf_1.md section 6. Sizes are fingers x um. The stage levels are the least high
 stage levels of the block, whose rows are 1.35 V at tt and 1.20 V at ss. The held low at tt and the
 held high at ss are the hold bench's rows, at most 0.35 V and at least 1.10 V. The logic deficit is
 the sizer's, the sum of the distances of the failing logic items past their stated levels.
 
-| candidate | pulldown | foot | latch | head | sites | misread tt | misread ss | level tt, V | level ss, V | held low tt, V | held high ss, V | logic deficit, V |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| first start | 1x0.52 | 1x0.61 | 1x0.70 | 2x0.70 | 12 | 0 | 7 | 1.506 | 0.064 | 0.346 | 1.171 | 0.135 |
-| c10 | 1x0.61 | 2x0.61 | 1x0.70 | 3x0.70 | 14 | 0 | 3 | 1.484 | 0.166 | 0.363 | 1.148 | 0.564 |
-| c9 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.70 | 16 | 0 | 0 | 1.506 | 1.160 | 0.326 | 1.112 | 0.424 |
-| c5 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.508 | 1.351 | 0.357 | 1.110 | 0.368 |
-| c8 | 2x0.52 | 2x0.61 | 1x0.70 | 4x0.70 | 17 | 0 | 2 | 1.491 | 0.159 | 0.308 | 1.129 | 0.389 |
-| c6 | 2x0.61 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.307 | 0.313 | 1.089 | 0.308 |
-| c7, present start | 2x0.52 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.503 | 1.324 | 0.305 | 1.162 | 0.322 |
-| c12 | 2x0.42 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.280 | 0.327 | 1.177 | 0.514 |
-| c13 | 2x0.52 | 1x0.61 | 1x0.77 | 3x0.77 | 15 | 0 | 9 | 1.500 | 0.131 | 0.252 | 1.157 | 0.118 |
-| c17 | 2x0.52 | 2x0.52 | 1x0.77 | 3x0.77 | 16 | 0 | 3 | 1.503 | 0.106 | 0.296 | 1.157 | 0.545 |
-| c18 | 2x0.60 | 2x0.61 | 1x0.77 | 3x0.77 | 18 | 0 | 0 | 1.505 | 1.266 | 0.281 | 1.096 | 0.347 |
-| c16 | 2x0.52 | 2x0.61 | 1x0.77 | 4x0.77 | 18 | 0 | 0 | 1.496 | 1.199 | 0.336 | 1.188 | 0.309 |
-| c15 | 1x0.61 | 1x0.61 | 2x0.77 | 3x0.77 | 17 | 4 | 8 | 0.124 | 0.001 | 0.297 | 1.238 | 1.337 |
+| candidate | pulldown | foot | latch | head | sites | misread tt | misread ss | level tt, V | level ss, V | held low tt, V | held high ss, V | logic deficit, V | sleep figures withheld |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| first start | 1x0.52 | 1x0.61 | 1x0.70 | 2x0.70 | 12 | 0 | 7 | 1.506 | 0.064 | 0.346 | 1.171 | 0.135 | 3 |
+| c10 | 1x0.61 | 2x0.61 | 1x0.70 | 3x0.70 | 14 | 0 | 3 | 1.484 | 0.166 | 0.363 | 1.148 | 0.564 | not run |
+| c9 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.70 | 16 | 0 | 0 | 1.506 | 1.160 | 0.326 | 1.112 | 0.424 | not run |
+| c5 | 2x0.52 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.508 | 1.351 | 0.357 | 1.110 | 0.368 | 2 |
+| c8 | 2x0.52 | 2x0.61 | 1x0.70 | 4x0.70 | 17 | 0 | 2 | 1.491 | 0.159 | 0.308 | 1.129 | 0.389 | not run |
+| c6, present start | 2x0.61 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.307 | 0.313 | 1.089 | 0.308 | 0 |
+| c7 | 2x0.52 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.503 | 1.324 | 0.305 | 1.162 | 0.322 | 3 |
+| c12 | 2x0.42 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 0 | 0 | 1.502 | 1.280 | 0.327 | 1.177 | 0.514 | 3 |
+| c13 | 2x0.52 | 1x0.61 | 1x0.77 | 3x0.77 | 15 | 0 | 9 | 1.500 | 0.131 | 0.252 | 1.157 | 0.118 | not run |
+| c17 | 2x0.52 | 2x0.52 | 1x0.77 | 3x0.77 | 16 | 0 | 3 | 1.503 | 0.106 | 0.296 | 1.157 | 0.545 | 0 |
+| c18 | 2x0.60 | 2x0.61 | 1x0.77 | 3x0.77 | 18 | 0 | 0 | 1.505 | 1.266 | 0.281 | 1.096 | 0.347 | 1 |
+| c16 | 2x0.52 | 2x0.61 | 1x0.77 | 4x0.77 | 18 | 0 | 0 | 1.496 | 1.199 | 0.336 | 1.188 | 0.309 | not run |
+| c15 | 1x0.61 | 1x0.61 | 2x0.77 | 3x0.77 | 17 | 4 | 8 | 0.124 | 0.001 | 0.297 | 1.238 | 1.337 | not run |
 
 Two fingers of pulldown and foot and three of the head are needed for the block at ss. With one of
 them a step weaker (c8, c10, c13, c17) the block misreads again. A latch of two fingers (c15) holds
 the old value against the pull-down and misreads at both corners. Five candidates read the block with
-the least stage level at ss over its row. Of those, c5 misses the held low at tt, and c6 and c18 miss
-the held high at ss. c7 and c12 meet both hold rows, and c7 has the smaller logic deficit.
+the least stage level at ss over its row, c5, c6, c7, c12 and c18. c7 and c12 meet both hold rows,
+and c7 was the start until its sleep figures were counted.
+
+c7's parking H with a held 0 and A high settles at tt with Y_N, head and foot at 1.36 V and Y at
+0.37 V. In a deck of that state alone, the operating points at gmin 1e-18 to 1e-21 from those levels
+stay within 20 mV of them, but at gmin 1e-17 no operating point lies there. A transient of that state alone from the settled levels
+at gmin 1e-17 drifts to Y_N at 0.81 V and Y at 0.12 V within 10000 s. The three nodes float in
+parking H, and the reverse currents of their junctions, about 0.1 to 0.7 fA each, nearly cancel, so a gmin
+of 1e-17 across each of the 14 junctions of the node moves it. The pair of section 6 starts at 1e-17,
+so the figure changes its solution within its first pair and is withheld, and with it the parking H
+mean. c18 withholds a parking H figure for the same reason, with a held 1 and A high, and c12 and c5
+withhold chain figures of parking E. c6 is the one candidate that reads the block and withholds no
+sleep figure, and it has the least logic deficit. It is the start. Its latch of 0.70 um holds the
+high at ss at 1.089 V, under the 1.10 V row, and that row stands in signoff/pending.
 
 Every candidate fails signoff's logic check. The failing vector swaps the inputs twice in one hold
 with 1 fF on each output. The first swap joins the high output to the foot, which the evaluate left
 low, and the second joins the foot, now high, to the low output. In the extracted netlists the foot
-carries 2.29 fF of capacitors and 0.66 um2 of drain and source area in c7, against 1.54 fF and
-0.50 um2 in the first start, so the shared charge moves both outputs further. The first start failed
-the same vector, by less. c7 is the start of the sizer's repair phase, whose deficit holds the logic
-deficit with the stage-level margins.
+carries 2.25 fF of capacitors and 0.74 um2 of drain and source area in c6 (2.29 fF and 0.66 um2 in
+c7), against 1.54 fF and 0.50 um2 in the first start, so the shared charge moves both outputs
+further. The first start failed the same vector, by less. c6 is the start of the sizer's repair
+phase, whose deficit holds the logic deficit with the stage-level margins.
 
-c7 misses other rows as the first start did. At 1 GHz at ss it misses the held high, the match of
-its outputs with the model and the second stage. Under the block's greatest load with data flipping
-every cycle (benches/cdcal_load.sp) it misses the held low at tt and the held high at ss. Those rows
-stand in signoff/pending.
+c6 misses other rows. At 400 MHz it misses the held high at ss, and at 1 GHz the held high at tt.
+At 1 GHz at ss it misses the held high, the match of its outputs with the model and the second
+stage, as c7 and the first start did. Under the block's greatest load with data flipping every
+cycle (benches/cdcal_load.sp) it misses the held low at tt and the held high at ss. Those rows stand
+in signoff/pending.
 
-The layout of c7 leaves the foot in four diffusion regions. MN1's two fingers share their Y_N
-contact and not the foot, and MN3's two fingers, of another width, cannot abut the pull-down. The
-discrete model lowers the count of diffusion contacts and then the wire, and weighs no node's
-capacitance, so it does not seek the smaller foot that the logic vector asks for.
+The layout of c6 puts the foot on four contact columns in two diffusion strips. MN1 and MN3, both of
+0.61 um, abut in one strip with the foot at both ends and between them, and MN2's two fingers share
+one foot column in another. The discrete model lowers the count of diffusion contacts and then the
+wire, and weighs no node's capacitance, so it does not seek the smaller foot that the logic vector
+asks for.

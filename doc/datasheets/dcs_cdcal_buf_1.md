@@ -37,14 +37,15 @@ signoff's step clocks (reports/held-levels.md).
 ## 4. Sizes and layout
 
 The cell is drawn at the start of architecture.md section 5.1, with the sizes below. They were chosen
-so that the extracted routed block reads every cycle at tt and ss at 400 MHz (reports/start.md
-section 4). The sizing run of reports/size-dcs_cdcal_buf_1.md section 7 ended with an error before it wrote a tuned cell, so no tuned sizes exist yet.
+so that the extracted routed block reads every cycle at tt and ss at 400 MHz and the sleep bench gives
+every figure of architecture.md section 6 (reports/start.md section 4). No sizing run has written a
+tuned cell, so no tuned sizes exist yet.
 
 | group | devices | fingers | finger width, um | length, um |
 |---|---|---|---|---|
-| pulldown | MN1, MN2 | 2 | 0.52 | 0.15 |
+| pulldown | MN1, MN2 | 2 | 0.61 | 0.15 |
 | foot | MN3 | 2 | 0.61 | 0.15 |
-| latch | MP1, MP2 | 1 | 0.77 | 0.15 |
+| latch | MP1, MP2 | 1 | 0.70 | 0.15 |
 | head | MP3 | 3 | 0.77 | 0.15 |
 
 The layout below is 17 sites wide, 7.82 um by 2.38 um, 18.612 um2. It was rendered by
@@ -55,32 +56,32 @@ The pink bars are the met2 power clocks, PC above and PCBAR below.
 
 ## 5. Figures
 
-The figures below come from the start evaluation of the sizing run of reports/size-dcs_cdcal_buf_1.md
-section 7, on the extracted cell, with 2 fF on each output and an identical stage as load. The resolve
+The figures below come from `signoff run signoff/decalsize.toml` on the views of commit 6e1c646, on
+the extracted cell, with 2 fF on each output and an identical stage as load. The resolve
 delay runs from PC rising through vdd/2 to the right output crossing 1.15 V. Leakage is taken at tt,
 where the sizer takes its objective. A dash is a figure that the bench does not print, where an
 evaluate does not resolve.
 
 | figure | tt 400 MHz | tt 1 GHz | ss 400 MHz | ss 1 GHz |
 |---|---|---|---|---|
-| resolve delay, ps | 545.1 | 338.2 | 690.0 | - |
-| energy per cycle, unchanged data, fJ | 1.643 | 2.123 | 1.499 | 1.906 |
-| energy per cycle, changed data, fJ | 20.391 | 22.531 | 19.419 | 14.885 |
-| lowest held high after a swap, V | 1.268 | 1.238 | 1.162 | 0.700 |
-| highest held low after a swap, V | 0.305 | 0.251 | 0.227 | 0.165 |
+| resolve delay, ps | 550.5 | 341.3 | 695.5 | - |
+| energy per cycle, unchanged data, fJ | 1.636 | 2.094 | 1.480 | 2.080 |
+| energy per cycle, changed data, fJ | 20.052 | 21.851 | 18.778 | 14.661 |
+| lowest held high after a swap, V | 1.210 | 1.031 | 1.089 | 0.601 |
+| highest held low after a swap, V | 0.313 | 0.256 | 0.230 | 0.166 |
 | a second stage reads every cycle | yes | yes | yes | no |
 
-The sleep leakage at tt is listed below. The parking H figure is withheld by the bench's gmin rule
-(signoff/pending).
+The sleep leakage at tt is listed below. The bench withheld no figure.
 
 | state | leakage |
 |---|---|
-| parking Z, inputs from a parked stage, mean over held values | 7.638 fW |
-| parking E, inputs at the rails, mean | 2.862 pW |
-| parking H, inputs at the rails, mean | withheld |
+| parking Z, inputs from a parked stage, mean over held values | 7.344 fW |
+| parking E, inputs at the rails, mean | 2.958 pW |
+| parking H, inputs at the rails, mean | 7.853 pW |
 
 Before and after tuning cannot be compared yet, as no run wrote a tuned cell. In the routed block the
 cell reads every checked cycle at tt and ss at 400 MHz (reports/block.md
-section 8). The cell is specified at 400 MHz. At 1 GHz at ss a second stage misreads, and the open
-rows stand in signoff/pending. signoff's logic check fails the cell after two input swaps in one hold
+section 8). The cell is specified at 400 MHz. It holds the high at ss at 400 MHz at 1.089 V and at tt
+at 1 GHz at 1.031 V, under the 1.10 V rows. At 1 GHz at ss a second stage misreads. The open rows
+stand in signoff/pending. signoff's logic check fails the cell after two input swaps in one hold
 (reports/start.md section 4), and those items stand in signoff/pending too.
