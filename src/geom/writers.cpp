@@ -40,12 +40,17 @@ std::string magic_layer(Layer layer) {
 }
 
 // One LAYER statement and its rectangles, at the given indent
-void write_layer(std::ostream& out, const std::string& indent, Layer layer, const std::vector<Rect>& rects) {
+void write_layer(std::ostream& out, const std::string& indent, const std::string& name,
+                 const std::vector<Rect>& rects) {
   if (rects.empty()) return;
-  out << indent << "LAYER " << lef_layer(layer) << " ;\n";
+  out << indent << "LAYER " << name << " ;\n";
   for (const auto& r : rects)
     out << indent << "  RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
         << micrometres(r.y2) << " ;\n";
+}
+
+void write_layer(std::ostream& out, const std::string& indent, Layer layer, const std::vector<Rect>& rects) {
+  write_layer(out, indent, lef_layer(layer), rects);
 }
 
 std::string port_class(const Port& port) {
@@ -187,13 +192,8 @@ std::string write_lef(const CellGeometry& cell) {
     out << "  OBS\n";
     for (Layer layer : routing)
       if (obstructions.count(layer)) write_layer(out, "    ", layer, obstructions[layer]);
-    for (const auto& [layer, name] : cut_layers) {
-      if (!cuts.count(layer)) continue;
-      out << "    LAYER " << name << " ;\n";
-      for (const auto& r : cuts[layer])
-        out << "      RECT " << micrometres(r.x1) << " " << micrometres(r.y1) << " " << micrometres(r.x2) << " "
-            << micrometres(r.y2) << " ;\n";
-    }
+    for (const auto& [layer, name] : cut_layers)
+      if (cuts.count(layer)) write_layer(out, "    ", name, cuts[layer]);
     out << "  END\n";
   }
   out << "END " << cell.name << "\n";
