@@ -156,3 +156,13 @@ The layout of c6 puts the foot on four contact columns in two diffusion strips. 
 one foot column in another. The discrete model lowers the count of diffusion contacts and then the
 wire, and weighs no node's capacitance, so it does not seek the smaller foot that the logic vector
 asks for.
+
+One n strip of seven contacts, Y, foot, Y_N, foot, PCBAR, foot and Y, would hold the whole foot, as
+every node of the n row has an even count of fingers. With `--step-rlimit 400000000` the sharing step
+that asks for at most 15 contacts at 17 sites ends unsat, and at the default step rlimit it ends
+unknown. A probe build of the model, with each fact tagged and checked under assumptions, found the
+single n strip unsat at 17, 18 and 20 sites. Its unsat core holds the met1 exit lanes of A and A_N to
+a cell edge (reports/layout.md section 5) with the one straight met1 trunk per net. Dropping the lane
+of A_N alone gave 14 contacts with the foot in one strip. The lanes are the template's pin access
+rule from the block routing trial, not a SKY130 rule, and no block route with shorter stubs has
+been run.
