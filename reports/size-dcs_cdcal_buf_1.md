@@ -2,11 +2,11 @@
 
 ## 1. Run
 
-The report holds three sizing runs. Sections 1 to 5 give the first, from the first start of
-reports/start.md, section 6 a second from the same start that also repairs the routed block, and
-section 7 a third from c7, the first start chosen for the block. The present start, c6, replaced c7
-afterwards (reports/start.md section 4), and no run has started from it. reports/size-dcs_cdcal_buf_1.csv is
-the third run's CSV.
+The report holds four sizing runs. Sections 1 to 5 give the first, from the first start of
+reports/start.md, section 6 a second from the same start that also repairs the routed block, section
+7 a third from c7, the first start chosen for the block, and section 8 a fourth from the present
+start, c6, which replaced c7 (reports/start.md section 4). reports/size-dcs_cdcal_buf_1.csv is the
+fourth run's CSV, and reports/size-dcs_cdcal_buf_1-c7.csv the third's.
 
 The figures of sections 1 to 5 come from one run of `make size` on a fresh clone of commit ab268a2,
 which ran `decalsize size dcs_cdcal_buf_1 --out build/size --evaluations 40` with 7 workers on 8
@@ -21,7 +21,7 @@ reports/size_tables.py from the run folders.
 
 The run ended with an error at evaluation 22, as section 5.1 of the plan requires of a figure that a
 bench withholds, after 24 evaluations. One step was accepted. The run produced no tuned cell, and
-cells/dcs_cdcal_buf_1.cdl stayed at the start. Section 8 lists what the runs did not reach.
+cells/dcs_cdcal_buf_1.cdl stayed at the start. Section 9 lists what the runs did not reach.
 
 ## 2. Search
 
@@ -171,7 +171,7 @@ its logic deficit alone. A third run of `make size`, on a fresh clone of commit 
 run made 12 evaluations in 68 minutes and ended with an error at evaluation 3, after its first poll.
 A simulated evaluation took 8 to 23 minutes from the first to the last file of its folder, and a
 refuted layout 1 to 2 minutes, while a CI run and signoff runs shared the machine.
-reports/size-dcs_cdcal_buf_1.csv is its CSV as it wrote it.
+reports/size-dcs_cdcal_buf_1-c7.csv is its CSV as it wrote it.
 
 The table gives each evaluation. Sizes are fingers x um of pulldown, foot, latch and head. The stage
 level is the block's least at ss, against 1.20 V. The held high at ss and the held low at tt are the
@@ -204,14 +204,66 @@ now judges the same tolerance per figure. A figure whose nodes moved more than 1
 counted in rule_errors, and the others stand, so the objective is given whenever its own nodes have
 settled. The run has not been made again with that post, and no tuned cell exists.
 
-## 8. Listed misses
+## 8. Run from the present start
+
+A fourth run, on a fresh clone of commit f2bc8e9, ran `decalsize size dcs_cdcal_buf_1 --most-fingers
+3 --out build/size --evaluations 24 --workers 5`, while CI runs and a layout probe shared the 8-core
+machine. The count of 24 was set so that the run would end within the working session. The run made
+24 evaluations in 126 minutes and ended by the search's own rule, with no accepted step at the least
+width step of 0.01 um. No error ended it. The start fails logic, so the whole run was the repair
+phase, and no leakage search ran. reports/size-dcs_cdcal_buf_1.csv is its CSV as it wrote it.
+
+The table gives each evaluation, in the columns of section 7. A deficit that does not fall is the
+repair deficit against the start's 0.3075 V.
+
+| evaluation | sizes | sites | logic deficit, V | repair deficit, V | stage level ss, V | held high ss, V | held low tt, V | objective, fW | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 2x0.61, 2x0.61, 1x0.70, 3x0.77 | 17 | 0.307 | 0.307 | 1.258 | 1.089 | 0.313 | 7.344 | start |
+| 1 | 1x0.61, 2x0.61, 1x0.70, 3x0.77 | 15 | 0.179 | 0.179 | 1.307 | 1.172 | 0.348 | 7.182 | sleep_rule_errors fails |
+| 2 | 3x0.61, 2x0.61, 1x0.70, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 3 | 2x0.53, 2x0.61, 1x0.70, 3x0.77 | 17 | 0.383 | 0.383 | 1.350 | 1.107 | 0.355 | 7.357 | held_low_400mhz_tt fails |
+| 4 | 2x0.61, 1x0.61, 1x0.70, 3x0.77 | 15 | 0.053 | 1.172 | 0.081 | 1.108 | 0.261 | 7.294 | second_stage_1ghz_tt fails |
+| 5 | 2x0.61, 3x0.61, 1x0.70, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 6 | 2x0.61, 2x0.53, 1x0.70, 3x0.77 | 16 | 0.383 | 0.410 | 1.173 | 1.117 | 0.308 | 7.182 | sleep_rule_errors fails |
+| 7 | 2x0.61, 2x0.61, 2x0.70, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 8 | 2x0.61, 2x0.61, 1x0.62, 3x0.77 | 17 | 0.324 | 1.407 | 0.117 | 1.106 | 0.319 | 7.207 | block_function_400mhz_ss fails |
+| 9 | 2x0.61, 2x0.61, 1x0.70, 2x0.77 | 16 | 0.287 | 1.433 | 0.054 | 1.126 | 0.311 | 6.770 | second_stage_1ghz_tt fails |
+| 10 | 2x0.61, 2x0.61, 1x0.70, 3x0.69 | 16 | 0.324 | 1.430 | 0.094 | 1.102 | 0.317 | 6.938 | block_function_400mhz_ss fails |
+| 11 | 2x0.57, 2x0.61, 1x0.70, 3x0.77 | 17 | 0.371 | 0.400 | 1.171 | 1.135 | 0.325 | 7.369 | sleep_rule_errors fails |
+| 12 | 2x0.61, 2x0.57, 1x0.70, 3x0.77 | 17 | 0.403 | 1.459 | 0.144 | 1.079 | 0.305 | 7.369 | block_function_400mhz_ss fails |
+| 13 | 2x0.61, 2x0.61, 1x0.66, 3x0.77 | 17 | 0.332 | 0.332 | 1.233 | 1.083 | 0.313 | 7.207 | deficit does not fall |
+| 14 | 2x0.61, 2x0.61, 1x0.74, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 15 | 2x0.61, 2x0.61, 1x0.70, 3x0.73 | 17 | 0.466 | 0.466 | 1.342 | 1.128 | 0.337 | 7.344 | deficit does not fall |
+| 16 | 2x0.59, 2x0.61, 1x0.70, 3x0.77 | 17 | 0.411 | 0.430 | 1.181 | 1.131 | 0.321 | 7.369 | stage_level_400mhz_ss fails |
+| 17 | 2x0.61, 2x0.59, 1x0.70, 3x0.77 | 17 | 0.330 | 1.403 | 0.126 | 1.080 | 0.307 | 7.369 | block_function_400mhz_ss fails |
+| 18 | 2x0.61, 2x0.61, 1x0.68, 3x0.77 | 17 | 0.321 | 0.321 | 1.246 | 1.086 | 0.313 | 7.232 | deficit does not fall |
+| 19 | 2x0.61, 2x0.61, 1x0.72, 3x0.77 | | | | | | | | refuted up to 17 sites |
+| 20 | 2x0.61, 2x0.61, 1x0.70, 3x0.75 | 17 | 0.458 | 0.458 | 1.345 | 1.123 | 0.332 | 7.157 | sleep_rule_errors fails |
+| 21 | 2x0.60, 2x0.61, 1x0.70, 3x0.77 | 17 | 0.430 | 0.445 | 1.185 | 1.129 | 0.320 | 7.369 | sleep_rule_errors fails |
+| 22 | 2x0.61, 2x0.60, 1x0.70, 3x0.77 | 17 | 0.332 | 1.413 | 0.119 | 1.080 | 0.307 | 7.369 | sleep_rule_errors fails |
+| 23 | 2x0.61, 2x0.61, 1x0.69, 3x0.77 | 17 | 0.314 | 0.314 | 1.252 | 1.088 | 0.313 | 7.288 | deficit does not fall |
+
+One finger of pulldown, evaluation 1, lowered the repair deficit to 0.179 V, kept the block's level
+at ss at 1.307 V and met both hold rows at 400 MHz, but its sleep bench withheld two chain figures
+of parking E. The start passes the row that binds the withheld count to 0, so the step was rejected.
+There the chain's stage 1, parked in H with a held 0 and A high, moved its Y_N by 0.80 V over the
+last decade of step 1, and stage 2's Y by 1.63 V. The verdicts of six of the 19 simulated candidates
+name that row. Their sleep benches withheld figures for unsettled nodes, for operating points off
+the settled levels, for a change of solution between gmin 1e-17 and 1e-18 in parking H, or for no
+agreeing gmin pair in the chains of parking E. One finger of foot, evaluation 4, brought the logic
+deficit to 0.053 V, and the block misread at ss. Each step of 0.01 to 0.04 um on the pulldown or the
+foot lost a row of the block at ss or the sleep row. Each candidate is drawn and routed in the block
+again. Each step to a third finger of pulldown or foot, a second of the latch, or a latch over 0.70
+um was refuted up to 17 sites.
+
+## 9. Listed misses
 
 The runs miss the outcomes below, each a row of signoff/pending.
 
 | miss | row of signoff/pending |
 |---|---|
-| No run wrote a tuned cell. The first two ended with an error at evaluation 22 of 40, the third at evaluation 3 after its first poll. | plan:row:sizing |
+| No run wrote a tuned cell. The first two ended with an error at evaluation 22 of 40, the third at evaluation 3 after its first poll, and the fourth, of 24 evaluations, with no accepted step at the least width step. | plan:row:sizing |
 | The repair phase did not end in any run, so no leakage search ran and no step was logic-clean. | plan:row:sizing |
-| Step 1 of the sleep bench did not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV, and at pulldown 2x0.44 um, 1.436 mV. The per-figure rule that now stands has not run in a sizing run. | plan:row:sleep_settle |
-| Simulated evaluations took 171 s to 690 s in the first run, and 8 to 23 minutes from the first to the last file of their folders in the third, against the 3 minutes of architecture.md section 8. | plan:row:sizing |
+| Step 1 of the sleep bench did not settle within 1 mV over its last decade at head 2x0.68 um, 1.052 mV, and at pulldown 2x0.44 um, 1.436 mV. In the fourth run the per-figure rule withheld figures of six candidates, and the row that binds their count rejected them. | plan:row:sleep_settle |
+| Simulated evaluations took 171 s to 690 s in the first run, 8 to 23 minutes from the first to the last file of their folders in the third, and 126 minutes for 24 evaluations on 5 workers in the fourth, against the 3 minutes of architecture.md section 8. | plan:row:sizing |
 | The present start, c6, fails four logic items, tt and ss, Y and Y_N, after one or two input swaps in one hold. | decalsize:logic:dcs_cdcal_buf_1/tt/verilog/Y and the three beside it |
