@@ -208,10 +208,10 @@ settled. The run has not been made again with that post, and no tuned cell exist
 
 A fourth run, on a fresh clone of commit f2bc8e9, ran `decalsize size dcs_cdcal_buf_1 --most-fingers
 3 --out build/size --evaluations 24 --workers 5`, while CI runs and a layout probe shared the 8-core
-machine. The count of 24 was set so that the run would end within the working session. The run made
-24 evaluations in 126 minutes and ended by the search's own rule, with no accepted step at the least
-width step of 0.01 um. No error ended it. The start fails logic, so the whole run was the repair
-phase, and no leakage search ran. reports/size-dcs_cdcal_buf_1.csv is its CSV as it wrote it.
+machine. The count of 24, under the default of 40, bounds the run's length, and with 5 workers the
+run made 24 evaluations in 126 minutes and ended by the search's own rule, with no accepted step at
+the least width step of 0.01 um. No error ended it. The start fails logic, so the whole run was the
+repair phase, and no leakage search ran. reports/size-dcs_cdcal_buf_1.csv is its CSV as it wrote it.
 
 The table gives each evaluation, in the columns of section 7. A deficit that does not fall is the
 repair deficit against the start's 0.3075 V.
