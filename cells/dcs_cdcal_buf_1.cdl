@@ -31,9 +31,9 @@
 *            evaluate. Each size below was set by evaluating the candidate
 *            with decalsize size (reports/start.md, section 4). The start
 *            holds the high at ss at 400 MHz at 1.089 V, under the 1.10 V
-*            row, and fails signoff's logic items after two input swaps in
-*            one hold, which the sizer's repair phase of section 5.1 takes
-*            up.
+*            row, and fails signoff's logic items after one or two input
+*            swaps in one hold, which the sizer's repair phase of section
+*            5.1 takes up.
 *   pulldown MN1, MN2 two fingers of 0.61 um, the widest n finger. One
 *            finger of 0.61 um misread 3 cycles at ss. Two of 0.52 um, with
 *            the latch at 0.70 um, held the low at tt at 0.357 V, over the
@@ -45,7 +45,8 @@
 *            parking H with a held 0 and A high settled at 1.36 V on Y_N,
 *            a level that has no operating point at gmin 1e-17, so section
 *            6 gives no parking H figure. Two fingers hold the old state
-*            against the pull-down and misread 4 cycles at tt and 8 at ss.
+*            against the pull-down. With one finger each of pulldown and
+*            foot at 0.61 um they misread 4 cycles at tt and 8 at ss.
 *   head     MP3 three fingers of 0.77 um. Three of 0.70 um left the least
 *            stage level at ss at 1.160 V, under the 1.20 V row, and four
 *            of 0.70 um misread 2 cycles at ss.

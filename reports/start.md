@@ -127,15 +127,17 @@ and c7 was the start until its sleep figures were counted.
 
 c7's parking H with a held 0 and A high settles at tt with Y_N, head and foot at 1.36 V and Y at
 0.37 V. In a deck of that state alone, the operating points at gmin 1e-18 to 1e-21 from those levels
-stay within 20 mV of them, but at gmin 1e-17 no operating point lies there. A transient of that state alone from the settled levels
-at gmin 1e-17 drifts to Y_N at 0.81 V and Y at 0.12 V within 10000 s. The three nodes float in
-parking H, and the reverse currents of their junctions, about 0.1 to 0.7 fA each, nearly cancel, so a gmin
-of 1e-17 across each of the 14 junctions of the node moves it. The pair of section 6 starts at 1e-17,
-so the figure changes its solution within its first pair and is withheld, and with it the parking H
-mean. c18 withholds a parking H figure for the same reason, with a held 1 and A high, and c12 and c5
-withhold chain figures of parking E. c6 is the one candidate that reads the block and withholds no
-sleep figure, and it has the least logic deficit. It is the start. Its latch of 0.70 um holds the
-high at ss at 1.089 V, under the 1.10 V row, and that row stands in signoff/pending.
+stay within 20 mV of them, but at gmin 1e-17 no operating point lies there. A transient of that
+state alone from the settled levels at gmin 1e-17 drifts to Y_N at 0.81 V and Y at 0.12 V within
+10000 s. The three nodes float in parking H, and the reverse currents of their junctions, about 0.1
+to 0.7 fA each, nearly cancel, so a gmin of 1e-17 across each of the 14 junctions of the node moves
+it. The pair of section 6 starts at 1e-17, so the figure changes its solution within its first pair
+and is withheld, and with it the parking H mean. c18 withholds a parking H figure for the same
+reason, with a held 1 and A high. c12 withholds a parking H figure and two chain figures of parking
+E whose nodes had not settled, and c5 two chain figures of parking E with no agreeing gmin pair. c6
+is the one candidate that reads the block and withholds no sleep figure, and it has the least logic
+deficit. It is the start. Its latch of 0.70 um holds the high at ss at 1.089 V, under the 1.10 V
+row, and that row stands in signoff/pending.
 
 Every candidate fails signoff's logic check. The failing vector swaps the inputs twice in one hold
 with 1 fF on each output. The first swap joins the high output to the foot, which the evaluate left

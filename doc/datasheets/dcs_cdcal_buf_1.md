@@ -83,5 +83,5 @@ Before and after tuning cannot be compared yet, as no run wrote a tuned cell. In
 cell reads every checked cycle at tt and ss at 400 MHz (reports/block.md
 section 8). The cell is specified at 400 MHz. It holds the high at ss at 400 MHz at 1.089 V and at tt
 at 1 GHz at 1.031 V, under the 1.10 V rows. At 1 GHz at ss a second stage misreads. The open rows
-stand in signoff/pending. signoff's logic check fails the cell after two input swaps in one hold
+stand in signoff/pending. signoff's logic check fails the cell after one or two input swaps in one hold
 (reports/start.md section 4), and those items stand in signoff/pending too.
