@@ -3,6 +3,7 @@
 // Sizer cases for ctest
 // ======================================================================
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
@@ -283,7 +284,8 @@ bool config_read() {
   std::cout << config.corners.size() << " corners, " << plan.plan.rows.size() << " rows, "
             << plan.plan.delay_pairs.size() << " delay pairs\n";
   return config.corners.size() == 2 && plan.plan.delay_pairs.size() == 4 && plan.benches.size() == 2 &&
-         plan.benches[0].corners.size() == 2 && plan.benches[1].corners.size() == 1 &&
+         plan.benches[0].runs.size() == 2 && plan.benches[1].runs.size() == 1 &&
+         plan.benches[0].runs[0].at.empty() && plan.benches[1].runs[0].at.empty() &&
          config.cell_values.count("dcs_cdcal_buf_1");
 }
 
@@ -291,6 +293,76 @@ bool config_garbled_fails() {
   return throws<ConfigError>([] { read_config(root, "tests/cases/size_config_garbled.toml"); }, "line not read") &&
          throws<ConfigError>([] { read_config(root, "tests/cases/size_config_missing.toml"); }, "cannot read") &&
          throws<ConfigError>([] { read_config(root, "tests/cases/size_config_nokit_corner.toml"); }, "no corner named");
+}
+
+// ----------------------------------------------------------------------
+// Rows with at
+// ----------------------------------------------------------------------
+std::string run_names(const BenchRun& bench) {
+  std::string names;
+  for (const Run& run : bench.runs) names += (names.empty() ? "" : " ") + run_name(run);
+  return names;
+}
+
+bool has_row(const SizingPlan& plan, const std::string& key) {
+  for (const Row& row : plan.plan.rows)
+    if (row.key == key) return true;
+  return false;
+}
+
+bool config_at_runs() {
+  // The block's study rows at 600 and 800 MHz, and at 1 GHz at ss, are
+  // stretch rows and give no run
+  const Config config = read_config(root, "signoff/decalsize.toml");
+  const SizingPlan plan = sizing_plan(config, {"cdcal_hold", "block_function", "cdcal_chain"},
+                                      "cdcal_hold.held_high_min_v_400mhz@tt");
+  for (const BenchRun& bench : plan.benches) std::cout << bench.bench.name << ": " << run_names(bench) << "\n";
+  return plan.benches.size() == 3 && run_names(plan.benches[0]) == "tt ss" &&
+         run_names(plan.benches[1]) == "tt ss tt_freq_1e9" &&
+         run_names(plan.benches[2]) == "tt ss tt_freq_1e9 ss_freq_1e9" &&
+         has_row(plan, "block_function.function_errors_1ghz@tt") && has_row(plan, "cdcal_chain.chain_ok_1ghz@ss") &&
+         !has_row(plan, "block_function.function_errors_1ghz@ss") &&
+         !has_row(plan, "cdcal_chain.chain_errors_1ghz@tt");
+}
+
+bool config_at_read() {
+  const std::vector<Parameter> at = parameter_table(R"({freq = 1e9, cload = "1p"})", "at");
+  const std::vector<Parameter> list = parameter_table(R"({cload = ["1p", "4p"]})", "at");
+  const Run run{"tt", at};
+  std::cout << run_name(run) << ", list " << list[0].value << "\n";
+  return at.size() == 2 && at[0].name == "cload" && at[0].value == "1p" && !at[0].list && at[1].name == "freq" &&
+         at[1].value == "1e9" && run_name(run) == "tt_cload_1p_freq_1e9" && list.size() == 1 && list[0].list &&
+         list[0].value == R"(["1p", "4p"])";
+}
+
+bool config_at_list_fails() {
+  const Config config = read_config(root, "tests/cases/size_config_at_list.toml");
+  const Config hot = read_config(root, "tests/cases/size_config_at_temp.toml");
+  const std::string objective = "cdcal_hold.held_low_max_v_400mhz@tt";
+  return throws<ConfigError>([&] { sizing_plan(config, {"cdcal_hold", "cdcal_load"}, objective); },
+                             "row held_low_cload_nokit: at cload") &&
+         throws<ConfigError>([&] { sizing_plan(hot, {"cdcal_hold"}, objective); }, "row held_low_hot_nokit: at temp");
+}
+
+bool config_at_stretch_no_run() {
+  // The list of the stretch row is read and never run
+  const Config config = read_config(root, "tests/cases/size_config_at_list.toml");
+  const SizingPlan plan = sizing_plan(config, {"cdcal_hold"}, "cdcal_hold.held_low_max_v_400mhz@tt");
+  std::cout << run_names(plan.benches[0]) << "\n";
+  return plan.benches.size() == 1 && run_names(plan.benches[0]) == "tt" && plan.plan.rows.empty();
+}
+
+bool config_at_garbled_fails() {
+  const std::string unbalanced = "[[spec]]\nname = \"nokit\"\nat   = {freq = 1e9\n";
+  return throws<ConfigError>([] { read_config(root, "tests/cases/size_config_at_garbled.toml"); },
+                             "held_low_garbled_nokit at: 'freq =' is no NAME = VALUE") &&
+         throws<ConfigError>([] { parameter_table("freq = 1e9", "at"); }, "needs an inline table") &&
+         throws<ConfigError>([] { parameter_table("{}", "at"); }, "names no parameter") &&
+         throws<ConfigError>([] { parameter_table("{freq}", "at"); }, "is no NAME = VALUE") &&
+         throws<ConfigError>([] { parameter_table("{freq = 1e9, freq = 2e9}", "at"); }, "freq twice") &&
+         throws<ConfigError>([] { parameter_table("{freq = 1e9x}", "at"); }, "needs a number") &&
+         throws<ConfigError>([] { parameter_table(R"({cload = "1 p"})", "at"); }, "needs one word") &&
+         throws<ConfigError>([&] { parse_tables(unbalanced, "case"); }, "over several lines");
 }
 
 // ----------------------------------------------------------------------
@@ -486,6 +558,79 @@ bool deck_root_set() {
          set == ".include /runs/e03/build/block/dcs_block.spice\n.include /runs/e03/build/block/load.spice\n";
 }
 
+// ----------------------------------------------------------------------
+// Runs with at
+// ----------------------------------------------------------------------
+const std::string echo_deck =
+    "* parameter echo\n"
+    ".param freq = 400e6\n"
+    ".param park = 0\n"
+    ".param trin = {0.05/freq}\n"
+    ".csparam clock_frequency = {freq}\n"
+    ".csparam ramp = {trin}\n"
+    "V1 a 0 {freq*1e-9 + park}\n"
+    "R1 a 0 1k\n"
+    ".control\n"
+    "let fr = const.clock_frequency\n"
+    "let tr = const.ramp\n"
+    "echo \"frequency_hz = $&fr\"\n"
+    "echo \"ramp_s = $&tr\"\n"
+    "alterparam park = 4\n"
+    "reset\n"
+    "op\n"
+    "let level = v(a)\n"
+    "echo \"level_v = $&level\"\n"
+    ".endc\n"
+    ".end\n";
+
+bool deck_parameters_placed() {
+  const std::vector<Parameter> at = {{"cload", "1p", false}, {"freq", "1e9", false}};
+  const std::string set = with_parameters(echo_deck, at);
+  const std::string lines = "* Parameters of the run, set by decalsize size\n.param cload=1p\n.param freq=1e9\n";
+  const std::string bare = with_parameters("* no end\n.param freq = 400e6", at);
+  std::cout << set;
+  return set == echo_deck.substr(0, echo_deck.size() - 5) + lines + ".end\n" &&
+         bare == "* no end\n.param freq = 400e6\n" + lines && with_parameters(echo_deck, {}) == echo_deck;
+}
+
+bool deck_parameters_ngspice() {
+  // The set value must reach a value derived from it and survive the
+  // alterparam and reset that block_function.sp makes. The run folder is
+  // a temporary one, so that a run from the source tree leaves nothing.
+  const std::filesystem::path place = std::filesystem::temp_directory_path() / "decalsize_deck_parameters_ngspice";
+  std::filesystem::remove_all(place);
+  sim::write_text(place / ".spiceinit", sim::spice_init());
+  sim::write_text(place / "run.sp", with_parameters(echo_deck, {{"freq", "1e9", false}}));
+  const sim::Figures figures = sim::run_ngspice(place, "run.sp", "run.log");
+  std::cout << "frequency " << figures.get("frequency_hz") << " Hz, ramp " << figures.get("ramp_s") << " s, level "
+            << figures.get("level_v") << " V\n";
+  return figures.get("frequency_hz") == 1e9 && std::fabs(figures.get("ramp_s") - 5e-11) < 1e-20 &&
+         std::fabs(figures.get("level_v") - 5.0) < 1e-9;
+}
+
+bool figure_two_runs_fails() {
+  const Run plain{"tt", {}};
+  const Run fast{"tt", {{"freq", "1e9", false}}};
+  const Run slow_fast{"ss", {{"freq", "1e9", false}}};
+  const sim::Figures at_400("function_errors_400mhz = 0\nfrequency_hz = 4e8\n", "plain.log");
+  const sim::Figures at_1g("function_errors_1ghz = 2\n", "fast.log");
+  const sim::Figures twice("function_errors_1ghz = 2\nfrequency_hz = 1e9\n", "fast.log");
+  std::map<std::string, double> figures;
+  std::map<std::string, std::string> printed_by;
+  take_figures(at_400, "block_function", plain, figures, printed_by);
+  take_figures(at_1g, "block_function", fast, figures, printed_by);
+  take_figures(twice, "block_function", slow_fast, figures, printed_by);
+  const bool apart = figures.size() == 5 && figures.at("block_function.function_errors_1ghz@tt") == 2 &&
+                     figures.at("block_function.frequency_hz@tt") == 4e8 &&
+                     figures.at("block_function.frequency_hz@ss") == 1e9;
+  std::map<std::string, double> again;
+  std::map<std::string, std::string> again_by;
+  take_figures(at_400, "block_function", plain, again, again_by);
+  return apart && throws<SizeError>([&] { take_figures(twice, "block_function", fast, again, again_by); },
+                                    "figure block_function.frequency_hz@tt is printed by both "
+                                    "bench/block_function/tt and bench/block_function/tt_freq_1e9");
+}
+
 bool neighbours_in_order() {
   const auto found = neighbours(two_groups(), Point{{1, 2}, {610, 700}}, 80);
   // pulldown: fingers up, width down; latch: fingers down, width down and up
@@ -523,6 +668,11 @@ int main(int argc, char** argv) {
       {"lef_size_read", lef_size_read},
       {"config_read", config_read},
       {"config_garbled_fails", config_garbled_fails},
+      {"config_at_runs", config_at_runs},
+      {"config_at_read", config_at_read},
+      {"config_at_list_fails", config_at_list_fails},
+      {"config_at_stretch_no_run", config_at_stretch_no_run},
+      {"config_at_garbled_fails", config_at_garbled_fails},
       {"count_limit_exact", count_limit_exact},
       {"same_seed_same_csv", same_seed_same_csv},
       {"search_lowers_objective", search_lowers_objective},
@@ -535,6 +685,9 @@ int main(int argc, char** argv) {
       {"block_figure_missing_fails", block_figure_missing_fails},
       {"block_repair_ends_at_zero", block_repair_ends_at_zero},
       {"deck_root_set", deck_root_set},
+      {"deck_parameters_placed", deck_parameters_placed},
+      {"deck_parameters_ngspice", deck_parameters_ngspice},
+      {"figure_two_runs_fails", figure_two_runs_fails},
       {"neighbours_in_order", neighbours_in_order},
   };
   return cases::run(argc, argv, "test_size", root, table);

@@ -4,6 +4,7 @@
 // ======================================================================
 #include "size/config.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <regex>
@@ -44,6 +45,43 @@ bool balanced(const std::string& value) {
   return depth == 0 && !quoted;
 }
 
+// The items of a list's or a table's inner text, split at the commas
+// outside strings and brackets
+std::vector<std::string> split_items(const std::string& inner) {
+  std::vector<std::string> items;
+  std::string item;
+  int depth = 0;
+  bool quoted = false;
+  for (char c : inner) {
+    if (c == '"') quoted = !quoted;
+    if (!quoted && (c == '[' || c == '{')) ++depth;
+    if (!quoted && (c == ']' || c == '}')) --depth;
+    if (c == ',' && !quoted && depth == 0) {
+      items.push_back(trim(item));
+      item.clear();
+      continue;
+    }
+    item += c;
+  }
+  items.push_back(trim(item));
+  return items;
+}
+
+// A number kept as written, or a string without its quotes. A string
+// must be one SPICE word, since it becomes a .param value and part of a
+// run folder's name.
+std::string parameter_value(const std::string& text, const std::string& where) {
+  static const std::regex spice_word(R"([A-Za-z0-9_.+\-]+)");
+  if (!text.empty() && text.front() == '"') {
+    const std::string word = unquote(text, where);
+    if (!std::regex_match(word, spice_word))
+      throw ConfigError(where + " needs one word of letters, digits and . + - _, not " + text);
+    return word;
+  }
+  number(text, where);
+  return text;
+}
+
 }  // namespace
 
 // ----------------------------------------------------------------------
@@ -78,6 +116,38 @@ double number(const std::string& value, const std::string& where) {
   if (value.empty() || end != value.c_str() + value.size() || !std::isfinite(result))
     throw ConfigError(where + " needs a number, not " + value);
   return result;
+}
+
+std::vector<Parameter> parameter_table(const std::string& value, const std::string& where) {
+  static const std::regex entry(R"(^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S.*)$)");
+  if (value.size() < 2 || value.front() != '{' || value.back() != '}')
+    throw ConfigError(where + " needs an inline table {NAME = VALUE, ...}, not " + value);
+  const std::string inner = value.substr(1, value.size() - 2);
+  if (trim(inner).empty()) throw ConfigError(where + " names no parameter");
+
+  std::vector<Parameter> parameters;
+  for (const std::string& item : split_items(inner)) {
+    std::smatch match;
+    if (!std::regex_match(item, match, entry)) throw ConfigError(where + ": '" + item + "' is no NAME = VALUE");
+    Parameter parameter{match[1], match[2], false};
+    const std::string named = where + " " + parameter.name;
+    for (const Parameter& other : parameters)
+      if (other.name == parameter.name) throw ConfigError(named + " twice");
+    if (parameter.value.front() == '[') {
+      if (parameter.value.back() != ']') throw ConfigError(named + " is no list: " + parameter.value);
+      std::vector<std::string> values = split_items(parameter.value.substr(1, parameter.value.size() - 2));
+      if (values.size() > 1 && values.back().empty()) values.pop_back();   // TOML's trailing comma
+      for (const std::string& text : values) parameter_value(text, named);
+      parameter.list = true;
+    } else {
+      parameter.value = parameter_value(parameter.value, named);
+    }
+    parameters.push_back(parameter);
+  }
+
+  std::sort(parameters.begin(), parameters.end(),
+            [](const Parameter& a, const Parameter& b) { return a.name < b.name; });
+  return parameters;
 }
 
 // ----------------------------------------------------------------------
@@ -168,6 +238,7 @@ void read_file(const fs::path& root, const std::string& path, Config& config, in
         spec.stretch = *stretch == "true";
       }
       if (const std::string* corners = value("corners")) spec.corners = string_list(*corners, where + " corners");
+      if (const std::string* at = value("at")) spec.at = parameter_table(*at, where + " " + spec.name + " at");
       config.specs.push_back(spec);
     } else if (table.name == "bench") {
       Bench bench;

@@ -26,6 +26,13 @@ struct Table {
   std::string origin;
 };
 
+// One deck parameter of a row's at, as signoff's .param sets it
+struct Parameter {
+  std::string name;
+  std::string value;   // a number or a list as written, or a string without its quotes
+  bool list = false;   // a list, which signoff runs value by value and the sizer does not
+};
+
 struct Spec {
   std::string name;
   std::string bench;    // first part of the figure
@@ -34,6 +41,7 @@ struct Spec {
   std::optional<double> max;
   bool stretch = false;
   std::vector<std::string> corners;
+  std::vector<Parameter> at;   // in order of name, none for the deck as it stands
 };
 
 struct Bench {
@@ -59,7 +67,8 @@ struct Config {
 // Reads the configuration at PATH, with its includes, paths taken from
 // ROOT. Only the subset of TOML that signoff's files use here is read:
 // one-line values, strings, numbers, booleans, lists of strings and
-// inline tables kept as text. Anything else throws ConfigError.
+// inline tables kept as text, but a row's at read as parameters.
+// Anything else throws ConfigError.
 Config read_config(const std::filesystem::path& root, const std::string& path);
 
 std::vector<Table> parse_tables(const std::string& text, const std::string& origin);
@@ -71,6 +80,10 @@ std::string unquote(const std::string& value, const std::string& where);
 std::vector<std::string> string_list(const std::string& value, const std::string& where);
 
 double number(const std::string& value, const std::string& where);
+
+// The parameters of an inline table {NAME = VALUE, ...}, each value a
+// number, a string or a list of those, in order of name
+std::vector<Parameter> parameter_table(const std::string& value, const std::string& where);
 
 const sim::Corner& find_corner(const Config& config, const std::string& name);
 

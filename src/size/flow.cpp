@@ -5,8 +5,10 @@
 #include "size/flow.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -66,30 +68,101 @@ SizingPlan sizing_plan(const Config& config, const std::vector<std::string>& ben
                               [&](const Bench& entry) { return entry.name == name; });
     if (bench == config.benches.end()) throw ConfigError("no [[bench]] named " + name);
     if (bench->deck.empty()) throw ConfigError("bench " + name + " has no deck");
-    BenchRun run{*bench, {}};
-    std::set<std::string> corners;
+    BenchRun bench_run{*bench, {}};
+    std::set<std::string> plain_corners;
+    std::vector<Run> at_runs;   // each distinct at, in order of its first row
+    std::map<std::string, std::set<std::string>> at_corners;
+
     for (const Spec& spec : config.specs) {
       if (spec.bench != name) continue;
-      const std::vector<std::string>& at = spec.corners.empty() ? all_corners : spec.corners;
-      corners.insert(at.begin(), at.end());
+
+      // Stretch rows with at are left out to save evaluation time
+      if (spec.stretch && !spec.at.empty()) continue;
+      const std::vector<std::string>& corners = spec.corners.empty() ? all_corners : spec.corners;
+      if (spec.at.empty()) {
+        plain_corners.insert(corners.begin(), corners.end());
+      } else {
+        for (const Parameter& parameter : spec.at) {
+          if (parameter.list)
+            throw ConfigError("row " + spec.name + ": at " + parameter.name + " = " + parameter.value +
+                              " is a list of runs, which the sizer does not make");
+          // Refuse temp, since a .param line would set no temperature
+          if (parameter.name == "temp")
+            throw ConfigError("row " + spec.name + ": at temp is a temperature, which the sizer does not set");
+        }
+        const Run run{"", spec.at};
+        const std::string key = run_name(run);
+        if (!at_corners.count(key)) at_runs.push_back(run);
+        at_corners[key].insert(corners.begin(), corners.end());
+      }
+
       if (!spec.stretch && (spec.min || spec.max))
-        for (const std::string& corner : at)
+        for (const std::string& corner : corners)
           sizing.plan.rows.push_back({spec.name, figure_key(name, spec.figure, corner), spec.min, spec.max});
       const std::string resolved = "resolve_ok_";
       if (spec.figure.compare(0, resolved.size(), resolved) == 0) {
         const std::string tag = spec.figure.substr(resolved.size());
-        for (const std::string& corner : at)
+        for (const std::string& corner : corners)
           sizing.plan.delay_pairs.push_back(
               {figure_key(name, spec.figure, corner), figure_key(name, "resolve_delay_ps_" + tag, corner)});
       }
     }
-    if (corners.empty()) throw ConfigError("bench " + name + " has no [[spec]] row, so no corner to run at");
+
     for (const auto& corner : config.corners)
-      if (corners.count(corner.name)) run.corners.push_back(corner.name);
-    sizing.benches.push_back(run);
+      if (plain_corners.count(corner.name)) bench_run.runs.push_back({corner.name, {}});
+    for (const Run& run : at_runs)
+      for (const auto& corner : config.corners)
+        if (at_corners[run_name(run)].count(corner.name)) bench_run.runs.push_back({corner.name, run.at});
+    if (bench_run.runs.empty())
+      throw ConfigError("bench " + name + " has no [[spec]] row that the sizer runs, so no corner to run at");
+    sizing.benches.push_back(bench_run);
   }
   if (sizing.plan.delay_pairs.empty()) throw ConfigError("no resolve_ok_ row among the benches, so no delay");
   return sizing;
+}
+
+// ----------------------------------------------------------------------
+// Runs
+// ----------------------------------------------------------------------
+std::string run_name(const Run& run) {
+  std::string name = run.corner;
+  for (const Parameter& parameter : run.at) name += "_" + parameter.name + "_" + parameter.value;
+  return name;
+}
+
+std::string with_parameters(const std::string& deck, const std::vector<Parameter>& at) {
+  if (at.empty()) return deck;
+
+  // ngspice 45 takes the last definition of a .param, also across
+  // alterparam and reset, so the lines go after the deck's own values
+  std::string lines = "* Parameters of the run, set by decalsize size\n";
+  for (const Parameter& parameter : at) lines += ".param " + parameter.name + "=" + parameter.value + "\n";
+
+  // The last line that is .end, in any case
+  std::size_t end = std::string::npos;
+  for (std::size_t start = 0; start < deck.size();) {
+    std::size_t stop = deck.find('\n', start);
+    if (stop == std::string::npos) stop = deck.size();
+    std::string line = deck.substr(start, stop - start);
+    line.erase(0, std::min(line.size(), line.find_first_not_of(" \t")));
+    line.erase(line.find_last_not_of(" \t\r") + 1);
+    std::transform(line.begin(), line.end(), line.begin(), [](unsigned char c) { return std::tolower(c); });
+    if (line == ".end") end = start;
+    start = stop + 1;
+  }
+  if (end != std::string::npos) return deck.substr(0, end) + lines + deck.substr(end);
+  return deck + (deck.empty() || deck.back() == '\n' ? "" : "\n") + lines;
+}
+
+void take_figures(const sim::Figures& figures, const std::string& bench, const Run& run,
+                  std::map<std::string, double>& into, std::map<std::string, std::string>& printed_by) {
+  const std::string name = "bench/" + bench + "/" + run_name(run);
+  for (const auto& [figure, value] : figures.values()) {
+    const std::string key = figure_key(bench, figure, run.corner);
+    const auto [found, fresh] = printed_by.emplace(key, name);
+    if (!fresh) throw SizeError("figure " + key + " is printed by both " + found->second + " and " + name);
+    if (figures.has(figure)) into[key] = value;
+  }
 }
 
 // ----------------------------------------------------------------------
@@ -331,6 +404,7 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
       throw SizeError(where + ": " + from_root(error.what(), options_.root));
     }
   }
+  std::map<std::string, std::string> printed_by;
   for (const BenchRun& bench : plan_.benches) {
     std::string deck;
     try {
@@ -338,13 +412,16 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
     } catch (const sim::SimError& error) {
       throw SizeError(error.what());
     }
-    for (const std::string& corner_name : bench.corners) {
-      const sim::Corner& corner = find_corner(config_, corner_name);
-      const fs::path place = run / "bench" / bench.bench.name / corner.name;
+    for (const Run& deck_run : bench.runs) {
+      const sim::Corner& corner = find_corner(config_, deck_run.corner);
+      const std::string name = run_name(deck_run);
+      const fs::path place = run / "bench" / bench.bench.name / name;
       sim::write_text(place / ".spiceinit", sim::spice_init());
       sim::write_text(place / "cells.spice", netlists);
-      sim::write_text(place / "run.sp", sim::compose_deck(corner, options_.kit_root, with_root(deck, run.string()),
-                                                          bench.bench.name + " at " + corner.name + ", " + where));
+      sim::write_text(place / "run.sp",
+                      sim::compose_deck(corner, options_.kit_root,
+                                        with_parameters(with_root(deck, run.string()), deck_run.at),
+                                        bench.bench.name + " at " + name + ", " + where));
       sim::Figures figures;
       try {
         figures = sim::run_ngspice(place, "run.sp", "run.log");
@@ -362,8 +439,11 @@ Evaluation FlowEvaluator::evaluate(int index, Phase phase, const Point& point, i
       } catch (const sim::SimError& error) {
         throw SizeError(where + ": " + from_root(error.what(), options_.root));
       }
-      for (const auto& [name, value] : figures.values())
-        if (figures.has(name)) evaluation.figures[figure_key(bench.bench.name, name, corner.name)] = value;
+      try {
+        take_figures(figures, bench.bench.name, deck_run, evaluation.figures, printed_by);
+      } catch (const SizeError& error) {
+        throw SizeError(where + ": " + error.what());
+      }
     }
   }
   evaluation.simulated = true;

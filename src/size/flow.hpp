@@ -6,10 +6,12 @@
 
 #include <cstdint>
 #include <filesystem>
+#include <map>
 #include <string>
 #include <vector>
 
 #include "netlist/cdl.hpp"
+#include "sim/ngspice.hpp"
 #include "size/config.hpp"
 #include "size/search.hpp"
 
@@ -28,17 +30,25 @@ struct FlowOptions {
   unsigned step_rlimit      = 8000000;
 };
 
+// One run of a bench deck: a corner and the parameters set for it
+struct Run {
+  std::string corner;
+  std::vector<Parameter> at;   // none for the deck as it stands
+};
+
 // Benches that each evaluation runs, at the corners of their rows
 struct BenchRun {
   Bench bench;
-  std::vector<std::string> corners;
+  std::vector<Run> runs;
 };
 
 // ----------------------------------------------------------------------
 // Plan
 // ----------------------------------------------------------------------
 // Benches, rows, delay pairs and objective for the benches named, from
-// the configuration's [[bench]] and [[spec]] entries
+// the configuration's [[bench]] and [[spec]] entries. A bench runs as it
+// stands at the corners of its rows without at, and once more for each
+// at and corner of its non-stretch rows. Stretch rows with at are not run.
 struct SizingPlan {
   Plan plan;
   std::vector<BenchRun> benches;
@@ -53,6 +63,20 @@ bool reads_block(const std::string& deck);
 // The deck with $ROOT, signoff's name for the project's root, set to a
 // folder, so that a bench reads the candidate's own block
 std::string with_root(const std::string& deck, const std::string& folder);
+
+// A run's folder under bench/NAME: CORNER, or CORNER_NAME_VALUE for
+// each parameter of its at
+std::string run_name(const Run& run);
+
+// The deck with a .param line for each parameter of at, placed just
+// before .end, so that it overrides the deck's own value
+std::string with_parameters(const std::string& deck, const std::vector<Parameter>& at);
+
+// Figures of one run into an evaluation's, as BENCH.FIGURE@CORNER. A
+// name that another run of the bench and corner printed throws SizeError
+// that names both runs. PRINTED_BY holds the run that printed each key.
+void take_figures(const sim::Figures& figures, const std::string& bench, const Run& run,
+                  std::map<std::string, double>& into, std::map<std::string, std::string>& printed_by);
 
 // Width groups of the CDL and the start point; devices of a group must
 // be of one kind and one size

@@ -75,9 +75,12 @@ parking Z, by the coordinate pattern search of architecture.md section 5.1 (repo
 Each evaluation runs in a folder of its own under OUT/CELL/, where it writes the resized CDL, runs
 `decalsize layout` with the start's width as the widest, `signoff extract` and
 `signoff run --only drc,lvs,logic`. It then places, routes and extracts the block with the candidate by
-the Makefile's block rules, and runs ngspice on benches/cdcal_hold.sp, benches/block_function.sp and
-benches/cdcal_load.sp at tt and ss and on benches/sleep_leakage.sp at tt. Its options are listed
-below.
+the Makefile's block rules, and runs ngspice on benches/cdcal_hold.sp, benches/block_function.sp,
+benches/cdcal_load.sp and benches/cdcal_chain.sp at tt and ss and on benches/sleep_leakage.sp at tt.
+A non-stretch row with `at` gets a run of its own at each of its corners, with the parameters set,
+in a folder such as bench/block_function/tt_freq_1e9. So block_function runs again at 1 GHz at tt, and
+cdcal_chain at 1 GHz at tt and ss. Stretch rows with `at` get no run, to save evaluation time, so the
+block's study is not run at 600 and 800 MHz, nor at 1 GHz at ss. Its options are listed below.
 
 | option | meaning | default |
 |---|---|---|
@@ -91,7 +94,7 @@ below.
 | `--seed N` | z3's random seed for every layout | 1 |
 | `--count N`, `--step-rlimit N` | z3 counts of every layout, as for `decalsize layout` | as there |
 | `--most-fingers N` | most fingers of a device | 2 |
-| `--bench NAME` | a bench to run, repeated | cdcal_hold, sleep_leakage, block_function and cdcal_load |
+| `--bench NAME` | a bench to run, repeated | cdcal_hold, sleep_leakage, block_function, cdcal_load and cdcal_chain |
 | `--objective KEY` | the figure to lower, BENCH.FIGURE@CORNER | sleep_leakage.buffer_leakage_z_w@tt |
 | `--margin KEY` | a figure that the repair phase raises to 0, repeated, or none | block_function.stage_level_margin_v_400mhz at tt and at ss, when block_function runs |
 
@@ -150,7 +153,7 @@ committed.
 | benches | ngspice decks for the specification's rows and the studies |
 | block | the block's Verilog netlist, OpenROAD Tcl, cell GDS, merge, extraction and picture scripts |
 | signoff | decalsize.toml, its limits file, cases.toml for the layout test cases, and the pending list |
-| tests | unit tests: ctest cases in test_layout.cpp and test_size.cpp, pin access and the discrete model's rule clauses among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
+| tests | unit tests: ctest cases in test_layout.cpp and test_size.cpp, pin access and the discrete model's rule clauses among them, the hold hand calculation, the hold bench rerun check, the power-clock bar check, the sleep leakage rule, the parking E device current check, the block's function measure, the chain's stage reads, GDS merge and flow stops, the layout study's reading of its runs, with their Python cases |
 | tests/cases | test inputs written by the project, among them the layout test cases dcs_case_*.cdl |
 | tests/fixtures | test files taken from elsewhere |
 | tests/faults | deliberate fault patches |
