@@ -6,7 +6,8 @@ decalsize design-review cases
 ========
 
 This table follows each case found against the plan in three reviews. The first review gave findings R1
-to R11 with a severity each. The second gave cases S1 to S9, and the third cases S10 to S14. Each row
+to R11 with a severity each. The second gave cases S1 to S9, and the third cases S10 to S14. Case C1
+was found later, in use of the cell. Each row
 names the test or run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
 with ``plan:`` is a row of the project's own.
 
@@ -339,3 +340,23 @@ model of architecture.md section 5.2. Its cases are listed below.
      - Only the placement is split at the articulation points of the diffusion graph; the whole cell
        is routed in one model with the parts' slots fixed.
      - ``plan:row:layout_split``. No cell of the library has more than sixteen fingers yet.
+
+5. Cases found in use
+=====================
+
+The cases found after the reviews, in pipelines of the cell, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 10 30 23
+
+   * - id
+     - failing case
+     - status
+     - rule for the part
+     - covered by, or kept open by
+   * - C1
+     - At tt at 1 GHz a chain of four cells misreads 5 of 56 samples and the routed block 8 of 16.
+     - open
+     - Both are rows. Three larger attempts broke other rows.
+     - ``decalsize:spec:chain_function_1ghz_tt``, ``decalsize:spec:block_function_1ghz_tt``

@@ -5,9 +5,10 @@
 # ======================================================================
 """Write tests/faults/mn3_drain_contact.patch from the current layout.
 
-The patch deletes every ndiffc tile of MN3's drain contact column in
-build/layout/dcs_cdcal_buf_1.mag and paints ndiff and locali there
-instead, so the foot net loses its only contact to MN3's drain. The PLACE properties that
+The patch deletes every ndiffc tile of the drain contact column of MN3's
+first finger in build/layout/dcs_cdcal_buf_1.mag and paints ndiff and
+locali there instead, so that drain, and the diffusion that shares it,
+lose their one contact to the foot net. The PLACE properties that
 decalsize layout writes give the column. Exit status 2 means the layout
 could not be read; the patch is then not written.
 """
@@ -22,7 +23,7 @@ CELL       = "dcs_cdcal_buf_1"
 TARGET     = pathlib.Path("build/layout") / f"{CELL}.mag"
 PATCH      = pathlib.Path("tests/faults/mn3_drain_contact.patch")
 HEADER     = [
-    "deliberate test bug: MN3 of dcs_cdcal_buf_1 loses its only drain contact\n",
+    "deliberate test bug: the first finger of MN3 of dcs_cdcal_buf_1 loses its drain contact\n",
     f"written by tests/faults/mn3_drain_contact.py from {TARGET}; lvs must fail\n",
 ]
 

@@ -8,10 +8,11 @@ Its C++17 tool places and routes the transistors of each cell as an SMT problem 
 
 This release holds dcs_tap_1, dcs_inv_1 and dcs_cdcal_buf_1, the last at the working start from which
 the sizer begins (reports/start.md). Benches give the held levels, resolve delay and energy per
-cycle of dcs_cdcal_buf_1 at tt and ss, and its sleep leakage in parkings E, H and Z at tt, where three
-figures are withheld as signoff/pending says. A routed block of every row cell, placed and routed by
-OpenROAD, passes signoff's routed check and is simulated after extraction (doc/block.md). It reads
-every checked cycle at tt and ss at 400 MHz with the buffer's present start. `decalsize size` tunes
+cycle of dcs_cdcal_buf_1 at tt and ss, the reads of a chain of four of them, and its sleep leakage in
+parkings E, H and Z at tt. A routed block of every row cell, placed and routed by OpenROAD, passes
+signoff's routed check and is simulated after extraction (doc/block.md). The chain and the block read
+every checked cycle at tt and ss at 400 MHz with the buffer's present start, and both misread at tt at
+1 GHz, rows that stand unmet in signoff/pending. `decalsize size` tunes
 a cell's widths against its sleep leakage. No run on dcs_cdcal_buf_1 has written a tuned cell
 (reports/size-dcs_cdcal_buf_1.md), and Liberty characterisation is not built yet. Both stand in signoff/pending with every other part of the
 plan that is missing. doc/cells.md describes the template and the cells, and

@@ -195,7 +195,8 @@ frequency gives the figures below, from the same run.
 | 1 GHz | 0.111 | 8 | -0.046 | 9 |
 
 c7, the start before c6, read the block at tt at 800 MHz with no cycle wrong (views of commit
-1f7fe4b); c6 misreads 4 there.
+1f7fe4b); c6 misreads 4 there. The count at tt at 1 GHz is the row block_function_1ghz_tt, which
+stands unmet in signoff/pending after three recorded attempts (reports/start.md section 5).
 
 block/load.py finds the greatest load on x1, 8.07 fF. benches/cdcal_load.sp gives the figures below.
 

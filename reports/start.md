@@ -11,7 +11,8 @@ output carries 2 fF, and A and A_N swap in hold.
 
 The table lists the start's sizes, with their reasons in the header of cells/dcs_cdcal_buf_1.cdl.
 The first start was chosen on the hold bench alone, and sections 2 and 3 describe it. It misread the
-routed block at ss, and section 4 gives the runs that set the present start.
+routed block at ss, and section 4 gives the runs that set the present start, c6. Section 5 records
+the candidates that read a chain of the cell at 1 GHz, none of which keeps every row that c6 meets.
 
 | group | devices | first start, fingers x um | present start, fingers x um |
 |---|---|---|---|
@@ -168,3 +169,80 @@ a cell edge (reports/layout.md section 5) with the one straight met1 trunk per n
 of A_N alone gave 14 contacts with the foot in one strip. The lanes are the template's pin access
 rule from the block routing trial, not a SKY130 rule, and no block route with shorter stubs has
 been run.
+
+## 5. Attempts for a chain at 1 GHz
+
+benches/cdcal_chain.sp runs four extracted cells on alternating phases, each driven by the one
+before, with a fifth as load and 2 fF on every output. On c6 at tt at 1 GHz each stage ends its
+evaluate lower than the stage that drives it after a flip that follows a run, 1.414, 1.237, 0.535 and
+0.235 V in s1 to s4, and s3 and s4 misread 5 of 56 samples. c6's schematic, run by
+`signoff sim signoff/decalsize.toml cdcal_chain --corner tt --schematic`, reads every sample with its
+least level at 1.594 V, so the extracted capacitance sets the fault. A stage whose input is another
+stage's held level, about 1.2 V, flips its latch late in the evaluate, then charges its rising output
+through one latch finger, and the head falls with PC before that output is high.
+
+Each candidate below was drawn by `decalsize layout dcs_cdcal_buf_1 --cells DIR` with the tool of
+commit 6e33fc2, with `--first-sites N` where the sites column gives it in brackets, extracted by
+`signoff extract signoff/decalsize.toml dcs_cdcal_buf_1` and simulated by
+`signoff sim signoff/decalsize.toml BENCH --corner C` in a copy of the tree. Candidates that read the
+chain were placed and routed in the block by the Makefile's block rules, with the spare sites of
+block/flow.tcl raised to 31 (26 for c24), as 13 leave no room for their width. Sizes are fingers x um.
+The chain columns are at tt at 1 GHz and count stage samples, of 56, that miss the Verilog model.
+The block columns count the cycles, of 16, that q reads wrong. The held high is the hold bench's at ss
+at 400 MHz, whose row is 1.10 V. The logic column counts the failing items of signoff's logic check,
+of 4. A dash is a figure not run.
+
+| candidate | pulldown | foot | latch | head | sites | chain wrong | chain least level, V | block ss 400 MHz | block tt 1 GHz | held high ss, V | logic items failing |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| c6, present start | 2x0.61 | 2x0.61 | 1x0.70 | 3x0.77 | 17 | 5 | 0.235 | 0 | 8 | 1.089 | 4 |
+| c19 | 2x0.61 | 2x0.61 | 1x0.77 | 3x0.77 | 18 | 6 | 0.211 | - | - | - | - |
+| c20 | 1x0.61 | 2x0.61 | 1x0.70 | 3x0.77 | 15 | 3 | 0.313 | - | - | - | - |
+| c7, drawn again | 2x0.52 | 2x0.61 | 1x0.77 | 3x0.77 | 17 | 6 | 0.138 | - | - | - | - |
+| c21 | 2x0.61 | 3x0.61 | 1x0.70 | 3x0.77 | 18 | 8 | 0.163 | - | - | - | - |
+| c22 | 2x0.61 | 2x0.61 | 1x0.70 | 4x0.77 | 18 | 3 | 0.167 | - | - | - | - |
+| c23 | 1x0.61 | 2x0.61 | 1x0.77 | 3x0.77 | 16 | 10 | 0.186 | - | - | - | - |
+| c28 | 2x0.61 | 2x0.61 | 2x0.70 | 3x0.77 | 19 | 10 | 0.146 | - | - | - | - |
+| c29 | 2x0.61 | 2x0.61 | 2x0.70 | 4x0.77 | 20 | 6 | 0.224 | - | - | - | - |
+| c24 | 2x0.61 | 3x0.61 | 2x0.70 | 4x0.77 | (21) | 0 | 1.518 | 3 | 7 | 1.151 | 4 |
+| c25 | 2x0.61 | 3x0.61 | 2x0.70 | 5x0.77 | (22) | 0 | 1.445 | 0 | 6 | 1.194 | 2 |
+| c25 at 23 sites | 2x0.61 | 3x0.61 | 2x0.70 | 5x0.77 | (23) | 7 | 0.182 | - | - | - | - |
+| c26 | 2x0.61 | 4x0.61 | 2x0.70 | 5x0.77 | (23) | 0 | 1.550 | 0 | 4 | 1.083 | 4 |
+| c27 | 2x0.61 | 4x0.61 | 2x0.70 | 4x0.77 | (22) | 0 | 1.425 | 0 | 6 | - | - |
+
+Every candidate with one latch finger misreads the chain, whatever its pulldown, foot or head. Two
+latch fingers charge the rising output in time only with three or four foot fingers and four or five
+head fingers, 15 to 17 fingers in 21 to 23 sites. Those candidates read the chain with their least
+level over 1.4 V, but for c25 drawn at 23 sites. Its Y_N carries 3.80 fF of extracted capacitors and
+0.80 fF to Y, against 2.30 fF and 0.30 fF at 22 sites. The discrete model lowers diffusion contacts and
+wire length and weighs no node's capacitance, so a new layout of the same netlist must be run through
+the chain again.
+
+The three attempts are c24, c25 and c26. None keeps every row that c6 meets.
+
+- c24 misreads 3 cycles of the routed block at ss at 400 MHz.
+- c25 meets every 400 MHz row of the hold and block benches at tt and ss, and every row of the load
+  bench but the held low at tt (0.355 V), which c6 misses too. It holds the high at ss at 400 MHz at
+  1.194 V and fails 2 logic items against c6's 4. Its sleep bench at tt, run by hand
+  with ngspice on the deck that signoff wrote, took 45 min of one core against 5.2 min for c6, where
+  signoff stops a run at 30 min. benches/sleep_leakage.py then counts 28 rule errors. Three H states
+  moved 1.4 to 2.1 mV over the last decade of step 1 against the bench's 1 mV, and the operating
+  points of one H state, the four Z states and three chain states left their parked solution by 0.6
+  to 1.8 V.
+- c26 holds the high at ss at 400 MHz at 1.083 V, under its row, as its four foot fingers share more
+  charge with the held high when the inputs swap. Its sleep bench had not finished after 26 min of
+  one core.
+
+In the routed block at tt at 1 GHz c24 misreads 7 cycles, c25 6, c26 4 and c27 6, against 8 for c6.
+The block's stage outputs carry 2.4 to 8.0 fF of extracted capacitors on c25, the cells' own
+included, where the chain adds 2 fF to each output beside the cells' own. The stage that drives the
+heaviest net ends its evaluate near 1.1 to 1.3 V after a flip, and the next stage does not flip from
+that level within the evaluate. In a probe on c26's extracted netlist, with the device widths and
+finger counts changed and the wiring left as drawn, the chain with 7 fF in place of 2 fF on every
+output misread at least 3 of 56 samples for every size of two or three pulldown, four or five foot
+and five to seven head fingers, with two latch fingers of 0.70 or 0.77 um.
+
+The present start therefore stays c6, and chain_function_1ghz_tt and block_function_1ghz_tt stand
+unmet in signoff/pending, each with its three attempts in the row's out_of_reach.
+
+Widths 18 to 20 of c25 were refuted and 21 ended unknown within the count of 3,000,000,000, in 633 s
+of one core, so the 15- and 16-finger candidates were drawn from a first width given by hand.

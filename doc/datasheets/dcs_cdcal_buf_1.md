@@ -39,7 +39,8 @@ signoff's step clocks (reports/held-levels.md).
 The cell is drawn at the start of architecture.md section 5.1, with the sizes below. They were chosen
 so that the extracted routed block reads every cycle at tt and ss at 400 MHz and the sleep bench gives
 every figure of architecture.md section 6 (reports/start.md section 4). No sizing run has written a
-tuned cell, so no tuned sizes exist yet.
+tuned cell, so no tuned sizes exist yet. Larger candidates that read a chain of the cell at 1 GHz are
+recorded in reports/start.md section 5. None of them keeps every row that these sizes meet.
 
 | group | devices | fingers | finger width, um | length, um |
 |---|---|---|---|---|
@@ -79,9 +80,26 @@ The sleep leakage at tt is listed below. The bench withheld no figure.
 | parking E, inputs at the rails, mean | 2.958 pW |
 | parking H, inputs at the rails, mean | 7.853 pW |
 
-Before and after tuning cannot be compared yet, as no run wrote a tuned cell. In the routed block the
-cell reads every checked cycle at tt and ss at 400 MHz (reports/block.md
-section 8). The cell is specified at 400 MHz. It holds the high at ss at 400 MHz at 1.089 V and at tt
-at 1 GHz at 1.031 V, under the 1.10 V rows. At 1 GHz at ss a second stage misreads. The open rows
-stand in signoff/pending. signoff's logic check fails the cell after one or two input swaps in one hold
-(reports/start.md section 4), and those items stand in signoff/pending too.
+Before and after tuning cannot be compared yet, as no run wrote a tuned cell.
+
+A stage in a pipeline takes A and A_N from another dcs_cdcal_buf_1, whose held levels lie between
+the rails. The table below gives the figures of two such pipelines from `signoff run` at the commit
+that holds this datasheet. The chain is benches/cdcal_chain.sp, four cells on alternating phases
+with a fifth as load and 2 fF on every output, whose first stage takes rail-to-rail inputs. The block
+is the routed block of reports/block.md section 8, whose stage outputs carry their routed loads, at
+most 8.07 fF a net with the cells' own capacitance. Counts are of samples or cycles read wrong.
+
+| pipeline | tt 400 MHz | tt 1 GHz | ss 400 MHz | ss 1 GHz |
+|---|---|---|---|---|
+| four-stage chain, of 56 samples | 0 | 5 | 0 | 24 |
+| routed block, of 16 cycles | 0 | 8 | 0 | 9 |
+
+The brief names 400 MHz and 1 GHz. At 400 MHz both pipelines read every sample at tt and ss. At tt at
+1 GHz a stage driven by another stage ends its evaluate lower than the stage that drives it after a
+flip that follows a run, and the third and fourth stages of the chain misread. The rows of the chain
+and of the block at tt at 1 GHz stand unmet in signoff/pending after three recorded attempts
+(reports/start.md section 5). The cell also holds the high at ss at 400 MHz at 1.089 V and at tt at
+1 GHz at 1.031 V, under the 1.10 V rows, and at 1 GHz at ss a second stage misreads.
+
+signoff's logic check fails the cell after one or two input swaps in one hold (reports/start.md
+section 4), and those items stand in signoff/pending.
