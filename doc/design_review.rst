@@ -6,8 +6,8 @@ decalsize design-review cases
 ========
 
 This table follows each case found against the plan in three reviews. The first review gave findings R1
-to R11 with a severity each. The second gave cases S1 to S9, and the third cases S10 to S14. Case C1
-was found later, in use of the cell. Each row
+to R11 with a severity each. The second gave cases S1 to S9, and the third cases S10 to S14. Cases C1
+and C2 were found later, in use of the cell. Each row
 names the test or run that covers the case, or the row of signoff/pending that keeps it open. A pending key that starts
 with ``plan:`` is a row of the project's own.
 
@@ -344,7 +344,7 @@ model of architecture.md section 5.2. Its cases are listed below.
 5. Cases found in use
 =====================
 
-The cases found after the reviews, in pipelines of the cell, are listed below.
+The cases found after the reviews, in pipelines of the cell and in its documents, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -360,3 +360,8 @@ The cases found after the reviews, in pipelines of the cell, are listed below.
      - open
      - Both are rows. Three larger attempts broke other rows.
      - ``decalsize:spec:chain_function_1ghz_tt``, ``decalsize:spec:block_function_1ghz_tt``
+   * - C2
+     - Held levels were given without their rail-to-rail inputs, loads unstated, power-up order unsaid.
+     - answered
+     - The datasheet states inputs, loads and order.
+     - doc/datasheets/dcs_cdcal_buf_1.md sections 2 and 5

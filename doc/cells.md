@@ -96,7 +96,8 @@ input that switches against PC. The Verilog model cells/dcs_cdcal_buf_1.v holds 
 The sizes above are the start of architecture.md section 5.1, from which the sizer begins. They were
 chosen so that the extracted routed block reads every cycle at tt and ss at 400 MHz, with the reason
 and figure of each in the header of cells/dcs_cdcal_buf_1.cdl. reports/start.md section 4 gives the
-candidates evaluated. Its sections 2 and 3 compare the first start, 12 sites wide, with the
+candidates evaluated, and its section 5 the larger candidates that read a chain of the cell at 1 GHz
+but broke other rows. Its sections 2 and 3 compare the first start, 12 sites wide, with the
 all-minimum cell and move each of its groups one step at a time on the extracted layout. The
 all-minimum cell is kept as tests/cases/dcs_case_minimum.cdl. No sizing run of
 reports/size-dcs_cdcal_buf_1.md has written a tuned cell, so the committed cell is the start.
@@ -108,24 +109,18 @@ The cell states its held levels in signoff's `levels` as 0.65 V for the highest 
 lowest 1. reports/held-levels.md gives the run they come from.
 
 The specification's rows in signoff/decalsize.limits.toml ask for a held high of 1.10 V and a held low
-of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, and a second stage that
-must resolve. Each row holds one corner and one frequency. The start meets every 400 MHz row at tt and
-ss. The 1 GHz rows that it misses stand in signoff/pending.
+of 0.35 V from benches/cdcal_hold.sp, with sinusoidal power clocks, 2 fF loads, a second stage that
+must resolve, and A and A_N from rail-to-rail sources. Each row holds one corner and one frequency.
+With those inputs the start meets every 400 MHz row at tt, and at ss every one but the held high,
+1.089 V. The rows that it misses stand in signoff/pending. When A and A_N come from another
+dcs_cdcal_buf_1, as in every stage of a pipeline but the first, the held low at tt at 400 MHz is over
+the 0.35 V row. The datasheet, section 5, gives that level and the loads with which the held levels
+hold.
 
-The layout that the discrete model draws (reports/layout.md section 8) still meets every 400 MHz row
-of the single stage. It holds Y at 1.095 V after an input swap in hold at ss, under the stated 1.15 V,
-and under signoff's step clocks it holds Y_N low at 0.730 V at tt, over the stated 0.65 V. Both stand in
-signoff/pending, where the sizer's repair phase did not reach a logic-clean cell. It holds 1.107 V at
-1 GHz at tt, which meets that row. In the routed
-block four stages in a row read every checked cycle right at tt and misread 7 of 16 at ss
-(reports/block.md).
-
-The held low at tt has the least margin, 0.345 V against 0.35 V on the present layout. At the end
-of an evaluate the low output follows PCBAR up until MN3 turns off, near 0.4 V, and the input swap in
-hold pulls it down
-through the gate of MN1 or MN2 and the wiring. That pull moves with the wiring that z3 draws, so every
-new layout of the cell must be run through the bench again. reports/start.md shows two layouts of
-nearby sizes whose held low rose to 0.37 V.
+At the end of an evaluate the low output follows PCBAR up until MN3 turns off, near 0.4 V, and the
+input swap in hold pulls it down through the gate of MN1 or MN2 and the wiring. That pull moves with
+the wiring that z3 draws, so every new layout of the cell must be run through the bench again.
+reports/start.md section 3 shows two layouts of nearby sizes whose held low rose to 0.37 V.
 
 ## 4. dcs_inv_1
 
@@ -156,57 +151,45 @@ E, and those with the PC pin on pcbar sit in H.
 
 ### 6.2 Sleep parking of a block
 
-A block should sleep in parking Z. At tt a dcs_cdcal_buf_1 in Z leaks 2.4e-3 times its figure in E
-with inputs at the rails, and 4.5e-10 times that of an E stage driven by an H stage. A block enters Z
+A block should sleep in parking Z. At tt a dcs_cdcal_buf_1 in Z leaks 2.5e-3 times its figure in E
+with inputs at the rails, and 7.7e-9 times that of an E stage driven by an H stage. A block enters Z
 when pc falls at the end of an evaluate and pcbar stays at 0 V. In Z the outputs of every
-dcs_cdcal_buf_1 settle at 6 mV and 12 mV and its head node at 0.23 V, so no stage drives another from
-a floating level. A stage then draws current from VPB alone, into its n-well, and the same 6.6 fW
-whatever it holds.
+dcs_cdcal_buf_1 settle at 3.2 to 5.4 mV and its head node at 0.24 V, so no stage drives another from a
+floating level. A stage's power then comes from VPB alone, into its n-well, as PC and PCBAR sit at 0 V
+and VPWR reaches no device, and it draws 7.27 to 7.37 fW whatever it holds.
 
 A block parked with pc high and pcbar low wastes far more. Its H stages float at levels between the
-rails, 1.69 V and 0.80 V at the end of the settling transient. Inputs at those levels turn on both
-pull-down branches of the E stage that they drive, and a dcs_inv_1 on the output at 0.80 V conducts
-from VPWR to VGND.
+rails, 1.71 V and 0.60 V in one state at the end of the settling transient. Inputs at those levels turn
+on both pull-down branches of the E stage that they drive, and a dcs_inv_1 on the output at 0.60 V
+conducts from VPWR to VGND.
 
 The table below gives the leakage of one cell, the sum of V I over its own supplies. Each figure is
 the mean over the states named, and each state's figure comes from the gmin pair of architecture.md
-section 6, from 1e-17 and 1e-18 down.
+section 6, from 1e-17 and 1e-18 down. No figure is withheld.
 
 | cell and parking | inputs | states | leakage |
 |---|---|---|---|
-| dcs_cdcal_buf_1, Z | from an identical Z-parked stage | held 0 and 1, with stage 1 holding 0 and 1 | 6.57 fW |
-| dcs_cdcal_buf_1, Z | at the rails | held 0 and 1, A 0 and 1 | 6.56 fW |
-| dcs_cdcal_buf_1, E | at the rails | A 0 and 1 | 2.72 pW |
-| dcs_cdcal_buf_1, H | at the rails | held 0 and 1, A 0 and 1 | 5.19 pW |
-| dcs_cdcal_buf_1, E | from an H-parked stage | three of the four states of stage 1 | 14.6 uW to 14.8 uW |
-| dcs_inv_1 | at the rails | A 0 and 1 | 1.37 pW |
-| dcs_inv_1 | from the Y of a Z-parked stage | as the first row | 0.15 pW |
-| dcs_inv_1 | from the Y of an H-parked stage | as the fifth row, all four | 5.00 uW |
+| dcs_cdcal_buf_1, Z | from an identical Z-parked stage | held 0 and 1, with stage 1 holding 0 and 1 | 7.344 fW |
+| dcs_cdcal_buf_1, Z | at the rails | held 0 and 1, A 0 and 1 | 7.369 fW |
+| dcs_cdcal_buf_1, E | at the rails | A 0 and 1 | 2.958 pW |
+| dcs_cdcal_buf_1, H | at the rails | held 0 and 1, A 0 and 1 | 7.853 pW |
+| dcs_cdcal_buf_1, E | from an H-parked stage | the four states of stage 1 | 0.956 uW |
+| dcs_inv_1 | at the rails | A 0 and 1 | 1.372 pW |
+| dcs_inv_1 | from the Y of a Z-parked stage | as the first row | 0.132 pW |
+| dcs_inv_1 | from the Y of an H-parked stage | as the fifth row | 0.279 uW |
 
-The fourth state of the driven E stage, stage 1 holding 0 after an input swap, finds no gmin pair
-within 1 %. Its Y_N sits where MP1 fights MN1, and its operating points move 56 mV from one gmin to the
-next, so benches/sleep_leakage.py withholds it and its mean, and the binding row sleep_rule_errors
-stands in signoff/pending. A dcs_inv_1 on the Y of an H stage draws 1.7 pW where Y holds 1.69 V and
-10.0 uW where it holds 0.80 V.
+The driven E stage draws 1.06 to 1.39 uW in three states and 11.5 pW in the fourth, where stage 1
+holds 0.77 V and 0.12 V. A dcs_inv_1 on the Y of an H stage draws 1.8 pW where Y holds 1.67 V and
+0.56 uW where it holds 0.60 V.
 
-tests/sleep_currents.py rebuilds the parking E figure from the devices' own terminal currents, within
-3e-5 of the sum over the supplies on this run.
+tests/sleep_currents.py, a stage of .ci/run, rebuilds the parking E figure from the devices' own
+terminal currents. It agreed with the sum over the supplies within 1.1e-4 on the run below.
 
 All figures come from benches/sleep_leakage.sp and benches/sleep_leakage.py in
-`signoff run signoff/decalsize.toml` at tt 1.80 V 25 C on the extracted cells of the start of
-dcs_cdcal_buf_1 at commit 1664de3, its layout before pin access. The sizer's objective is the first
-row, printed as sleep_leakage.buffer_leakage_z_w.
-
-On the layout of commit a77539b the bench gave no figure at tt, as a held low of parking H moved 1.247
-mV over the last decade of step 1 against the bench's 1 mV. On the layout that the discrete model
-draws, step 1 moves 0.72 mV and the bench gives its figures. The objective in parking Z is 6.69e-15 W
-(6.57e-15 W on the layout of the model of commit 7246aa4). The E stage driven by an H stage draws 1.02
-and 1.03 uW in the two states that give a figure, and three chain figures find no gmin pair within 1 %,
-so the row sleep_rule_errors stays in signoff/pending.
-
-At ss 1.60 V 100 C the bench gives no figure yet. On the unsized start, in
-`signoff sim signoff/decalsize.toml sleep_leakage --corner ss`, a node of step 1 still moved 35 mV
-over the last decade of the transient, and the post script refused the run.
+`signoff run signoff/decalsize.toml` at tt 1.80 V 25 C, on the extracted cells of the start of
+dcs_cdcal_buf_1, c6, at the commit that holds this text. The sizer's objective is the first row,
+printed as sleep_leakage.buffer_leakage_z_w. At ss 1.60 V 100 C the bench gives no figure yet
+(plan:row:sleep_leakage_ss in signoff/pending).
 
 ### 6.3 Waking from Z
 

@@ -20,6 +20,9 @@ The cell's ports are listed below.
 | VPWR, VGND | supply | rails of the template; no device of the cell uses them |
 | VPB, VNB | bias | n-well and substrate, tied to VPWR and VGND |
 
+VPWR and VPB must reach vdd before PC and PCBAR rise from 0 V. PC is the source of MP3, whose body
+is the n-well on VPB, so a power clock above an unpowered VPB forward-biases that junction.
+
 ## 3. Function
 
 The outputs follow the table below. A and A_N must be complementary, and PC and PCBAR must switch
@@ -58,7 +61,8 @@ The pink bars are the met2 power clocks, PC above and PCBAR below.
 ## 5. Figures
 
 The figures below come from `signoff run signoff/decalsize.toml` on the views of commit 6e1c646, on
-the extracted cell, with 2 fF on each output and an identical stage as load. The resolve
+the extracted cell, with A and A_N from rail-to-rail sources, 2 fF on each output and an identical
+stage as load (benches/cdcal_hold.sp). The resolve
 delay runs from PC rising through vdd/2 to the right output crossing 1.15 V. Leakage is taken at tt,
 where the sizer takes its objective. A dash is a figure that the bench does not print, where an
 evaluate does not resolve.
@@ -100,6 +104,17 @@ flip that follows a run, and the third and fourth stages of the chain misread. T
 and of the block at tt at 1 GHz stand unmet in signoff/pending after three recorded attempts
 (reports/start.md section 5). The cell also holds the high at ss at 400 MHz at 1.089 V and at tt at
 1 GHz at 1.031 V, under the 1.10 V rows, and at 1 GHz at ss a second stage misreads.
+
+When A and A_N come from another dcs_cdcal_buf_1, the held low at tt at 400 MHz is over the 0.35 V
+row. In stages s2 to s4 of the chain it reaches 0.374 V, read by hand from the chain's waveforms at
+tt at 400 MHz at the end of each hold with a swap, T/50 before the stage's PC returns to mid-rail, as
+the hold bench reads it. The first stage, with rail-to-rail inputs, holds 0.315 V there.
+
+The figures hold with the loads named above. A larger load is not specified. With 8.07 fF added to
+both outputs of a stage driven by another dcs_cdcal_buf_1, the next stage misreads at ss at 400 MHz
+when a flip follows a run, 4 of 14 cycles in the chain. With 8.07 fF added to every output of the
+chain, 16 of its 56 samples misread at ss at 400 MHz. Both runs are benches/cdcal_chain.sp at ss
+with the capacitors added to the deck by hand.
 
 signoff's logic check fails the cell after one or two input swaps in one hold (reports/start.md
 section 4), and those items stand in signoff/pending.
