@@ -247,13 +247,18 @@ def stage_levels_of(values, levels, function_rows):
     return levels
 
 
-def read_samples(path):
-    """The values, rows of each run and stage rows of a samples file."""
+def read_lines(path):
+    """The lines of a samples file; SamplesError when it can't be read."""
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise SamplesError(f"{path}: {error.strerror}") from error
+
+
+def read_samples(path):
+    """The values, rows of each run and stage rows of a samples file."""
+    lines = read_lines(path)
     try:
         values, rows, levels = parse(lines)
         runs = runs_of(values, rows)
@@ -333,23 +338,27 @@ def evaluate(values, runs, levels):
 
 # ---- Command line -----------------------------------------------------------
 
-def main(argv):
+def post_main(argv, usage, script, samples_file, figures_of):
+    """Exit status of a bench post that reads one samples file and prints its figures.
+
+    SAMPLES is argv's one word, or samples_file in $SIGNOFF_DIR. figures_of(path) returns the
+    (name, value) pairs to print, or raises SamplesError, which prints nothing and exits 2.
+    """
     if len(argv) > 1:
-        print(__doc__.split("usage:")[1], file=sys.stderr)
+        print(usage.split("usage:")[1], file=sys.stderr)
         return 2
     if argv:
         path = argv[0]
     elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], SAMPLES_FILE)
+        path = os.path.join(os.environ["SIGNOFF_DIR"], samples_file)
     else:
-        print("block_function: no SAMPLES and no SIGNOFF_DIR", file=sys.stderr)
+        print(f"{script}: no SAMPLES and no SIGNOFF_DIR", file=sys.stderr)
         return 2
 
     try:
-        values, runs, levels = read_samples(path)
-        output = evaluate(values, runs, levels)
+        output = figures_of(path)
     except SamplesError as error:
-        print(f"block_function: {error}", file=sys.stderr)
+        print(f"{script}: {error}", file=sys.stderr)
         return 2
 
     for name, value in output:
@@ -358,6 +367,11 @@ def main(argv):
         else:
             print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return post_main(argv, __doc__, "block_function", SAMPLES_FILE,
+                     lambda path: evaluate(*read_samples(path)))
 
 
 if __name__ == "__main__":

@@ -39,11 +39,10 @@ usage:
 SAMPLES defaults to $SIGNOFF_DIR/cdcal_chain.txt.
 """
 
-import os
 import sys
 
-from block_function import (VALUE_RE, SamplesError, data_bit, is_header, number,
-                            sample_row, tag, whole)
+from block_function import (VALUE_RE, SamplesError, data_bit, is_header, number, post_main,
+                            read_lines, sample_row, tag, whole)
 
 # ---- Settings ---------------------------------------------------------------
 
@@ -138,11 +137,7 @@ def checked_rows(values, rows):
 
 def read_samples(path):
     """The values and checked stage rows of a samples file."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise SamplesError(f"{path}: {error.strerror}") from error
+    lines = read_lines(path)
     try:
         values, rows = parse(lines)
         return values, checked_rows(values, rows)
@@ -186,30 +181,8 @@ def evaluate(values, rows):
 # ---- Command line -----------------------------------------------------------
 
 def main(argv):
-    if len(argv) > 1:
-        print(__doc__.split("usage:")[1], file=sys.stderr)
-        return 2
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], SAMPLES_FILE)
-    else:
-        print("cdcal_chain: no SAMPLES and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    try:
-        values, rows = read_samples(path)
-        output = evaluate(values, rows)
-    except SamplesError as error:
-        print(f"cdcal_chain: {error}", file=sys.stderr)
-        return 2
-
-    for name, value in output:
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.6g}")
-    return 0
+    return post_main(argv, __doc__, "cdcal_chain", SAMPLES_FILE,
+                     lambda path: evaluate(*read_samples(path)))
 
 
 if __name__ == "__main__":

@@ -222,8 +222,8 @@ The three attempts are c24, c25 and c26. None keeps every row that c6 meets.
 - c24 misreads 3 cycles of the routed block at ss at 400 MHz.
 - c25 meets every 400 MHz row of the hold and block benches at tt and ss, and every row of the load
   bench but the held low at tt (0.355 V), which c6 misses too. It holds the high at ss at 400 MHz at
-  1.194 V and fails 2 logic items against c6's 4. Its sleep bench at tt, run by hand
-  with ngspice on the deck that signoff wrote, took 45 min of one core against 5.2 min for c6, where
+  1.194 V and fails 2 logic items against c6's 4. Its sleep bench at tt, run with ngspice
+  outside signoff on the deck that signoff wrote, took 45 min of one core against 5.2 min for c6, where
   signoff stops a run at 30 min. benches/sleep_leakage.py then counts 28 rule errors. Three H states
   moved 1.4 to 2.1 mV over the last decade of step 1 against the bench's 1 mV, and the operating
   points of one H state, the four Z states and three chain states left their parked solution by 0.6
@@ -245,4 +245,5 @@ The present start therefore stays c6, and chain_function_1ghz_tt and block_funct
 unmet in signoff/pending, each with its three attempts in the row's out_of_reach.
 
 Widths 18 to 20 of c25 were refuted and 21 ended unknown within the count of 3,000,000,000, in 633 s
-of one core, so the 15- and 16-finger candidates were drawn from a first width given by hand.
+of one core, so the candidates of 15 to 17 fingers were drawn with `--first-sites`, from the width in
+brackets in the table.

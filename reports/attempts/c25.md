@@ -23,7 +23,7 @@ extracted by `signoff extract signoff/decalsize.toml dcs_cdcal_buf_1` and simula
 routed and extracted by the Makefile's block rules with 31 spare sites in block/flow.tcl, as 13
 leave no room for the cell's width. The logic items come from
 `signoff run signoff/decalsize.toml --only logic` in the same copy. The
-sleep bench was run by hand with ngspice, one thread, on the deck that signoff wrote, and
+sleep bench was run with ngspice, one thread, outside signoff, on the deck that signoff wrote, and
 benches/sleep_leakage.py read its output.
 
 ## 3. Figures
