@@ -98,17 +98,18 @@ most 8.07 fF a net with the cells' own capacitance. Counts are of samples or cyc
 | four-stage chain, of 56 samples | 0 | 5 | 0 | 24 |
 | routed block, of 16 cycles | 0 | 8 | 0 | 9 |
 
-architecture.md section 5.3 names 400 MHz and 1 GHz. At 400 MHz both pipelines read every sample at tt and ss. At tt at
-1 GHz a stage driven by another stage ends its evaluate lower than the stage that drives it after a
-flip that follows a run, and the third and fourth stages of the chain misread. The rows of the chain
-and of the block at tt at 1 GHz stand unmet in signoff/pending after three recorded attempts
-(reports/start.md section 5). The cell also holds the high at ss at 400 MHz at 1.089 V and at tt at
+architecture.md section 5.3 names 400 MHz and 1 GHz. At 400 MHz both pipelines read every sample at
+tt and ss. At tt at 1 GHz a stage driven by another stage ends its evaluate lower than the stage that
+drives it after a flip that follows a run, and the third and fourth stages of the chain misread.
+The rows of the chain and of the block at tt at 1 GHz stand unmet in signoff/pending after three
+recorded attempts (reports/start.md section 5). The cell also holds the high at ss at 400 MHz at 1.089 V and at tt at
 1 GHz at 1.031 V, under the 1.10 V rows, and at 1 GHz at ss a second stage misreads.
 
 When A and A_N come from another dcs_cdcal_buf_1, the held low at tt at 400 MHz is over the 0.35 V
 row. In stages s2 to s4 of the chain it reaches 0.374 V, read from the chain's waveforms at tt at
 400 MHz, as ngspice's wrdata writes them, at the end of each hold with a swap, T/50 before the stage's
-PC returns to mid-rail, as the hold bench reads it. The first stage, with rail-to-rail inputs, holds 0.315 V there.
+PC returns to mid-rail, as the hold bench reads it. The first stage, with rail-to-rail inputs, holds
+0.315 V there.
 
 The figures hold with the loads named above. A larger load is not specified. With 8.07 fF added to
 both outputs of a stage driven by another dcs_cdcal_buf_1, the next stage misreads at ss at 400 MHz
