@@ -230,7 +230,9 @@ The three attempts are c24, c25 and c26. None keeps every row that c6 meets.
   to 1.8 V.
 - c26 holds the high at ss at 400 MHz at 1.083 V, under its row, as its four foot fingers share more
   charge with the held high when the inputs swap. Its sleep bench had not finished after 26 min of
-  one core.
+  one core. The chain E group of the sleep deck, which sets c25's time, took 59.6 s alone to 2000 s
+  of step 1 on c26, against 46.3 s on c25 and 7.3 s on c6, so c26's bench would run past signoff's
+  30 min.
 
 In the routed block at tt at 1 GHz c24 misreads 7 cycles, c25 6, c26 4 and c27 6, against 8 for c6.
 The block's stage outputs carry 2.4 to 8.0 fF of extracted capacitors on c25, the cells' own

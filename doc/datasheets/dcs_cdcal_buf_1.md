@@ -102,8 +102,9 @@ architecture.md section 5.3 names 400 MHz and 1 GHz. At 400 MHz both pipelines r
 tt and ss. At tt at 1 GHz a stage driven by another stage ends its evaluate lower than the stage that
 drives it after a flip that follows a run, and the third and fourth stages of the chain misread.
 The rows of the chain and of the block at tt at 1 GHz stand unmet in signoff/pending after three
-recorded attempts (reports/start.md section 5). The cell also holds the high at ss at 400 MHz at 1.089 V and at tt at
-1 GHz at 1.031 V, under the 1.10 V rows, and at 1 GHz at ss a second stage misreads.
+recorded attempts (reports/start.md section 5). The cell also holds the high at ss at 400 MHz at
+1.089 V and at tt at 1 GHz at 1.031 V, under the 1.10 V rows, and at 1 GHz at ss a second stage
+misreads.
 
 When A and A_N come from another dcs_cdcal_buf_1, the held low at tt at 400 MHz is over the 0.35 V
 row. In stages s2 to s4 of the chain it reaches 0.374 V, read from the chain's waveforms at tt at

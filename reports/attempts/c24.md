@@ -40,5 +40,5 @@ The table gives the candidate's figures beside the start's, from the same benche
 ## 4. Result
 
 c24 reads every sample of the chain at tt at 1 GHz, but the routed block misreads 7 cycles there and
-3 cycles at ss at 400 MHz, a row that c6 meets. It is not adopted, and the sleep bench was not run on
-it.
+3 cycles at ss at 400 MHz, a row that c6 meets. It is not adopted. Its sleep bench was stopped
+unfinished once that miss was seen, so it gives no sleep figure.

@@ -50,3 +50,8 @@ at which signoff stops a run, and its post counts 28 rule errors. Three H states
 over the last decade of step 1 against 1 mV, and the operating points of one H state, the four Z
 states and three chain states left their parked solution by 0.6 to 1.8 V. The row sleep_rule_errors,
 which c6 meets, fails. It is not adopted.
+
+Each group of the deck was also run alone for step 1, with ngspice outside signoff. To 20000 s the chain
+E group, stage 1 parked in H driving stage 2 in E, took 37230 time points at 34 Newton iterations
+each, and the other groups together 10090 time points at 2.5, so the chain E group sets the bench's
+time.
